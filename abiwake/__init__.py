@@ -1,0 +1,1 @@
+"""Abiwake: sizing of the start-up clock of an energy harvester."""

@@ -1,0 +1,62 @@
+"""abiwake command line"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import sizes, sizing, spec
+from .errors import AbiwakeError
+
+SPEC = "signoff/relax_osc.limits.toml"
+
+
+def show_bias(cell, report):
+    print("beta_bias at {corner}, {temp:g} C, {vdd:g} V".format(**report))
+    print()
+    print("| quantity | value |")
+    print("| --- | --- |")
+    rows = [
+        ("I_B target", f"{cell['i_b_na']:.1f} nA"),
+        ("pair unit W/L, K", f"{cell['pair']['w']:g}/{cell['pair']['l']:g} um, {cell['pair']['k']}"),
+        ("pair V_GS", f"{report['vgs_pair']:.3f} V"),
+        ("slope factor n of the pair", f"{report['slope']:.3f}"),
+        ("drop across R_B", f"{report['v_rb'] * 1e3:.1f} mV"),
+        ("R_B", f"{report['r_b'] / 1e6:.3f} Mohm as {cell['rb']['count']} x {cell['rb']['l']:g} um"),
+        ("copy to nbias over the diode", f"{report['mirror_ratio']:.4f}"),
+        ("mirror W/L, V_SG", f"{cell['mirror']['w']:g}/{cell['mirror']['l']:g} um, {report['vsg_mirror']:.3f} V"),
+        ("strip of the string", f"{cell['string']['l']:g} um, {report['strip_ohms'] / 1e3:.1f} kohm"),
+        ("R_1 (vlow to VSS)", f"{report['r_1'] / 1e6:.3f} Mohm as {cell['string']['r1_count']} strips"),
+        ("R_2 (vhigh to vlow)", f"{report['r_2'] / 1e6:.3f} Mohm as {cell['string']['r2_count']} strips"),
+        ("vlow, vhigh", f"{cell['vlow']:g} V, {cell['vhigh']:g} V"),
+        ("decoupling MIM", f"{cell['decap']['w']:g} x {cell['decap']['l']:g} um, {report['decap_f'] * 1e12:.3f} pF"),
+        ("threshold settling 3 R C", f"{report['settle_s'] * 1e6:.1f} us"),
+    ]
+    for name, value in rows:
+        print(f"| {name} | {value} |")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="abiwake", description="Sizing of the start-up clock")
+    commands = parser.add_subparsers(dest="command", required=True)
+    size = commands.add_parser("size", help="size the cells from the specification and print the sizing")
+    size.add_argument("--spec", default=SPEC, help="the limits file (default: %(default)s)")
+    size.add_argument("--write", metavar="FILE", help="write the sizes file, such as design/sizes.toml")
+    arguments = parser.parse_args(argv)
+
+    try:
+        specification = spec.load(arguments.spec)
+        cell, report = sizing.size_bias(specification)
+        show_bias(cell, report)
+        if arguments.write:
+            path = Path(arguments.write)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(sizes.dumps({"beta_bias": cell}))
+            print(f"\nwrote {path}")
+    except AbiwakeError as error:
+        print(f"abiwake: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,157 @@
+"""Bias sizing"""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from . import devices
+from .errors import InputError, ToolError
+
+
+@dataclasses.dataclass(frozen=True)
+class BiasTargets:
+    i_b: float = 75e-9
+    vhigh: float = 1.05
+    vlow: float = 0.35
+    k: int = 8
+    pair_w: float = 10.0
+    pair_l: float = 2.0
+    mirror_w: float = 2.0
+    mirror_l: float = 8.0
+    strip: str = "res_xhigh_po_0p35"
+    strip_w: float = 0.35
+    longest_strip: float = 60.0
+    decap_min: float = 0.3e-12
+    settle_max: float = 15e-6
+
+
+# Start-up branch: a long PMOS stack pulls x up while the bias is dead, a wide sense NMOS
+# on nbias pulls x down once the bias runs, and the injector on x pulls current out of pbias.
+STARTUP = {
+    "startup_pullup": {"w": 0.42, "l": 20.0, "count": 16},
+    "startup_sense": {"w": 10.0, "l": 0.5, "nf": 4},
+    "startup_injector": {"w": 1.0, "l": 1.0},
+}
+
+
+def beta_current(k, r_b, temp, slope=1.0):
+    """Weak-inversion beta-multiplier current n U_T ln(K) / R_B.
+
+    slope is the factor n that applies to the pair as connected: the slope factor where the
+    degenerated device's bulk is tied to its source, and 1 where both bulks are at VSS.
+    """
+    if k <= 1 or r_b <= 0:
+        raise ValueError("the beta multiplier needs K above 1 and a positive R_B")
+    return slope * devices.thermal_voltage(temp) * math.log(k) / r_b
+
+
+def degeneration(diode, source, k, current, ratio=1.0):
+    """Source voltage of the K-unit device that carries current while the one-unit diode carries ratio * current.
+
+    diode: {"vg", "id"} of one diode-connected unit; source: {"vg", "vs", "id"} of one unit
+    against gate and source voltage. Returns (gate voltage, source voltage).
+    """
+    gate = devices.voltage_at(diode["vg"], diode["id"], current * ratio)
+    gates = np.asarray(source["vg"], float)
+    if not gates[0] <= gate <= gates[-1]:
+        raise ToolError(f"the gate voltage {gate:.3f} V lies outside the source table")
+    currents = np.asarray(source["id"], float)
+    at_gate = np.array([np.exp(np.interp(gate, gates, np.log(np.maximum(column, 1e-30))))
+                        for column in currents.T])
+    falling = at_gate[::-1]
+    if not np.all(np.diff(falling) > 0):
+        raise ToolError("the source table does not fall as the source rises")
+    wanted = current / k
+    if not falling[0] <= wanted <= falling[-1]:
+        raise ToolError(f"{wanted:.3g} A per unit lies outside the source table")
+    voltage = float(np.interp(math.log(wanted), np.log(falling), np.asarray(source["vs"], float)[::-1]))
+    return gate, voltage
+
+
+def mirror_ratio(output, vsd_in, vsd_out):
+    """Current of a PMOS copy at vsd_out over that of its diode at vsd_in."""
+    return float(np.interp(vsd_out, output["vsd"], output["id"]) / np.interp(vsd_in, output["vsd"], output["id"]))
+
+
+def split(table, ohms, longest):
+    """Equal straight strips in series that make the given resistance, none longer than longest."""
+    count = max(1, math.ceil(devices.length_for(table, ohms) / longest))
+    while devices.length_for(table, ohms / count) > longest:
+        count += 1
+    return count, devices.length_for(table, ohms / count)
+
+
+def string(table, current, vhigh, vlow, longest):
+    """Threshold string of equal strips: R_1 from vlow to VSS, R_2 from vhigh to vlow."""
+    if not 0 < vlow < vhigh:
+        raise InputError(f"the thresholds must satisfy 0 < vlow < vhigh (got {vlow}, {vhigh})")
+    r_1, r_2 = vlow / current, (vhigh - vlow) / current
+    count_1 = max(1, math.ceil(devices.length_for(table, r_1) / longest))
+    while True:
+        count_2 = max(1, round(count_1 * r_2 / r_1))
+        strip = (r_1 + r_2) / (count_1 + count_2)
+        length = devices.length_for(table, strip)
+        if length <= longest:
+            return count_1, count_2, length
+        count_1 += 1
+
+
+def size_bias(spec, targets=BiasTargets(), corner="tt", folder=devices.CACHE):
+    """Sizes beta_bias at the typical corner of the specification."""
+    centre = spec.corner(corner)
+    kit, process, temp, vdd = spec.kit, centre.process, centre.temp, centre.vdd
+
+    # Characterise the devices
+    diode, resistor, mim, pmos = devices.parallel([
+        lambda: devices.nmos_diode(targets.pair_w, targets.pair_l, kit, process, temp, folder),
+        lambda: devices.resistor_table(targets.strip, targets.strip_w, kit, process, temp, folder),
+        lambda: devices.mim_table(kit, process, temp, folder),
+        lambda: devices.pmos_diode(targets.mirror_w, targets.mirror_l, vdd, kit, process, temp, folder),
+    ])
+    vsg = devices.voltage_at(pmos["vsg"], pmos["id"], targets.i_b)
+    source, output = devices.parallel([
+        lambda: devices.nmos_degenerated(targets.pair_w, targets.pair_l, round(vdd - vsg, 3), kit, process, temp, folder),
+        lambda: devices.pmos_output(targets.mirror_w, targets.mirror_l, round(vsg, 4), vdd, kit, process, temp, folder),
+    ])
+
+    # Solve the core for R_B, with the mirror's output conductance
+    guess = devices.voltage_at(diode["vg"], diode["id"], targets.i_b)
+    ratio = mirror_ratio(output, vsg, vdd - guess)
+    gate, drop = degeneration(diode, source, targets.k, targets.i_b, ratio)
+    r_b = drop / targets.i_b
+    rb_count, rb_length = split(resistor, r_b, targets.longest_strip)
+
+    # Size the threshold string
+    count_1, count_2, strip_length = string(resistor, targets.i_b, targets.vhigh, targets.vlow, targets.longest_strip)
+    strip_ohms = devices.resistance(resistor, strip_length)
+
+    # Size the decoupling caps
+    side = math.sqrt(targets.decap_min / mim["f_per_um2"])
+    while devices.mim_capacitance(mim, side, side) < targets.decap_min:
+        side += 0.05
+    side = math.ceil(side * 2) / 2
+    decap = devices.mim_capacitance(mim, side, side)
+    settle = 3 * strip_ohms * (count_1 + count_2) * decap
+    if settle > targets.settle_max:
+        raise ToolError(f"the thresholds settle in {settle * 1e6:.1f} us, above {targets.settle_max * 1e6:.0f} us")
+
+    sizes = {
+        "vdd": vdd, "temp": temp, "i_b_na": round(targets.i_b * 1e9, 3),
+        "vhigh": targets.vhigh, "vlow": targets.vlow,
+        "mirror": {"w": targets.mirror_w, "l": targets.mirror_l},
+        "pair": {"w": targets.pair_w, "l": targets.pair_l, "k": targets.k},
+        **STARTUP,
+        "rb": {"model": targets.strip, "w": targets.strip_w, "l": round(rb_length, 2), "count": rb_count},
+        "string": {"model": targets.strip, "w": targets.strip_w, "l": round(strip_length, 2),
+                   "r1_count": count_1, "r2_count": count_2},
+        "decap": {"w": side, "l": side},
+    }
+    report = {
+        "corner": corner, "vdd": vdd, "temp": temp,
+        "vgs_pair": gate, "v_rb": drop, "mirror_ratio": ratio, "r_b": r_b, "vsg_mirror": vsg,
+        "slope": devices.slope_factor(diode, targets.i_b, temp),
+        "strip_ohms": strip_ohms, "r_1": strip_ohms * count_1, "r_2": strip_ohms * count_2,
+        "decap_f": decap, "settle_s": settle,
+    }
+    return sizes, report

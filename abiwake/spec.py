@@ -1,0 +1,86 @@
+"""Specification reader"""
+
+import dataclasses
+import tomllib
+from pathlib import Path
+
+from .errors import InputError
+
+KITS = {"sky130": "sky130A"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    minimum: float | None
+    maximum: float | None
+    corners: tuple[str, ...]
+    stretch: bool
+
+
+@dataclasses.dataclass(frozen=True)
+class Spec:
+    kit: str
+    corners: tuple[Corner, ...]
+    rows: tuple[Row, ...]
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise InputError(f"the specification has no corner named {name!r}")
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: the specification file is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: not valid TOML ({error})") from None
+
+    # Check the kit
+    kit = data.get("kit")
+    if kit not in KITS:
+        raise InputError(f"{path}: kit {kit!r} is not one Abiwake can size for (known: {', '.join(KITS)})")
+
+    # Read the corners
+    corners = []
+    for index, entry in enumerate(data.get("corner", [])):
+        try:
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise InputError(f"{path}: corner {index + 1} lacks or garbles {error}") from None
+        if corner.process not in PROCESSES:
+            raise InputError(f"{path}: corner {corner.name} has the unknown process {corner.process!r}")
+        corners.append(corner)
+    if not corners:
+        raise InputError(f"{path}: no [[corner]] is given")
+    names = [corner.name for corner in corners]
+
+    # Read the rows
+    rows = []
+    for index, entry in enumerate(data.get("spec", [])):
+        try:
+            row = Row(str(entry["name"]), str(entry["figure"]),
+                      float(entry["min"]) if "min" in entry else None,
+                      float(entry["max"]) if "max" in entry else None,
+                      tuple(entry.get("corners", names)), bool(entry.get("stretch", False)))
+        except (KeyError, TypeError, ValueError) as error:
+            raise InputError(f"{path}: row {index + 1} lacks or garbles {error}") from None
+        unknown = [name for name in row.corners if name not in names]
+        if unknown:
+            raise InputError(f"{path}: row {row.name} names unknown corners {', '.join(unknown)}")
+        rows.append(row)
+    return Spec(kit, tuple(corners), tuple(rows))
