@@ -24,6 +24,7 @@ def show_bias(cell, report):
         ("R_B", f"{report['r_b'] / 1e6:.3f} Mohm as {cell['rb']['count']} x {cell['rb']['l']:g} um"),
         ("copy to nbias over the diode", f"{report['mirror_ratio']:.4f}"),
         ("mirror W/L, V_SG", f"{cell['mirror']['w']:g}/{cell['mirror']['l']:g} um, {report['vsg_mirror']:.3f} V"),
+        ("current of the string", f"{report['string_current'] * 1e9:.2f} nA"),
         ("strip of the string", f"{cell['string']['l']:g} um, {report['strip_ohms'] / 1e3:.1f} kohm"),
         ("R_1 (vlow to VSS)", f"{report['r_1'] / 1e6:.3f} Mohm as {cell['string']['r1_count']} strips"),
         ("R_2 (vhigh to vlow)", f"{report['r_2'] / 1e6:.3f} Mohm as {cell['string']['r2_count']} strips"),

@@ -122,8 +122,9 @@ def size_bias(spec, targets=BiasTargets(), corner="tt", folder=devices.CACHE):
     r_b = drop / targets.i_b
     rb_count, rb_length = split(resistor, r_b, targets.longest_strip)
 
-    # Size the threshold string
-    count_1, count_2, strip_length = string(resistor, targets.i_b, targets.vhigh, targets.vlow, targets.longest_strip)
+    # Size the threshold string for the copy's current at vhigh
+    copy = targets.i_b * mirror_ratio(output, vsg, vdd - targets.vhigh)
+    count_1, count_2, strip_length = string(resistor, copy, targets.vhigh, targets.vlow, targets.longest_strip)
     strip_ohms = devices.resistance(resistor, strip_length)
 
     # Size the decoupling caps
@@ -149,7 +150,7 @@ def size_bias(spec, targets=BiasTargets(), corner="tt", folder=devices.CACHE):
     }
     report = {
         "corner": corner, "vdd": vdd, "temp": temp,
-        "vgs_pair": gate, "v_rb": drop, "mirror_ratio": ratio, "r_b": r_b, "vsg_mirror": vsg,
+        "vgs_pair": gate, "v_rb": drop, "mirror_ratio": ratio, "string_current": copy, "r_b": r_b, "vsg_mirror": vsg,
         "slope": devices.slope_factor(diode, targets.i_b, temp),
         "strip_ohms": strip_ohms, "r_1": strip_ohms * count_1, "r_2": strip_ohms * count_2,
         "decap_f": decap, "settle_s": settle,

@@ -1,0 +1,152 @@
+"""Own cell test of beta_bias"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import devices, ngspice, spec
+from .errors import AbiwakeError, InputError, ToolError
+
+CORNERS = ("tt", "ss_cold_2v5", "ff_hot_5v0")
+ESCAPE_MIN_NA = 10.0
+INJECTOR_SHARE = 0.9
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+def instances(text, cell):
+    """(name, nodes, model) of every device line inside the cell's subcircuit, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    inside, found, ports = False, [], None
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, ports = True, words[2:]
+            continue
+        if words[0].lower() == ".ends" and inside:
+            break
+        if inside and words[0][0] in "xX":
+            nodes = [word for word in words[1:] if "=" not in word]
+            found.append((words[0], nodes[:-1], nodes[-1]))
+    if ports is None:
+        raise InputError(f"the netlist has no subcircuit {cell}")
+    return ports, found
+
+
+def probes(text, cell="beta_bias"):
+    """The instance names of the pbias diode and of the start-up injector (the nfet gated by x)."""
+    ports, found = instances(text, cell)
+    for port in ("VDD", "VSS", "pbias", "nbias", "vhigh", "vlow"):
+        if port not in ports:
+            raise InputError(f"the subcircuit {cell} has no port {port}")
+    diodes = [name for name, nodes, model in found if model == PFET and nodes[:2] == ["pbias", "pbias"]]
+    injectors = [name for name, nodes, model in found if model == NFET and len(nodes) == 4 and nodes[1] == "x"]
+    if not diodes:
+        raise InputError(f"{cell} has no diode-connected pfet on pbias")
+    if len(injectors) != 1:
+        raise InputError(f"{cell} has {len(injectors)} nfets gated by x where exactly one start-up injector is due")
+    return diodes, injectors[0]
+
+
+def current(name, model):
+    return f"@m.{name.lower()}.m{model}[id]"
+
+
+def deck(netlist, corner, kit, diodes, injector, dead):
+    """One operating point of the cell, alive or with the bias lines held at the zero-current state."""
+    lines = [f"* beta_bias cell test at {corner.name}{' held dead' if dead else ''}",
+             ngspice.library(kit, corner.process), f".include {Path(netlist).resolve()}",
+             f".temp {corner.temp}", ".option gmin=1e-15",
+             f"vdd vdd 0 {corner.vdd}",
+             "xcell vdd 0 pbias nbias vhigh vlow beta_bias"]
+    if dead:
+        lines += ["vpbias vdd pbias 0", "vnbias nbias 0 0"]
+    else:
+        lines.append(".nodeset v(pbias)={:.3f} v(nbias)=0.65".format(corner.vdd - 1.1))
+    lines += [".control", "set num_threads=1", "op"]
+    if dead:
+        lines += ["let pulled = i(vpbias) * 1e9", "echo pbias_na = $&pulled",
+                  "let pushed = i(vnbias) * 1e9", "echo nbias_na = $&pushed",
+                  f"let injected = {current('xcell.' + injector, NFET)} * 1e9", "echo injector_na = $&injected"]
+    else:
+        diode_sum = " + ".join(current("xcell." + name, PFET) for name in diodes)
+        lines += [f"let ib = abs({diode_sum}) * 1e9", "echo ib_na = $&ib",
+                  "let top = v(vhigh)", "echo vhigh = $&top", "let bottom = v(vlow)", "echo vlow = $&bottom",
+                  "let supply = -i(vdd) * 1e6", "echo idd_ua = $&supply"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def judge(figures):
+    """The escape figure and its verdict from the held-dead run: the larger of the two held currents."""
+    for name in ("pbias_na", "nbias_na", "injector_na"):
+        if name not in figures:
+            raise ToolError(f"the held-dead run printed no {name}")
+    drive = max(figures["pbias_na"], figures["nbias_na"])
+    faults = []
+    if not drive >= ESCAPE_MIN_NA:
+        faults.append(f"the start-up branch drives {drive:.3g} nA out of the zero-current state, below {ESCAPE_MIN_NA:g} nA")
+    elif not abs(figures["injector_na"]) >= INJECTOR_SHARE * drive:
+        faults.append(f"the injector carries {figures['injector_na']:.3g} nA of the {drive:.3g} nA drive")
+    return drive, faults
+
+
+def run(netlist, specification, folder, corners=CORNERS):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise InputError(f"{netlist}: the extracted netlist is missing (run `make extract`)")
+    diodes, injector = probes(netlist.read_text())
+    chosen = [specification.corner(name) for name in corners]
+    jobs = []
+    for corner in chosen:
+        for dead in (False, True):
+            text = deck(netlist, corner, specification.kit, diodes, injector, dead)
+            jobs.append(lambda text=text, name=f"{corner.name}_{'dead' if dead else 'live'}":
+                        ngspice.run(text, Path(folder), name))
+    results = devices.parallel(jobs)
+
+    # Report and judge each corner
+    print("| corner | I_B (nA) | vhigh (V) | vlow (V) | I_VDD (uA) | pbias (nA) | nbias (nA) | injector (nA) | dead_drive_na |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- | --- |")
+    faults = []
+    for index, corner in enumerate(chosen):
+        live, dead = results[2 * index], results[2 * index + 1]
+        for name in ("ib_na", "vhigh", "vlow", "idd_ua"):
+            if name not in live:
+                raise ToolError(f"the live run at {corner.name} printed no {name}")
+        drive, found = judge(dead)
+        faults += [f"{corner.name}: {fault}" for fault in found]
+        print(f"| {corner.name} | {live['ib_na']:.1f} | {live['vhigh']:.3f} | {live['vlow']:.3f} | {live['idd_ua']:.3f} "
+              f"| {dead['pbias_na']:.4g} | {dead['nbias_na']:.4g} | {dead['injector_na']:.4g} | {drive:.4g} |")
+    return faults
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abiwake.celltest", description="Own cell test of beta_bias")
+    parser.add_argument("cell", choices=["beta_bias"])
+    parser.add_argument("netlist", help="the extracted netlist, such as build/extracted/beta_bias.spice")
+    parser.add_argument("--spec", default="signoff/relax_osc.limits.toml")
+    parser.add_argument("--folder", default="build/celltest")
+    arguments = parser.parse_args(argv)
+    try:
+        faults = run(arguments.netlist, spec.load(arguments.spec), arguments.folder)
+    except AbiwakeError as error:
+        print(f"celltest: {error}", file=sys.stderr)
+        return 2
+    if faults:
+        for fault in faults:
+            print(f"celltest FAIL {fault}")
+        return 1
+    print("celltest PASS beta_bias")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
