@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import sizes, sizing, spec
+from . import devices, sizes, sizing, spec
 from .errors import AbiwakeError
 
 SPEC = "signoff/relax_osc.limits.toml"
@@ -41,12 +41,13 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     size = commands.add_parser("size", help="size the cells from the specification and print the sizing")
     size.add_argument("--spec", default=SPEC, help="the limits file (default: %(default)s)")
+    size.add_argument("--cache", default=str(devices.CACHE), help="folder of the device tables (default: %(default)s)")
     size.add_argument("--write", metavar="FILE", help="write the sizes file, such as design/sizes.toml")
     arguments = parser.parse_args(argv)
 
     try:
         specification = spec.load(arguments.spec)
-        cell, report = sizing.size_bias(specification)
+        cell, report = sizing.size_bias(specification, folder=Path(arguments.cache))
         show_bias(cell, report)
         if arguments.write:
             path = Path(arguments.write)

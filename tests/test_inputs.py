@@ -1,0 +1,91 @@
+"""Missing and garbled inputs"""
+
+import pytest
+
+from abiwake import cli, ngspice, sizes, spec
+from abiwake.errors import InputError, ToolError
+
+
+def test_sizes_file_missing(tmp_path):
+    with pytest.raises(InputError, match="missing"):
+        sizes.load(tmp_path / "sizes.toml", "beta_bias")
+
+
+def test_sizes_file_garbled(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[beta_bias\nw = 2\n")
+    with pytest.raises(InputError, match="not valid TOML"):
+        sizes.load(path, "beta_bias")
+
+
+def test_sizes_file_lacks_a_key(tmp_path):
+    text = open("design/sizes.toml").read().replace("r1_count", "r1_cuont")
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(InputError, match="r1_count"):
+        sizes.load(path, "beta_bias")
+
+
+def test_sizes_file_with_a_bad_value(tmp_path):
+    text = open("design/sizes.toml").read().replace("k = 8", "k = -8")
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(InputError, match="positive"):
+        sizes.load(path, "beta_bias")
+
+
+def test_committed_sizes_load():
+    cell = sizes.load("design/sizes.toml", "beta_bias")
+    assert cell["pair"]["k"] == 8
+
+
+def test_wrong_kit(tmp_path, spec_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(spec_path.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
+    with pytest.raises(InputError, match="nokit"):
+        spec.load(path)
+    with pytest.raises(InputError, match="nokit"):
+        ngspice.library("nokit", "tt")
+
+
+def test_spec_missing_and_garbled(tmp_path):
+    with pytest.raises(InputError, match="missing"):
+        spec.load(tmp_path / "none.toml")
+    path = tmp_path / "limits.toml"
+    path.write_text('kit = "sky130"\n[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    with pytest.raises(InputError, match="corner 1"):
+        spec.load(path)
+
+
+def test_spec_reads_the_lock(spec_path):
+    specification = spec.load(spec_path)
+    assert len(specification.corners) == 18
+    assert specification.corner("ss_cold_2v5").vdd == 2.5
+    assert {row.name for row in specification.rows} >= {"freq_range", "startup_escape", "idd"}
+
+
+def test_missing_ngspice(monkeypatch, tmp_path, capsys):
+    print("running with no ngspice on the PATH")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ToolError, match="ngspice is not on the PATH"):
+        ngspice.run("* empty\n.end\n", tmp_path, "empty")
+    assert cli.main(["size", "--cache", str(tmp_path / "devices")]) == 2
+    assert "ngspice is not on the PATH" in capsys.readouterr().err
+
+
+def test_ngspice_failure_is_reported(tmp_path):
+    with pytest.raises(ToolError, match="ngspice failed"):
+        ngspice.run("* broken\nx1 a b nosuchmodel\n.control\nop\n.endc\n.end\n", tmp_path, "broken")
+
+
+def test_table_with_a_garbled_line(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" 1.0 2.0\n 1.1 oops\n")
+    with pytest.raises(ToolError, match="not a row of numbers"):
+        ngspice.read_table(path, 1)
+    path.write_text(" 1.0 2.0 3.0\n")
+    with pytest.raises(ToolError, match="columns"):
+        ngspice.read_table(path, 1)
+    path.write_text("")
+    with pytest.raises(ToolError, match="no data"):
+        ngspice.read_table(path, 1)

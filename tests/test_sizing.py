@@ -1,0 +1,120 @@
+"""Bias sizing against hand calculations"""
+
+import math
+
+import numpy as np
+import pytest
+
+from abiwake import devices, sizing, spec
+from abiwake.errors import InputError
+
+U_T_27 = 8.617333262e-5 * 300.15
+
+
+def exponential_tables(slope, source_tied):
+    """Weak-inversion tables of one unit: I = I0 exp((VG - VT - a VS) / (n U_T)), a = n with common bulk, 1 when tied."""
+    gates = np.round(np.arange(0.3, 1.1 + 1e-9, 0.01), 4)
+    sources = np.round(np.arange(0, 0.3 + 1e-9, 0.002), 4)
+    weight = 1.0 if source_tied else slope
+
+    def unit(gate, source):
+        return 1e-6 * np.exp((gate - 0.8 - weight * source) / (slope * U_T_27))
+
+    diode_gates = np.round(np.arange(0.2, 1.2 + 1e-9, 0.002), 4)
+    diode = {"vg": list(diode_gates), "id": list(unit(diode_gates, 0.0))}
+    source = {"vg": list(gates), "vs": list(sources), "id": [list(unit(gate, sources)) for gate in gates]}
+    return diode, source
+
+
+def test_beta_current_by_hand():
+    print("checking n U_T ln(K) / R_B at 27 C")
+    by_hand = 1.5 * 0.025865 * math.log(8) / 1.0e6
+    assert sizing.beta_current(8, 1.0e6, 27.0, slope=1.5) == pytest.approx(by_hand, rel=2e-3)
+    assert sizing.beta_current(8, 1.0e6, 27.0) == pytest.approx(by_hand / 1.5, rel=2e-3)
+
+
+def test_beta_current_rejects_bad_input():
+    with pytest.raises(ValueError):
+        sizing.beta_current(1, 1e6, 27.0)
+    with pytest.raises(ValueError):
+        sizing.beta_current(8, -1e6, 27.0)
+
+
+@pytest.mark.parametrize("source_tied", [False, True])
+def test_degeneration_matches_weak_inversion(source_tied):
+    print(f"solving an exponential pair with the bulk {'tied to the source' if source_tied else 'at VSS'}")
+    slope, k, current = 1.4, 8, 75e-9
+    diode, source = exponential_tables(slope, source_tied)
+    _, drop = sizing.degeneration(diode, source, k, current)
+    expected = (slope if source_tied else 1.0) * U_T_27 * math.log(k)
+    assert drop == pytest.approx(expected, rel=0.01)
+    assert sizing.beta_current(k, drop / current, 27.0, slope if source_tied else 1.0) == pytest.approx(current, rel=0.01)
+
+
+def test_degeneration_follows_the_mirror_ratio():
+    slope, k, current, ratio = 1.4, 8, 75e-9, 1.06
+    diode, source = exponential_tables(slope, False)
+    _, drop = sizing.degeneration(diode, source, k, current, ratio)
+    assert drop == pytest.approx(U_T_27 * math.log(k) + U_T_27 / slope * math.log(ratio), rel=0.01)
+
+
+def test_degeneration_outside_table_fails():
+    diode, source = exponential_tables(1.4, False)
+    with pytest.raises(Exception, match="outside"):
+        sizing.degeneration(diode, source, 8, 1.0)
+
+
+LINEAR = {"r_per_um": 7376.0, "r_ends": -238.0}
+
+
+def test_string_thresholds_by_hand():
+    print("checking the string against vlow = I R_1 and vhigh = I (R_1 + R_2)")
+    current = 75e-9
+    count_1, count_2, length = sizing.string(LINEAR, current, 1.05, 0.35, 60.0)
+    strip = 7376.0 * length - 238.0
+    assert count_2 == 2 * count_1
+    assert length <= 60.0
+    assert current * strip * count_1 == pytest.approx(0.35, rel=0.01)
+    assert current * strip * (count_1 + count_2) == pytest.approx(1.05, rel=0.01)
+
+
+def test_string_rejects_swapped_thresholds():
+    with pytest.raises(InputError):
+        sizing.string(LINEAR, 75e-9, 0.35, 1.05, 60.0)
+    with pytest.raises(InputError):
+        sizing.string(LINEAR, 75e-9, 0.35, 0.35, 60.0)
+
+
+def test_split_just_past_the_longest_strip():
+    one = 7376.0 * 60.0 - 238.0
+    assert sizing.split(LINEAR, one * 0.999, 60.0)[0] == 1
+    count, length = sizing.split(LINEAR, one * 1.001, 60.0)
+    assert count == 2 and length <= 60.0
+
+
+def test_mirror_ratio_in_both_orders():
+    output = {"vsd": [0.2, 1.0, 2.0, 3.0], "id": [1.0, 1.0, 1.05, 1.10]}
+    assert sizing.mirror_ratio(output, 1.0, 3.0) == pytest.approx(1.10)
+    assert sizing.mirror_ratio(output, 3.0, 1.0) == pytest.approx(1 / 1.10)
+
+
+def test_size_bias_on_the_kit(spec_path, device_cache):
+    print("sizing beta_bias on the kit's tables at tt, 27 C, 3.3 V")
+    cell, report = sizing.size_bias(spec.load(spec_path), folder=device_cache)
+    current = cell["i_b_na"] * 1e-9
+    temp = report["temp"]
+
+    # The drop lies between the common-bulk and the source-tied weak-inversion values
+    low = sizing.beta_current(8, 1.0, temp) * 1.0
+    high = sizing.beta_current(8, 1.0, temp, report["slope"]) * 1.0
+    assert low < report["v_rb"] < high
+    assert report["r_b"] * current == pytest.approx(report["v_rb"], rel=1e-9)
+    assert 50 <= cell["i_b_na"] <= 100
+
+    # The string makes the thresholds from the copy's current
+    strip = devices.resistance(devices.resistor_table(folder=device_cache), cell["string"]["l"])
+    copy = report["string_current"]
+    assert copy * strip * cell["string"]["r1_count"] == pytest.approx(cell["vlow"], rel=0.01)
+    total = cell["string"]["r1_count"] + cell["string"]["r2_count"]
+    assert copy * strip * total == pytest.approx(cell["vhigh"], rel=0.01)
+    assert devices.mim_capacitance(devices.mim_table(folder=device_cache), cell["decap"]["w"], cell["decap"]["l"]) >= 0.3e-12
