@@ -1,4 +1,4 @@
-* pair_vsg_hot_2v5: PMOS pair unit V_SG at 2.5 V, 85 C, five MOS corners
+PMOS pair unit V_SG at 2.5 V and 85 C
 
 .control
 set num_threads=1

@@ -1,0 +1,122 @@
+Design review
+=============
+
+Before any design work, the Design review of the plan raised the findings DR-1 to DR-10 against the
+plan of ``relax_osc``, and each was worked into the plan and the locked specification. A second review,
+filed as an issue, raised three more cases (SR-1 to SR-3). The table tells you what was changed for
+each and which test or run covers it. Where that test belongs to a later part, the row names its open
+item of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1
+     - The escape figure could not fail. Without its start-up branch the bias still reaches the live
+       point at ``.op`` from a nodeset, and the ``VDD`` current there is set by resting logic.
+     - high
+     - ``startup.dead_drive_na`` is the start-up drive while sources hold ``pbias`` at ``VDD`` and
+       ``nbias`` at ``VSS``, and it must be at least 10 nA (the plan, section Benches).
+     - ``abiwake.celltest`` on the extracted ``beta_bias`` (``make celltest``), which must fail with
+       the injector drain opened by ``tests/faults/startup_opened.patch`` (``tests/test_fault_startup.py``).
+       The block comes later. Open: ``relax_osc:spec:startup_escape``, ``abiwake:fault:startup_opened``.
+   * - DR-2
+     - ``first_edge_us`` timed the rising edge that power-up forces, which comes about 1.4 µs after
+       ``VDD`` passes 2.5 V even with ``ramp`` grounded.
+     - high
+     - Timing starts at the first falling full-swing edge followed by two full periods, or reads the
+       200 µs window. ``timing_cap_shorted`` must also fail ``spec:startup_edge``.
+     - Later part. Open: ``relax_osc:spec:startup_edge``, ``abiwake:fault:timing_cap_shorted``.
+   * - DR-3
+     - Both input pairs cut to one eighth trip no locked row, and units under 3.36 µm push W/8 below
+       the 0.42 µm model bin.
+     - high
+     - The design is not weakened. The operating-region check is the catch only if it fails on the
+       patch and passes on the design, else both entries stay listed misses. Units are 3.4 µm or wider.
+     - Later part, because the comparator is not built yet. Open: ``abiwake:fault:comparator_eighth``.
+   * - DR-4
+     - The CI budget did not close, and the power-good co-simulation was not counted.
+     - high
+     - The budget is built from measured rates and fits two cores only when signoff runs corners in
+       parallel (the plan, section Repository). Simulated time is cut before corners are.
+     - Signoff's parallelism is measured in this issue on the CI budget page of this guide. Bench
+       times are measured as each bench is added, under ``relax_osc:spec``.
+   * - DR-5
+     - A 150 ns delay and a 1.2 µA block cannot both hold, because a 300 nA tail gives about 232 ns.
+     - medium
+     - ``t_d`` is 230 to 300 ns and predicted with the period. The block budget is 1.8 µA at 27 °C.
+     - Later part. Open: ``abiwake:sizing`` (delay not sized), ``relax_osc:spec:idd``.
+   * - DR-6
+     - The 2000 ohm sheet value is 29 % low for a 0.35 µm ``res_xhigh_po`` strip (0.775 of target f).
+     - medium
+     - Fixed in this issue. ``abiwake.devices`` takes lengths from an ngspice table of that strip.
+     - ``tests/test_devices.py`` compares the table with a direct ngspice run of one strip.
+   * - DR-7
+     - The Wien-bridge poles meet at A = 1 and 5 only with s normalised to w0.
+     - medium
+     - The tests also run Equation (1.23) at w0 other than 1 (Foundations of Oscillator Circuit
+       Design, Section 1.6).
+     - Later part. Open: ``abiwake:tests:wien_bridge``.
+   * - DR-8
+     - A counter that starts at zero counts 64 edges even when ``rst_n`` is missing.
+     - medium
+     - The bench drives ``rst_n`` from a power-on reset model and starts from all ones and from random
+       states. The Icarus test checks ``pgood`` low from an unknown state.
+     - Later part. Open: ``abiwake:sequencer:icarus``, ``abiwake:sequencer:cosim``.
+   * - DR-9
+     - The supply budget left out the output conductance of uncascoded mirrors (about 1.5 %/V).
+     - medium
+     - The budget is 2 %/V with long-channel mirrors, and the ``beta_bias`` mirrors use L = 8 µm.
+     - Partly addressed. Open: ``relax_osc:spec:supply_slope``.
+   * - DR-10
+     - The supply bench divided by the frequency at 3.3 V, which its sweep left out.
+     - low
+     - 3.3 V is in the sweep (the plan, section Benches).
+     - Later part, because the supply bench is not written yet. Open: ``relax_osc:spec:supply_slope``.
+   * - SR-1
+     - Taking ``sf`` as the fast PMOS, a pair sized at ``sf`` for the 2.5 V, 85 °C input range would
+       lose it at ``ss`` or ``fs``.
+     - low
+     - The premise does not hold on the kit model, where ``sf`` gives the largest V_SG (table below).
+       The rule is kept: the 0.1 V input-range budget at 2.5 V and 85 °C applies at all five MOS
+       corners, and the pair is sized at the worst.
+     - Study deck ``tests/cases/pair_vsg_hot_2v5.sp``. The comparator comes later. Open:
+       ``abiwake:crossings:hot_2v5_input_range``.
+   * - SR-2
+     - The saturation check reads an ``.op`` where the comparators rest, not where they switch.
+     - medium
+     - Run the check with ``ramp`` at ``vhigh`` and at ``vlow`` less the overshoot, the latch forced
+       to match, and keep each device's smaller margin.
+     - Later part. Open: ``abiwake:theory:operating_region``.
+   * - SR-3
+     - A start-up current from ``pbias`` to ``nbias`` is counted twice when both currents are summed.
+     - medium
+     - In ``beta_bias`` the injector runs from ``pbias`` to ``VSS``, so only one source carries it. The
+       cell test prints the larger source current and compares it with the injector's drain current.
+     - ``abiwake.celltest`` in this issue. The startup bench comes later and takes the same rule.
+       Open: ``relax_osc:spec:startup_escape``.
+
+Input pair at 2.5 V and 85 °C
+-----------------------------
+
+The SR-1 deck feeds 150 nA into the source of one ``pfet_g5v0d10v5`` unit (W = 4 µm, gate at 1.25 V,
+drain at ``VSS``, body tied or at 2.5 V). The table gives V_SG in volts. The tail keeps 1.25 V less
+V_SG, which is least at ``sf`` (0.20 V at L = 2 µm, body at 2.5 V). ``ss`` is 32 to 45 mV below ``sf``.
+
+====== =============== =============== =============== ===============
+corner L = 1 µm, tied  L = 1 µm, 2.5 V L = 2 µm, tied  L = 2 µm, 2.5 V
+====== =============== =============== =============== ===============
+tt     0.839           0.936           0.897           0.981
+ss     0.885           0.972           0.936           1.015
+ff     0.792           0.900           0.853           0.948
+sf     0.928           1.006           0.981           1.046
+fs     0.749           0.867           0.812           0.916
+====== =============== =============== =============== ===============
+
+Note that the kit's model library calls ``sf`` slow NMOS and fast PMOS in its header, while its
+``sf`` parameters raise the PMOS threshold magnitude and lower its mobility.
