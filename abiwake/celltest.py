@@ -46,7 +46,9 @@ def probes(text, cell="beta_bias"):
     for port in ("VDD", "VSS", "pbias", "nbias", "vhigh", "vlow"):
         if port not in ports:
             raise InputError(f"the subcircuit {cell} has no port {port}")
-    diodes = [name for name, nodes, model in found if model == PFET and nodes[:2] == ["pbias", "pbias"]]
+    # Take either diffusion as the drain, since extraction may swap drain and source
+    diodes = [name for name, nodes, model in found
+              if model == PFET and len(nodes) == 4 and nodes[1] == "pbias" and "pbias" in (nodes[0], nodes[2])]
     injectors = [name for name, nodes, model in found if model == NFET and len(nodes) == 4 and nodes[1] == "x"]
     if not diodes:
         raise InputError(f"{cell} has no diode-connected pfet on pbias")
@@ -76,8 +78,8 @@ def deck(netlist, corner, kit, diodes, injector, dead):
                   "let pushed = i(vnbias) * 1e9", "echo nbias_na = $&pushed",
                   f"let injected = {current('xcell.' + injector, NFET)} * 1e9", "echo injector_na = $&injected"]
     else:
-        diode_sum = " + ".join(current("xcell." + name, PFET) for name in diodes)
-        lines += [f"let ib = abs({diode_sum}) * 1e9", "echo ib_na = $&ib",
+        diode_sum = " + ".join(f"abs({current('xcell.' + name, PFET)})" for name in diodes)
+        lines += [f"let ib = ({diode_sum}) * 1e9", "echo ib_na = $&ib",
                   "let top = v(vhigh)", "echo vhigh = $&top", "let bottom = v(vlow)", "echo vlow = $&bottom",
                   "let supply = -i(vdd) * 1e6", "echo idd_ua = $&supply"]
     lines += [".endc", ".end", ""]

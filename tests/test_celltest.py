@@ -7,9 +7,10 @@ from abiwake.errors import InputError, ToolError
 
 NETLIST = """* small flat netlist
 .subckt beta_bias VDD VSS pbias nbias vhigh vlow
-X0 pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2
+X0 VDD pbias pbias VDD sky130_fd_pr__pfet_g5v0d10v5 w=2
 + l=8
-X1 pbias x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+X1 VSS x pbias VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+X3 nbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
 X2 x nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
 C0 pbias VSS 1f
 .ends
@@ -23,7 +24,7 @@ def test_probes_find_the_diode_and_the_injector():
 
 def test_probes_refuse_a_netlist_without_injector():
     with pytest.raises(InputError, match="injector"):
-        celltest.probes(NETLIST.replace("X1 pbias x", "X1 pbias y"))
+        celltest.probes(NETLIST.replace("X1 VSS x", "X1 VSS y"))
 
 
 def test_probes_refuse_a_missing_port_or_cell():
