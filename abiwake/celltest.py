@@ -117,7 +117,7 @@ def run(netlist, specification, folder, corners=CORNERS):
     # Report and judge each corner
     print("| corner | I_B (nA) | vhigh (V) | vlow (V) | I_VDD (uA) | pbias (nA) | nbias (nA) | injector (nA) | dead_drive_na |")
     print("| --- | --- | --- | --- | --- | --- | --- | --- | --- |")
-    faults = []
+    faults, measured = [], {}
     for index, corner in enumerate(chosen):
         live, dead = results[2 * index], results[2 * index + 1]
         for name in ("ib_na", "vhigh", "vlow", "idd_ua"):
@@ -125,9 +125,10 @@ def run(netlist, specification, folder, corners=CORNERS):
                 raise ToolError(f"the live run at {corner.name} printed no {name}")
         drive, found = judge(dead)
         faults += [f"{corner.name}: {fault}" for fault in found]
+        measured[corner.name] = dict(live, dead_drive_na=drive)
         print(f"| {corner.name} | {live['ib_na']:.1f} | {live['vhigh']:.3f} | {live['vlow']:.3f} | {live['idd_ua']:.3f} "
               f"| {dead['pbias_na']:.4g} | {dead['nbias_na']:.4g} | {dead['injector_na']:.4g} | {drive:.4g} |")
-    return faults
+    return faults, measured
 
 
 def main(argv=None):
@@ -138,7 +139,7 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/celltest")
     arguments = parser.parse_args(argv)
     try:
-        faults = run(arguments.netlist, spec.load(arguments.spec), arguments.folder)
+        faults, _ = run(arguments.netlist, spec.load(arguments.spec), arguments.folder)
     except AbiwakeError as error:
         print(f"celltest: {error}", file=sys.stderr)
         return 2

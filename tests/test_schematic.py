@@ -11,6 +11,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
+from abiwake import celltest, spec
 from abiwake.schematic import SizeTable, missing_key_type
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -157,6 +158,16 @@ def test_netlist(rendered):
     for name, (pins, model, sizes) in expected.items():
         assert devices[name][:2] == (pins, model), name
         assert devices[name][2] == pytest.approx(sizes), name
+
+    # Simulate the netlist against the sizing targets, a second calculation of I_B and the thresholds
+    print("simulating the schematic netlist at tt against the sizing targets")
+    cell = tomllib.loads(SIZES.read_text())["beta_bias"]
+    faults, measured = celltest.run(folder / "beta_bias.spice", spec.load(ROOT / "signoff/relax_osc.limits.toml"),
+                                    folder / "celltest", corners=("tt",))
+    assert faults == []
+    assert measured["tt"]["ib_na"] == pytest.approx(cell["i_b_na"], rel=0.03)
+    assert measured["tt"]["vhigh"] == pytest.approx(cell["vhigh"], rel=0.03)
+    assert measured["tt"]["vlow"] == pytest.approx(cell["vlow"], rel=0.03)
 
 
 def test_missing_sizes_file(tmp_path):
