@@ -1,0 +1,42 @@
+CI budget
+=========
+
+CI must end within 60 minutes on a two-core machine. This page records what the runs on the development machine took, so that each bench can be fitted into the plan's budget when it is added. The machine has 8 cores. ``signoff`` uses as many cores as the process may run on (``-j`` defaults to the CPU affinity), so ``taskset -c 0,1`` gives the two-core case.
+
+Measured runs
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - cores
+     - wall time
+     - CPU time
+   * - ``bash .ci/run`` on a clean clone, empty ``HOME``, including the virtual environment
+     - 8
+     - 2 min 14 s
+     -
+   * - ``signoff run signoff/relax_osc.toml`` (DRC, LVS and extraction of ``beta_bias``, no bench)
+     - 8
+     - 9.0 s
+     - 13.1 s
+   * - the same
+     - 2
+     - 10.6 s
+     - 12.2 s
+   * - ``signoff run --only spec`` with a stand-in ``freq`` bench, 58 runs
+     - 8
+     - 79 s
+     - 576 s
+   * - the same
+     - 2
+     - 206 s
+     - 403 s
+
+The configuration that CI runs has no bench yet, so the whole of its ``signoff run`` is the DRC of one cell, and two cores cost little. To measure how signoff spreads simulations, a scratch copy of the project (not committed) was given a ``freq`` bench that instantiates the extracted ``beta_bias`` and runs a 60 us power-up transient. The freq rows then ran it 58 times (18 corners and 40 Monte Carlo samples at ``tt``). Each run took about 7 s of CPU on two cores, most of which is ngspice reading the kit's combined model library.
+
+Parallelism
+-----------
+
+Signoff runs the corners and samples side by side, one ngspice process on each core. On two cores the 58 runs took 206 s against 403 s of CPU, so both cores were busy for the whole run. On eight cores the speed-up over two was 2.6 rather than 4, because each run took longer (576 s of CPU in all). You should therefore plan the budget with the two-core rate, about 3.5 s of wall time for each 7 s run, and measure each new bench on the extracted netlist as it is added.
