@@ -10,6 +10,7 @@ from .errors import AbiwakeError, InputError, ToolError
 CORNERS = ("tt", "ss_cold_2v5", "ff_hot_5v0")
 ESCAPE_MIN_NA = 10.0
 INJECTOR_SHARE = 0.9
+RELEASE_SHARE = 0.01
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
@@ -80,6 +81,8 @@ def deck(netlist, corner, kit, diodes, injector, dead):
     else:
         diode_sum = " + ".join(f"abs({current('xcell.' + name, PFET)})" for name in diodes)
         lines += [f"let ib = ({diode_sum}) * 1e9", "echo ib_na = $&ib",
+                  f"let injected = abs({current('xcell.' + injector, NFET)}) * 1e9", "echo injector_na = $&injected",
+                  "let node = v(xcell.x)", "echo x = $&node",
                   "let top = v(vhigh)", "echo vhigh = $&top", "let bottom = v(vlow)", "echo vlow = $&bottom",
                   "let supply = -i(vdd) * 1e6", "echo idd_ua = $&supply"]
     lines += [".endc", ".end", ""]
@@ -100,6 +103,16 @@ def judge(figures):
     return drive, faults
 
 
+def released(figures):
+    """Faults of the live run: the injector must be off once the bias runs."""
+    for name in ("ib_na", "injector_na"):
+        if name not in figures:
+            raise ToolError(f"the live run printed no {name}")
+    if not figures["injector_na"] <= RELEASE_SHARE * figures["ib_na"]:
+        return [f"the injector still carries {figures['injector_na']:.3g} nA with the bias running at {figures['ib_na']:.3g} nA"]
+    return []
+
+
 def run(netlist, specification, folder, corners=CORNERS):
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -115,18 +128,21 @@ def run(netlist, specification, folder, corners=CORNERS):
     results = devices.parallel(jobs)
 
     # Report and judge each corner
-    print("| corner | I_B (nA) | vhigh (V) | vlow (V) | I_VDD (uA) | pbias (nA) | nbias (nA) | injector (nA) | dead_drive_na |")
-    print("| --- | --- | --- | --- | --- | --- | --- | --- | --- |")
+    print("| corner | I_B (nA) | vhigh (V) | vlow (V) | I_VDD (uA) | x (V) | injector live (nA) "
+          "| pbias held (nA) | nbias held (nA) | injector held (nA) | dead_drive_na |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
     faults, measured = [], {}
     for index, corner in enumerate(chosen):
         live, dead = results[2 * index], results[2 * index + 1]
-        for name in ("ib_na", "vhigh", "vlow", "idd_ua"):
+        for name in ("ib_na", "vhigh", "vlow", "idd_ua", "x"):
             if name not in live:
                 raise ToolError(f"the live run at {corner.name} printed no {name}")
         drive, found = judge(dead)
+        found = released(live) + found
         faults += [f"{corner.name}: {fault}" for fault in found]
-        measured[corner.name] = dict(live, dead_drive_na=drive)
+        measured[corner.name] = dict(live, dead_drive_na=drive, held_injector_na=dead["injector_na"])
         print(f"| {corner.name} | {live['ib_na']:.1f} | {live['vhigh']:.3f} | {live['vlow']:.3f} | {live['idd_ua']:.3f} "
+              f"| {live['x']:.3f} | {live['injector_na']:.3g} "
               f"| {dead['pbias_na']:.4g} | {dead['nbias_na']:.4g} | {dead['injector_na']:.4g} | {drive:.4g} |")
     return faults, measured
 
@@ -137,9 +153,12 @@ def main(argv=None):
     parser.add_argument("netlist", help="the extracted netlist, such as build/extracted/beta_bias.spice")
     parser.add_argument("--spec", default="signoff/relax_osc.limits.toml")
     parser.add_argument("--folder", default="build/celltest")
+    parser.add_argument("--all-corners", action="store_true", help="run every corner of the specification")
     arguments = parser.parse_args(argv)
     try:
-        faults, _ = run(arguments.netlist, spec.load(arguments.spec), arguments.folder)
+        specification = spec.load(arguments.spec)
+        corners = tuple(corner.name for corner in specification.corners) if arguments.all_corners else CORNERS
+        faults, _ = run(arguments.netlist, specification, arguments.folder, corners)
     except AbiwakeError as error:
         print(f"celltest: {error}", file=sys.stderr)
         return 2

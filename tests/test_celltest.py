@@ -60,3 +60,13 @@ def test_missing_netlist(tmp_path, spec_path):
     from abiwake import spec
     with pytest.raises(InputError, match="missing"):
         celltest.run(tmp_path / "none.spice", spec.load(spec_path), tmp_path)
+
+
+def test_release_just_past_the_limit():
+    assert celltest.released({"ib_na": 75.0, "injector_na": 0.74}) == []
+    assert celltest.released({"ib_na": 75.0, "injector_na": 0.76}) != []
+
+
+def test_release_with_a_missing_figure():
+    with pytest.raises(ToolError, match="injector_na"):
+        celltest.released({"ib_na": 75.0})
