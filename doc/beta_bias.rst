@@ -71,7 +71,7 @@ The table is printed by ``make celltest``, which runs ``abiwake.celltest`` on th
      - 0.482
      - 4.01e5
 
-The test also requires the injector to carry less than 1 % of ``I_B`` while the bias runs, so that the start-up branch is known to let go. ``python -m abiwake.celltest beta_bias build/extracted/beta_bias.spice --all-corners`` runs the same test at all 18 corners of the specification. In that run the injector carried at most 0.026 nA with the bias running (``sf_hot``), ``x`` stayed below 0.011 V, and ``I_B`` ranged from 57.7 nA (``ss_cold_2v5``) to 93.2 nA (``ff_hot_5v0``).
+The test also requires the injector to carry less than 1 % of ``I_B`` while the bias runs, so that the start-up branch is known to let go. ``python -m abiwake.celltest beta_bias build/extracted/beta_bias.spice --all-corners`` runs the same test at all 18 corners of the specification. In that run the injector carried at most 0.025 nA with the bias running (``sf_hot``), ``x`` stayed below 0.011 V, and ``I_B`` ranged from 57.7 nA (``ss_cold_2v5``) to 93.2 nA (``ff_hot_5v0``).
 
 With the injector's drain opened (``tests/faults/startup_opened.patch``), the same test reads 0.0024 nA at ``tt`` and fails at all three corners. ``signoff run signoff/relax_osc.toml`` gives the cell 4116.5 um² and clean DRC, LVS and extraction.
 
