@@ -15,8 +15,8 @@ Measured runs
      - CPU time
    * - ``bash .ci/run`` on a clean clone, empty ``HOME``, including the virtual environment
      - 8
-     - 2 min 14 s
-     -
+     - 2 min 13 s
+     - 4 min 3 s
    * - ``signoff run signoff/relax_osc.toml`` (DRC, LVS and extraction of ``beta_bias``, no bench)
      - 8
      - 9.0 s
