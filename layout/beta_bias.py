@@ -31,7 +31,27 @@ def um(v):
 
 
 # ---------------------------------------------------------------- geometry
-class Mos:
+class Placed:
+    """Edges of a generated cell centred on (cx, cy) with half sizes hx, hy."""
+
+    @property
+    def left(self):
+        return self.cx - self.hx
+
+    @property
+    def right(self):
+        return self.cx + self.hx
+
+    @property
+    def bottom(self):
+        return self.cy - self.hy
+
+    @property
+    def top(self):
+        return self.cy + self.hy
+
+
+class Mos(Placed):
     """A gencell MOS array: nf fingers in x, m rows in y, centred on (cx, cy).
 
     Mirrors sky130::mos_draw: gate centred, drain/source strips at
@@ -80,24 +100,8 @@ class Mos:
         s = 1 if side == "top" else -1
         return self.row_y(r) + s * (self.w / 2 + self.gpc)
 
-    @property
-    def left(self):
-        return self.cx - self.hx
 
-    @property
-    def right(self):
-        return self.cx + self.hx
-
-    @property
-    def bottom(self):
-        return self.cy - self.hy
-
-    @property
-    def top(self):
-        return self.cy + self.hy
-
-
-class ResArray:
+class ResArray(Placed):
     """A gencell res_xhigh_po_0p35 array of nx straight segments (no snake)."""
 
     def __init__(self, name, model, w, l, nx, cx=0.0, cy=0.0, off=()):
@@ -134,14 +138,6 @@ class ResArray:
 
     def ring_y(self, side):
         return self.cy + (self.hy if side == "top" else -self.hy)
-
-    @property
-    def left(self):
-        return self.cx - self.hx
-
-    @property
-    def right(self):
-        return self.cx + self.hx
 
 
 class Cap:
