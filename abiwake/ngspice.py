@@ -75,7 +75,7 @@ def read_table(path, columns):
         # Keep the value columns, since wrdata repeats the scale before each vector
         if len(values) != 2 * columns:
             raise ToolError(f"{path}:{number}: {len(values)} columns where {2 * columns} were written")
-        rows.append(values[1::2] if columns > 1 else values[1:])
+        rows.append(values[1::2])
     if not rows:
         raise ToolError(f"{path}: ngspice wrote no data")
     return rows

@@ -1,8 +1,6 @@
 """Schematic rendering tests."""
 
-import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -12,7 +10,7 @@ import jinja2
 import pytest
 
 from abiwake import celltest, spec
-from abiwake.schematic import SizeTable, missing_key_type
+from abiwake.schematic import SizeTable, missing_key_type, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "sizes.toml"
@@ -135,20 +133,10 @@ def test_devices_in_schematic(rendered):
 
 
 def test_netlist(rendered):
-    xschem = shutil.which("xschem")
-    pdk_root = os.environ.get("PDK_ROOT", "")
-    rcfile = Path(pdk_root) / "sky130A/libs.tech/xschem/xschemrc"
-    if xschem is None or not pdk_root or not rcfile.is_file():
-        pytest.fail("xschem or the SKY130 xschemrc under $PDK_ROOT is missing")
-
     # Netlist the rendered schematic as make schematic does
     folder = rendered.parent
     print(f"netlisting {rendered.name} with xschem")
-    command = [xschem, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile),
-               "--tcl", "set lvs_netlist 1; set bespice_listen_port {}",
-               "-o", str(folder), "-N", "beta_bias.spice", str(rendered)]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
+    netlist(rendered)
     ports, devices = netlist_devices(folder / "beta_bias.spice")
 
     expected = expected_devices(tomllib.loads(SIZES.read_text()))
@@ -228,3 +216,10 @@ def test_key_outside_the_checked_set():
         environment.from_string("{{ mirror.w }} {{ mirror.q }}").render(table._values)
     with pytest.raises(jinja2.UndefinedError, match=r"missing key beta_bias\.pair"):
         environment.from_string("{{ pair.w }}").render(table._values)
+
+
+def test_netlist_without_xschem(rendered, monkeypatch, tmp_path):
+    from abiwake.errors import ToolError
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ToolError, match="xschem is not on the PATH"):
+        netlist(rendered)
