@@ -49,6 +49,7 @@ layout: venv
 	  $(PY) layout/$$cell.py build/layout/$$cell.tcl || exit 1; \
 	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.log 2>&1) || { tail -20 build/layout/$$cell.log; exit 1; }; \
 	  test -s build/layout/$$cell.gds || { echo "magic wrote no GDS of $$cell"; tail -20 build/layout/$$cell.log; exit 1; }; \
+	  ! grep "PLACE-MISMATCH" build/layout/$$cell.log || exit 1; \
 	done
 
 # Extract the laid-out cells with signoff

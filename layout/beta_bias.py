@@ -2,8 +2,10 @@
 """beta_bias layout generator"""
 
 import sys
-import tomllib
 from pathlib import Path
+
+from abiwake.errors import AbiwakeError
+from abiwake.sizes import load as load_sizes
 
 GRID = 0.005          # Magic internal grid (um)
 PITCH_RES = 0.83      # res_xhigh_po_0p35 segment pitch in an nx array
@@ -561,8 +563,10 @@ def main():
     out = Path(sys.argv[1])
     sizes = Path(sys.argv[2]) if len(sys.argv) > 2 else \
         Path(__file__).resolve().parent.parent / "design" / "sizes.toml"
-    with open(sizes, "rb") as f:
-        sz = tomllib.load(f)["beta_bias"]
+    try:
+        sz = load_sizes(sizes, "beta_bias")
+    except AbiwakeError as error:
+        sys.exit(f"beta_bias.py: {error}")
     t = build(sz)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(HEADER + "\n".join(t.lines) + "\n" + FOOTER)
