@@ -13,10 +13,10 @@ Measured runs
      - cores
      - wall time
      - CPU time
-   * - ``bash .ci/run`` on a clean clone, empty ``HOME``, including the virtual environment
+   * - ``bash .ci/run`` on a clean clone with ``HOME`` empty, including the virtual environment
      - 8
-     - 2 min 13 s
-     - 4 min 3 s
+     - 2 min 1 s
+     - 3 min 53 s
    * - ``signoff run signoff/relax_osc.toml`` (DRC, LVS and extraction of ``beta_bias``, no bench)
      - 8
      - 9.0 s
