@@ -6,8 +6,12 @@ class AbiwakeError(Exception):
 
 
 class InputError(AbiwakeError):
-    """A missing, garbled or inconsistent input file."""
+    """A missing, garbled or inconsistent input, in a file or in a call."""
 
 
 class ToolError(AbiwakeError):
     """A missing tool or a failed tool run."""
+
+
+class UndecidedError(AbiwakeError):
+    """A check that could not reach a verdict on its input, which is never a pass."""
