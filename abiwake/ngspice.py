@@ -1,5 +1,6 @@
 """ngspice runs"""
 
+import math
 import os
 import re
 import shutil
@@ -79,3 +80,171 @@ def read_table(path, columns):
     if not rows:
         raise ToolError(f"{path}: ngspice wrote no data")
     return rows
+
+
+# Saturation margins
+
+SATURATION_MODELS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+INSTANCE = re.compile(r"[A-Za-z][\w.]*")
+DEVICE_LINE = re.compile(r"^device (\d+) (vds|vdsat) =(.*)$")
+NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+NODES_BEGIN = "saturation nodes begin"
+NODES_END = "saturation nodes end"
+
+# A converged operating point is held to reltol x 5 V plus vntol (about 5 mV) of the exact one, while the
+# non-physical res_xhigh_po points sit volts to kilovolts out, so 10 mV past a rail separates the two.
+RAIL_MARGIN = 0.01
+
+
+def device_path(instance, model):
+    """The path ngspice gives the BSIM4 card inside one kit subcircuit instance."""
+    return f"m.{instance.lower()}.m{model}"
+
+
+def device_vector(instance, model, parameter):
+    return f"@{device_path(instance, model)}[{parameter}]"
+
+
+def saturation_deck(circuit, devices, rails=None, commands=()):
+    """The circuit with a control block that prints each device's vds and vdsat at the operating point."""
+    lines = [circuit.rstrip("\n"), ".control", "set num_threads=1", "op"]
+    if rails is not None:
+        lines += [f"echo {NODES_BEGIN}", "print all", f"echo {NODES_END}"]
+    for number, (instance, model) in enumerate(devices.items(), 1):
+        for parameter in ("vds", "vdsat"):
+            lines += [f"let saturation_{parameter}_{number} = {device_vector(instance, model, parameter)}",
+                      f"echo device {number} {parameter} = $&saturation_{parameter}_{number}"]
+    lines += list(commands)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_saturation(text, devices):
+    """Reads the printed (vds, vdsat) of each device from an ngspice log, in the order of devices."""
+    names = list(devices)
+    found = {}
+    for line in text.splitlines():
+        match = DEVICE_LINE.match(line.strip())
+        if not match:
+            continue
+        number, parameter, word = int(match[1]), match[2], match[3].strip()
+        if not 1 <= number <= len(names):
+            raise ToolError(f"ngspice printed {parameter} for device {number}, but only {len(names)} were asked for")
+        instance = names[number - 1]
+        try:
+            value = float(word)
+        except ValueError:
+            raise ToolError(f"{parameter} of {instance} can't be read from ngspice's output: {word!r}") from None
+        if not math.isfinite(value):
+            raise ToolError(f"{parameter} of {instance} is {word} at the operating point")
+        if (instance, parameter) in found:
+            raise ToolError(f"ngspice printed {parameter} of {instance} twice")
+        found[instance, parameter] = value
+
+    voltages = {}
+    for instance in names:
+        missing = [parameter for parameter in ("vds", "vdsat") if (instance, parameter) not in found]
+        if missing:
+            raise ToolError(f"ngspice printed no {' or '.join(missing)} for {instance}")
+        voltages[instance] = (found[instance, "vds"], found[instance, "vdsat"])
+    return voltages
+
+
+def read_nodes(text):
+    """Reads the node voltages listed by 'print all' between the two markers of saturation_deck."""
+    lines = text.splitlines()
+    try:
+        begin = lines.index(NODES_BEGIN)
+        end = lines.index(NODES_END, begin)
+    except ValueError:
+        raise ToolError("ngspice printed no node voltages at the operating point") from None
+
+    nodes = {}
+    for line in lines[begin + 1:end]:
+        if not line.strip():
+            continue
+        match = NODE_LINE.match(line)
+        if not match:
+            raise ToolError(f"a line of the node voltages can't be read: {line[:60]}")
+        name, word = match[1], match[2]
+        # Skip source and inductor currents, which share the listing with the voltages
+        if name.endswith("#branch") or name.startswith("@"):
+            continue
+        try:
+            nodes[name] = float(word)
+        except ValueError:
+            raise ToolError(f"the voltage of node {name} can't be read: {word!r}") from None
+    if not nodes:
+        raise ToolError("ngspice listed no node voltages at the operating point")
+    return nodes
+
+
+def check_rails(nodes, rails, margin=RAIL_MARGIN):
+    """Raises ToolError when a node lies more than margin outside the rails (low, high)."""
+    low, high = rails
+    outside = {name: value for name, value in nodes.items() if not low - margin <= value <= high + margin}
+    if outside:
+        worst = max(outside, key=lambda name: max(low - outside[name], outside[name] - high))
+        others = f" and {len(outside) - 1} more nodes" if len(outside) > 1 else ""
+        raise ToolError(f"node {worst} sits at {outside[worst]:g} V{others}, outside the rails {low:g} V to "
+                        f"{high:g} V by more than {margin * 1000:g} mV, so the operating point is not physical")
+
+
+def _saturation_inputs(circuit, devices, rails):
+    if not isinstance(circuit, str) or not circuit.strip():
+        raise InputError("the circuit text is empty")
+    for card in (".control", ".endc", ".end"):
+        if any(line.strip().lower() == card or line.strip().lower().startswith(card + " ")
+               for line in circuit.splitlines()):
+            raise InputError(f"the circuit must come without {card}, since the control block is added to it")
+    if not isinstance(devices, dict) or not devices:
+        raise InputError("name at least one device to read vds and vdsat from")
+    for instance, model in devices.items():
+        if not isinstance(instance, str) or not INSTANCE.fullmatch(instance):
+            raise InputError(f"device {instance!r} is not an instance name such as xm1 or x1.xm3")
+        if model not in SATURATION_MODELS:
+            raise InputError(f"device {instance} has the model {model!r}, which is not one of "
+                             f"{', '.join(SATURATION_MODELS)}")
+    if len({instance.lower() for instance in devices}) != len(devices):
+        raise InputError("a device is named twice (ngspice does not tell case apart)")
+    if rails is not None:
+        try:
+            low, high = (float(value) for value in rails)
+        except (TypeError, ValueError):
+            raise InputError(f"the rails must be two voltages (low, high), not {rails!r}") from None
+        if not (math.isfinite(low) and math.isfinite(high) and low < high):
+            raise InputError(f"the rails must be finite with low below high, not {rails!r}")
+        rails = (low, high)
+    return rails
+
+
+def saturation_voltages(circuit, folder, name, devices, rails=None, commands=()):
+    """Forward vds and vdsat of each named 5 V device at the circuit's operating point.
+
+    devices maps an instance name as written in the circuit (xm1, or x1.xm3 inside a subcircuit) to its kit
+    model. With rails (low, high), every node voltage is checked against them first. commands are further
+    control lines run after the figures are read, such as a sweep written with wrdata.
+    """
+    rails = _saturation_inputs(circuit, devices, rails)
+    deck = saturation_deck(circuit, devices, rails, commands)
+
+    # Name the device ngspice can't find
+    log_path = Path(folder) / f"{name}.log"
+    log_path.unlink(missing_ok=True)
+    try:
+        run(deck, folder, name)
+    except ToolError:
+        log = log_path.read_text().lower() if log_path.is_file() else ""
+        for instance, model in devices.items():
+            if f"no such device or model name {device_path(instance, model)}" in log:
+                raise ToolError(f"the circuit has no {model} instance {instance}") from None
+        raise
+
+    log = log_path.read_text()
+    if rails is not None:
+        check_rails(read_nodes(log), rails)
+
+    # Keep the signs as printed. BSIM4 gives vds as type x (Vd - Vs) and vdsat as a positive figure, so a
+    # PMOS in saturation already reads positive for both. A device with drain and source swapped reads a
+    # negative vds and fails its margin.
+    return read_saturation(log, devices)
