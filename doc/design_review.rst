@@ -3,9 +3,10 @@ Design review
 
 Before any design work, the Design review of the plan raised the findings DR-1 to DR-10 against the
 plan of ``relax_osc``, and each was worked into the plan and the locked specification. A second review,
-filed as an issue, raised three more cases (SR-1 to SR-3). The table tells you what was changed for
-each and which test or run covers it. Where that test belongs to a later part, the row names its open
-item of ``signoff/pending``.
+filed as an issue, raised three more cases (SR-1 to SR-3). Building the oscillation checks raised four
+more against the plan and the book (TR-1 to TR-4). The table tells you what was changed for each and
+which test or run covers it. Where that test belongs to a later part, the row names its open item of
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +62,8 @@ item of ``signoff/pending``.
      - medium
      - The tests also run Equation (1.23) at w0 other than 1 (Foundations of Oscillator Circuit
        Design, Section 1.6).
-     - Later part. Open: ``abiwake:tests:wien_bridge``.
+     - ``test_wien_bridge_right_half_roots`` and ``test_wien_bridge_locus`` in ``tests/test_theory.py``,
+       at w0 = 1 and w0 = 2 pi 5 kHz.
    * - DR-8
      - A counter that starts at zero counts 64 edges even when ``rst_n`` is missing.
      - medium
@@ -92,7 +94,9 @@ item of ``signoff/pending``.
      - medium
      - Run the check with ``ramp`` at ``vhigh`` and at ``vlow`` less the overshoot, the latch forced
        to match, and keep each device's smaller margin.
-     - Later part. Open: ``abiwake:theory:operating_region``.
+     - ``abiwake.theory.operating_region`` keeps each device's smaller margin over the held states
+       (``test_smaller_margin_over_states_in_both_orders``). Holding the states on the block comes
+       later. Open: ``abiwake:loops``.
    * - SR-3
      - A start-up current from ``pbias`` to ``nbias`` is counted twice when both currents are summed.
      - medium
@@ -100,6 +104,40 @@ item of ``signoff/pending``.
        cell test prints the larger source current and compares it with the injector's drain current.
      - ``abiwake.celltest`` in this issue. The startup bench comes later and takes the same rule.
        Open: ``relax_osc:spec:startup_escape``.
+   * - TR-1
+     - The plan's period ``C dV (1/I_up + 1/I_dn) + 2 (t_dH + t_dL)`` holds only when the two
+       overshoots are equal (``I_up t_dH = I_dn t_dL``), because each overshoot builds at one slope and
+       is taken back at the other. With currents of 4:1 the ideal deck puts it 3.0 to 7.0 % off.
+     - medium
+     - ``relaxation_period`` carries the overshoots, and equals the plan's form at equal currents. The
+       block's two sources are equal copies, so the difference there is their mismatch times
+       ``(t_dH - t_dL) / T``.
+     - ``tests/test_relaxation_deck.py`` on ``tests/cases/relaxation_ideal.sp``, and
+       ``test_relaxation_period_in_both_orders``.
+   * - TR-2
+     - Example 1.4 prints the first column of the array of Equation (1.18) as 1, 3 - A0 and 2. The array
+       gives w0^2 as the last entry.
+     - low
+     - The test recomputes the column from the array, and the guide notes the print.
+     - ``test_example_1_4_leading_entries``.
+   * - TR-3
+     - The series condition ``abs(R_in) > R_L`` and the shunt condition ``abs(G_in) > G_L``, applied to
+       one circuit at their own frequency conditions, disagree. On a series RLC with ``R_in = -51`` ohm
+       against ``R_L = 50`` ohm the series form starts and the shunt form, read as written, does not.
+     - medium
+     - Both forms take the slope of the total reactance or susceptance, and a start needs the net part
+       and that slope of opposite signs. At the matching resonance this is the book's condition.
+     - ``test_example_5_1_series_circuit``, ``test_parallel_circuit_in_both_forms`` and
+       ``test_colpitts_gain_condition``, each held against the Routh-Hurwitz count of the circuit's
+       natural frequencies or Equation (5.23).
+   * - TR-4
+     - The epsilon rule of Routh-Hurwitz can miscount when a root on the axis makes no zero row.
+       ``s^5 - s^2 - s - 1`` has two roots on the axis and a leading entry that vanishes with epsilon.
+     - medium
+     - Such a case is refused, then counted on ``s^n D(1/s)`` or ``(s + 1) D(s)``. What none settles
+       raises ``UndecidedError`` and is never reported as stable.
+     - ``test_reciprocal_and_extended_polynomials_settle_a_doubt``, ``test_undecided_cases_raise`` and
+       ``test_small_polynomials_against_the_roots`` (447 of 448 decided, each against 50-digit roots).
 
 Input pair at 2.5 V and 85 °C
 -----------------------------

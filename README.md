@@ -2,7 +2,7 @@
 
 Abiwake sizes the start-up clock of an energy harvester. It is proved on `relax_osc`, a relaxation oscillator on the SKY130 5 V devices that runs from the 2.5 to 5.0 V storage rail. The block contains a beta-multiplier bias with its start-up branch, a current-charged timing capacitor, two comparators and an SR latch. Abiwake reads the specification in `signoff/relax_osc.limits.toml`, characterises the kit's devices in ngspice, and writes the device sizes to `design/sizes.toml`. The schematics and layouts are generated from that file.
 
-The first cell, `beta_bias`, is sized, drawn in xschem and laid out in Magic. The rest of the block is listed in `signoff/pending`.
+The first cell, `beta_bias`, is sized, drawn in xschem and laid out in Magic. The rest of the block is listed in `signoff/pending`. The oscillation checks of `abiwake.theory` (Barkhausen, Routh-Hurwitz, root locus, negative resistance, relaxation period, rational fit and operating region) are described in `doc/theory.rst`.
 
 ## Setting up
 
@@ -36,10 +36,10 @@ A design is signed off only when the last line that `signoff run signoff/relax_o
 
 | path | contents |
 | --- | --- |
-| `abiwake/` | the sizing tool, its device tables and the cell test |
+| `abiwake/` | the sizing tool, its device tables, the oscillation checks and the cell test |
 | `design/` | `sizes.toml` and the rendered xschem schematics |
 | `layout/` | layout generators that write Magic Tcl |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` written by the project, `fixtures/` taken from elsewhere and `faults/` patches |
-| `doc/` | the design review table and the CI budget |
+| `doc/` | the guides of `beta_bias` and of the oscillation checks, the design review table and the CI budget |
 | `.ci/run` | the CI script |
