@@ -523,6 +523,18 @@ class AxisCrossing:
     direction: int
 
 
+def _gain_span(span):
+    if span is None:
+        return -math.inf, math.inf
+    try:
+        low, high = (float(value) for value in span)
+    except (TypeError, ValueError):
+        raise InputError(f"the gain span must be (low, high), not {span!r}") from None
+    if math.isnan(low) or math.isnan(high) or high < low:
+        raise InputError(f"the gain span must run from low to high, not {span!r}")
+    return low, high
+
+
 class RootLocus:
     """Roots of a characteristic polynomial D(s, K) as the gain K sweeps.
 
@@ -614,12 +626,13 @@ class RootLocus:
             return []
         digits = max(20, int(math.ceil(-math.log10(tolerance))) + 10)
         gains = [float(root.evalf(digits)) for root in polynomial.real_roots()]
-        low, high = span if span is not None else (-math.inf, math.inf)
+        low, high = _gain_span(span)
         return sorted({gain for gain in gains if low <= gain <= high})
 
     def meetings(self, span=None, tolerance=1e-9):
         """Gains where two poles meet on the real axis, with the double root there."""
         tolerance = _positive("the tolerance", tolerance)
+        _gain_span(span)
         found = []
         for gain in self._real_gains(sympy.discriminant(self.poly), span, tolerance):
             double = self._double_root(gain)
@@ -645,6 +658,7 @@ class RootLocus:
     def crossings(self, span=None, tolerance=1e-9):
         """Gains where a root crosses the imaginary axis, with w there and +1 where it enters the right half."""
         tolerance = _positive("the tolerance", tolerance)
+        _gain_span(span)
         omega = sympy.Symbol("w", positive=True)
         square = sympy.Symbol("u", positive=True)
         value = sympy.expand(self.poly.as_expr().subs(self.s, sympy.I * omega))
@@ -858,10 +872,12 @@ def fit_loop(loop, zeros, poles, iterations=30, tolerance=1e-3):
         raise InputError(f"the number of poles must be a whole number of 1 or more, not {poles!r}")
     if zeros > poles:
         raise InputError("the loop must be proper, with no more zeros than poles")
+    if isinstance(iterations, bool) or not isinstance(iterations, int) or iterations < 1:
+        raise InputError(f"the number of iterations must be a whole number of 1 or more, not {iterations!r}")
     tolerance = _positive("the fit tolerance", tolerance)
     response = _response("the loop", loop)
     unknowns = zeros + 1 + poles
-    if 2 * len(response.frequencies) < 2 * unknowns:
+    if len(response.frequencies) < unknowns:
         raise InputError(f"the loop has {len(response.frequencies)} samples, and a fit of {zeros} zeros and "
                          f"{poles} poles needs at least {unknowns}")
     values = response.values

@@ -371,6 +371,10 @@ def test_root_locus_rejects_bad_gains():
         locus.tracks([1.0, math.nan])
     with pytest.raises(InputError):
         locus.meetings(tolerance=0)
+    with pytest.raises(InputError, match="low to high"):
+        locus.crossings(span=(5, 1))
+    with pytest.raises(InputError, match="low, high"):
+        locus.meetings(span="all")
 
 
 # Negative resistance
@@ -652,6 +656,12 @@ def test_fit_rejects_bad_input(zeros, poles, count, message):
     frequencies = np.logspace(2.3, 5.7, count)
     with pytest.raises(InputError, match=message):
         theory.fit_loop((frequencies, wien_samples(3.1, TWO_PI * 5e3, frequencies)), zeros=zeros, poles=poles)
+
+
+def test_fit_rejects_bad_iterations():
+    frequencies = np.logspace(2.3, 5.7, 35)
+    with pytest.raises(InputError, match="iterations"):
+        theory.fit_loop((frequencies, wien_samples(3.1, TWO_PI * 5e3, frequencies)), 1, 2, iterations=0)
 
 
 def test_fit_needs_enough_samples():
