@@ -658,6 +658,19 @@ def test_fit_rejects_bad_input(zeros, poles, count, message):
         theory.fit_loop((frequencies, wien_samples(3.1, TWO_PI * 5e3, frequencies)), zeros=zeros, poles=poles)
 
 
+def test_fit_tolerance_just_past_the_error():
+    print("rational fit of a Wien bridge with one sample moved by 1e-4, against tolerances either side")
+    omega = TWO_PI * 5e3
+    frequencies = np.logspace(2.3, 5.7, 35)
+    values = wien_samples(3.1, omega, frequencies)
+    values[17] *= 1 + 1e-4
+    error = theory.fit_loop((frequencies, values), 1, 2).error
+    assert 1e-6 < error < 1e-4
+    assert theory.fit_loop((frequencies, values), 1, 2, tolerance=error * 1.01).error == pytest.approx(error)
+    with pytest.raises(UndecidedError, match="misses"):
+        theory.fit_loop((frequencies, values), 1, 2, tolerance=error * 0.99)
+
+
 def test_fit_rejects_bad_iterations():
     frequencies = np.logspace(2.3, 5.7, 35)
     with pytest.raises(InputError, match="iterations"):
