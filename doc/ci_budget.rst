@@ -17,6 +17,19 @@ Measured runs
      - 8
      - 2 min 1 s
      - 3 min 53 s
+   * - ``bash .ci/run`` on a clean clone with ``HOME`` empty, after the oscillation checks (196 tests)
+     - 8
+     - 1 min 18 s
+     - 2 min 9 s
+   * - ``pytest tests`` (196 tests)
+     - 2
+     - 40 s
+     - 56 s
+   * - the oscillation checks' tests alone (``test_theory``, ``test_wien_network``,
+       ``test_relaxation_deck``, ``test_saturation``, 148 tests)
+     - 2
+     - 17 s
+     - 17 s
    * - ``signoff run signoff/relax_osc.toml`` (DRC, LVS and extraction of ``beta_bias``, no bench)
      - 8
      - 9.0 s
@@ -34,7 +47,7 @@ Measured runs
      - 206 s
      - 403 s
 
-The configuration that CI runs has no bench yet, so the whole of its ``signoff run`` is the DRC of one cell, and two cores cost little. To measure how signoff spreads simulations, a scratch copy of the project (not committed) was given a ``freq`` bench that instantiates the extracted ``beta_bias`` and runs a 60 us power-up transient. The freq rows then ran it 58 times (18 corners and 40 Monte Carlo samples at ``tt``). Each run took about 7 s of CPU on two cores, most of which is ngspice reading the kit's combined model library.
+The oscillation checks add 148 tests. The 121 of ``test_theory`` are pure Python and take 6.0 s on two cores. The other 27 make six ngspice runs (the Wien sweep, the ideal relaxation deck and its dead copy, two operating points of kit devices and one circuit without them) and take 11.6 s. The configuration that CI runs has no bench yet, so the whole of its ``signoff run`` is the DRC of one cell, and two cores cost little. To measure how signoff spreads simulations, a scratch copy of the project (not committed) was given a ``freq`` bench that instantiates the extracted ``beta_bias`` and runs a 60 us power-up transient. The freq rows then ran it 58 times (18 corners and 40 Monte Carlo samples at ``tt``). Each run took about 7 s of CPU on two cores, most of which is ngspice reading the kit's combined model library.
 
 Parallelism
 -----------
