@@ -261,7 +261,8 @@ def barkhausen(loop, span=None, points_per_decade=50, tolerance=1e-3):
                              "too far apart to follow it")
 
     logs = np.log10(frequencies)
-    magnitude = interpolate.CubicSpline(logs, np.log(np.abs(values)))
+    if response.function is None:
+        magnitude = interpolate.CubicSpline(logs, np.log(np.abs(values)))
     crossings = []
     for index in range(len(frequencies) - 1):
         lower, upper = sorted((phase[index], phase[index + 1]))
@@ -626,13 +627,13 @@ class RootLocus:
             return []
         digits = max(20, int(math.ceil(-math.log10(tolerance))) + 10)
         gains = [float(root.evalf(digits)) for root in polynomial.real_roots()]
-        low, high = _gain_span(span)
+        low, high = span
         return sorted({gain for gain in gains if low <= gain <= high})
 
     def meetings(self, span=None, tolerance=1e-9):
         """Gains where two poles meet on the real axis, with the double root there."""
         tolerance = _positive("the tolerance", tolerance)
-        _gain_span(span)
+        span = _gain_span(span)
         found = []
         for gain in self._real_gains(sympy.discriminant(self.poly), span, tolerance):
             double = self._double_root(gain)
@@ -646,19 +647,14 @@ class RootLocus:
             coefficients = [mpmath.mpf(value.evalf(45)) for value in self._exact(gain)]
             derivative = [coefficient * (len(coefficients) - 1 - index)
                           for index, coefficient in enumerate(coefficients[:-1])]
-            if len(derivative) == 1:
-                candidates = [mpmath.mpf(0)] if coefficients[-1] == 0 else []
-            else:
-                candidates = mpmath.polyroots(derivative, maxsteps=400, extraprec=80)
-            if not candidates:
-                raise UndecidedError(f"no double root was found at gain {gain:g}")
+            candidates = mpmath.polyroots(derivative, maxsteps=400, extraprec=80)
             best = min(candidates, key=lambda root: abs(mpmath.polyval(coefficients, root)))
             return complex(best)
 
     def crossings(self, span=None, tolerance=1e-9):
         """Gains where a root crosses the imaginary axis, with w there and +1 where it enters the right half."""
         tolerance = _positive("the tolerance", tolerance)
-        _gain_span(span)
+        span = _gain_span(span)
         omega = sympy.Symbol("w", positive=True)
         square = sympy.Symbol("u", positive=True)
         value = sympy.expand(self.poly.as_expr().subs(self.s, sympy.I * omega))
@@ -847,16 +843,18 @@ class Fit:
     def __call__(self, s):
         return np.polyval(self.numerator, s) / np.polyval(self.denominator, s)
 
+    def _padded(self):
+        """The numerator with leading zeros up to the degree of the denominator."""
+        return [0.0] * (len(self.denominator) - len(self.numerator)) + list(self.numerator)
+
     def characteristic(self, gain=1.0):
         """Closed-loop characteristic polynomial D - gain N, from 1 - gain L(s) = 0."""
         gain = _real("the gain", gain)
-        numerator = [0.0] * (len(self.denominator) - len(self.numerator)) + list(self.numerator)
-        return tuple(denominator - gain * value for denominator, value in zip(self.denominator, numerator))
+        return tuple(denominator - gain * value for denominator, value in zip(self.denominator, self._padded()))
 
     def locus(self):
         """The root locus of 1 - K L(s) = 0 in the loop's gain K."""
-        numerator = [0.0] * (len(self.denominator) - len(self.numerator)) + list(self.numerator)
-        return RootLocus.affine(self.denominator, [-value for value in numerator])
+        return RootLocus.affine(self.denominator, [-value for value in self._padded()])
 
 
 def fit_loop(loop, zeros, poles, iterations=30, tolerance=1e-3):
