@@ -36,6 +36,34 @@ def show_bias(cell, report):
         print(f"| {name} | {value} |")
 
 
+def show_comparator(cell, report):
+    crossing = report["crossing"]
+    print("comparator")
+    print()
+    print("| quantity | value |")
+    print("| --- | --- |")
+    rows = [
+        ("tail", f"{cell['tail']['count']} copies of the {cell['tail']['w']:g}/{cell['tail']['l']:g} um pbias diode, "
+                 f"{cell['tail_na']:.0f} nA"),
+        ("pair unit W/L, units per side", f"{cell['pair']['w']:g}/{cell['pair']['l']:g} um, {cell['pair']['count']}"),
+        ("load unit W/L, units per side", f"{cell['load']['w']:g}/{cell['load']['l']:g} um, {cell['load']['count']}"),
+        ("second stage", f"{cell['second']['w']:g}/{cell['second']['l']:g} um against {cell['second_source']['count']} pbias "
+                         + ("copy" if cell["second_source"]["count"] == 1 else "copies")),
+        ("inverter W/L", f"{cell['inverter']['wp']:g} and {cell['inverter']['wn']:g}/{cell['inverter']['l']:g} um"),
+        ("widths tried, least input range", ", ".join(f"{width:g} um {margin:.3f} V" for width, margin in report["widths"])),
+    ]
+    for name, value in rows:
+        print(f"| {name} | {value} |")
+    print()
+    print(f"Input range at {crossing['temp']:g} C, {crossing['vdd']:g} V with vhigh at {crossing['vhigh']:g} V "
+          f"and {crossing['pair_current'] * 1e9:.1f} nA in each pair unit")
+    print()
+    print("| process | V_SG pair (V) | V_SDsat tail (V) | input range (V) |")
+    print("| --- | --- | --- | --- |")
+    for row in report["rows"]:
+        print(f"| {row['process']} | {row['vsg_pair']:.3f} | {row['vdsat_tail']:.3f} | {row['margin']:.3f} |")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="abiwake", description="Sizing of the start-up clock")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -49,10 +77,13 @@ def main(argv=None):
         specification = spec.load(arguments.spec)
         cell, report = sizing.size_bias(specification, folder=Path(arguments.cache))
         show_bias(cell, report)
+        comparator, comparator_report = sizing.size_comparator(specification, cell, folder=Path(arguments.cache))
+        print()
+        show_comparator(comparator, comparator_report)
         if arguments.write:
             path = Path(arguments.write)
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(sizes.dumps({"beta_bias": cell}))
+            path.write_text(sizes.dumps({"beta_bias": cell, "comparator": comparator}))
             print(f"\nwrote {path}")
     except AbiwakeError as error:
         print(f"abiwake: {error}", file=sys.stderr)

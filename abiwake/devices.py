@@ -172,6 +172,30 @@ def pmos_output(w, l, vsg, vdd, kit="sky130", process="tt", temp=27.0, folder=CA
     return _cached("pmos_output", deck, compute, folder)
 
 
+def pmos_copy_saturation(w, l, current, vsd, vdd, kit="sky130", process="tt", temp=27.0, folder=CACHE):
+    """vdsat of a pfet_g5v0d10v5 copy at source-drain voltage vsd, gated by a diode unit that carries current."""
+    if not 0 < vsd <= vdd:
+        raise ToolError(f"the copy's source-drain voltage {vsd} V must lie between 0 and VDD ({vdd} V)")
+    deck = (_header("pfet_g5v0d10v5 copy of a diode unit", kit, process, temp)
+            + f"vdd vdd 0 {vdd}\nib g 0 {current:.6g}\nvd d 0 {vdd - vsd:.4f}\n"
+            + f"x1 g g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}\n"
+            + f"x2 d g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}\n"
+            + f".nodeset v(g)={vdd - 1.0:.3f}\n"
+            + ".control\nset num_threads=1\nop\n"
+            + "let vdsat = @m.x2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]\necho vdsat = $&vdsat\n"
+            + "let vsg = v(vdd) - v(g)\necho vsg = $&vsg\n"
+            + "let copy = -i(vd)\necho copy = $&copy\n.endc\n.end\n")
+
+    def compute(run_folder):
+        printed = ngspice.run(deck, run_folder, "copy")
+        for name in ("vdsat", "vsg", "copy"):
+            if name not in printed:
+                raise ToolError(f"the PMOS copy run printed no {name}")
+        return {"current": current, "vsd": vsd, **{name: printed[name] for name in ("vdsat", "vsg", "copy")}}
+
+    return _cached("pmos_copy", deck, compute, folder)
+
+
 def voltage_at(voltages, currents, current):
     """Voltage at which a monotonic current curve reaches the given current (log interpolation)."""
     voltages, currents = np.asarray(voltages, float), np.asarray(currents, float)

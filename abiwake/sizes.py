@@ -17,6 +17,10 @@ REQUIRED = {
         "startup_injector": ("w", "l"), "rb": ("model", "w", "l", "count"),
         "string": ("model", "w", "l", "r1_count", "r2_count"), "decap": ("w", "l"),
     },
+    "comparator": {
+        "tail": ("w", "l", "count"), "pair": ("w", "l", "count"), "load": ("w", "l", "count"),
+        "second": ("w", "l"), "second_source": ("w", "l", "count"), "inverter": ("wp", "wn", "l"),
+    },
 }
 
 

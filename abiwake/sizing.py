@@ -1,4 +1,4 @@
-"""Bias sizing"""
+"""Cell sizing"""
 
 import dataclasses
 import math
@@ -7,6 +7,7 @@ import numpy as np
 
 from . import devices
 from .errors import InputError, ToolError
+from .spec import PROCESSES
 
 
 @dataclasses.dataclass(frozen=True)
@@ -155,4 +156,95 @@ def size_bias(spec, targets=BiasTargets(), corner="tt", folder=devices.CACHE):
         "strip_ohms": strip_ohms, "r_1": strip_ohms * count_1, "r_2": strip_ohms * count_2,
         "decap_f": decap, "settle_s": settle,
     }
+    return sizes, report
+
+
+# Comparator
+
+@dataclasses.dataclass(frozen=True)
+class ComparatorTargets:
+    tail: float = 300e-9
+    pair_widths: tuple = (4.0, 5.0, 6.0, 8.0, 10.0)
+    pair_l: float = 1.0
+    pair_count: int = 2
+    load_w: float = 1.0
+    load_l: float = 4.0
+    load_count: int = 2
+    second_w: float = 0.42
+    second_l: float = 1.0
+    inverter_wp: float = 0.42
+    inverter_wn: float = 0.42
+    inverter_l: float = 4.0
+    crossing_temp: float = 85.0
+    crossing_vdd: float = 2.5
+    crossing_vhigh: float = 1.25
+    hot_ratio: float = 1.38
+    headroom_min: float = 0.1
+    unit_width_min: float = 3.4
+
+
+def input_range(vdd, vhigh, vsg_pair, vdsat_tail):
+    """Room left above the tail's saturation voltage with both inputs at vhigh: VDD - vhigh - V_SG - V_SD(tail)."""
+    return vdd - vhigh - vsg_pair - vdsat_tail
+
+
+def size_comparator(spec, bias, targets=ComparatorTargets(), folder=devices.CACHE):
+    """Sizes the comparator from the bias cell's unit current and mirror device."""
+    kit = spec.kit
+    unit = bias["mirror"]
+    i_b = bias["i_b_na"] * 1e-9
+    if min(targets.pair_widths) < targets.unit_width_min:
+        raise InputError(f"a pair unit narrower than {targets.unit_width_min} um is on the width ladder")
+
+    # Count the tail and second-stage copies of the pbias diode
+    tail_count = round(targets.tail / i_b)
+    if tail_count < 1:
+        raise InputError(f"a tail of {targets.tail * 1e9:.0f} nA is less than one {i_b * 1e9:.0f} nA unit")
+    shares = 2 * targets.load_count
+    if tail_count % shares:
+        raise ToolError(f"{tail_count} tail units do not split evenly over {shares} load units, "
+                        "so no whole number of second-stage units matches one load unit")
+    second_count = tail_count // shares
+
+    # Read the pair and the tail at every MOS corner of the hot, low-supply crossing
+    hot_unit = i_b * targets.hot_ratio
+    per_pair_unit = hot_unit * tail_count / (2 * targets.pair_count)
+    vdd, temp, vhigh = targets.crossing_vdd, targets.crossing_temp, targets.crossing_vhigh
+    processes = list(PROCESSES)
+    tails = devices.parallel([
+        lambda process=process: devices.pmos_copy_saturation(unit["w"], unit["l"], hot_unit, 0.5, vdd, kit, process,
+                                                             temp, folder)
+        for process in processes])
+    crossing = []
+    for width in targets.pair_widths:
+        diodes = devices.parallel([
+            lambda process=process: devices.pmos_diode(width, targets.pair_l, vdd, kit, process, temp, folder)
+            for process in processes])
+        rows = []
+        for process, diode, tail in zip(processes, diodes, tails):
+            vsg = devices.voltage_at(diode["vsg"], diode["id"], per_pair_unit)
+            rows.append({"process": process, "vsg_pair": vsg, "vdsat_tail": tail["vdsat"],
+                         "margin": input_range(vdd, vhigh, vsg, tail["vdsat"])})
+        crossing.append((width, rows))
+        if min(row["margin"] for row in rows) >= targets.headroom_min:
+            break
+    else:
+        worst = min(crossing[-1][1], key=lambda row: row["margin"])
+        raise ToolError(f"no pair width up to {targets.pair_widths[-1]:g} um keeps {targets.headroom_min:g} V of input "
+                        f"range at {worst['process']}, {temp:g} C, {vdd:g} V ({worst['margin']:.3f} V)")
+    pair_w, rows = crossing[-1]
+
+    sizes = {
+        "i_b_na": bias["i_b_na"], "tail_na": round(tail_count * bias["i_b_na"], 3),
+        "tail": {"w": unit["w"], "l": unit["l"], "count": tail_count},
+        "pair": {"w": pair_w, "l": targets.pair_l, "count": targets.pair_count},
+        "load": {"w": targets.load_w, "l": targets.load_l, "count": targets.load_count},
+        "second": {"w": targets.second_w, "l": targets.second_l},
+        "second_source": {"w": unit["w"], "l": unit["l"], "count": second_count},
+        "inverter": {"wp": targets.inverter_wp, "wn": targets.inverter_wn, "l": targets.inverter_l},
+    }
+    report = {"crossing": {"vdd": vdd, "temp": temp, "vhigh": vhigh, "unit_current": hot_unit,
+                           "pair_current": per_pair_unit},
+              "widths": [(width, min(row["margin"] for row in rows)) for width, rows in crossing],
+              "rows": rows}
     return sizes, report

@@ -223,3 +223,59 @@ def test_netlist_without_xschem(rendered, monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ToolError, match="xschem is not on the PATH"):
         netlist(rendered)
+
+
+# Comparator
+
+def expected_comparator(sizes):
+    """Devices of the comparator as (pins, model, sizes) keyed by netlist name, and the order of its two rows."""
+    cell = sizes["comparator"]
+    devices = {}
+
+    def mos(name, model, pins, part):
+        devices[name] = (pins, model, {"W": part["w"], "L": part["l"], "nf": 1, "m": 1})
+
+    for index in range(1, cell["tail"]["count"] + 1):
+        mos(f"XMT{index}", PFET, ("tail", "pbias", "VDD", "VDD"), cell["tail"])
+    count = cell["pair"]["count"]
+    for index in range(1, count + 1):
+        mos(f"XMPA{index}", PFET, ("mirror", "inp", "tail", "tail"), cell["pair"])
+        mos(f"XMPB{index}", PFET, ("first", "inn", "tail", "tail"), cell["pair"])
+        mos(f"XMNA{index}", NFET, ("mirror", "mirror", "VSS", "VSS"), cell["load"])
+        mos(f"XMNB{index}", NFET, ("first", "mirror", "VSS", "VSS"), cell["load"])
+    for index in (1, 2):
+        mos(f"XMPD{index}", PFET, ("tail",) * 4, cell["pair"])
+        mos(f"XMND{index}", NFET, ("VSS",) * 4, cell["load"])
+    for index in range(1, cell["second_source"]["count"] + 1):
+        mos(f"XMPS{index}", PFET, ("second", "pbias", "VDD", "VDD"), cell["second_source"])
+    mos("XMNS", NFET, ("second", "first", "VSS", "VSS"), cell["second"])
+    inverter = cell["inverter"]
+    mos("XMPI", PFET, ("out", "second", "VDD", "VDD"), {"w": inverter["wp"], "l": inverter["l"]})
+    mos("XMNI", NFET, ("out", "second", "VSS", "VSS"), {"w": inverter["wn"], "l": inverter["l"]})
+    return devices
+
+
+def test_comparator_netlist(tmp_path):
+    print("rendering and netlisting the comparator")
+    result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "comparator", "--output-dir", str(tmp_path),
+                             "--netlist"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    ports, devices = netlist_devices(tmp_path / "comparator.spice")
+    expected = expected_comparator(tomllib.loads(SIZES.read_text()))
+    assert ports == ["comparator", "VDD", "VSS", "pbias", "inp", "inn", "out"]
+    assert sorted(devices) == sorted(expected)
+    for name, (pins, model, sizes) in expected.items():
+        assert devices[name][:2] == (pins, model), name
+        assert devices[name][2] == pytest.approx(sizes), name
+
+    # Check the rows read dummy, A, B, B, A, dummy from left to right
+    print("checking the common-centroid order of the pair and the load")
+    placed = {}
+    for line in (tmp_path / "comparator.sch").read_text().splitlines():
+        match = re.match(r"C \{sky130_fd_pr/\S+\.sym\} (\S+) (\S+) .*name=(\S+)", line)
+        if match:
+            placed[match[3]] = (float(match[2]), float(match[1]))
+    for prefix in ("MP", "MN"):
+        row = [name for name in placed if re.fullmatch(prefix + r"[ABD]\d", name)]
+        order = "".join(name[2] for name in sorted(row, key=lambda name: placed[name][1]))
+        assert order == "DABBAD", (prefix, order)
