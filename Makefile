@@ -4,9 +4,9 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := beta_bias
+CELLS := beta_bias comparator
 
-.PHONY: all venv size sizes resize render schematic layout extract celltest test signoff check clean
+.PHONY: all venv size sizes resize render schematic layout extract celltest characterise eighth test signoff check clean
 
 all: size
 
@@ -46,7 +46,7 @@ schematic: venv
 layout: venv
 	@mkdir -p build/layout
 	for cell in $(CELLS); do \
-	  $(PY) layout/$$cell.py build/layout/$$cell.tcl || exit 1; \
+	  $(PY) layout/$$cell.py build/layout/$$cell.tcl design/sizes.toml || exit 1; \
 	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.log 2>&1) || { tail -20 build/layout/$$cell.log; exit 1; }; \
 	  test -s build/layout/$$cell.gds || { echo "magic wrote no GDS of $$cell"; tail -20 build/layout/$$cell.log; exit 1; }; \
 	  ! grep "PLACE-MISMATCH" build/layout/$$cell.log || exit 1; \
@@ -60,13 +60,39 @@ extract: schematic layout
 celltest: extract
 	$(PY) -m abiwake.celltest beta_bias build/extracted/beta_bias.spice
 
+# Characterise the comparator's delay, offset and input range on its extraction
+characterise: extract
+	$(PY) -m abiwake.comparator build/extracted/comparator.spice
+
+# Run the one-eighth cut of the input pairs on the schematics and on the extraction, outside CI
+# The schematics lack the layout's wiring and miss the delay budget, and the cut may break other limits,
+# so only a run that could not measure stops the target.
+eighth: characterise
+	rm -rf build/eighth && mkdir -p build/eighth/design build/eighth/project
+	cp design/sizes.toml build/eighth/design/
+	patch -s -d build/eighth -p1 < tests/faults/comparator_eighth.patch
+	$(PY) -m abiwake.schematic --output-dir build/eighth/base --netlist comparator beta_bias
+	$(PY) -m abiwake.schematic --sizes build/eighth/design/sizes.toml --output-dir build/eighth/schematic --netlist comparator
+	$(PY) -m abiwake.comparator build/eighth/base/comparator.spice --bias build/eighth/base/beta_bias.spice \
+	  --folder build/eighth/runs/design --table build/eighth/design; \
+	  status=$$?; [ $$status -le 1 ] || exit $$status
+	$(PY) -m abiwake.comparator build/eighth/schematic/comparator.spice --bias build/eighth/base/beta_bias.spice \
+	  --folder build/eighth/runs/cut --table build/eighth/cut --against build/eighth/design.json; \
+	  status=$$?; [ $$status -le 1 ] || exit $$status
+	git ls-files -z --cached --others --exclude-standard | rsync -a --from0 --files-from=- ./ build/eighth/project/
+	patch -s -d build/eighth/project -p1 < tests/faults/comparator_eighth.patch
+	$(MAKE) -C build/eighth/project VENV=$(abspath $(VENV)) -o $(abspath $(VENV))/done schematic layout extract
+	$(PY) -m abiwake.comparator build/eighth/project/build/extracted/comparator.spice \
+	  --folder build/eighth/runs/extracted --table build/eighth/extracted --against build/comparator/delay.json; \
+	  status=$$?; [ $$status -le 1 ] || exit $$status
+
 test: venv
 	$(PY) -m pytest -q tests
 
 signoff: resize schematic layout
 	signoff run signoff/relax_osc.toml
 
-check: test celltest signoff
+check: test celltest characterise signoff
 
 clean:
 	rm -rf build

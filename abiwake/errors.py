@@ -15,3 +15,7 @@ class ToolError(AbiwakeError):
 
 class UndecidedError(AbiwakeError):
     """A check that could not reach a verdict on its input, which is never a pass."""
+
+
+class MeasureError(AbiwakeError):
+    """A waveform that lacks the event a measurement needs, such as a ramp that never crosses its threshold."""

@@ -1,0 +1,593 @@
+"""Comparator characterisation"""
+
+import argparse
+import dataclasses
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import celltest, devices, ngspice, spec, theory
+from .errors import AbiwakeError, InputError, MeasureError, ToolError
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+PORTS = ("VDD", "VSS", "pbias", "inp", "inn", "out")
+
+# Design ramp slopes (V/s) by temperature. The 27 C slope is that of the design centre. The cold and hot
+# ones follow I_B with the resistor's temperature coefficient, which ngspice drops (0.09 V/us at -40 C,
+# and 1.38 times the 27 C slope at 85 C).
+SLOPES = {-40.0: 0.09e6, 27.0: 0.13e6, 85.0: 0.18e6}
+SPAN = 0.15
+SETTLE = 1e-6
+STEP = 2e-9
+SWEEP = (-0.02, 0.02, 2e-5)
+LOAD = 5e-15
+
+DELAY_BUDGET = (230e-9, 300e-9)
+DESIGN_CENTRE = "tt"
+INPUT_RANGE_MIN = 0.1
+SATURATION_MIN = 0.1
+CROSSING = {"temp": 85.0, "vdd": 2.5, "vhigh": 1.25}
+
+# Nodeset guesses: the drop across R_B and the thresholds at 27 C, which follow absolute temperature, the
+# pair's V_SG and the mirror's V_GS
+NODESET_TEMP = 27.0
+NODESET_RB = 0.083
+NODESET_VHIGH = 1.05
+NODESET_VLOW = 0.35
+NODESET_VSG = 1.0
+NODESET_MIRROR = 0.8
+RAILS_AGREE = 0.01
+
+
+# Waveform measurements
+
+@dataclasses.dataclass(frozen=True)
+class Crossing:
+    time: float
+    rising: bool
+
+
+def _samples(name, times, values):
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise InputError(f"{name}: the samples must be two equal rows of at least two points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise InputError(f"{name}: the samples hold a value that is not a finite number")
+    if np.any(np.diff(times) <= 0):
+        raise InputError(f"{name}: the scale does not rise from sample to sample")
+    return times, values
+
+
+def crossings(times, values, level, name="waveform"):
+    """Every time the waveform passes the level, linearly interpolated, with its direction."""
+    times, values = _samples(name, times, values)
+    above = values >= level
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        first, second = values[index], values[index + 1]
+        share = (level - first) / (second - first)
+        found.append(Crossing(float(times[index] + share * (times[index + 1] - times[index])), bool(second > first)))
+    return found
+
+
+def delay(times, ramp, out, threshold, out_level, ramp_rising, out_rising, start=0.0):
+    """Time from the ramp's first crossing of threshold after start to the output's next crossing of out_level.
+
+    The output must cross in the given direction before the ramp crosses back, else the comparator did not
+    decide on that edge and the measurement fails.
+    """
+    edges = [edge for edge in crossings(times, ramp, threshold, "ramp") if edge.time > start]
+    direction = "rising" if ramp_rising else "falling"
+    wanted = [edge for edge in edges if edge.rising == ramp_rising]
+    if not wanted:
+        raise MeasureError(f"the ramp never crosses {threshold:g} V {direction} after {start * 1e6:g} us")
+    crossing = wanted[0]
+    later = [edge.time for edge in edges if edge.time > crossing.time]
+    limit = later[0] if later else math.inf
+    answers = [edge for edge in crossings(times, out, out_level, "output")
+               if crossing.time < edge.time < limit and edge.rising == out_rising]
+    if not answers:
+        sense = "rise" if out_rising else "fall"
+        raise MeasureError(f"the output does not {sense} through {out_level:g} V after the ramp crosses "
+                           f"{direction} at {crossing.time * 1e6:.3f} us")
+    return answers[0].time - crossing.time
+
+
+def trip(sweep, out, level, name="output"):
+    """Input of a DC sweep at which the output passes the level, which it must do exactly once."""
+    found = crossings(sweep, out, level, name)
+    if len(found) != 1:
+        raise MeasureError(f"the {name} crosses {level:g} V {len(found)} times in the sweep where once is due")
+    return found[0].time
+
+
+def mean(times, values, start, stop, name="current"):
+    """Time average of a waveform between start and stop (trapezoids)."""
+    times, values = _samples(name, times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise InputError(f"{name}: the window {start:g} to {stop:g} s lies outside the samples")
+    grid = np.concatenate(([start], times[(times > start) & (times < stop)], [stop]))
+    level = np.interp(grid, times, values)
+    return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def worst(rows, key, smallest=True):
+    """The row with the smallest (or greatest) figure under key."""
+    if not rows:
+        raise InputError("there is no row to pick the worst of")
+    values = [row[key] for row in rows]
+    if any(not isinstance(value, (int, float)) or not math.isfinite(value) for value in values):
+        raise InputError(f"a row's {key} is not a finite number")
+    pick = min if smallest else max
+    return pick(rows, key=lambda row: row[key])
+
+
+# Hand calculation
+
+def ramp_delay(i_tail, gm, slope, capacitance, swing):
+    """First-stage delay of a differential pair with a mirror load on an input ramp.
+
+    The pair steers I_tail tanh(gm v / I_tail) into the output node as the overdrive v = slope t grows, where gm
+    is the transconductance of one side. That is its gain-bandwidth response at small v and slewing at large
+    v. The node must move by swing, so I_tail (I_tail / (gm slope)) ln cosh(gm slope t / I_tail) = C swing is
+    solved for t.
+    """
+    for name, value in (("tail current", i_tail), ("transconductance", gm), ("slope", slope),
+                        ("capacitance", capacitance), ("swing", swing)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise InputError(f"the {name} must be a positive number, not {value!r}")
+    scale = i_tail / gm
+    target = capacitance * swing * slope / (i_tail * scale)
+
+    # Invert ln cosh(x) = target, using x - ln 2 where cosh overflows
+    x = math.acosh(math.exp(target)) if target < 300 else target + math.log(2)
+    return x * scale / slope
+
+
+# Netlist roles
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    instance: str
+    role: str
+    source: str
+    swapped: bool
+
+
+def roles(text, cell="comparator"):
+    """The devices that must stay saturated (tail, pair, load), with the net their source is meant to be on."""
+    ports, found = celltest.instances(text, cell)
+    missing = [port for port in PORTS if port not in ports]
+    if missing:
+        raise InputError(f"the subcircuit {cell} lacks the ports {', '.join(missing)}")
+    picked = []
+    for name, nodes, model in found:
+        if model not in (NFET, PFET) or len(nodes) != 4:
+            continue
+        drain, gate, source, _ = nodes
+        if drain == gate == source:
+            continue
+        if model == PFET and gate == "pbias" and {drain, source} == {"VDD", "tail"}:
+            role, meant = "tail", "VDD"
+        elif model == PFET and gate in ("inp", "inn") and "tail" in (drain, source):
+            role, meant = "pair", "tail"
+        elif model == NFET and gate == "mirror" and "VSS" in (drain, source) and {drain, source} & {"mirror", "first"}:
+            role, meant = "load", "VSS"
+        else:
+            continue
+        picked.append(Device(name, role, meant, swapped=source != meant))
+    counts = {role: sum(device.role == role for device in picked) for role in ("tail", "pair", "load")}
+    empty = [role for role, count in counts.items() if count == 0]
+    if empty:
+        raise InputError(f"{cell} has no {' or '.join(empty)} devices (the nets tail, mirror and first are needed)")
+    return picked
+
+
+def first_node(text, cell="comparator"):
+    """What loads the first-stage output: (instance, model, terminal) of each device on it, and wiring capacitance.
+
+    terminal is gate, drain or source as the netlist writes the device. Every capacitor of the netlist that
+    touches the node counts whole.
+    """
+    _, found = celltest.instances(text, cell)
+    terms, side = [], []
+    for name, nodes, model in found:
+        if model not in (NFET, PFET) or len(nodes) != 4 or nodes[0] == nodes[1] == nodes[2]:
+            continue
+        drain, gate, source, _ = nodes
+        for terminal, net in (("gate", gate), ("drain", drain), ("source", source)):
+            if net == "first":
+                terms.append((name, model, terminal))
+        if model == PFET and gate == "inn" and "first" in (drain, source):
+            side.append(name)
+    if not terms or not side:
+        raise InputError(f"{cell} has no first-stage node named first with the inn side of the pair on it")
+    wiring = 0.0
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0][0] in "cC" and len(words) >= 4 and "first" in words[1:3]:
+            try:
+                wiring += spice_number(words[3])
+            except ValueError:
+                raise InputError(f"the capacitor line {line.strip()!r} can't be read") from None
+    return terms, side, wiring
+
+
+def terminal_capacitance(terminal, values):
+    """Capacitance that one device terminal puts on its node, from the device's operating-point parameters.
+
+    BSIM4 gives cdd and css in the device's operating mode, which turns round when it runs reversed (vds below
+    zero), but capbd and capbs for the terminals as the netlist writes them.
+    """
+    if terminal == "gate":
+        return abs(values["cgg"])
+    reversed_mode = values["vds"] < 0
+    own, other = ("cdd", "css") if terminal == "drain" else ("css", "cdd")
+    junction = "capbd" if terminal == "drain" else "capbs"
+    return abs(values[other if reversed_mode else own]) + abs(values[junction])
+
+
+PARAMETERS = {"gate": ("cgg",), "drain": ("cdd", "css", "capbd", "vds"), "source": ("cdd", "css", "capbs", "vds")}
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(word):
+    """A SPICE number such as 1.2e-15, 1.2f or 3meg."""
+    word = word.lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if word.endswith(suffix):
+            return float(word[:-len(suffix)]) * SUFFIXES[suffix]
+    return float(word)
+
+
+# Bench
+
+def slope_at(temp):
+    if float(temp) not in SLOPES:
+        raise InputError(f"no design ramp slope is given at {temp:g} C (known: {', '.join(f'{t:g}' for t in SLOPES)})")
+    return SLOPES[float(temp)]
+
+
+def schedule(slope):
+    """Times of the sweep's corners: down to -SPAN, up through the threshold to +SPAN, back down, then hold."""
+    leg = SPAN / slope
+    return {"down": leg, "rising": 2 * leg, "up": 3 * leg, "falling": 4 * leg, "end": 5 * leg, "stop": 5 * leg + SETTLE}
+
+
+def nodeset(corner, threshold=None):
+    """Starting guesses near the live point of the bias and of both comparators at balance.
+
+    The bias lines alone are not enough. From the schematic at ss_cold_2v5 with rb left at zero, Newton steps
+    the body of an R_B strip into a power that ngspice can't evaluate before gmin stepping recovers, and that
+    error voids the run.
+    """
+    scale = (corner.temp + 273.15) / (NODESET_TEMP + 273.15)
+    upper = threshold if threshold is not None else NODESET_VHIGH * scale
+    lower = NODESET_VLOW * scale
+    guesses = {"pbias": corner.vdd - 1.1, "nbias": 0.65, "xbias.rb": NODESET_RB * scale,
+               "vhigh": NODESET_VHIGH * scale, "vlow": lower,
+               "xupper.tail": upper + NODESET_VSG, "xlower.tail": lower + NODESET_VSG}
+    for side in ("upper", "lower"):
+        guesses.update({f"x{side}.mirror": NODESET_MIRROR, f"x{side}.first": NODESET_MIRROR,
+                        f"x{side}.second": corner.vdd / 2, f"out_{side}": corner.vdd / 2})
+    return ".nodeset " + " ".join(f"v({node})={value:.3f}" for node, value in guesses.items())
+
+
+def deck(comparator, bias, corner, kit, slope, threshold=None):
+    """The bench: two comparators on one beta_bias, wired as the block wires them, each on its own ramp.
+
+    The upper one has the ramp on inp against vhigh, the lower one vlow on inp against the ramp on inn. Both
+    ramps are the threshold plus one swept source, so both inputs sit exactly at their threshold at the
+    operating point. With threshold, the upper comparator compares against a held source instead of vhigh.
+    """
+    times = schedule(slope)
+    upper = "vhigh" if threshold is None else "held"
+    lines = [f"* comparator characterisation at {corner.name}", ngspice.library(kit, corner.process),
+             f".include {Path(bias).resolve()}", f".include {Path(comparator).resolve()}",
+             f".temp {corner.temp:g}", ".option gmin=1e-15",
+             f"vdd vdd 0 {corner.vdd:g}", "vsupply_upper vdd vdd_upper 0", "vsupply_lower vdd vdd_lower 0",
+             "xbias vdd 0 pbias nbias vhigh vlow beta_bias",
+             nodeset(corner, threshold),
+             f"vsweep sweep 0 dc 0 pwl(0 0 {times['down']:.6g} {-SPAN} {times['up']:.6g} {SPAN} "
+             f"{times['end']:.6g} {-SPAN})",
+             f"eupper ramp_upper {upper} sweep 0 1", "elower ramp_lower vlow sweep 0 1",
+             f"xupper vdd_upper 0 pbias ramp_upper {upper} out_upper comparator",
+             "xlower vdd_lower 0 pbias vlow ramp_lower out_lower comparator",
+             f"cupper out_upper 0 {LOAD:g}", f"clower out_lower 0 {LOAD:g}"]
+    if threshold is not None:
+        lines.append(f"vheld held 0 {threshold:g}")
+    return "\n".join(lines) + "\n"
+
+
+def control(picked, transient, slope, loading=None):
+    """Lines after the operating point: currents and node voltages, the offset sweep and the ramp transient."""
+    lines = []
+    if loading is not None:
+        terms, side, _ = loading
+        for number, (instance, model, terminal) in enumerate(terms):
+            for parameter in PARAMETERS[terminal]:
+                lines += [f"let load_{number}_{parameter} = @m.xupper.{instance.lower()}.m{model}[{parameter}]",
+                          f"echo load_{number}_{parameter} = $&load_{number}_{parameter}"]
+        lines.append("let side_gm = 0")
+        for instance in side:
+            lines.append(f"let side_gm = side_gm + abs(@m.xupper.{instance.lower()}.m{PFET}[gm])")
+        lines.append("echo side_gm = $&side_gm")
+    for side in ("upper", "lower"):
+        tails = " + ".join(f"abs(@m.x{side}.{device.instance.lower()}.m{PFET}[id])"
+                           for device in picked if device.role == "tail")
+        lines += [f"let {side}_tail = ({tails})", f"echo {side}_tail = $&{side}_tail",
+                  f"let {side}_node = v(x{side}.tail)", f"echo {side}_tail_node = $&{side}_node",
+                  f"let {side}_mirror = v(x{side}.mirror)", f"echo {side}_mirror = $&{side}_mirror",
+                  f"let {side}_supply = i(vsupply_{side})", f"echo {side}_supply = $&{side}_supply"]
+    for node in ("pbias", "vhigh", "vlow", "ramp_upper"):
+        lines += [f"let node_{node} = v({node})", f"echo {node} = $&node_{node}"]
+    if not transient:
+        return lines
+    times = schedule(slope)
+    start, stop, step = SWEEP
+    lines += [f"dc vsweep {start:g} {stop:g} {step:g}", "wrdata offset.txt v(out_upper) v(out_lower)",
+              f"tran {STEP / 2:g} {times['stop']:.6g} 0 {STEP:g}",
+              "let draw_upper = i(vsupply_upper)", "let draw_lower = i(vsupply_lower)",
+              "wrdata ramp.txt v(sweep) v(out_upper) v(out_lower) draw_upper draw_lower v(pbias) v(vhigh) v(vlow)"]
+    return lines
+
+
+def _figure(printed, name, where):
+    if name not in printed:
+        raise ToolError(f"the bench at {where} printed no {name}")
+    return printed[name]
+
+
+def _margins(voltages, picked, side):
+    """Forward (vds, vdsat) of each saturated device, turned where extraction swapped drain and source."""
+    points = {}
+    for device in picked:
+        vds, vdsat = voltages[f"x{side}.{device.instance}"]
+        points[f"{side}.{device.role}.{device.instance}"] = (-vds if device.swapped else vds, vdsat)
+    return points
+
+
+def measure(folder, corner, picked, printed, voltages, slope):
+    """Figures of one corner from the operating point, the offset sweep and the ramp transient."""
+    where = corner.name
+    vdd = corner.vdd
+    sweep, rows = columns(Path(folder) / "offset.txt", 2)
+    offset_upper = trip(sweep, [row[0] for row in rows], vdd / 2, "upper output")
+    offset_lower = -trip(sweep, [row[1] for row in rows], vdd / 2, "lower output")
+
+    # Check that the transient starts where the operating point lies
+    times, rows = columns(Path(folder) / "ramp.txt", 8)
+    for column, node in ((5, "pbias"), (6, "vhigh"), (7, "vlow")):
+        if abs(rows[0][column] - printed[node]) > RAILS_AGREE:
+            raise ToolError(f"the transient at {where} starts with {node} at {rows[0][column]:.4f} V, away from "
+                            f"the operating point's {printed[node]:.4f} V")
+
+    sweep_wave = [row[0] for row in rows]
+    upper, lower = [row[1] for row in rows], [row[2] for row in rows]
+    times_at = schedule(slope)
+    start = times_at["down"]
+    figures = {
+        "t_dh_ns": delay(times, sweep_wave, upper, 0.0, vdd / 2, True, True, start) * 1e9,
+        "upper_release_ns": delay(times, sweep_wave, upper, 0.0, vdd / 2, False, False, start) * 1e9,
+        "t_dl_ns": delay(times, sweep_wave, lower, 0.0, vdd / 2, False, True, start) * 1e9,
+        "lower_release_ns": delay(times, sweep_wave, lower, 0.0, vdd / 2, True, False, start) * 1e9,
+        "offset_upper_mv": offset_upper * 1e3, "offset_lower_mv": offset_lower * 1e3,
+        "upper_supply_na": mean(times, [row[3] for row in rows], start, times_at["end"]) * 1e9,
+        "lower_supply_na": mean(times, [row[4] for row in rows], start, times_at["end"]) * 1e9,
+    }
+    return figures
+
+
+def columns(path, count):
+    """The scale and the value rows of a wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ToolError(f"{path}: ngspice wrote no data")
+    rows = ngspice.read_table(path, count)
+    scale = [float(line.split()[0]) for line in path.read_text().splitlines() if line.strip()]
+    return scale, rows
+
+
+def operating(printed, voltages, picked, corner, threshold):
+    """Input range and saturation figures at the operating point, with both inputs at their threshold."""
+    where = corner.name
+    upper_threshold = threshold if threshold is not None else _figure(printed, "vhigh", where)
+    node = _figure(printed, "upper_tail_node", where)
+    vdsat_tail = max(vdsat for name, (vds, vdsat) in _margins(voltages, picked, "upper").items() if ".tail." in name)
+    vsg = node - upper_threshold
+    vsd_tail = corner.vdd - node
+    points = {"upper": _margins(voltages, picked, "upper"), "lower": _margins(voltages, picked, "lower")}
+    flat = {"held": {**points["upper"], **points["lower"]}}
+    region = theory.operating_region(flat, list(flat["held"]), SATURATION_MIN)
+    return {
+        "i_b_na": _figure(printed, "upper_tail", where) / sum(device.role == "tail" for device in picked) * 1e9,
+        "tail_na": _figure(printed, "upper_tail", where) * 1e9,
+        "vhigh": _figure(printed, "vhigh", where), "vlow": _figure(printed, "vlow", where),
+        "threshold": upper_threshold, "vsg_pair": vsg, "vsd_tail": vsd_tail, "vdsat_tail": vdsat_tail,
+        "input_range": vsd_tail - vdsat_tail,
+        "saturation_margin": region.worst.margin, "saturation_device": region.worst.device,
+        "first_swing": _figure(printed, "upper_mirror", where),
+    }
+
+
+def characterise(comparator, bias, corner, kit, folder, picked, threshold=None, transient=True):
+    """One corner: the operating point with its rails check, then the offset sweep and the ramp transient."""
+    folder = Path(folder)
+    slope = slope_at(corner.temp) if transient else SLOPES[27.0]
+    circuit = deck(comparator, bias, corner, kit, slope, threshold)
+    wanted = {f"x{side}.{device.instance}": (PFET if device.role != "load" else NFET)
+              for side in ("upper", "lower") for device in picked}
+    for stale in ("offset.txt", "ramp.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    loading = first_node(Path(comparator).read_text()) if transient else None
+    voltages = ngspice.saturation_voltages(circuit, folder, "bench", wanted, rails=(0.0, corner.vdd),
+                                           commands=control(picked, transient, slope, loading))
+    printed = ngspice.figures((folder / "bench.log").read_text())
+    figures = {"corner": corner.name, "process": corner.process, "temp": corner.temp, "vdd": corner.vdd,
+               "slope_v_per_us": slope / 1e6 if transient else None}
+    figures.update(operating(printed, voltages, picked, corner, threshold))
+    if transient:
+        figures.update(measure(folder, corner, picked, printed, voltages, slope))
+
+        # Estimate the decision delay by hand from the first node's load at the operating point
+        capacitance = loading[2]
+        for number, (_, _, terminal) in enumerate(loading[0]):
+            values = {parameter: _figure(printed, f"load_{number}_{parameter}", corner.name)
+                      for parameter in PARAMETERS[terminal]}
+            capacitance += terminal_capacitance(terminal, values)
+        gm = _figure(printed, "side_gm", corner.name)
+        figures.update({"first_ff": capacitance * 1e15, "side_gm_us": gm * 1e6,
+                        "t_d_hand_ns": ramp_delay(figures["tail_na"] * 1e-9, gm, slope, capacitance,
+                                                  figures["first_swing"]) * 1e9})
+    return figures
+
+
+def crossing_corners():
+    return [spec.Corner(f"{process}_hot_2v5", process, CROSSING["vdd"], CROSSING["temp"]) for process in spec.PROCESSES]
+
+
+def run(comparator, bias, specification, folder, corners=None):
+    """Characterises every named corner of the specification and the five hot, low-supply crossings."""
+    comparator, bias = Path(comparator), Path(bias)
+    for path, what in ((comparator, "comparator"), (bias, "beta_bias")):
+        if not path.is_file():
+            raise InputError(f"{path}: the netlist of {what} is missing (run `make extract`)")
+    picked = roles(comparator.read_text())
+    chosen = [specification.corner(name) for name in corners] if corners else list(specification.corners)
+    jobs = [lambda corner=corner: characterise(comparator, bias, corner, specification.kit,
+                                               Path(folder) / corner.name, picked)
+            for corner in chosen]
+    jobs += [lambda corner=corner: characterise(comparator, bias, corner, specification.kit,
+                                                Path(folder) / corner.name, picked, CROSSING["vhigh"], False)
+             for corner in crossing_corners()]
+    results = devices.parallel(jobs)
+    return results[:len(chosen)], results[len(chosen):]
+
+
+def judge(rows, crossings_rows):
+    """Faults of the table: input range and saturation everywhere, and the delay budget at the design centre."""
+    faults = []
+    for row in rows + crossings_rows:
+        if not row["input_range"] >= INPUT_RANGE_MIN:
+            faults.append(f"{row['corner']}: the input range is {row['input_range']:.3f} V, below {INPUT_RANGE_MIN:g} V")
+        if not row["saturation_margin"] >= SATURATION_MIN:
+            faults.append(f"{row['corner']}: {row['saturation_device']} keeps {row['saturation_margin']:.3f} V above "
+                          f"its saturation voltage, below {SATURATION_MIN:g} V")
+    low, high = DELAY_BUDGET
+    for row in rows:
+        if row["corner"] != DESIGN_CENTRE:
+            continue
+        for key in ("t_dh_ns", "t_dl_ns"):
+            if not low * 1e9 <= row[key] <= high * 1e9:
+                faults.append(f"{row['corner']}: {key} is {row[key]:.1f} ns, outside {low * 1e9:.0f} to {high * 1e9:.0f} ns")
+    if not any(row["corner"] == DESIGN_CENTRE for row in rows):
+        faults.append(f"the design centre {DESIGN_CENTRE} was not characterised")
+    return faults
+
+
+def table(rows, crossings_rows):
+    lines = ["| corner | slope (V/us) | I_B (nA) | tail (nA) | vhigh (V) | vlow (V) | t_dH (ns) | release at vhigh (ns) "
+             "| t_dL (ns) | release at vlow (ns) | offset at vhigh (mV) | offset at vlow (mV) | V_SG pair (V) "
+             "| input range (V) | least saturation margin (V) | supply upper (nA) | supply lower (nA) "
+             "| C first (fF) | t_d by hand (ns) |",
+             "| --- " * 19 + "|"]
+    for row in rows:
+        lines.append(f"| {row['corner']} | {row['slope_v_per_us']:.2f} | {row['i_b_na']:.1f} | {row['tail_na']:.0f} "
+                     f"| {row['vhigh']:.3f} | {row['vlow']:.3f} | {row['t_dh_ns']:.1f} | {row['upper_release_ns']:.1f} "
+                     f"| {row['t_dl_ns']:.1f} | {row['lower_release_ns']:.1f} | {row['offset_upper_mv']:.3f} "
+                     f"| {row['offset_lower_mv']:.3f} | {row['vsg_pair']:.3f} | {row['input_range']:.3f} "
+                     f"| {row['saturation_margin']:.3f} | {row['upper_supply_na']:.0f} | {row['lower_supply_na']:.0f} "
+                     f"| {row['first_ff']:.2f} | {row['t_d_hand_ns']:.0f} |")
+    lines += ["", f"Input range at {CROSSING['temp']:g} C and {CROSSING['vdd']:g} V with the upper threshold held at "
+                  f"{CROSSING['vhigh']:g} V", "",
+              "| corner | I_B (nA) | tail (nA) | V_SG pair (V) | V_SD tail (V) | V_SDsat tail (V) | input range (V) "
+              "| least saturation margin (V) |", "| --- " * 8 + "|"]
+    for row in crossings_rows:
+        lines.append(f"| {row['corner']} | {row['i_b_na']:.1f} | {row['tail_na']:.0f} | {row['vsg_pair']:.3f} "
+                     f"| {row['vsd_tail']:.3f} | {row['vdsat_tail']:.3f} | {row['input_range']:.3f} "
+                     f"| {row['saturation_margin']:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def shifts(base, changed):
+    """Table of what a changed netlist moves against the base: V_SG, input range and both decision delays."""
+    index = {row["corner"]: row for row in base}
+    missing = [row["corner"] for row in changed if row["corner"] not in index]
+    if missing:
+        raise InputError(f"the base table lacks the corners {', '.join(missing)}")
+    lines = ["| corner | V_SG base (V) | V_SG changed (V) | shift (mV) | input range base (V) | input range changed (V) "
+             "| t_dH base (ns) | t_dH changed (ns) | t_dL base (ns) | t_dL changed (ns) | C first base (fF) "
+             "| C first changed (fF) | gm base (uS) | gm changed (uS) |", "| --- " * 14 + "|"]
+    for row in changed:
+        old = index[row["corner"]]
+        moved = " | ".join(f"{old.get(key, math.nan):.{digits}f} | {row.get(key, math.nan):.{digits}f}"
+                           for key, digits in (("t_dh_ns", 1), ("t_dl_ns", 1), ("first_ff", 2), ("side_gm_us", 3)))
+        lines.append(f"| {row['corner']} | {old['vsg_pair']:.3f} | {row['vsg_pair']:.3f} "
+                     f"| {(row['vsg_pair'] - old['vsg_pair']) * 1e3:.1f} | {old['input_range']:.3f} "
+                     f"| {row['input_range']:.3f} | {moved} |")
+    return "\n".join(lines) + "\n"
+
+
+def load_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: the base table is missing")
+    try:
+        data = json.loads(path.read_text())
+        return data["corners"] + data["crossings"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise InputError(f"{path}: not a comparator table ({error})") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abiwake.comparator",
+                                     description="Delay, offset and input range of the comparator at every corner")
+    parser.add_argument("netlist", help="the comparator's netlist, such as build/extracted/comparator.spice")
+    parser.add_argument("--bias", default="build/extracted/beta_bias.spice", help="the netlist of beta_bias")
+    parser.add_argument("--spec", default="signoff/relax_osc.limits.toml")
+    parser.add_argument("--folder", default="build/comparator/runs", help="run folders, one for each corner")
+    parser.add_argument("--table", default="build/comparator/delay", help="table stem; .md and .json are written")
+    parser.add_argument("--corners", help="comma-separated corners (default: every corner of the specification)")
+    parser.add_argument("--against", metavar="JSON", help="a table of another netlist to print the shifts against")
+    arguments = parser.parse_args(argv)
+    try:
+        specification = spec.load(arguments.spec)
+        corners = arguments.corners.split(",") if arguments.corners else None
+        base = load_table(arguments.against) if arguments.against else None
+        print(f"comparator: characterising {arguments.netlist} on {arguments.bias}")
+        rows, crossings_rows = run(arguments.netlist, arguments.bias, specification, arguments.folder, corners)
+        text = table(rows, crossings_rows)
+        if base is not None:
+            text += f"\nShifts against {arguments.against}\n\n" + shifts(base, rows + crossings_rows)
+    except AbiwakeError as error:
+        print(f"comparator: {error}", file=sys.stderr)
+        return 2
+    print(text)
+    stem = Path(arguments.table)
+    stem.parent.mkdir(parents=True, exist_ok=True)
+    stem.with_suffix(".md").write_text(text)
+    stem.with_suffix(".json").write_text(json.dumps({"netlist": arguments.netlist, "corners": rows,
+                                                     "crossings": crossings_rows}, indent=1))
+    print(f"comparator: wrote {stem.with_suffix('.md')} and {stem.with_suffix('.json')}")
+    faults = judge(rows, crossings_rows)
+    for fault in faults:
+        print(f"comparator FAIL {fault}")
+    if faults:
+        return 1
+    print("comparator PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
