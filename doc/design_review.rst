@@ -4,9 +4,11 @@ Design review
 Before any design work, the Design review of the plan raised the findings DR-1 to DR-10 against the
 plan of ``relax_osc``, and each was worked into the plan and the locked specification. A second review,
 filed as an issue, raised three more cases (SR-1 to SR-3). Building the oscillation checks raised four
-more against the plan and the book (TR-1 to TR-4). The table tells you what was changed for each and
-which test or run covers it. Where that test belongs to a later part, the row names its open item of
-``signoff/pending``.
+more against the plan and the book (TR-1 to TR-4). The Review of the step to the top schematic raised
+DR-11 to DR-15. The rows that bear on the comparator (DR-12, DR-13 and DR-15) stand here with its share,
+and the others come with the top schematic. Building the comparator raised CR-1. The table tells you
+what was changed for each and which test or run covers it. Where that test belongs to a later part,
+the row names its open item of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +40,12 @@ which test or run covers it. Where that test belongs to a later part, the row na
        the 0.42 µm model bin.
      - high
      - The design is not weakened. The operating-region check is the catch only if it fails on the
-       patch and passes on the design, else both entries stay listed misses. Units are 3.4 µm or wider.
-     - Later part, because the comparator is not built yet. Open: ``abiwake:fault:comparator_eighth``.
+       patch and passes on the design, else both entries stay listed misses. Units are 3.4 µm or wider
+       (the comparator's are 4 µm, so the cut lands at 0.5 µm).
+     - ``make eighth`` runs ``tests/faults/comparator_eighth.patch`` on the schematics at every lock
+       corner, and the comparator guide records what it moves. ``test_eighth_patch_cuts_both_pairs`` checks
+       that the patch applies and cuts the width to one eighth. The block's entries come with its
+       benches. Open: ``abiwake:fault:comparator_eighth``.
    * - DR-4
      - The CI budget did not close, and the power-good co-simulation was not counted.
      - high
@@ -50,8 +56,11 @@ which test or run covers it. Where that test belongs to a later part, the row na
    * - DR-5
      - A 150 ns delay and a 1.2 µA block cannot both hold, because a 300 nA tail gives about 232 ns.
      - medium
-     - ``t_d`` is 230 to 300 ns and predicted with the period. The block budget is 1.8 µA at 27 °C.
-     - Later part. Open: ``abiwake:sizing`` (delay not sized), ``relax_osc:spec:idd``.
+     - ``t_d`` is 230 to 300 ns and predicted with the period. The block budget is 1.8 µA at 27 °C. The
+       comparator's tail is four copies of the 75 nA pbias unit.
+     - ``make characterise`` fails when ``t_dH`` or ``t_dL`` of the extracted comparator leaves 230 to
+       300 ns at ``tt`` (``test_delay_budget_just_past_each_end``). The prediction and the block current
+       come later. Open: ``abiwake:predict``, ``relax_osc:spec:idd``.
    * - DR-6
      - The 2000 ohm sheet value is 29 % low for a 0.35 µm ``res_xhigh_po`` strip (0.775 of target f).
      - medium
@@ -80,6 +89,29 @@ which test or run covers it. Where that test belongs to a later part, the row na
      - low
      - 3.3 V is in the sweep (the plan, section Benches).
      - Later part, because the supply bench is not written yet. Open: ``relax_osc:spec:supply_slope``.
+   * - DR-12
+     - An unguided ``.op`` of the extracted ``beta_bias`` at 85 °C and 5.0 V lands on non-physical
+       points with resistor nodes at kilovolts.
+     - high
+     - Every bench and cell test starts from ``.nodeset`` of the bias nodes and fails a run with a node
+       outside the rails.
+     - The comparator bench starts from the nodeset of ``abiwake.celltest``, fails on a node more than
+       10 mV outside the rails, and fails when its transient does not start at that operating point.
+       The block's benches come later. Open: ``relax_osc:spec:freq_range``.
+   * - DR-13
+     - A copy of another length or width does not copy, because the models are binned.
+     - high
+     - Every mirror output is built of its reference's unit device, and ratios are set by counting units.
+     - The comparator's tail and second-stage source are copies of the 2/8 µm pbias diode unit, counted
+       by ``abiwake size`` (``test_size_comparator_on_the_kit``, ``test_comparator_netlist``). The timing
+       ramp comes later. Open: ``abiwake:sizing``.
+   * - DR-15
+     - The current budget left out each comparator's output-inverter crossover charge.
+     - medium
+     - The output inverter is long-channel (0.42/4 µm), so its crossover current stays small while the
+       second stage slews.
+     - ``make characterise`` prints each comparator's mean supply current over one ramp cycle. The
+       crossover charge per period is measured in the block's current bench. Open: ``relax_osc:spec:idd``.
    * - SR-1
      - Taking ``sf`` as the fast PMOS, a pair sized at ``sf`` for the 2.5 V, 85 °C input range would
        lose it at ``ss`` or ``fs``.
@@ -87,8 +119,9 @@ which test or run covers it. Where that test belongs to a later part, the row na
      - The premise does not hold on the kit model, where ``sf`` gives the largest V_SG (table below).
        The rule is kept: the 0.1 V input-range budget at 2.5 V and 85 °C applies at all five MOS
        corners, and the pair is sized at the worst.
-     - Study deck ``tests/cases/pair_vsg_hot_2v5.sp``. The comparator comes later. Open:
-       ``abiwake:crossings:hot_2v5_input_range``.
+     - ``abiwake size`` widens the pair until the range holds at all five corners
+       (``test_size_comparator_on_the_kit``). ``make characterise`` holds the extracted comparator to
+       0.1 V at every lock corner and at the five hot, low-supply corners with ``vhigh`` at 1.25 V.
    * - SR-2
      - The saturation check reads an ``.op`` where the comparators rest, not where they switch.
      - medium
@@ -138,6 +171,15 @@ which test or run covers it. Where that test belongs to a later part, the row na
        raises ``UndecidedError`` and is never reported as stable.
      - ``test_reciprocal_and_extended_polynomials_settle_a_doubt``, ``test_undecided_cases_raise`` and
        ``test_small_polynomials_against_the_roots`` (447 of 448 decided, each against 50-digit roots).
+   * - CR-1
+     - The plan expects the one-eighth cut to add about 35 ns of delay. On the extracted comparator it
+       takes 20 to 34 ns off at every lock corner, and it moves V_SG by 1 to 56 mV rather than 30 to
+       100 mV. The least input range on the cut is 0.145 V, so the input-range and saturation margins
+       can't catch it either.
+     - low
+     - No change. The narrower pair takes 36 % of the capacitance off the first-stage node and only 18 %
+       of its gm. The block's fault entries must be written from these figures, not the plan's.
+     - ``make eighth``, recorded in the comparator guide. Open: ``abiwake:fault:comparator_eighth``.
 
 Input pair at 2.5 V and 85 °C
 -----------------------------
