@@ -21,10 +21,35 @@ Measured runs
      - 8
      - 1 min 18 s
      - 2 min 9 s
+   * - ``bash .ci/run`` on a clean clone with ``HOME`` empty, after the comparator (227 tests)
+     - 8
+     - 3 min 35 s
+     - not measured
+   * - the same
+     - 2
+     - 7 min 51 s
+     - 13 min 21 s
    * - ``pytest tests`` (196 tests)
      - 2
      - 40 s
      - 56 s
+   * - ``pytest tests`` (227 tests), with the device tables in place
+     - 2
+     - 2 min 16 s
+     - 3 min 13 s
+   * - the comparator's tests alone (``test_comparator``, 30 tests)
+     - 2
+     - 92 s
+     - 130 s
+   * - ``python -m abiwake.comparator`` on the extracted netlist (``make characterise`` without the
+       extraction, 23 runs)
+     - 2
+     - 2 min 49 s
+     - 5 min 37 s
+   * - ``make eighth`` (outside CI, with ``make characterise`` and a patched copy's layout and extraction)
+     - 8
+     - 2 min 45 s
+     - 20 min 8 s
    * - the oscillation checks' tests alone (``test_theory``, ``test_wien_network``,
        ``test_relaxation_deck``, ``test_saturation``, 148 tests)
      - 2
@@ -53,3 +78,14 @@ Parallelism
 -----------
 
 Signoff runs the corners and samples side by side, one ngspice process on each core. On two cores the 58 runs took 206 s against 403 s of CPU, so both cores were busy for the whole run. On eight cores the speed-up over two was 2.6 rather than 4, because each run took longer (576 s of CPU in all). You should therefore plan the budget with the two-core rate, about 3.5 s of wall time for each 7 s run, and measure each new bench on the extracted netlist as it is added.
+
+Comparator
+----------
+
+The comparator adds two parts to CI. Its tests make four bench runs at ``tt`` on the schematics and two
+command-line runs, each of one corner and five operating points. That is 16 ngspice runs of about 8 s
+of CPU each on two cores, because every run reads the kit's library and simulates ``beta_bias`` with two
+comparators. ``make characterise`` makes one run at each of the 18 corners
+and one operating point at each of the five hot, low-supply corners. Each corner run takes about 17 s
+of CPU, of which the ramp transient of 7 to 10 µs at 2 ns steps is the larger part. On two cores the
+whole of ``.ci/run`` took 7 min 51 s, well inside the 60 minutes.
