@@ -115,17 +115,6 @@ def mean(times, values, start, stop, name="current"):
     return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
-def worst(rows, key, smallest=True):
-    """The row with the smallest (or greatest) figure under key."""
-    if not rows:
-        raise InputError("there is no row to pick the worst of")
-    values = [row[key] for row in rows]
-    if any(not isinstance(value, (int, float)) or not math.isfinite(value) for value in values):
-        raise InputError(f"a row's {key} is not a finite number")
-    pick = min if smallest else max
-    return pick(rows, key=lambda row: row[key])
-
-
 # Hand calculation
 
 def ramp_delay(i_tail, gm, slope, capacitance, swing):
@@ -358,7 +347,7 @@ def _margins(voltages, picked, side):
     return points
 
 
-def measure(folder, corner, picked, printed, voltages, slope):
+def measure(folder, corner, printed, slope):
     """Figures of one corner from the operating point, the offset sweep and the ramp transient."""
     where = corner.name
     vdd = corner.vdd
@@ -438,7 +427,7 @@ def characterise(comparator, bias, corner, kit, folder, picked, threshold=None, 
                "slope_v_per_us": slope / 1e6 if transient else None}
     figures.update(operating(printed, voltages, picked, corner, threshold))
     if transient:
-        figures.update(measure(folder, corner, picked, printed, voltages, slope))
+        figures.update(measure(folder, corner, printed, slope))
 
         # Estimate the decision delay by hand from the first node's load at the operating point
         capacitance = loading[2]

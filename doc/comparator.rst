@@ -91,8 +91,8 @@ fs       0.734         0.161            0.355
      - 0.42/4
      - 1 each
 
-``MNS`` is smaller than a load unit on purpose. Its gate is most of the load on ``first``, and a load
-unit there put the decision delay of the extracted cell at 362 ns. ``MNS`` of 0.42/1 µm gives up
+``MNS`` is smaller than a load unit on purpose. Its gate is most of the load on ``first``, and with a
+load unit there ``make characterise`` put the decision delay of the extracted cell at 362 ns at ``tt``. ``MNS`` of 0.42/1 µm gives up
 matching to the load, which leaves a systematic offset of 0.07 to 1.5 mV (table below), small against
 the 0.7 V between the thresholds.
 
@@ -199,8 +199,9 @@ extracted wiring, and prints the result beside the simulated delay. At ``tt`` th
 ``C_first`` = 10.55 fF, ``gm`` = 2.96 µS and ``V_mirror`` = 0.84 V, and the hand calculation gives
 217 ns against 271 ns simulated. Over the corners it gives 0.74 to 0.86 of ``t_dH``. The second stage and
 the inverter take the rest. ``tests/test_comparator.py`` holds the ratio to 0.7 to 1.0 on the schematic
-with 10 fF added on ``first``, and moves both inputs by a planted 5 mV to check the offset's sense and
-that each decision comes 38 ns earlier and each release as much later.
+with 10 fF added on ``first``. It also lifts the ``inp`` gates by a planted 5 mV, which must move both
+offsets by -5 mV and bring each decision 38 ns earlier and each release as much later, and it holds the
+bench's V_SG at the five hot, low-supply corners to 10 mV of the diode tables that the sizing reads.
 
 The one-eighth cut
 ------------------

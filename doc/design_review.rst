@@ -108,8 +108,8 @@ the row names its open item of ``signoff/pending``.
    * - DR-15
      - The current budget left out each comparator's output-inverter crossover charge.
      - medium
-     - The output inverter is long-channel (0.42/4 µm), so its crossover current stays small while the
-       second stage slews.
+     - The output inverter is long-channel (0.42/4 µm) to limit its crossover current while the second
+       stage slews. Its charge per period is not measured yet.
      - ``make characterise`` prints each comparator's mean supply current over one ramp cycle. The
        crossover charge per period is measured in the block's current bench. Open: ``relax_osc:spec:idd``.
    * - SR-1

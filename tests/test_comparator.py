@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abiwake import comparator, devices, ngspice, sizing, spec
+from abiwake import comparator, devices, ngspice, sizes, sizing, spec
 from abiwake.errors import InputError, MeasureError, ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,17 +91,6 @@ def test_mean_of_a_known_pulse_train():
     assert comparator.mean(times, current, 0.0, 40e-6) == pytest.approx(0.25e-6, rel=2e-3)
     with pytest.raises(InputError):
         comparator.mean(times, current, 0.0, 50e-6)
-
-
-def test_worst_in_both_orders():
-    rows = [{"corner": "a", "x": 1.0}, {"corner": "b", "x": 2.0}]
-    for order in (rows, rows[::-1]):
-        assert comparator.worst(order, "x")["corner"] == "a"
-        assert comparator.worst(order, "x", smallest=False)["corner"] == "b"
-    with pytest.raises(InputError):
-        comparator.worst([{"x": "garbled"}], "x")
-    with pytest.raises(InputError):
-        comparator.worst([], "x")
 
 
 def test_wrdata_missing_or_garbled_fails(tmp_path):
@@ -242,6 +231,29 @@ def test_spice_numbers():
         comparator.spice_number("x")
 
 
+@pytest.mark.parametrize("order", [(0.12, 0.16), (0.16, 0.12)])
+def test_operating_point_takes_the_greater_tail_saturation_voltage(order):
+    print(f"two tail units with V_DSsat {order[0]} and {order[1]} V")
+    picked = comparator.roles(NETLIST)
+    corner = spec.Corner("tt", "tt", 3.3, 27.0)
+    printed = {"vhigh": 1.05, "vlow": 0.35, "upper_tail_node": 2.0, "upper_tail": 300e-9, "upper_mirror": 0.8}
+    voltages = {}
+    for side in ("upper", "lower"):
+        for device in picked:
+            vdsat = {"X0": order[0], "X1": order[1]}.get(device.instance, 0.1)
+            vds = 1.3 if device.role == "tail" else 0.5
+            voltages[f"x{side}.{device.instance}"] = (-vds if device.swapped else vds, vdsat)
+    figures = comparator.operating(printed, voltages, picked, corner, None)
+    assert figures["vdsat_tail"] == pytest.approx(0.16)
+    assert figures["vsg_pair"] == pytest.approx(0.95)
+    assert figures["input_range"] == pytest.approx(3.3 - 2.0 - 0.16)
+    assert figures["i_b_na"] == pytest.approx(150.0)
+    assert figures["saturation_margin"] == pytest.approx(0.4)
+    with pytest.raises(ToolError, match="printed no vhigh"):
+        comparator.operating({key: value for key, value in printed.items() if key != "vhigh"}, voltages, picked,
+                             corner, None)
+
+
 def test_shifts_against_a_garbled_table(tmp_path):
     garbled = tmp_path / "table.json"
     garbled.write_text("{\"corners\": 3")
@@ -267,7 +279,7 @@ def test_size_comparator_on_the_kit(spec_path, device_cache):
     assert cell["second_source"]["count"] * 2 * cell["load"]["count"] == cell["tail"]["count"]
     assert cell["pair"]["w"] >= 3.4 and cell["pair"]["w"] / 8 >= 0.42
     assert {row["process"] for row in report["rows"]} == set(spec.PROCESSES)
-    worst = comparator.worst(report["rows"], "margin")
+    worst = min(report["rows"], key=lambda row: row["margin"])
     assert worst["process"] == "sf" and worst["margin"] >= 0.1
 
     print("a margin just past the 4 um unit's takes the next width, and one just short of it does not")
@@ -379,7 +391,6 @@ def test_eighth_patch_cuts_both_pairs(tmp_path):
     assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
     result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    from abiwake import sizes
     design, cut = sizes.load(ROOT / "design" / "sizes.toml", "comparator"), sizes.load(copy / "sizes.toml", "comparator")
     assert cut["pair"]["w"] == pytest.approx(design["pair"]["w"] / 8)
     assert cut["pair"]["w"] >= 0.42
@@ -407,6 +418,14 @@ def test_command_line_writes_the_table(netlists, tmp_path):
     assert [row["corner"] for row in table["corners"]] == ["tt"]
     assert [row["corner"] for row in table["crossings"]] == [f"{process}_hot_2v5" for process in spec.PROCESSES]
     assert "| tt |" in stem.with_suffix(".md").read_text()
+
+    # Hold V_SG at the hot, low-supply corners against the diode tables that the sizing reads
+    print("comparing the bench's pair V_SG with diode tables of one unit at its current")
+    pair = sizes.load(ROOT / "design" / "sizes.toml", "comparator")["pair"]
+    for row in table["crossings"]:
+        diode = devices.pmos_diode(pair["w"], pair["l"], row["vdd"], "sky130", row["process"], row["temp"])
+        unit = row["tail_na"] * 1e-9 / (2 * pair["count"])
+        assert row["vsg_pair"] == pytest.approx(devices.voltage_at(diode["vsg"], diode["id"], unit), abs=0.01), row
 
     print("the bare schematic decides too fast for the budget, which must fail and still write the table")
     result, stem = run_command_line(netlists / "comparator.spice", netlists / "beta_bias.spice", tmp_path / "bare")
