@@ -241,8 +241,34 @@ much. The least range is 0.145 V at ``sf``, 85 °C, 2.5 V, still above 0.1 V, an
 device loses its saturation margin. The delay falls by 20 to 34 ns rather than rising by the 35 ns that
 the plan expects. The narrower pair takes 3.8 fF of drain capacitance off ``first`` (10.55 to 6.77 fF at
 ``tt``, 36 %) and loses 18 % of its ``gm``, and the hand calculation above gives 12 % less delay from
-those two alone. On the schematics, which lack the wiring, the delay falls by 17 to 34 ns. Neither the
-operating-region margins nor the input range fail on the cut at any lock corner, so they can't catch it
-(see the design review, CR-1).
+those two alone. On the schematics, which lack the wiring, the delay falls by 17 to 34 ns, and the
+``V_SG`` and input-range figures agree with the table above to 1.1 mV.
+
+=========== ========== ========= ========== =========
+corner      t_dH (ns)  t_dH cut  t_dL (ns)  t_dL cut
+                       (ns)                 (ns)
+=========== ========== ========= ========== =========
+tt          162.3      138.3     151.6      127.5
+tt_cold     190.2      160.4     177.1      146.8
+tt_hot      142.1      122.3     133.2      113.7
+ss          168.1      142.1     157.9      132.0
+ss_cold     197.3      164.5     184.9      151.7
+ss_hot      147.0      125.9     138.7      117.9
+ff          156.6      134.1     145.4      122.6
+ff_cold     183.2      155.4     169.4      141.1
+ff_hot      137.1      118.5     128.0      109.4
+sf          156.8      135.3     148.3      126.4
+sf_cold     184.9      157.9     174.5      146.8
+sf_hot      136.7      118.9     129.7      112.1
+fs          166.8      141.0     154.1      128.5
+fs_cold     194.7      162.7     177.9      145.6
+fs_hot      146.6      125.1     137.3      116.4
+ss_cold_2v5 202.5      168.5     189.7      155.4
+sf_cold_2v5 189.6      161.7     179.1      150.4
+ff_hot_5v0  134.1      116.5     125.3      108.1
+=========== ========== ========= ========== =========
+
+Neither the operating-region margins nor the input range fail on the cut at any lock corner, so they
+can't catch it (see the design review, CR-1).
 
 Note that the tables of ``build/eighth/`` name the base and the changed netlist in their shift columns.
