@@ -11,8 +11,8 @@ The first stage is a PMOS pair with an NMOS mirror load. Its tail is four copies
 pair and the load are each laid out as one row in the order dummy, A, B, B, A, dummy, with the pair's
 bulk on its own n-well tied to ``tail``. The second stage is a small NMOS (``MNS``) on the first-stage
 output ``first`` against one ``pbias`` copy (``MPS``), which carries the current of one load unit. A
-long-channel inverter (0.42/4 µm) drives ``out``, so that its crossover current stays small while the
-second stage slews.
+long-channel inverter (0.42/4 µm) drives ``out``, to limit its crossover current while the second stage
+slews.
 
 Ports
 -----
@@ -92,9 +92,9 @@ fs       0.734         0.161            0.355
      - 1 each
 
 ``MNS`` is smaller than a load unit on purpose. Its gate is most of the load on ``first``, and with a
-load unit there ``make characterise`` put the decision delay of the extracted cell at 362 ns at ``tt``. ``MNS`` of 0.42/1 µm gives up
-matching to the load, which leaves a systematic offset of 0.07 to 1.5 mV (table below), small against
-the 0.7 V between the thresholds.
+load unit there ``make characterise`` put the decision delay of the extracted cell at 362 ns at ``tt``.
+``MNS`` of 0.42/1 µm gives up matching to the load, which leaves a systematic offset of 0.07 to 1.5 mV
+(table below), small against the 0.7 V between the thresholds.
 
 Layout
 ------
@@ -124,8 +124,8 @@ The run does the following:
    10 mV outside the rails.
 #. Read ``V_SD`` and ``V_DSsat`` of every tail, pair and load device of both comparators, and fail when
    one keeps less than 0.1 V.
-#. Sweep the input in DC from -20 to +20 mV in 20 µV steps, and take the offset as ``inp - inn`` where
-   ``out`` crosses ``VDD/2``.
+#. Sweep the input in DC (the slow limit of a sweep) from -20 to +20 mV in 20 µV steps, and take the
+   offset as ``inp - inn`` where ``out`` crosses ``VDD/2``.
 #. Run the ramp from the threshold down by 0.15 V, up through the threshold to +0.15 V and back down,
    at the design ramp slope.
 #. Take each delay from the ramp's crossing to ``out`` passing ``VDD/2``, which must come before the
@@ -142,7 +142,7 @@ The table below is from ``make check`` on this revision. Supply is the mean ``VD
 comparator over one ramp cycle of the bench.
 
 =========== ====== ====== ====== ===== ====== ===== ====== ======= ======= ===== ======
-corner      slope  vhigh  vlow   t_dH  hold   t_dL  hold   offset  offset  range supply
+corner      slope  vhigh  vlow   t_dH  rel.   t_dL  rel.   offset  offset  range supply
             (V/µs) (V)    (V)    (ns)  (ns)   (ns)  (ns)   H (mV)  L (mV)  (V)   (nA)
 =========== ====== ====== ====== ===== ====== ===== ====== ======= ======= ===== ======
 tt          0.13   1.049  0.350  271.2 568.2  257.4 480.9  -0.53   -0.83   1.203 411
@@ -165,7 +165,7 @@ sf_cold_2v5 0.09   0.793  0.264  315.0 625.5  300.5 547.1  -0.79   -1.05   0.474
 ff_hot_5v0  0.18   1.350  0.450  219.8 581.7  208.8 501.0  -0.87   -1.39   2.728 963
 =========== ====== ====== ====== ===== ====== ===== ====== ======= ======= ===== ======
 
-The hold columns are the releases. The decision delays lie between 209 and 345 ns and are 230 to 300 ns
+The columns marked rel. are the releases. The decision delays lie between 209 and 345 ns and are 230 to 300 ns
 at ``tt`` only. The cold corners are slower, because the ramp there is slower. The offsets are
 systematic, because no mismatch is simulated here. The supply at ``ff_hot_5v0`` doubles because the
 output inverter conducts longer at 5 V while the second stage releases. The crossover charge per period
