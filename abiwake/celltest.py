@@ -15,8 +15,12 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
 
-def instances(text, cell):
-    """(name, nodes, model) of every device line inside the cell's subcircuit, continuation lines joined."""
+def instances(text, cell, kinds="xX"):
+    """(name, nodes, last word) of every element line of the given kinds inside the cell's subcircuit.
+
+    Continuation lines are joined. The last word is the model of a subcircuit device and the value of a
+    capacitor.
+    """
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
@@ -33,7 +37,7 @@ def instances(text, cell):
             continue
         if words[0].lower() == ".ends" and inside:
             break
-        if inside and words[0][0] in "xX":
+        if inside and words[0][0] in kinds:
             nodes = [word for word in words[1:] if "=" not in word]
             found.append((words[0], nodes[:-1], nodes[-1]))
     if ports is None:

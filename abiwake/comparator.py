@@ -143,12 +143,11 @@ def ramp_delay(i_tail, gm, slope, capacitance, swing):
 class Device:
     instance: str
     role: str
-    source: str
     swapped: bool
 
 
 def roles(text, cell="comparator"):
-    """The devices that must stay saturated (tail, pair, load), with the net their source is meant to be on."""
+    """The devices that must stay saturated (tail, pair, load), marked where the netlist swaps drain and source."""
     ports, found = celltest.instances(text, cell)
     missing = [port for port in PORTS if port not in ports]
     if missing:
@@ -168,7 +167,7 @@ def roles(text, cell="comparator"):
             role, meant = "load", "VSS"
         else:
             continue
-        picked.append(Device(name, role, meant, swapped=source != meant))
+        picked.append(Device(name, role, swapped=source != meant))
     counts = {role: sum(device.role == role for device in picked) for role in ("tail", "pair", "load")}
     empty = [role for role, count in counts.items() if count == 0]
     if empty:
@@ -196,18 +195,13 @@ def first_node(text, cell="comparator"):
     if not terms or not side:
         raise InputError(f"{cell} has no first-stage node named first with the inn side of the pair on it")
     wiring = 0.0
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words and words[0].lower() == ".ends":
-            inside = False
-        elif inside and words and words[0][0] in "cC" and len(words) >= 4 and "first" in words[1:3]:
+    _, capacitors = celltest.instances(text, cell, "cC")
+    for name, nodes, value in capacitors:
+        if "first" in nodes:
             try:
-                wiring += spice_number(words[3])
+                wiring += spice_number(value)
             except ValueError:
-                raise InputError(f"the capacitor line {line.strip()!r} can't be read") from None
+                raise InputError(f"the capacitor {name} has a value that can't be read: {value!r}") from None
     return terms, side, wiring
 
 
@@ -319,7 +313,7 @@ def control(picked, transient, slope, loading=None):
                   f"let {side}_node = v(x{side}.tail)", f"echo {side}_tail_node = $&{side}_node",
                   f"let {side}_mirror = v(x{side}.mirror)", f"echo {side}_mirror = $&{side}_mirror",
                   f"let {side}_supply = i(vsupply_{side})", f"echo {side}_supply = $&{side}_supply"]
-    for node in ("pbias", "vhigh", "vlow", "ramp_upper"):
+    for node in ("pbias", "vhigh", "vlow"):
         lines += [f"let node_{node} = v({node})", f"echo {node} = $&node_{node}"]
     if not transient:
         return lines
@@ -351,16 +345,17 @@ def measure(folder, corner, printed, slope):
     """Figures of one corner from the operating point, the offset sweep and the ramp transient."""
     where = corner.name
     vdd = corner.vdd
-    sweep, rows = columns(Path(folder) / "offset.txt", 2)
+    sweep, rows = ngspice.read_table(Path(folder) / "offset.txt", 2, scale=True)
     offset_upper = trip(sweep, [row[0] for row in rows], vdd / 2, "upper output")
     offset_lower = -trip(sweep, [row[1] for row in rows], vdd / 2, "lower output")
 
     # Check that the transient starts where the operating point lies
-    times, rows = columns(Path(folder) / "ramp.txt", 8)
+    times, rows = ngspice.read_table(Path(folder) / "ramp.txt", 8, scale=True)
     for column, node in ((5, "pbias"), (6, "vhigh"), (7, "vlow")):
-        if abs(rows[0][column] - printed[node]) > RAILS_AGREE:
+        expected = _figure(printed, node, where)
+        if abs(rows[0][column] - expected) > RAILS_AGREE:
             raise ToolError(f"the transient at {where} starts with {node} at {rows[0][column]:.4f} V, away from "
-                            f"the operating point's {printed[node]:.4f} V")
+                            f"the operating point's {expected:.4f} V")
 
     sweep_wave = [row[0] for row in rows]
     upper, lower = [row[1] for row in rows], [row[2] for row in rows]
@@ -378,27 +373,17 @@ def measure(folder, corner, printed, slope):
     return figures
 
 
-def columns(path, count):
-    """The scale and the value rows of a wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ToolError(f"{path}: ngspice wrote no data")
-    rows = ngspice.read_table(path, count)
-    scale = [float(line.split()[0]) for line in path.read_text().splitlines() if line.strip()]
-    return scale, rows
-
-
 def operating(printed, voltages, picked, corner, threshold):
     """Input range and saturation figures at the operating point, with both inputs at their threshold."""
     where = corner.name
     upper_threshold = threshold if threshold is not None else _figure(printed, "vhigh", where)
     node = _figure(printed, "upper_tail_node", where)
-    vdsat_tail = max(vdsat for name, (vds, vdsat) in _margins(voltages, picked, "upper").items() if ".tail." in name)
+    upper, lower = _margins(voltages, picked, "upper"), _margins(voltages, picked, "lower")
+    vdsat_tail = max(vdsat for name, (_, vdsat) in upper.items() if ".tail." in name)
     vsg = node - upper_threshold
     vsd_tail = corner.vdd - node
-    points = {"upper": _margins(voltages, picked, "upper"), "lower": _margins(voltages, picked, "lower")}
-    flat = {"held": {**points["upper"], **points["lower"]}}
-    region = theory.operating_region(flat, list(flat["held"]), SATURATION_MIN)
+    held = {**upper, **lower}
+    region = theory.operating_region({"held": held}, list(held), SATURATION_MIN)
     return {
         "i_b_na": _figure(printed, "upper_tail", where) / sum(device.role == "tail" for device in picked) * 1e9,
         "tail_na": _figure(printed, "upper_tail", where) * 1e9,

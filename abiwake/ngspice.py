@@ -63,10 +63,16 @@ def figures(text):
     return found
 
 
-def read_table(path, columns):
-    """Reads a wrdata file into a list of rows with the given number of value columns."""
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+def read_table(path, columns, scale=False):
+    """Reads a wrdata file into a list of rows with the given number of value columns.
+
+    With scale, the scale of each row (time or the swept value) comes back too, as (scale, rows).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ToolError(f"{path}: ngspice wrote no data")
+    rows, scales = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
         try:
@@ -77,9 +83,10 @@ def read_table(path, columns):
         if len(values) != 2 * columns:
             raise ToolError(f"{path}:{number}: {len(values)} columns where {2 * columns} were written")
         rows.append(values[1::2])
+        scales.append(values[0])
     if not rows:
         raise ToolError(f"{path}: ngspice wrote no data")
-    return rows
+    return (scales, rows) if scale else rows
 
 
 # Saturation margins

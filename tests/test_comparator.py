@@ -93,17 +93,24 @@ def test_mean_of_a_known_pulse_train():
         comparator.mean(times, current, 0.0, 50e-6)
 
 
+def test_wrdata_with_its_scale(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    assert ngspice.read_table(table, 2, scale=True) == ([0.0, 1e-9], [[1.0, 2.0], [3.0, 4.0]])
+    assert ngspice.read_table(table, 2) == [[1.0, 2.0], [3.0, 4.0]]
+
+
 def test_wrdata_missing_or_garbled_fails(tmp_path):
     with pytest.raises(ToolError, match="no data"):
-        comparator.columns(tmp_path / "absent.txt", 2)
+        ngspice.read_table(tmp_path / "absent.txt", 2, scale=True)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("0 1 0 2\n1 x 1 2\n")
     with pytest.raises(ToolError):
-        comparator.columns(garbled, 2)
+        ngspice.read_table(garbled, 2, scale=True)
     short = tmp_path / "short.txt"
     short.write_text("0 1 0\n")
     with pytest.raises(ToolError):
-        comparator.columns(short, 2)
+        ngspice.read_table(short, 2, scale=True)
 
 
 def test_slope_known_only_at_the_lock_temperatures():

@@ -100,6 +100,17 @@ def netlist_devices(netlist):
     return ports, devices
 
 
+def check_netlist(netlist, ports, expected):
+    """Holds a netlisted subcircuit to its ports and to the expected devices, pins and sizes."""
+    found_ports, devices = netlist_devices(netlist)
+    print(f"comparing {len(devices)} netlist devices of {netlist.name}")
+    assert found_ports == ports
+    assert sorted(devices) == sorted(expected)
+    for name, (pins, model, sizes) in expected.items():
+        assert devices[name][:2] == (pins, model), name
+        assert devices[name][2] == pytest.approx(sizes), name
+
+
 @pytest.fixture(scope="module")
 def rendered(tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematic")
@@ -137,15 +148,8 @@ def test_netlist(rendered):
     folder = rendered.parent
     print(f"netlisting {rendered.name} with xschem")
     netlist(rendered)
-    ports, devices = netlist_devices(folder / "beta_bias.spice")
-
     expected = expected_devices(tomllib.loads(SIZES.read_text()))
-    print(f"comparing {len(devices)} netlist devices")
-    assert ports == ["beta_bias", "VDD", "VSS", "pbias", "nbias", "vhigh", "vlow"]
-    assert sorted(devices) == sorted(expected)
-    for name, (pins, model, sizes) in expected.items():
-        assert devices[name][:2] == (pins, model), name
-        assert devices[name][2] == pytest.approx(sizes), name
+    check_netlist(folder / "beta_bias.spice", ["beta_bias", "VDD", "VSS", "pbias", "nbias", "vhigh", "vlow"], expected)
 
     # Simulate the netlist against the sizing targets, a second calculation of I_B and the thresholds
     print("simulating the schematic netlist at tt against the sizing targets")
@@ -260,13 +264,8 @@ def test_comparator_netlist(tmp_path):
     result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "comparator", "--output-dir", str(tmp_path),
                              "--netlist"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    ports, devices = netlist_devices(tmp_path / "comparator.spice")
     expected = expected_comparator(tomllib.loads(SIZES.read_text()))
-    assert ports == ["comparator", "VDD", "VSS", "pbias", "inp", "inn", "out"]
-    assert sorted(devices) == sorted(expected)
-    for name, (pins, model, sizes) in expected.items():
-        assert devices[name][:2] == (pins, model), name
-        assert devices[name][2] == pytest.approx(sizes), name
+    check_netlist(tmp_path / "comparator.spice", ["comparator", "VDD", "VSS", "pbias", "inp", "inn", "out"], expected)
 
     # Check the rows read dummy, A, B, B, A, dummy from left to right
     print("checking the common-centroid order of the pair and the load")
