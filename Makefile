@@ -43,13 +43,15 @@ schematic: venv
 	$(PY) -m abiwake.schematic --output-dir build/schematic --netlist $(CELLS)
 
 # Draw the layouts in Magic
+# Each cell draws in a folder of its own, because its script deletes the .mag files it finds there.
 layout: venv
-	@mkdir -p build/layout
 	for cell in $(CELLS); do \
-	  $(PY) layout/$$cell.py build/layout/$$cell.tcl design/sizes.toml || exit 1; \
-	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.log 2>&1) || { tail -20 build/layout/$$cell.log; exit 1; }; \
-	  test -s build/layout/$$cell.gds || { echo "magic wrote no GDS of $$cell"; tail -20 build/layout/$$cell.log; exit 1; }; \
-	  ! grep "PLACE-MISMATCH" build/layout/$$cell.log || exit 1; \
+	  folder=build/layout/$$cell; mkdir -p $$folder; rm -f build/layout/$$cell.gds; \
+	  $(PY) layout/$$cell.py $$folder/$$cell.tcl design/sizes.toml || exit 1; \
+	  (cd $$folder && magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.log 2>&1) || { tail -20 $$folder/$$cell.log; exit 1; }; \
+	  test -s $$folder/$$cell.gds || { echo "magic wrote no GDS of $$cell"; tail -20 $$folder/$$cell.log; exit 1; }; \
+	  ! grep "PLACE-MISMATCH" $$folder/$$cell.log || exit 1; \
+	  cp $$folder/$$cell.gds build/layout/$$cell.gds; \
 	done
 
 # Extract the laid-out cells with signoff

@@ -74,10 +74,6 @@ class Mos(Placed):
         self.hy = ((m - 1) * self.dy + fh) / 2 + 0.525
         self.cx, self.cy = cx, cy
 
-    @staticmethod
-    def half_x(l, nf=1):
-        return (nf * l + (nf + 1) * 0.29) / 2 + 0.525
-
     @property
     def gen(self):
         return f"sky130::sky130_fd_pr__{self.kind}fet_g5v0d10v5"
@@ -124,10 +120,6 @@ class ResArray(Placed):
         self.hx = (nx - 1) * PITCH_RES / 2 + 0.74
         self.hy = self.ld / 2 + 2.16 + 0.565
         self.cx, self.cy = cx, cy
-
-    @staticmethod
-    def half_x(nx):
-        return (nx - 1) * PITCH_RES / 2 + 0.74
 
     @property
     def gen(self):

@@ -26,7 +26,7 @@ A design is signed off only when the last line that `signoff run signoff/relax_o
 | `make sizes` | writes `design/sizes.toml` afresh from the sizing |
 | `make render` | renders the committed schematics in `design/` from their templates |
 | `make schematic` | renders the schematics into `build/schematic/` and netlists them with xschem |
-| `make layout` | writes the Magic scripts and draws the cells into `build/layout/` |
+| `make layout` | writes the Magic scripts and draws each cell in its own folder under `build/layout/`, with its GDS copied to `build/layout/CELL.gds` |
 | `make extract` | extracts the laid-out cells with `signoff extract` into `build/extracted/` |
 | `make celltest` | runs the own cell test of `beta_bias` on its extracted netlist |
 | `make characterise` | characterises the comparator's delay, offset and input range on its extracted netlist at every corner, into `build/comparator/` |
