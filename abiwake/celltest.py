@@ -1,6 +1,7 @@
 """Own cell test of beta_bias"""
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -13,6 +14,38 @@ INJECTOR_SHARE = 0.9
 RELEASE_SHARE = 0.01
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+# Nodeset guesses near the live bias: the drop across R_B and the thresholds at 27 C, which follow absolute
+# temperature, and the bias lines
+GUESS_TEMP = 27.0
+GUESS_RB = 0.083
+GUESS_VHIGH = 1.05
+GUESS_VLOW = 0.35
+GUESS_VSG = 1.1
+GUESS_NBIAS = 0.65
+
+
+def bias_guesses(corner, prefix="", lines=None):
+    """Starting guesses of the bias nodes at a corner, for a beta_bias instance named prefix + "bias".
+
+    lines maps the cell's ports pbias, nbias, vhigh and vlow to the nets they drive, where those differ.
+    """
+    nets = {"pbias": "pbias", "nbias": "nbias", "vhigh": "vhigh", "vlow": "vlow", **(lines or {})}
+    scale = (corner.temp + 273.15) / (GUESS_TEMP + 273.15)
+    return {nets["pbias"]: corner.vdd - GUESS_VSG, nets["nbias"]: GUESS_NBIAS, f"{prefix}xbias.rb": GUESS_RB * scale,
+            nets["vhigh"]: GUESS_VHIGH * scale, nets["vlow"]: GUESS_VLOW * scale}
+
+
+def nodeset(guesses):
+    return ".nodeset " + " ".join(f"v({node})={value:.3f}" for node, value in guesses.items())
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    """A device of a netlist that must stay saturated, marked where the netlist swaps drain and source."""
+    instance: str
+    role: str
+    swapped: bool
 
 
 def instances(text, cell, kinds="xX"):
@@ -45,6 +78,27 @@ def instances(text, cell, kinds="xX"):
     return ports, found
 
 
+def saturated(text, cell, ports, rule):
+    """The 5 V devices that rule(model, drain, gate, source) gives a role, as Device rows.
+
+    rule returns (role, the net the source should be on) or None. The ports must all be on the subcircuit.
+    """
+    found_ports, found = instances(text, cell)
+    missing = [port for port in ports if port not in found_ports]
+    if missing:
+        raise InputError(f"the subcircuit {cell} lacks the ports {', '.join(missing)}")
+    picked = []
+    for name, nodes, model in found:
+        if model not in (NFET, PFET) or len(nodes) != 4:
+            continue
+        drain, gate, source, _ = nodes
+        chosen = rule(model, drain, gate, source)
+        if chosen is not None:
+            role, meant = chosen
+            picked.append(Device(name, role, swapped=source != meant))
+    return picked
+
+
 def probes(text, cell="beta_bias"):
     """The instance names of the pbias diode and of the start-up injector (the nfet gated by x)."""
     ports, found = instances(text, cell)
@@ -72,21 +126,23 @@ def deck(netlist, corner, kit, diodes, injector, dead):
              ngspice.library(kit, corner.process), f".include {Path(netlist).resolve()}",
              f".temp {corner.temp}", ".option gmin=1e-15",
              f"vdd vdd 0 {corner.vdd}",
-             "xcell vdd 0 pbias nbias vhigh vlow beta_bias"]
+             "xbias vdd 0 pbias nbias vhigh vlow beta_bias"]
     if dead:
         lines += ["vpbias vdd pbias 0", "vnbias nbias 0 0"]
     else:
-        lines.append(".nodeset v(pbias)={:.3f} v(nbias)=0.65".format(corner.vdd - 1.1))
+        lines.append(nodeset(bias_guesses(corner)))
     lines += [".control", "set num_threads=1", "op"]
+    if not dead:
+        lines += [f"echo {ngspice.NODES_BEGIN}", "print all", f"echo {ngspice.NODES_END}"]
     if dead:
         lines += ["let pulled = i(vpbias) * 1e9", "echo pbias_na = $&pulled",
                   "let pushed = i(vnbias) * 1e9", "echo nbias_na = $&pushed",
-                  f"let injected = {current('xcell.' + injector, NFET)} * 1e9", "echo injector_na = $&injected"]
+                  f"let injected = {current('xbias.' + injector, NFET)} * 1e9", "echo injector_na = $&injected"]
     else:
-        diode_sum = " + ".join(f"abs({current('xcell.' + name, PFET)})" for name in diodes)
+        diode_sum = " + ".join(f"abs({current('xbias.' + name, PFET)})" for name in diodes)
         lines += [f"let ib = ({diode_sum}) * 1e9", "echo ib_na = $&ib",
-                  f"let injected = abs({current('xcell.' + injector, NFET)}) * 1e9", "echo injector_na = $&injected",
-                  "let node = v(xcell.x)", "echo x = $&node",
+                  f"let injected = abs({current('xbias.' + injector, NFET)}) * 1e9", "echo injector_na = $&injected",
+                  "let node = v(xbias.x)", "echo x = $&node",
                   "let top = v(vhigh)", "echo vhigh = $&top", "let bottom = v(vlow)", "echo vlow = $&bottom",
                   "let supply = -i(vdd) * 1e6", "echo idd_ua = $&supply"]
     lines += [".endc", ".end", ""]
@@ -130,6 +186,11 @@ def run(netlist, specification, folder, corners=CORNERS):
             jobs.append(lambda text=text, name=f"{corner.name}_{'dead' if dead else 'live'}":
                         ngspice.run(text, Path(folder), name))
     results = devices.parallel(jobs)
+
+    # Check the live operating points against the rails
+    for corner in chosen:
+        log = Path(folder) / f"{corner.name}_live.log"
+        ngspice.check_rails(ngspice.read_nodes(log.read_text()), (0.0, corner.vdd))
 
     # Report and judge each corner
     print("| corner | I_B (nA) | vhigh (V) | vlow (V) | I_VDD (uA) | x (V) | injector live (nA) "

@@ -64,6 +64,42 @@ def show_comparator(cell, report):
         print(f"| {row['process']} | {row['vsg_pair']:.3f} | {row['vdsat_tail']:.3f} | {row['margin']:.3f} |")
 
 
+def show_timing_ramp(cell, report):
+    print("timing_ramp")
+    print()
+    print("| quantity | value |")
+    print("| --- | --- |")
+    source, sink = cell["source"], cell["sink"]
+    rows = [
+        ("design frequency", f"{report['frequency'] / 1e3:g} kHz"),
+        ("comparator delays t_dH, t_dL at the ramp slope", f"{report['t_dh'] * 1e9:.1f} ns, {report['t_dl'] * 1e9:.1f} ns"),
+        ("dV", f"{report['dv']:.3f} V"),
+        ("source", f"{source['count']} copies of the {source['w']:g}/{source['l']:g} um pbias diode, steered"),
+        ("sink", f"{sink['count']} copies of the {sink['w']:g}/{sink['l']:g} um nbias diode, always on ramp"),
+        ("net up current, down current", f"{report['current'] * 1e9:.0f} nA each"),
+        ("counts tried, C_T", ", ".join(f"{count} {cap * 1e12:.3f} pF" for count, cap in report["tried"])),
+        ("C_T", f"{cell['cap']['w']:g} x {cell['cap']['l']:g} um, {report['cap_f'] * 1e12:.3f} pF"),
+        ("allowance for the rest of ramp", f"{report['parasitic'] * 1e15:.0f} fF"),
+        ("ramp slope", f"{report['slope'] / 1e6:.3f} V/us"),
+        ("steering pair, dump switch", f"{cell['steer']['w']:g}/{cell['steer']['l']:g} um, "
+                                       f"{cell['dump']['w']:g}/{cell['dump']['l']:g} um"),
+    ]
+    for name, value in rows:
+        print(f"| {name} | {value} |")
+
+
+def show_latch(cell):
+    print("sr_latch")
+    print()
+    print("| device | W/L (um) |")
+    print("| --- | --- |")
+    print(f"| NOR2 pull-up, pull-down | {cell['nor_p']['w']:g}/{cell['nor_p']['l']:g}, "
+          f"{cell['nor_n']['w']:g}/{cell['nor_n']['l']:g} |")
+    for name, label in (("buffer_first", "first buffer inverter"), ("buffer_second", "second buffer inverter")):
+        stage = cell[name]
+        print(f"| {label} | {stage['wp']:g}/{stage['l']:g}, {stage['wn']:g}/{stage['l']:g} |")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="abiwake", description="Sizing of the start-up clock")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -80,10 +116,17 @@ def main(argv=None):
         comparator, comparator_report = sizing.size_comparator(specification, cell, folder=Path(arguments.cache))
         print()
         show_comparator(comparator, comparator_report)
+        ramp, ramp_report = sizing.size_timing_ramp(specification, cell, report, folder=Path(arguments.cache))
+        print()
+        show_timing_ramp(ramp, ramp_report)
+        latch = sizing.size_latch()
+        print()
+        show_latch(latch)
         if arguments.write:
             path = Path(arguments.write)
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(sizes.dumps({"beta_bias": cell, "comparator": comparator}))
+            path.write_text(sizes.dumps({"beta_bias": cell, "comparator": comparator, "timing_ramp": ramp,
+                                         "sr_latch": latch}))
             print(f"\nwrote {path}")
     except AbiwakeError as error:
         print(f"abiwake: {error}", file=sys.stderr)

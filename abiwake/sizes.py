@@ -21,6 +21,14 @@ REQUIRED = {
         "tail": ("w", "l", "count"), "pair": ("w", "l", "count"), "load": ("w", "l", "count"),
         "second": ("w", "l"), "second_source": ("w", "l", "count"), "inverter": ("wp", "wn", "l"),
     },
+    "timing_ramp": {
+        "source": ("w", "l", "count"), "sink": ("w", "l", "count"), "steer": ("w", "l"), "dump": ("w", "l"),
+        "cap": ("w", "l"),
+    },
+    "sr_latch": {
+        "nor_p": ("w", "l"), "nor_n": ("w", "l"), "buffer_first": ("wp", "wn", "l"),
+        "buffer_second": ("wp", "wn", "l"),
+    },
 }
 
 

@@ -248,3 +248,113 @@ def size_comparator(spec, bias, targets=ComparatorTargets(), folder=devices.CACH
               "widths": [(width, min(row["margin"] for row in rows)) for width, rows in crossing],
               "rows": rows}
     return sizes, report
+
+
+# Timing ramp
+
+@dataclasses.dataclass(frozen=True)
+class RampTargets:
+    frequency: float = 98e3
+    # Decision delays at tt from the comparator table of the extracted cell (make characterise), taken at
+    # the table's slope. That run checks them against its own table, so a change of the comparator that
+    # moves them stops make check.
+    t_dh: float = 271.2e-9
+    t_dl: float = 257.4e-9
+    table_slope: float = 0.13e6
+    # The delay grows as the inverse square root of the slope while the first stage slews
+    delay_exponent: float = -0.5
+    # The rest of ramp: on the schematic the cell's own devices add 7 fF (make ramptest) and the two comparator
+    # inputs 24 fF (make characterise), and the remainder is left for the wiring of the layout
+    parasitic: float = 50e-15
+    cap_min: float = 0.6e-12
+    counts: tuple = (1, 2, 3, 4)
+    steer_w: float = 0.42
+    steer_l: float = 0.5
+    dump_w: float = 1.0
+    dump_l: float = 0.5
+
+
+def ramp_capacitance(frequency, dv, i_up, i_dn, t_dh, t_dl):
+    """Total ramp capacitance that sets the relaxation period T = C dV (1/I_up + 1/I_dn) + 2 (t_dH + t_dL)."""
+    for name, value in (("frequency", frequency), ("dV", dv), ("I_up", i_up), ("I_dn", i_dn)):
+        if not value > 0:
+            raise InputError(f"the {name} must be positive, not {value!r}")
+    ramps = 1 / frequency - 2 * (t_dh + t_dl)
+    if not ramps > 0:
+        raise ToolError(f"the comparator delays ({t_dh * 1e9:.0f} and {t_dl * 1e9:.0f} ns) leave no time for the ramps "
+                        f"at {frequency / 1e3:g} kHz")
+    return ramps / (dv * (1 / i_up + 1 / i_dn))
+
+
+def slope_delays(targets, slope):
+    """The table's decision delays moved to another ramp slope."""
+    scale = (slope / targets.table_slope) ** targets.delay_exponent
+    return targets.t_dh * scale, targets.t_dl * scale
+
+
+def solve_capacitance(targets, dv, current):
+    """Total ramp capacitance for the design frequency, with the delays at the slope that it gives."""
+    total = ramp_capacitance(targets.frequency, dv, current, current, targets.t_dh, targets.t_dl)
+    for _ in range(20):
+        t_dh, t_dl = slope_delays(targets, current / total)
+        total = ramp_capacitance(targets.frequency, dv, current, current, t_dh, t_dl)
+    return total, (t_dh, t_dl)
+
+
+def size_timing_ramp(spec, bias, bias_report, targets=RampTargets(), folder=devices.CACHE):
+    """Counts the sink and source units and sizes C_T for the design frequency.
+
+    The sink of count NMOS units stays on ramp. The source of twice as many PMOS units is steered either onto
+    ramp or into the dump, so the ramp charges with the difference of the two and discharges with the sink.
+    Both copy diodes whose drains sit far below VDD, as the nbias diode's feed does, so each unit carries
+    I_B times the bias cell's copy ratio.
+    """
+    unit = bias["i_b_na"] * 1e-9 * bias_report["mirror_ratio"]
+    dv = bias["vhigh"] - bias["vlow"]
+    mim = devices.mim_table(spec.kit, "tt", 27.0, folder)
+
+    # Take the fewest units that give C_T its least value
+    tried = []
+    for count in targets.counts:
+        total, delays = solve_capacitance(targets, dv, count * unit)
+        tried.append((count, total - targets.parasitic))
+        if total - targets.parasitic >= targets.cap_min:
+            break
+    else:
+        raise ToolError(f"no count up to {targets.counts[-1]} gives C_T of {targets.cap_min * 1e12:g} pF")
+    count, cap = tried[-1]
+
+    # Draw C_T as one square plate
+    side = math.sqrt(cap / mim["f_per_um2"])
+    for _ in range(3):
+        side -= (devices.mim_capacitance(mim, side, side) - cap) / (2 * mim["f_per_um2"] * side + 4 * mim["f_per_um"])
+    side = round(side * 20) / 20
+
+    sizes = {
+        "i_b_na": bias["i_b_na"], "count": count,
+        "source": {"w": bias["mirror"]["w"], "l": bias["mirror"]["l"], "count": 2 * count},
+        "sink": {"w": bias["pair"]["w"], "l": bias["pair"]["l"], "count": count},
+        "steer": {"w": targets.steer_w, "l": targets.steer_l},
+        "dump": {"w": targets.dump_w, "l": targets.dump_l},
+        "cap": {"w": side, "l": side},
+    }
+    report = {"frequency": targets.frequency, "dv": dv, "current": count * unit, "t_dh": delays[0],
+              "t_dl": delays[1], "parasitic": targets.parasitic, "tried": tried,
+              "cap_f": devices.mim_capacitance(mim, side, side),
+              "slope": count * unit / (devices.mim_capacitance(mim, side, side) + targets.parasitic)}
+    return sizes, report
+
+
+# SR latch and clock buffer
+
+LATCH = {
+    "nor_p": {"w": 0.84, "l": 1.0},
+    "nor_n": {"w": 0.42, "l": 1.0},
+    "buffer_first": {"wp": 0.84, "wn": 0.42, "l": 0.5},
+    "buffer_second": {"wp": 2.0, "wn": 1.0, "l": 0.5},
+}
+
+
+def size_latch():
+    """The latch and buffer sizes: long NOR gates against the comparators' slow edges, a short buffer for CLK."""
+    return {name: dict(values) for name, values in LATCH.items()}

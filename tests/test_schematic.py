@@ -278,3 +278,117 @@ def test_comparator_netlist(tmp_path):
         row = [name for name in placed if re.fullmatch(prefix + r"[ABD]\d", name)]
         order = "".join(name[2] for name in sorted(row, key=lambda name: placed[name][1]))
         assert order == "DABBAD", (prefix, order)
+
+
+def netlist_cells(tmp_path, *cells):
+    print(f"rendering and netlisting {', '.join(cells)}")
+    result = subprocess.run([sys.executable, "-m", "abiwake.schematic", *cells, "--output-dir", str(tmp_path),
+                             "--netlist"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return tomllib.loads(SIZES.read_text())
+
+
+def test_timing_ramp_netlist(tmp_path):
+    sizes = netlist_cells(tmp_path, "timing_ramp")
+    cell = sizes["timing_ramp"]
+    expected = {}
+
+    def mos(name, model, pins, part):
+        expected[name] = (pins, model, {"W": part["w"], "L": part["l"], "nf": 1, "m": 1})
+
+    for index in range(1, cell["source"]["count"] + 1):
+        mos(f"XMPS{index}", PFET, ("up", "pbias", "VDD", "VDD"), cell["source"])
+    mos("XMPP", PFET, ("ramp", "qb", "up", "VDD"), cell["steer"])
+    mos("XMPR", PFET, ("dump", "VSS", "up", "VDD"), cell["steer"])
+    mos("XMND", NFET, ("dump", "qb", "VSS", "VSS"), cell["dump"])
+    for index in range(1, cell["sink"]["count"] + 1):
+        mos(f"XMNK{index}", NFET, ("ramp", "nbias", "VSS", "VSS"), cell["sink"])
+    expected["XCT"] = (("ramp", "VSS"), CAP, {"W": cell["cap"]["w"], "L": cell["cap"]["l"], "m": 1})
+    check_netlist(tmp_path / "timing_ramp.spice", ["timing_ramp", "VDD", "VSS", "pbias", "nbias", "qb", "ramp"],
+                  expected)
+
+    # Check the copies are the bias cell's own units, twice as many in the source as in the sink
+    bias = sizes["beta_bias"]
+    assert (cell["source"]["w"], cell["source"]["l"]) == (bias["mirror"]["w"], bias["mirror"]["l"])
+    assert (cell["sink"]["w"], cell["sink"]["l"]) == (bias["pair"]["w"], bias["pair"]["l"])
+    assert cell["source"]["count"] == 2 * cell["sink"]["count"]
+
+
+def test_sr_latch_netlist(tmp_path):
+    cell = netlist_cells(tmp_path, "sr_latch")["sr_latch"]
+    expected = {}
+
+    def mos(name, model, pins, w, l):
+        expected[name] = (pins, model, {"W": w, "L": l, "nf": 1, "m": 1})
+
+    p, n = cell["nor_p"], cell["nor_n"]
+    for tag, out, latch_input, back, middle in (("Q", "q", "reset", "qb", "nq"), ("B", "qb", "set", "q", "nb")):
+        mos(f"XMP{tag}A", PFET, (middle, latch_input, "VDD", "VDD"), p["w"], p["l"])
+        mos(f"XMP{tag}B", PFET, (out, back, middle, "VDD"), p["w"], p["l"])
+        mos(f"XMN{tag}A", NFET, (out, latch_input, "VSS", "VSS"), n["w"], n["l"])
+        mos(f"XMN{tag}B", NFET, (out, back, "VSS", "VSS"), n["w"], n["l"])
+    for index, (stage, source, drain) in enumerate(((cell["buffer_first"], "q", "clkb"),
+                                                    (cell["buffer_second"], "clkb", "CLK")), 1):
+        mos(f"XMPC{index}", PFET, (drain, source, "VDD", "VDD"), stage["wp"], stage["l"])
+        mos(f"XMNC{index}", NFET, (drain, source, "VSS", "VSS"), stage["wn"], stage["l"])
+    check_netlist(tmp_path / "sr_latch.spice", ["sr_latch", "VDD", "VSS", "set", "reset", "q", "qb", "CLK"], expected)
+
+
+def test_relax_osc_netlist(tmp_path):
+    netlist_cells(tmp_path, "beta_bias", "comparator", "timing_ramp", "sr_latch", "relax_osc")
+    text = (tmp_path / "relax_osc.spice").read_text()
+    assert "sym_path" not in text and str(tmp_path) not in text
+
+    # Read the top subcircuit
+    lines = text.split(".subckt relax_osc ", 1)[1].split(".ends", 1)[0].splitlines()
+    assert lines[0].split() == ["VDD", "VSS", "CLK"]
+    placed = {words[0]: words[1:] for words in (line.split() for line in lines[1:])
+              if words and not words[0].startswith("*")}
+    assert placed == {
+        "xbias": ["VDD", "VSS", "pbias", "nbias", "vhigh", "vlow", "beta_bias"],
+        "xramp": ["VDD", "VSS", "pbias", "nbias", "qb", "ramp", "timing_ramp"],
+        "xupper": ["VDD", "VSS", "pbias", "ramp", "vhigh", "reset", "comparator"],
+        "xlower": ["VDD", "VSS", "pbias", "vlow", "ramp", "set", "comparator"],
+        "xlatch": ["VDD", "VSS", "set", "reset", "q", "qb", "CLK", "sr_latch"],
+    }
+
+    # Check each placed cell is defined once below the top
+    for cell in ("beta_bias", "comparator", "timing_ramp", "sr_latch"):
+        assert text.count(f".subckt {cell} ") == 1, cell
+
+
+def test_symbol_pins_follow_the_schematic(tmp_path):
+    from abiwake import schematic
+
+    netlist_cells(tmp_path, "sr_latch")
+    pins = schematic.ports(tmp_path / "sr_latch.sch")
+    assert pins == [("VDD", "inout"), ("VSS", "inout"), ("set", "in"), ("reset", "in"), ("q", "out"),
+                    ("qb", "out"), ("CLK", "out")]
+    boxes = re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\S+)\}$",
+                       (tmp_path / "sr_latch.sym").read_text(), re.M)
+    assert [(name, direction) for *_, name, direction in boxes] == pins
+
+    # Check each box is centred on the pin end the top template labels
+    for x1, y1, x2, y2, name, _ in boxes:
+        centre = ((float(x1) + float(x2)) / 2, (float(y1) + float(y2)) / 2)
+        assert centre == schematic.pin_point(pins, name), name
+
+
+def test_top_needs_its_cells_rendered_first(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "relax_osc", "--output-dir", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "render beta_bias before the cells that place it" in result.stderr
+
+
+def test_pins_placed_twice_fail(tmp_path):
+    from abiwake import schematic
+    from abiwake.errors import InputError
+
+    path = tmp_path / "twice.sch"
+    path.write_text("C {ipin.sym} 0 0 0 0 {name=p1 lab=a}\nC {opin.sym} 0 40 0 0 {name=p2 lab=a}\n")
+    with pytest.raises(InputError, match="placed twice"):
+        schematic.ports(path)
+    path.write_text("C {res.sym} 0 0 0 0 {name=r1}\n")
+    with pytest.raises(InputError, match="no pins"):
+        schematic.ports(path)

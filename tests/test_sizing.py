@@ -118,3 +118,56 @@ def test_size_bias_on_the_kit(spec_path, device_cache):
     total = cell["string"]["r1_count"] + cell["string"]["r2_count"]
     assert copy * strip * total == pytest.approx(cell["vhigh"], rel=0.01)
     assert devices.mim_capacitance(devices.mim_table(folder=device_cache), cell["decap"]["w"], cell["decap"]["l"]) >= 0.3e-12
+
+
+def test_ramp_capacitance_by_hand():
+    print("checking C from T = C dV (1/I_up + 1/I_dn) + 2 (t_dH + t_dL)")
+    by_hand = (1 / 100e3 - 2 * (250e-9 + 200e-9)) / (0.7 * (1 / 150e-9 + 1 / 100e-9))
+    assert sizing.ramp_capacitance(100e3, 0.7, 150e-9, 100e-9, 250e-9, 200e-9) == pytest.approx(by_hand, rel=1e-12)
+    assert sizing.ramp_capacitance(100e3, 0.7, 100e-9, 150e-9, 200e-9, 250e-9) == pytest.approx(by_hand, rel=1e-12)
+
+
+def test_ramp_capacitance_needs_time_for_the_ramps():
+    with pytest.raises(Exception, match="leave no time"):
+        sizing.ramp_capacitance(100e3, 0.7, 150e-9, 150e-9, 2.5e-6, 2.6e-6)
+    with pytest.raises(InputError):
+        sizing.ramp_capacitance(100e3, 0.0, 150e-9, 150e-9, 250e-9, 250e-9)
+
+
+def test_delays_follow_the_slope():
+    targets = sizing.RampTargets()
+    assert sizing.slope_delays(targets, targets.table_slope) == pytest.approx((targets.t_dh, targets.t_dl))
+    t_dh, t_dl = sizing.slope_delays(targets, 4 * targets.table_slope)
+    assert (t_dh, t_dl) == pytest.approx((targets.t_dh / 2, targets.t_dl / 2))
+
+    # The solved capacitance gives the design period with the delays at its own slope
+    total, (t_dh, t_dl) = sizing.solve_capacitance(targets, 0.7, 150e-9)
+    period = total * 0.7 * 2 / 150e-9 + 2 * (t_dh + t_dl)
+    assert period == pytest.approx(1 / targets.frequency, rel=1e-6)
+    assert (t_dh, t_dl) == pytest.approx(sizing.slope_delays(targets, 150e-9 / total), rel=1e-6)
+
+
+def test_size_timing_ramp_on_the_kit(spec_path, device_cache):
+    specification = spec.load(spec_path)
+    bias, report = sizing.size_bias(specification, folder=device_cache)
+    ramp, ramp_report = sizing.size_timing_ramp(specification, bias, report, folder=device_cache)
+    print(f"timing_ramp: {ramp['count']} sink units, C_T {ramp_report['cap_f'] * 1e12:.3f} pF")
+
+    # The fewest units that reach the least C_T, the source twice the sink, both of the bias cell's units
+    counts = [count for count, _ in ramp_report["tried"]]
+    caps = [cap for _, cap in ramp_report["tried"]]
+    assert counts == list(range(1, ramp["count"] + 1))
+    assert caps[-1] >= sizing.RampTargets().cap_min > max(caps[:-1], default=0)
+    assert ramp["source"] == {"w": bias["mirror"]["w"], "l": bias["mirror"]["l"], "count": 2 * ramp["count"]}
+    assert ramp["sink"] == {"w": bias["pair"]["w"], "l": bias["pair"]["l"], "count": ramp["count"]}
+
+    # The drawn plate is within a rounding step of the capacitance asked for
+    mim = devices.mim_table(folder=device_cache)
+    side = ramp["cap"]["w"]
+    assert devices.mim_capacitance(mim, side - 0.05, side - 0.05) < caps[-1] < devices.mim_capacitance(mim, side + 0.05, side + 0.05)
+
+
+def test_latch_sizes_are_copies():
+    first, second = sizing.size_latch(), sizing.size_latch()
+    first["nor_p"]["w"] = 99.0
+    assert second["nor_p"]["w"] == sizing.LATCH["nor_p"]["w"]

@@ -57,3 +57,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} {{ x }} {{ y }} 0 0 {name={{ name }} model=cap
 {{ wire(x, y + 30, x, y + 60, bottom) -}}
 {{ label(x, y + 60, bottom, right=true) -}}
 {% endmacro %}
+{# Place a cell's symbol with a label on the end of each pin #}
+{% macro instance(cell, name, x, y, pins, nets) %}
+C {{ '{' }}{{ cell }}.sym{{ '}' }} {{ x }} {{ y }} 0 0 {name={{ name }}}
+{% for pin in pins %}
+{{ label(x + pin.point[0], y + pin.point[1], nets[pin.name], right=pin.side == "right") -}}
+{% endfor %}
+{% endmacro %}
