@@ -5,8 +5,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := beta_bias comparator
+# Schematics in dependency order, since the top reads the pins of the cells it places
+SCHEMATICS := beta_bias comparator timing_ramp sr_latch relax_osc
 
-.PHONY: all venv size sizes resize render schematic layout extract celltest characterise eighth test signoff check clean
+.PHONY: all venv size sizes resize render schematic layout extract celltest characterise ramptest latchtest period eighth test signoff check clean
 
 all: size
 
@@ -37,10 +39,10 @@ resize: venv
 
 # Render the committed schematics
 render: venv
-	$(PY) -m abiwake.schematic $(CELLS)
+	$(PY) -m abiwake.schematic $(SCHEMATICS)
 
 schematic: venv
-	$(PY) -m abiwake.schematic --output-dir build/schematic --netlist $(CELLS)
+	$(PY) -m abiwake.schematic --output-dir build/schematic --netlist $(SCHEMATICS)
 
 # Draw the layouts in Magic
 # Each cell draws in a folder of its own, because its script deletes the .mag files it finds there.
@@ -64,7 +66,21 @@ celltest: extract
 
 # Characterise the comparator's delay, offset and input range on its extraction
 characterise: extract
-	$(PY) -m abiwake.comparator build/extracted/comparator.spice
+	$(PY) -m abiwake.comparator build/extracted/comparator.spice --sized
+
+# Run the own testbench of timing_ramp on its schematic with the extracted bias
+ramptest: schematic extract
+	$(PY) -m abiwake.timing_ramp build/schematic/timing_ramp.spice --bias build/extracted/beta_bias.spice \
+	  --delays build/comparator/delay.json --folder build/timing_ramp/runs --table build/timing_ramp/ramp
+
+# Run the own testbench of sr_latch with timing_ramp and the extracted bias
+latchtest: schematic extract
+	$(PY) -m abiwake.latch build/schematic/sr_latch.spice --ramp build/schematic/timing_ramp.spice \
+	  --bias build/extracted/beta_bias.spice --folder build/sr_latch/runs --table build/sr_latch/latch
+
+# Compare the block's period from the last signoff run with the relaxation period of the cell figures
+period: venv
+	$(PY) -m abiwake.period
 
 # Run the one-eighth cut of the input pairs on the schematics and on the extraction, outside CI
 # The schematics lack the layout's wiring and miss the delay budget, and the cut may break other limits,
@@ -94,7 +110,7 @@ test: venv
 signoff: resize schematic layout
 	signoff run signoff/relax_osc.toml
 
-check: test celltest characterise signoff
+check: test celltest characterise ramptest latchtest signoff period
 
 clean:
 	rm -rf build

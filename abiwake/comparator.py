@@ -1,16 +1,14 @@
 """Comparator characterisation"""
 
 import argparse
-import dataclasses
 import json
 import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from . import celltest, devices, ngspice, spec, theory
-from .errors import AbiwakeError, InputError, MeasureError, ToolError
+from . import celltest, devices, ngspice, report, sizing, spec, theory
+from .waves import delay, mean, trip
+from .errors import AbiwakeError, InputError, ToolError
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -32,87 +30,10 @@ INPUT_RANGE_MIN = 0.1
 SATURATION_MIN = 0.1
 CROSSING = {"temp": 85.0, "vdd": 2.5, "vhigh": 1.25}
 
-# Nodeset guesses: the drop across R_B and the thresholds at 27 C, which follow absolute temperature, the
-# pair's V_SG and the mirror's V_GS
-NODESET_TEMP = 27.0
-NODESET_RB = 0.083
-NODESET_VHIGH = 1.05
-NODESET_VLOW = 0.35
+# Nodeset guesses of the comparator nodes: the pair's V_SG and the mirror's V_GS
 NODESET_VSG = 1.0
 NODESET_MIRROR = 0.8
 RAILS_AGREE = 0.01
-
-
-# Waveform measurements
-
-@dataclasses.dataclass(frozen=True)
-class Crossing:
-    time: float
-    rising: bool
-
-
-def _samples(name, times, values):
-    times, values = np.asarray(times, float), np.asarray(values, float)
-    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
-        raise InputError(f"{name}: the samples must be two equal rows of at least two points")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise InputError(f"{name}: the samples hold a value that is not a finite number")
-    if np.any(np.diff(times) <= 0):
-        raise InputError(f"{name}: the scale does not rise from sample to sample")
-    return times, values
-
-
-def crossings(times, values, level, name="waveform"):
-    """Every time the waveform passes the level, linearly interpolated, with its direction."""
-    times, values = _samples(name, times, values)
-    above = values >= level
-    found = []
-    for index in np.flatnonzero(above[1:] != above[:-1]):
-        first, second = values[index], values[index + 1]
-        share = (level - first) / (second - first)
-        found.append(Crossing(float(times[index] + share * (times[index + 1] - times[index])), bool(second > first)))
-    return found
-
-
-def delay(times, ramp, out, threshold, out_level, ramp_rising, out_rising, start=0.0):
-    """Time from the ramp's first crossing of threshold after start to the output's next crossing of out_level.
-
-    The output must cross in the given direction before the ramp crosses back, else the comparator did not
-    decide on that edge and the measurement fails.
-    """
-    edges = [edge for edge in crossings(times, ramp, threshold, "ramp") if edge.time > start]
-    direction = "rising" if ramp_rising else "falling"
-    wanted = [edge for edge in edges if edge.rising == ramp_rising]
-    if not wanted:
-        raise MeasureError(f"the ramp never crosses {threshold:g} V {direction} after {start * 1e6:g} us")
-    crossing = wanted[0]
-    later = [edge.time for edge in edges if edge.time > crossing.time]
-    limit = later[0] if later else math.inf
-    answers = [edge for edge in crossings(times, out, out_level, "output")
-               if crossing.time < edge.time < limit and edge.rising == out_rising]
-    if not answers:
-        sense = "rise" if out_rising else "fall"
-        raise MeasureError(f"the output does not {sense} through {out_level:g} V after the ramp crosses "
-                           f"{direction} at {crossing.time * 1e6:.3f} us")
-    return answers[0].time - crossing.time
-
-
-def trip(sweep, out, level, name="output"):
-    """Input of a DC sweep at which the output passes the level, which it must do exactly once."""
-    found = crossings(sweep, out, level, name)
-    if len(found) != 1:
-        raise MeasureError(f"the {name} crosses {level:g} V {len(found)} times in the sweep where once is due")
-    return found[0].time
-
-
-def mean(times, values, start, stop, name="current"):
-    """Time average of a waveform between start and stop (trapezoids)."""
-    times, values = _samples(name, times, values)
-    if not times[0] <= start < stop <= times[-1]:
-        raise InputError(f"{name}: the window {start:g} to {stop:g} s lies outside the samples")
-    grid = np.concatenate(([start], times[(times > start) & (times < stop)], [stop]))
-    level = np.interp(grid, times, values)
-    return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
 # Hand calculation
@@ -139,35 +60,21 @@ def ramp_delay(i_tail, gm, slope, capacitance, swing):
 
 # Netlist roles
 
-@dataclasses.dataclass(frozen=True)
-class Device:
-    instance: str
-    role: str
-    swapped: bool
+def comparator_role(model, drain, gate, source):
+    if drain == gate == source:
+        return None
+    if model == PFET and gate == "pbias" and {drain, source} == {"VDD", "tail"}:
+        return "tail", "VDD"
+    if model == PFET and gate in ("inp", "inn") and "tail" in (drain, source):
+        return "pair", "tail"
+    if model == NFET and gate == "mirror" and "VSS" in (drain, source) and {drain, source} & {"mirror", "first"}:
+        return "load", "VSS"
+    return None
 
 
 def roles(text, cell="comparator"):
     """The devices that must stay saturated (tail, pair, load), marked where the netlist swaps drain and source."""
-    ports, found = celltest.instances(text, cell)
-    missing = [port for port in PORTS if port not in ports]
-    if missing:
-        raise InputError(f"the subcircuit {cell} lacks the ports {', '.join(missing)}")
-    picked = []
-    for name, nodes, model in found:
-        if model not in (NFET, PFET) or len(nodes) != 4:
-            continue
-        drain, gate, source, _ = nodes
-        if drain == gate == source:
-            continue
-        if model == PFET and gate == "pbias" and {drain, source} == {"VDD", "tail"}:
-            role, meant = "tail", "VDD"
-        elif model == PFET and gate in ("inp", "inn") and "tail" in (drain, source):
-            role, meant = "pair", "tail"
-        elif model == NFET and gate == "mirror" and "VSS" in (drain, source) and {drain, source} & {"mirror", "first"}:
-            role, meant = "load", "VSS"
-        else:
-            continue
-        picked.append(Device(name, role, swapped=source != meant))
+    picked = celltest.saturated(text, cell, PORTS, comparator_role)
     counts = {role: sum(device.role == role for device in picked) for role in ("tail", "pair", "load")}
     empty = [role for role, count in counts.items() if count == 0]
     if empty:
@@ -203,6 +110,30 @@ def first_node(text, cell="comparator"):
             except ValueError:
                 raise InputError(f"the capacitor {name} has a value that can't be read: {value!r}") from None
     return terms, side, wiring
+
+
+def input_load(text, net, cell="comparator"):
+    """The pair devices gated by one input and the wiring capacitance on it: (instances, wiring in F).
+
+    A netlist whose pair is not gated by the input itself, such as one with a source in series with the
+    gates, gives no devices, and its input capacitance is then left unmeasured.
+    """
+    _, found = celltest.instances(text, cell)
+    gated = [name for name, nodes, model in found
+             if model == PFET and len(nodes) == 4 and nodes[1] == net and net not in (nodes[0], nodes[2])]
+    wiring = 0.0
+    _, capacitors = celltest.instances(text, cell, "cC")
+    for name, nodes, value in capacitors:
+        if net in nodes:
+            try:
+                wiring += spice_number(value)
+            except ValueError:
+                raise InputError(f"the capacitor {name} has a value that can't be read: {value!r}") from None
+    return gated, wiring
+
+
+# The input each comparator takes the ramp on
+RAMP_INPUTS = {"upper": "inp", "lower": "inn"}
 
 
 def terminal_capacitance(terminal, values):
@@ -255,16 +186,13 @@ def nodeset(corner, threshold=None):
     the body of an R_B strip into a power that ngspice can't evaluate before gmin stepping recovers, and that
     error voids the run.
     """
-    scale = (corner.temp + 273.15) / (NODESET_TEMP + 273.15)
-    upper = threshold if threshold is not None else NODESET_VHIGH * scale
-    lower = NODESET_VLOW * scale
-    guesses = {"pbias": corner.vdd - 1.1, "nbias": 0.65, "xbias.rb": NODESET_RB * scale,
-               "vhigh": NODESET_VHIGH * scale, "vlow": lower,
-               "xupper.tail": upper + NODESET_VSG, "xlower.tail": lower + NODESET_VSG}
+    guesses = celltest.bias_guesses(corner)
+    upper = threshold if threshold is not None else guesses["vhigh"]
+    guesses.update({"xupper.tail": upper + NODESET_VSG, "xlower.tail": guesses["vlow"] + NODESET_VSG})
     for side in ("upper", "lower"):
         guesses.update({f"x{side}.mirror": NODESET_MIRROR, f"x{side}.first": NODESET_MIRROR,
                         f"x{side}.second": corner.vdd / 2, f"out_{side}": corner.vdd / 2})
-    return ".nodeset " + " ".join(f"v({node})={value:.3f}" for node, value in guesses.items())
+    return celltest.nodeset(guesses)
 
 
 def deck(comparator, bias, corner, kit, slope, threshold=None):
@@ -293,9 +221,16 @@ def deck(comparator, bias, corner, kit, slope, threshold=None):
     return "\n".join(lines) + "\n"
 
 
-def control(picked, transient, slope, loading=None):
+def control(picked, transient, slope, loading=None, inputs=None):
     """Lines after the operating point: currents and node voltages, the offset sweep and the ramp transient."""
     lines = []
+    for side, (gated, _) in (inputs or {}).items():
+        if not gated:
+            continue
+        lines.append(f"let {side}_input = 0")
+        for instance in gated:
+            lines.append(f"let {side}_input = {side}_input + abs(@m.x{side}.{instance.lower()}.m{PFET}[cgg])")
+        lines.append(f"echo {side}_input = $&{side}_input")
     if loading is not None:
         terms, side, _ = loading
         for number, (instance, model, terminal) in enumerate(terms):
@@ -395,22 +330,30 @@ def operating(printed, voltages, picked, corner, threshold):
     }
 
 
-def characterise(comparator, bias, corner, kit, folder, picked, threshold=None, transient=True):
-    """One corner: the operating point with its rails check, then the offset sweep and the ramp transient."""
+def characterise(comparator, bias, corner, kit, folder, picked, threshold=None, transient=True, slope=None):
+    """One corner: the operating point with its rails check, then the offset sweep and the ramp transient.
+
+    slope (V/s) replaces the design slope of the corner's temperature.
+    """
     folder = Path(folder)
-    slope = slope_at(corner.temp) if transient else SLOPES[27.0]
+    if slope is None:
+        slope = slope_at(corner.temp) if transient else SLOPES[27.0]
     circuit = deck(comparator, bias, corner, kit, slope, threshold)
     wanted = {f"x{side}.{device.instance}": (PFET if device.role != "load" else NFET)
               for side in ("upper", "lower") for device in picked}
     for stale in ("offset.txt", "ramp.txt"):
         (folder / stale).unlink(missing_ok=True)
-    loading = first_node(Path(comparator).read_text()) if transient else None
+    text = Path(comparator).read_text()
+    loading = first_node(text) if transient else None
+    inputs = {side: input_load(text, net) for side, net in RAMP_INPUTS.items()}
     voltages = ngspice.saturation_voltages(circuit, folder, "bench", wanted, rails=(0.0, corner.vdd),
-                                           commands=control(picked, transient, slope, loading))
+                                           commands=control(picked, transient, slope, loading, inputs))
     printed = ngspice.figures((folder / "bench.log").read_text())
     figures = {"corner": corner.name, "process": corner.process, "temp": corner.temp, "vdd": corner.vdd,
                "slope_v_per_us": slope / 1e6 if transient else None}
     figures.update(operating(printed, voltages, picked, corner, threshold))
+    for side, (gated, wiring) in inputs.items():
+        figures[f"{side}_input_ff"] = (_figure(printed, f"{side}_input", corner.name) + wiring) * 1e15 if gated else None
     if transient:
         figures.update(measure(folder, corner, printed, slope))
 
@@ -431,7 +374,7 @@ def crossing_corners():
     return [spec.Corner(f"{process}_hot_2v5", process, CROSSING["vdd"], CROSSING["temp"]) for process in spec.PROCESSES]
 
 
-def run(comparator, bias, specification, folder, corners=None):
+def run(comparator, bias, specification, folder, corners=None, slope=None, crossings=True):
     """Characterises every named corner of the specification and the five hot, low-supply crossings."""
     comparator, bias = Path(comparator), Path(bias)
     for path, what in ((comparator, "comparator"), (bias, "beta_bias")):
@@ -440,11 +383,12 @@ def run(comparator, bias, specification, folder, corners=None):
     picked = roles(comparator.read_text())
     chosen = [specification.corner(name) for name in corners] if corners else list(specification.corners)
     jobs = [lambda corner=corner: characterise(comparator, bias, corner, specification.kit,
-                                               Path(folder) / corner.name, picked)
+                                               Path(folder) / corner.name, picked, slope=slope)
             for corner in chosen]
-    jobs += [lambda corner=corner: characterise(comparator, bias, corner, specification.kit,
-                                                Path(folder) / corner.name, picked, CROSSING["vhigh"], False)
-             for corner in crossing_corners()]
+    if crossings:
+        jobs += [lambda corner=corner: characterise(comparator, bias, corner, specification.kit,
+                                                    Path(folder) / corner.name, picked, CROSSING["vhigh"], False)
+                 for corner in crossing_corners()]
     results = devices.parallel(jobs)
     return results[:len(chosen)], results[len(chosen):]
 
@@ -467,6 +411,23 @@ def judge(rows, crossings_rows):
                 faults.append(f"{row['corner']}: {key} is {row[key]:.1f} ns, outside {low * 1e9:.0f} to {high * 1e9:.0f} ns")
     if not any(row["corner"] == DESIGN_CENTRE for row in rows):
         faults.append(f"the design centre {DESIGN_CENTRE} was not characterised")
+    return faults
+
+
+SIZED_AGREE = 0.02
+
+
+def sized_delays(rows, targets=None):
+    """Faults where the design centre's delays differ from those the timing ramp was sized with."""
+    targets = targets or sizing.RampTargets()
+    faults = []
+    for row in rows:
+        if row["corner"] != DESIGN_CENTRE or abs(row["slope_v_per_us"] * 1e6 - targets.table_slope) > 1.0:
+            continue
+        for key, sized in (("t_dh_ns", targets.t_dh), ("t_dl_ns", targets.t_dl)):
+            if not abs(row[key] * 1e-9 / sized - 1) <= SIZED_AGREE:
+                faults.append(f"{row['corner']}: {key} is {row[key]:.1f} ns, but the timing ramp was sized with "
+                              f"{sized * 1e9:.1f} ns; enter the table's delays in sizing.RampTargets and size again")
     return faults
 
 
@@ -534,13 +495,20 @@ def main(argv=None):
     parser.add_argument("--table", default="build/comparator/delay", help="table stem; .md and .json are written")
     parser.add_argument("--corners", help="comma-separated corners (default: every corner of the specification)")
     parser.add_argument("--against", metavar="JSON", help="a table of another netlist to print the shifts against")
+    parser.add_argument("--slope", type=float, metavar="V_PER_US", help="one ramp slope at every corner")
+    parser.add_argument("--sized", action="store_true",
+                        help="also hold the design centre's delays to those the timing ramp was sized with")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="measure the named corners alone and judge nothing, such as a schematic for a comparison")
     arguments = parser.parse_args(argv)
     try:
         specification = spec.load(arguments.spec)
         corners = arguments.corners.split(",") if arguments.corners else None
         base = load_table(arguments.against) if arguments.against else None
         print(f"comparator: characterising {arguments.netlist} on {arguments.bias}")
-        rows, crossings_rows = run(arguments.netlist, arguments.bias, specification, arguments.folder, corners)
+        slope = arguments.slope * 1e6 if arguments.slope is not None else None
+        rows, crossings_rows = run(arguments.netlist, arguments.bias, specification, arguments.folder, corners, slope,
+                                   crossings=not arguments.measure_only)
         text = table(rows, crossings_rows)
         if base is not None:
             text += f"\nShifts against {arguments.against}\n\n" + shifts(base, rows + crossings_rows)
@@ -548,19 +516,11 @@ def main(argv=None):
         print(f"comparator: {error}", file=sys.stderr)
         return 2
     print(text)
-    stem = Path(arguments.table)
-    stem.parent.mkdir(parents=True, exist_ok=True)
-    stem.with_suffix(".md").write_text(text)
-    stem.with_suffix(".json").write_text(json.dumps({"netlist": arguments.netlist, "corners": rows,
-                                                     "crossings": crossings_rows}, indent=1))
-    print(f"comparator: wrote {stem.with_suffix('.md')} and {stem.with_suffix('.json')}")
-    faults = judge(rows, crossings_rows)
-    for fault in faults:
-        print(f"comparator FAIL {fault}")
-    if faults:
-        return 1
-    print("comparator PASS")
-    return 0
+    report.write_tables(arguments.table, text, {"netlist": arguments.netlist, "corners": rows,
+                                                "crossings": crossings_rows}, "comparator")
+    if arguments.measure_only:
+        return 0
+    return report.verdict("comparator", judge(rows, crossings_rows) + (sized_delays(rows) if arguments.sized else []))
 
 
 if __name__ == "__main__":

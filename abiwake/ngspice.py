@@ -255,3 +255,69 @@ def saturation_voltages(circuit, folder, name, devices, rails=None, commands=())
     # PMOS in saturation already reads positive for both. A device with drain and source swapped reads a
     # negative vds and fails its margin.
     return read_saturation(log, devices)
+
+
+# Raw files
+
+def read_raw(path):
+    """Reads an ASCII raw file of real vectors into (names, kinds, points), one list of values per point."""
+    path = Path(path)
+    if not path.is_file():
+        raise ToolError(f"{path}: ngspice wrote no raw file")
+    lines = path.read_text(errors="replace").splitlines()
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index].strip() != "Variables:":
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    if header.get("Flags") != "real":
+        raise ToolError(f"{path}: not a raw file of real vectors (flags {header.get('Flags')!r})")
+    try:
+        count, total = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ToolError(f"{path}: the raw file gives no number of variables and points") from None
+
+    # Read the variable list
+    names, kinds = [], []
+    for number in range(count):
+        words = lines[index + 1 + number].split() if index + 1 + number < len(lines) else []
+        if len(words) != 3 or words[0] != str(number):
+            raise ToolError(f"{path}: variable {number} can't be read")
+        names.append(words[1])
+        kinds.append(words[2])
+    index += 1 + count
+    if index >= len(lines) or lines[index].strip() != "Values:":
+        raise ToolError(f"{path}: the raw file has no ASCII values (write it with filetype=ascii)")
+
+    # Read the points, each an index and its first value, then one value a line
+    words = " ".join(lines[index + 1:]).split()
+    if len(words) != total * (count + 1):
+        raise ToolError(f"{path}: {len(words)} words of values where {total} points of {count} variables are due")
+    points = []
+    for number in range(total):
+        chunk = words[number * (count + 1):(number + 1) * (count + 1)]
+        if chunk[0] != str(number):
+            raise ToolError(f"{path}: point {number} is out of order")
+        try:
+            points.append([float(word) for word in chunk[1:]])
+        except ValueError:
+            raise ToolError(f"{path}: point {number} holds a value that is not a number") from None
+    if not points:
+        raise ToolError(f"{path}: the raw file holds no points")
+    return names, kinds, points
+
+
+def voltages_over(names, kinds, points):
+    """The greatest and least value of each node voltage over all points of a raw file."""
+    spans = {}
+    for column, (name, kind) in enumerate(zip(names, kinds)):
+        if kind != "voltage":
+            continue
+        values = [point[column] for point in points]
+        if not all(math.isfinite(value) for value in values):
+            raise ToolError(f"node {name} holds a value that is not a finite number")
+        spans[name] = (min(values), max(values))
+    if not spans:
+        raise ToolError("the raw file holds no node voltages")
+    return spans

@@ -63,6 +63,27 @@ Measured runs
      - 2
      - 10.6 s
      - 12.2 s
+   * - ``make ramptest`` (the ``timing_ramp`` testbench, 84 held operating points, 3 transients and 57
+       saturation points)
+     - 8
+     - 1 min 42 s
+     - 12 min 38 s
+   * - ``make latchtest`` (the ``sr_latch`` testbench, 6 decks)
+     - 8
+     - 43 s
+     - 2 min 29 s
+   * - ``make period`` (one comparator corner at the block's slope)
+     - 8
+     - 13 s
+     - 14 s
+   * - ``make signoff`` with the ``freq`` bench on the schematic, 58 runs, and the layouts of two cells
+     - 8
+     - 1 min 45 s
+     - 12 min 45 s
+   * - ``taskset -c 0,1 signoff run signoff/relax_osc.toml --only spec``, the ``freq`` bench's 58 runs
+     - 2
+     - 6 min 30 s
+     - 12 min 52 s
    * - ``signoff run --only spec`` with a stand-in ``freq`` bench, 58 runs
      - 8
      - 79 s
@@ -89,3 +110,16 @@ comparators. ``make characterise`` makes one run at each of the 18 corners
 and one operating point at each of the five hot, low-supply corners. Each corner run takes about 17 s
 of CPU, of which the ramp transient of 7 to 10 µs at 2 ns steps is the larger part. On two cores the
 whole of ``.ci/run`` took 7 min 51 s, well inside the 60 minutes.
+
+The freq bench
+--------------
+
+The ``freq`` bench runs 2 ns to write its starting point and then 75 µs of the schematic block, at the 18
+lock corners and at 40 mismatch samples at ``tt`` for the stretch row ``mc_sigma``. On two cores its 58
+runs took 6 min 30 s of wall time and 12 min 52 s of CPU time, about 13 s of CPU a run. The rails check
+that follows each run reads a starting point of 400 vectors and takes well under a second. The extracted
+block will have more nodes, and each bench run must be measured again on it. The ``timing_ramp``
+testbench is the heaviest of the own checks, because each of its 144 operating points is an ngspice run
+of its own that reads the kit's library. On two cores it should take about 6 minutes, so the whole of
+``.ci/run`` stays well inside the 60 minutes.
+

@@ -5,8 +5,8 @@ Before any design work, the Design review of the plan raised the findings DR-1 t
 plan of ``relax_osc``, and each was worked into the plan and the locked specification. A second review,
 filed as an issue, raised three more cases (SR-1 to SR-3). Building the oscillation checks raised four
 more against the plan and the book (TR-1 to TR-4). The Review of the step to the top schematic raised
-DR-11 to DR-15. The rows that bear on the comparator (DR-12, DR-13 and DR-15) stand here with its share,
-and the others come with the top schematic. Building the comparator raised CR-1. The table tells you
+DR-11 to DR-15. Building the comparator raised CR-1, and building the timing ramp and the top schematic
+raised RR-1 and RR-2. The table tells you
 what was changed for each and which test or run covers it. Where that test belongs to a later part,
 the row names its open item of ``signoff/pending``.
 
@@ -89,29 +89,50 @@ the row names its open item of ``signoff/pending``.
      - low
      - 3.3 V is in the sweep (the plan, section Benches).
      - Later part, because the supply bench is not written yet. Open: ``relax_osc:spec:supply_slope``.
+   * - DR-11
+     - ngspice drops ``tc1`` and ``tc2`` of ``res_xhigh_po``, because the body depends on its own
+       voltage, so no bench shows the resistor's share of the frequency drift (about 0.85 to 1.16).
+     - high
+     - The benches are run as the simulator gives them, and the project's own study applies the
+       coefficients by scaling each strip's length at -40 and 85 °C.
+     - The freq bench's spread over the lock corners (the relax_osc guide) holds the transistors and
+       the delay alone, and the guide says so. The study is not run yet. Open:
+       ``abiwake:crossings:resistor_tc``.
    * - DR-12
      - An unguided ``.op`` of the extracted ``beta_bias`` at 85 °C and 5.0 V lands on non-physical
        points with resistor nodes at kilovolts.
      - high
-     - Every bench and cell test starts from ``.nodeset`` of the bias nodes and fails a run with a node
-       outside the rails.
-     - The comparator bench starts from the nodeset of ``abiwake.celltest``, fails on a node more than
-       10 mV outside the rails, and fails when its transient does not start at that operating point.
-       The block's benches come later. Open: ``relax_osc:spec:freq_range``.
+     - Every bench and cell test starts from ``.nodeset`` of the bias nodes (``celltest.bias_guesses``)
+       and fails a run with a node more than 10 mV outside the rails.
+     - The freq bench starts from the nodeset, writes its starting point, and its ``post``
+       (``abiwake.rails``) fails the run when any node of it lies outside the rails
+       (``tests/test_rails.py``, with a node at 9.2 kV and nodes just past each rail). The comparator
+       bench, the ``timing_ramp`` and ``sr_latch`` testbenches and the live run of ``make celltest``
+       check the rails of their operating points.
    * - DR-13
      - A copy of another length or width does not copy, because the models are binned.
      - high
      - Every mirror output is built of its reference's unit device, and ratios are set by counting units.
-     - The comparator's tail and second-stage source are copies of the 2/8 µm pbias diode unit, counted
-       by ``abiwake size`` (``test_size_comparator_on_the_kit``, ``test_comparator_netlist``). The timing
-       ramp comes later. Open: ``abiwake:sizing``.
+     - The comparator's tail and second-stage source and the timing ramp's source and sink are copies of
+       the 2/8 µm pbias and 10/2 µm nbias diode units, counted by ``abiwake size``
+       (``test_size_timing_ramp_on_the_kit``, ``test_timing_ramp_netlist``). ``make ramptest`` prints
+       ``I_S/I_B``, ``I_dn/I_B`` and the net ``I_up/I_B`` at all 18 lock corners and at 2.5, 3.3 and
+       5.0 V against the 3 % budget (the timing_ramp guide).
+   * - DR-14
+     - The CI budget undercounted the ripple bench, the start-up window and the co-simulation.
+     - medium
+     - The ripple bench takes ``T_0`` from a clean stretch of its own run and the start-up window is
+       100 µs. Each bench's time is measured when it is added.
+     - The freq bench's time on two cores is on the CI budget page. The ripple and startup benches
+       come later. Open: ``relax_osc:spec:ripple_dev``, ``relax_osc:spec:startup_edge``.
    * - DR-15
      - The current budget left out each comparator's output-inverter crossover charge.
      - medium
      - The output inverter is long-channel (0.42/4 µm) to limit its crossover current while the second
-       stage slews. Its charge per period is not measured yet.
-     - ``make characterise`` prints each comparator's mean supply current over one ramp cycle. The
-       crossover charge per period is measured in the block's current bench. Open: ``relax_osc:spec:idd``.
+       stage slews, and the latch's NOR gates are 1 µm long.
+     - ``make characterise`` prints each comparator's mean supply current over one ramp cycle, and
+       ``make latchtest`` prints the latch's charge per period at 2.5, 3.3 and 5.0 V
+       (the sr_latch guide). The block's current bench comes later. Open: ``relax_osc:spec:idd``.
    * - SR-1
      - Taking ``sf`` as the fast PMOS, a pair sized at ``sf`` for the 2.5 V, 85 °C input range would
        lose it at ``ss`` or ``fs``.
@@ -180,6 +201,24 @@ the row names its open item of ``signoff/pending``.
      - No change. The narrower pair takes 36 % of the capacitance off the first-stage node and only 18 %
        of its gm. The block's fault entries must be written from these figures, not the plan's.
      - ``make eighth``, recorded in the comparator guide. Open: ``abiwake:fault:comparator_eighth``.
+   * - RR-1
+     - Switching the ramp's mirrors at their sources moved 20 to 24 mV of ``ramp`` at each edge (3 to
+       3.4 % of ``C_T dV``) in a first trial at ``tt``, because the copies' gate charge kicked ``pbias``
+       and ``nbias`` by 13 to 22 mV, and each source took about 2 µs to recover.
+     - high
+     - The sink stays on ``ramp``, and a source of twice as many units is steered onto ``ramp`` or into
+       a dump, so no copy ever turns off. The pass device and its replica in the dump have the same
+       size, so ``up`` keeps its level in both states.
+     - ``make ramptest`` prints the step at each edge at 2.5 and 5.0 V against 1 % of ``C_T dV``
+       (the timing_ramp guide).
+   * - RR-2
+     - With the steering pair in an n-well on ``up``, ``ramp`` rises past ``up`` near ``vhigh`` and
+       forward-biases the pass device's drain junction. At ``ff``, 85 °C, 5.0 V with ``ramp`` at 1.40 V
+       and ``up`` at 0.78 V it carried 25 nA, 12 % of the sink.
+     - high
+     - Both bodies are on ``VDD``. The replica then has the pass device's body effect too, so ``up``
+       still keeps its level, and the steps stayed within 2.5 mV at 5.0 V.
+     - ``test_timing_ramp_netlist`` holds both bodies on ``VDD``.
 
 Input pair at 2.5 V and 85 °C
 -----------------------------

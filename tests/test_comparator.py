@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abiwake import comparator, devices, ngspice, sizes, sizing, spec
+from abiwake import comparator, devices, ngspice, sizes, sizing, spec, waves
 from abiwake.errors import InputError, MeasureError, ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,16 +30,16 @@ def triangle(rise_delay, fall_delay, slope=0.13e6, span=0.15, step=1e-9):
 # Waveform measurements
 
 def test_crossings_interpolate_both_directions():
-    found = comparator.crossings([0, 1, 2, 3], [0, 2, 2, 0], 1.0)
-    assert found == [comparator.Crossing(0.5, True), comparator.Crossing(2.5, False)]
+    found = waves.crossings([0, 1, 2, 3], [0, 2, 2, 0], 1.0)
+    assert found == [waves.Crossing(0.5, True), waves.Crossing(2.5, False)]
 
 
 @pytest.mark.parametrize("rise, fall", [(200e-9, 300e-9), (300e-9, 200e-9)])
 def test_unequal_delays_in_both_orders(rise, fall):
     print(f"measuring a rise delay of {rise * 1e9:.0f} ns and a fall delay of {fall * 1e9:.0f} ns")
     times, ramp, out, _, _ = triangle(rise, fall)
-    measured_rise = comparator.delay(times, ramp, out, 0.0, VDD / 2, True, True)
-    measured_fall = comparator.delay(times, ramp, out, 0.0, VDD / 2, False, False)
+    measured_rise = waves.delay(times, ramp, out, 0.0, VDD / 2, True, True)
+    measured_fall = waves.delay(times, ramp, out, 0.0, VDD / 2, False, False)
     assert measured_rise == pytest.approx(rise, abs=2e-9)
     assert measured_fall == pytest.approx(fall, abs=2e-9)
 
@@ -47,15 +47,15 @@ def test_unequal_delays_in_both_orders(rise, fall):
 def test_ramp_that_never_crosses_fails():
     times, ramp, out, _, _ = triangle(200e-9, 300e-9)
     with pytest.raises(MeasureError, match="never crosses"):
-        comparator.delay(times, ramp + 1.0, out, 0.0, VDD / 2, True, True)
+        waves.delay(times, ramp + 1.0, out, 0.0, VDD / 2, True, True)
     with pytest.raises(MeasureError, match="never crosses"):
-        comparator.delay(times, ramp, out, 0.0, VDD / 2, True, True, start=times[-1])
+        waves.delay(times, ramp, out, 0.0, VDD / 2, True, True, start=times[-1])
 
 
 def test_output_that_never_decides_fails():
     times, ramp, _, _, _ = triangle(200e-9, 300e-9)
     with pytest.raises(MeasureError, match="does not rise"):
-        comparator.delay(times, ramp, np.zeros_like(times), 0.0, VDD / 2, True, True)
+        waves.delay(times, ramp, np.zeros_like(times), 0.0, VDD / 2, True, True)
 
 
 def test_output_after_the_ramp_turns_back_fails():
@@ -63,34 +63,34 @@ def test_output_after_the_ramp_turns_back_fails():
     times, ramp, out, up, down = triangle(200e-9, 300e-9)
     late = np.where(times >= down + 100e-9, VDD, 0.0)
     with pytest.raises(MeasureError):
-        comparator.delay(times, ramp, late, 0.0, VDD / 2, True, True)
+        waves.delay(times, ramp, late, 0.0, VDD / 2, True, True)
 
 
 def test_garbled_samples_fail():
     with pytest.raises(InputError):
-        comparator.crossings([0, 1, 1], [0, 1, 2], 0.5)
+        waves.crossings([0, 1, 1], [0, 1, 2], 0.5)
     with pytest.raises(InputError):
-        comparator.crossings([0, 1, 2], [0, math.nan, 2], 0.5)
+        waves.crossings([0, 1, 2], [0, math.nan, 2], 0.5)
     with pytest.raises(InputError):
-        comparator.crossings([0, 1], [0, 1, 2], 0.5)
+        waves.crossings([0, 1], [0, 1, 2], 0.5)
 
 
 def test_trip_once_and_only_once():
     sweep = np.linspace(-0.02, 0.02, 401)
-    assert comparator.trip(sweep, np.where(sweep > 0.003, VDD, 0.0), VDD / 2) == pytest.approx(0.003, abs=1e-4)
+    assert waves.trip(sweep, np.where(sweep > 0.003, VDD, 0.0), VDD / 2) == pytest.approx(0.003, abs=1e-4)
     with pytest.raises(MeasureError, match="0 times"):
-        comparator.trip(sweep, np.zeros_like(sweep), VDD / 2)
+        waves.trip(sweep, np.zeros_like(sweep), VDD / 2)
     with pytest.raises(MeasureError, match="2 times"):
-        comparator.trip(sweep, np.where(np.abs(sweep) < 0.005, VDD, 0.0), VDD / 2)
+        waves.trip(sweep, np.where(np.abs(sweep) < 0.005, VDD, 0.0), VDD / 2)
 
 
 def test_mean_of_a_known_pulse_train():
     print("averaging a 1 uA pulse train at 25 % duty")
     times = np.arange(0, 40e-6 + 1e-12, 1e-9)
     current = np.where((times % 4e-6) < 1e-6, 1e-6, 0.0)
-    assert comparator.mean(times, current, 0.0, 40e-6) == pytest.approx(0.25e-6, rel=2e-3)
+    assert waves.mean(times, current, 0.0, 40e-6) == pytest.approx(0.25e-6, rel=2e-3)
     with pytest.raises(InputError):
-        comparator.mean(times, current, 0.0, 50e-6)
+        waves.mean(times, current, 0.0, 50e-6)
 
 
 def test_wrdata_with_its_scale(tmp_path):
@@ -343,6 +343,16 @@ def test_schematic_at_the_design_centre(netlists, spec_path):
     assert all("outside 230 to 300 ns" in fault for fault in comparator.judge([base], []))
     assert abs(base["offset_upper_mv"]) < 1 and abs(base["offset_lower_mv"]) < 1
 
+    # Hold each ramp input's load between one and two thirds of the oxide capacitance of its pair side
+    # (toxe 11.75 nm). The pair runs near weak inversion, where the gate sees less than the strong-inversion
+    # two thirds, and the schematic has no wiring on the inputs.
+    pair = sizes.load(ROOT / "design" / "sizes.toml", "comparator")["pair"]
+    oxide = 3.9 * 8.854e-12 / 11.75e-9 * 1e3 * pair["w"] * pair["l"] * pair["count"]
+    print(f"ramp inputs: {base['upper_input_ff']:.2f} and {base['lower_input_ff']:.2f} fF against "
+          f"{oxide / 3:.1f} to {2 * oxide / 3:.1f} fF by hand")
+    for key in ("upper_input_ff", "lower_input_ff"):
+        assert oxide / 3 < base[key] < 2 * oxide / 3, key
+
     # Hold the delay against the first stage's response, with C from the devices on the first node
     print("reading the capacitance of the first node at the operating point")
     circuit = comparator.deck(netlist, bias, corner, specification.kit, comparator.slope_at(27))
@@ -444,3 +454,26 @@ def test_command_line_writes_the_table(netlists, tmp_path):
     missing = subprocess.run([sys.executable, "-m", "abiwake.comparator", str(tmp_path / "absent.spice"),
                               "--bias", str(netlists / "beta_bias.spice")], cwd=ROOT, capture_output=True, text=True)
     assert missing.returncode == 2 and "missing" in missing.stderr
+
+
+def test_input_load_of_each_ramp_input():
+    gated, wiring = comparator.input_load(NETLIST.replace("C0 first VSS 1f", "C0 first VSS 1f\nC1 inp VSS 2f"), "inp")
+    assert gated == ["X2"] and wiring == pytest.approx(2e-15)
+    gated, wiring = comparator.input_load(NETLIST, "inn")
+    assert gated == ["X3"] and wiring == 0.0
+    print("a pair gated through a series source gives no devices, so the figure is left unmeasured")
+    assert comparator.input_load(NETLIST.replace(" inp ", " other "), "inp") == ([], 0.0)
+
+
+@pytest.mark.parametrize("scale, faults", [(1.0, 0), (1.019, 0), (1.021, 1), (0.979, 1)])
+def test_sized_delays_just_past_the_agreement(scale, faults):
+    targets = sizing.RampTargets()
+    row = {"corner": "tt", "slope_v_per_us": targets.table_slope / 1e6,
+           "t_dh_ns": targets.t_dh * 1e9 * scale, "t_dl_ns": targets.t_dl * 1e9}
+    assert len(comparator.sized_delays([row], targets)) == faults
+    swapped = dict(row, t_dh_ns=targets.t_dh * 1e9, t_dl_ns=targets.t_dl * 1e9 * scale)
+    assert len(comparator.sized_delays([swapped], targets)) == faults
+
+    # Another corner or another slope is not what the ramp was sized from
+    assert comparator.sized_delays([dict(row, corner="ss")], targets) == []
+    assert comparator.sized_delays([dict(row, slope_v_per_us=0.15)], targets) == []

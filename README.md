@@ -2,7 +2,7 @@
 
 Abiwake sizes the start-up clock of an energy harvester. It is proved on `relax_osc`, a relaxation oscillator on the SKY130 5 V devices that runs from the 2.5 to 5.0 V storage rail. The block contains a beta-multiplier bias with its start-up branch, a current-charged timing capacitor, two comparators and an SR latch. Abiwake reads the specification in `signoff/relax_osc.limits.toml`, characterises the kit's devices in ngspice, and writes the device sizes to `design/sizes.toml`. The schematics and layouts are generated from that file.
 
-The first two cells, `beta_bias` and `comparator`, are sized, drawn in xschem and laid out in Magic. The rest of the block is listed in `signoff/pending`. The guides of the two cells are `doc/beta_bias.rst` and `doc/comparator.rst`. The oscillation checks of `abiwake.theory` (Barkhausen, Routh-Hurwitz, root locus, negative resistance, relaxation period, rational fit and operating region) are described in `doc/theory.rst`.
+Every cell is sized and drawn in xschem, and the top schematic `relax_osc` places `beta_bias`, `timing_ramp`, `sr_latch` and two `comparator` instances. `beta_bias` and `comparator` are also laid out in Magic. The `freq` bench runs on the schematic at all 18 lock corners under `signoff run`. What is not built or not met yet is listed in `signoff/pending`. The guides are `doc/beta_bias.rst`, `doc/comparator.rst`, `doc/timing_ramp.rst`, `doc/sr_latch.rst` and `doc/relax_osc.rst`. The oscillation checks of `abiwake.theory` (Barkhausen, Routh-Hurwitz, root locus, negative resistance, relaxation period, rational fit and operating region) are described in `doc/theory.rst`.
 
 ## Setting up
 
@@ -11,7 +11,7 @@ On a fresh machine you need two commands:
     make
     make check
 
-`make` creates the Python environment in `.venv` and runs `abiwake size` on the project's own specification, which prints the sizing of the bias and the comparator. `make check` runs the tests, builds every schematic, netlist and layout from source, extracts the laid-out cells, runs the own cell test of `beta_bias` and the characterisation of `comparator`, and runs `signoff run signoff/relax_osc.toml`.
+`make` creates the Python environment in `.venv` and runs `abiwake size` on the project's own specification, which prints the sizing of every cell. `make check` runs the tests, builds every schematic, netlist and layout from source, extracts the laid-out cells, runs the own cell tests of `beta_bias`, `timing_ramp` and `sr_latch` and the characterisation of `comparator`, runs `signoff run signoff/relax_osc.toml`, and then compares the block's period with the relaxation period computed from the cell figures.
 
 Both need these tools on the PATH: ngspice 45, xschem 3.4, Magic 8.3, Netgen, KLayout, and `signoff`, the project's sign-off tool. The SKY130A kit must be installed under `$PDK_ROOT`. Every Python package that the project names (numpy, scipy, sympy, spicelib, jinja2, matplotlib, pytest) is installed from PyPI, so none is replaced.
 
@@ -19,17 +19,24 @@ Both need these tools on the PATH: ngspice 45, xschem 3.4, Magic 8.3, Netgen, KL
 
 A design is signed off only when the last line that `signoff run signoff/relax_osc.toml` prints is `SIGNOFF PASS`. Until every part is built, the run ends in `SIGNOFF OPEN`, which means that everything that failed is listed in `signoff/pending` with its reason. CI prints that list after every run.
 
+## Listed misses
+
+A test case of the project's own that fails stays in the tests and does not fail CI. It is listed in `signoff/pending` as a row `abiwake:misses:NAME`, whose reason names the case and what it measured. A weakness found by a probe or by reasoning is listed the same way. Each miss also has a row in the design review table, `doc/design_review.rst`.
+
 ## Other targets
 
 | target | what it does |
 | --- | --- |
 | `make sizes` | writes `design/sizes.toml` afresh from the sizing |
-| `make render` | renders the committed schematics in `design/` from their templates |
+| `make render` | renders the committed schematics and symbols in `design/` from their templates |
 | `make schematic` | renders the schematics into `build/schematic/` and netlists them with xschem |
 | `make layout` | writes the Magic scripts and draws each cell in its own folder under `build/layout/`, with its GDS copied to `build/layout/CELL.gds` |
 | `make extract` | extracts the laid-out cells with `signoff extract` into `build/extracted/` |
 | `make celltest` | runs the own cell test of `beta_bias` on its extracted netlist |
 | `make characterise` | characterises the comparator's delay, offset and input range on its extracted netlist at every corner, into `build/comparator/` |
+| `make ramptest` | runs the own testbench of `timing_ramp` (mirror ratios, switching steps, saturation over the swing) into `build/timing_ramp/` |
+| `make latchtest` | runs the own testbench of `sr_latch` (delays, charge per period, both inputs asserted) into `build/sr_latch/` |
+| `make period` | compares the block's period from `signoff run` with the relaxation period from the cell figures, into `build/period/` |
 | `make eighth` | runs the one-eighth cut of the comparator's input pairs on the schematics, into `build/eighth/` (outside CI) |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/relax_osc.toml` |
@@ -38,10 +45,11 @@ A design is signed off only when the last line that `signoff run signoff/relax_o
 
 | path | contents |
 | --- | --- |
-| `abiwake/` | the sizing tool, its device tables, the oscillation checks, the cell test, the comparator characterisation and the Magic layout helpers |
-| `design/` | `sizes.toml` and the rendered xschem schematics |
+| `abiwake/` | the sizing tool, its device tables, the oscillation checks, the cell testbenches, the comparator characterisation, the period comparison, the rails check of the benches and the Magic layout helpers |
+| `design/` | `sizes.toml`, the schematic templates and the rendered xschem schematics and symbols |
+| `benches/` | the ngspice decks that `signoff run` simulates |
 | `layout/` | layout generators that write Magic Tcl |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` written by the project, `fixtures/` taken from elsewhere and `faults/` patches |
-| `doc/` | the guides of `beta_bias`, `comparator` and the oscillation checks, the design review table and the CI budget |
+| `doc/` | the guides of the cells, the block and the oscillation checks, the design review table and the CI budget |
 | `.ci/run` | the CI script |
