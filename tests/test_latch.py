@@ -2,6 +2,8 @@
 
 import json
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,9 +14,18 @@ from abiwake.errors import InputError, MeasureError, ToolError
 
 VDD = 3.3
 STEP = 10e-12
-LATCH = Path("build/schematic/sr_latch.spice")
-RAMP = Path("build/schematic/timing_ramp.spice")
-BIAS = Path("build/extracted/beta_bias.spice")
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    """Fresh netlists of the latch, the ramp and the bias schematics, since a clean checkout has no build."""
+    folder = tmp_path_factory.mktemp("latch_netlists")
+    print(f"netlisting sr_latch, timing_ramp and beta_bias into {folder}")
+    result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "sr_latch", "timing_ramp", "beta_bias",
+                             "--output-dir", str(folder), "--netlist"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return folder / "sr_latch.spice", folder / "timing_ramp.spice", folder / "beta_bias.spice"
 
 
 def trace(corners, stop, step=STEP):
@@ -334,17 +345,18 @@ def test_instance_follows_the_port_order():
         latch.instance("xlatch", "sr_latch", ports + ["extra"], nets)
 
 
-def test_missing_or_garbled_netlists_fail(tmp_path):
+def test_missing_or_garbled_netlists_fail(tmp_path, cells):
+    latch_path, ramp_path, bias_path = cells
     with pytest.raises(InputError, match="sr_latch is missing"):
-        latch.netlists(tmp_path / "absent.spice", RAMP, BIAS)
+        latch.netlists(tmp_path / "absent.spice", ramp_path, bias_path)
     garbled = tmp_path / "sr_latch.spice"
-    garbled.write_text(LATCH.read_text().replace(" qb CLK\n", " qb\n", 1))
+    garbled.write_text(latch_path.read_text().replace(" qb CLK\n", " qb\n", 1))
     with pytest.raises(InputError, match="CLK"):
-        latch.netlists(garbled, RAMP, BIAS)
+        latch.netlists(garbled, ramp_path, bias_path)
 
 
-def test_bench_text(spec_path):
-    cells = latch.netlists(LATCH, RAMP, BIAS)
+def test_bench_text(spec_path, cells):
+    cells = latch.netlists(*cells)
     corner = latch.supply_corners(spec.load(spec_path), [2.5])[0]
     text = latch.bench(cells, corner, "sky130", "both") + latch.control(cells, "both")
     lines = text.splitlines()
@@ -360,29 +372,32 @@ def test_bench_text(spec_path):
 
 # Command line
 
-def test_missing_input_exits_with_two(tmp_path, capsys):
+def test_missing_input_exits_with_two(tmp_path, capsys, cells):
+    latch_path = cells[0]
     assert latch.main([str(tmp_path / "absent.spice"), "--folder", str(tmp_path), "--table",
                        str(tmp_path / "latch")]) == 2
     assert "missing" in capsys.readouterr().err
     for garbled in ("3.3,x", "0", "3.3,3.3", "nan"):
-        assert latch.main([str(LATCH), "--supplies", garbled, "--folder", str(tmp_path)]) == 2, garbled
+        assert latch.main([str(latch_path), "--supplies", garbled, "--folder", str(tmp_path)]) == 2, garbled
     assert not (tmp_path / "latch.json").exists()
 
 
-def test_ngspice_failure_exits_with_two(tmp_path, capsys):
+def test_ngspice_failure_exits_with_two(tmp_path, capsys, cells):
+    latch_path, ramp_path, bias_path = cells
     print("a latch on a model the kit does not have must stop the run")
     broken = tmp_path / "sr_latch.spice"
-    broken.write_text(LATCH.read_text().replace("XMNC2 CLK clkb VSS VSS sky130_fd_pr__nfet_g5v0d10v5",
+    broken.write_text(latch_path.read_text().replace("XMNC2 CLK clkb VSS VSS sky130_fd_pr__nfet_g5v0d10v5",
                                                 "XMNC2 CLK clkb VSS VSS sky130_fd_pr__nfet_g5v0d10v9"))
-    assert latch.main([str(broken), "--ramp", str(RAMP), "--bias", str(BIAS), "--supplies", "3.3",
+    assert latch.main([str(broken), "--ramp", str(ramp_path), "--bias", str(bias_path), "--supplies", "3.3",
                        "--folder", str(tmp_path / "runs"), "--table", str(tmp_path / "latch")]) == 2
     assert "ngspice failed" in capsys.readouterr().err
 
 
-def test_module_at_3v3(tmp_path):
+def test_module_at_3v3(tmp_path, cells):
+    latch_path, ramp_path, bias_path = cells
     print("running both decks of the schematic latch at 3.3 V")
     stem = tmp_path / "latch"
-    assert latch.main([str(LATCH), "--ramp", str(RAMP), "--bias", str(BIAS), "--supplies", "3.3",
+    assert latch.main([str(latch_path), "--ramp", str(ramp_path), "--bias", str(bias_path), "--supplies", "3.3",
                        "--folder", str(tmp_path / "runs"), "--table", str(stem)]) == 0
     table = json.loads(stem.with_suffix(".json").read_text())
     row = table["delays"][0]
