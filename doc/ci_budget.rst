@@ -29,6 +29,11 @@ Measured runs
      - 2
      - 7 min 51 s
      - 13 min 21 s
+   * - ``bash .ci/run`` on a clean clone with ``HOME`` empty, with the ``freq`` bench and the testbenches of
+       ``timing_ramp`` and ``sr_latch`` (356 tests)
+     - 8
+     - 9 min 34 s
+     - 44 min 4 s
    * - ``pytest tests`` (196 tests)
      - 2
      - 40 s

@@ -158,7 +158,7 @@ With the delays of the comparator table, the computed period is 3.4 % long. Near
 comparators' delay, because the table is of the extracted comparator at 0.13 V/µs and the block places
 the schematic one at 0.151 V/µs. With that comparator's own delays at the block's slope, the computed
 period is 1.2 % short of the bench's, and the latch's delays to ``qb`` (about 1 ns) take only 0.03 % of
-that off. The rest lies within what the formula leaves out. The steps that switching leaves on ``ramp``
-are 1 to 2 mV at each edge (the timing_ramp guide), and the comparators' input capacitance is read at
-balance, where both sides of each pair conduct. The carried overshoots change the period by 0.2 ns,
+that off. The remaining 1.1 % was not broken down further. The formula leaves out the steps that
+switching leaves on ``ramp``, 1 to 2 mV at each edge (the timing_ramp guide), and it takes the
+comparators' input capacitance at balance, where both sides of each pair conduct. The carried overshoots change the period by 0.2 ns,
 because the two currents differ by 4 %. The computed duty is 51.03 % against the bench's 51.25 %.
