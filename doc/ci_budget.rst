@@ -34,6 +34,10 @@ Measured runs
      - 8
      - 9 min 34 s
      - 44 min 4 s
+   * - the same, under ``taskset -c 0,1``
+     - 2
+     - 22 min 32 s
+     - 41 min 51 s
    * - ``pytest tests`` (196 tests)
      - 2
      - 40 s
@@ -125,6 +129,7 @@ runs took 6 min 30 s of wall time and 12 min 52 s of CPU time, about 13 s of CPU
 that follows each run reads a starting point of 400 vectors and takes well under a second. The extracted
 block will have more nodes, and each bench run must be measured again on it. The ``timing_ramp``
 testbench is the heaviest of the own checks, because each of its 144 operating points is an ngspice run
-of its own that reads the kit's library. On two cores it should take about 6 minutes, so the whole of
-``.ci/run`` stays well inside the 60 minutes.
+of its own that reads the kit's library. On two cores the whole of ``.ci/run`` took 22 min 32 s, of which
+the tests took 4 min 36 s and the spec check of ``signoff run`` 6 min 17 s, so it stays inside the
+60 minutes with room for the benches still to come.
 
