@@ -78,15 +78,21 @@ def instances(text, cell, kinds="xX"):
     return ports, found
 
 
+def with_ports(text, cell, ports):
+    """instances() of a subcircuit that must have every one of the given ports."""
+    found_ports, found = instances(text, cell)
+    missing = [port for port in ports if port not in found_ports]
+    if missing:
+        raise InputError(f"the subcircuit {cell} lacks the ports {', '.join(missing)}")
+    return found_ports, found
+
+
 def saturated(text, cell, ports, rule):
     """The 5 V devices that rule(model, drain, gate, source) gives a role, as Device rows.
 
     rule returns (role, the net the source should be on) or None. The ports must all be on the subcircuit.
     """
-    found_ports, found = instances(text, cell)
-    missing = [port for port in ports if port not in found_ports]
-    if missing:
-        raise InputError(f"the subcircuit {cell} lacks the ports {', '.join(missing)}")
+    _, found = with_ports(text, cell, ports)
     picked = []
     for name, nodes, model in found:
         if model not in (NFET, PFET) or len(nodes) != 4:

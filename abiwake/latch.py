@@ -8,13 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import celltest, devices, ngspice, report, spec, waves
+from . import celltest, devices, ngspice, report, spec, timing_ramp, waves
 from .errors import AbiwakeError, InputError, MeasureError, ToolError
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 LATCH_PORTS = ("VDD", "VSS", "set", "reset", "q", "qb", "CLK")
-RAMP_PORTS = ("VDD", "VSS", "pbias", "nbias", "qb", "ramp")
 BIAS_PORTS = ("VDD", "VSS", "pbias", "nbias", "vhigh", "vlow")
 
 SUPPLIES = (2.5, 3.3, 5.0)
@@ -80,38 +79,15 @@ class Netlists:
     sinks: tuple
 
 
-def ports_of(text, cell, wanted):
-    ports, found = celltest.instances(text, cell)
-    missing = [port for port in wanted if port not in ports]
-    if missing:
-        raise InputError(f"the subcircuit {cell} lacks the ports {', '.join(missing)}")
-    return ports, found
-
-
 def ramp_roles(text, cell="timing_ramp"):
     """The steering pair (MPP onto ramp, MPR into the dump), the source copies and the sink copies."""
-    _, found = ports_of(text, cell, RAMP_PORTS)
-    roles = {"steer": [], "dump": [], "source": [], "sink": []}
-    for name, nodes, model in found:
-        if len(nodes) != 4:
-            continue
-        drain, gate, source, _ = nodes
-        diffusion = {drain, source}
-        if model == PFET and gate == "qb" and diffusion == {"up", "ramp"}:
-            roles["steer"].append(name)
-        elif model == PFET and gate == "VSS" and "up" in diffusion and len(diffusion - {"up", "ramp"}) == 1:
-            roles["dump"].append(name)
-        elif model == PFET and gate == "pbias" and diffusion == {"up", "VDD"}:
-            roles["source"].append(name)
-        elif model == NFET and gate == "nbias" and diffusion == {"ramp", "VSS"}:
-            roles["sink"].append(name)
-    for role, wanted in (("steer", "a pfet gated by qb from up to ramp"),
+    picked = timing_ramp.roles(text, cell)
+    names = {role: [device.instance for device in picked if device.role == role] for role in timing_ramp.MODELS}
+    for role, wanted in (("pass", "a pfet gated by qb from up to ramp"),
                          ("dump", "a pfet gated by VSS from up to the dump")):
-        if len(roles[role]) != 1:
-            raise InputError(f"{cell} has {len(roles[role])} devices where exactly one {wanted} is due")
-    if not roles["source"] or not roles["sink"]:
-        raise InputError(f"{cell} lacks the pbias copies on up or the nbias copies on ramp")
-    return roles
+        if len(names[role]) != 1:
+            raise InputError(f"{cell} has {len(names[role])} devices where exactly one {wanted} is due")
+    return {"steer": names["pass"], "dump": names["dump"], "source": names["source"], "sink": names["sink"]}
 
 
 def netlists(latch, ramp, bias):
@@ -119,9 +95,9 @@ def netlists(latch, ramp, bias):
     for path, cell in zip(paths, ("sr_latch", "timing_ramp", "beta_bias")):
         if not path.is_file():
             raise InputError(f"{path}: the netlist of {cell} is missing")
-    latch_ports, _ = ports_of(paths[0].read_text(), "sr_latch", LATCH_PORTS)
-    ramp_ports, _ = ports_of(paths[1].read_text(), "timing_ramp", RAMP_PORTS)
-    bias_ports, _ = ports_of(paths[2].read_text(), "beta_bias", BIAS_PORTS)
+    latch_ports, _ = celltest.with_ports(paths[0].read_text(), "sr_latch", LATCH_PORTS)
+    ramp_ports, _ = celltest.with_ports(paths[1].read_text(), "timing_ramp", timing_ramp.PORTS)
+    bias_ports, _ = celltest.with_ports(paths[2].read_text(), "beta_bias", BIAS_PORTS)
     roles = ramp_roles(paths[1].read_text())
     return Netlists(*paths, {"sr_latch": latch_ports, "timing_ramp": ramp_ports, "beta_bias": bias_ports},
                     roles["steer"][0], roles["dump"][0], tuple(roles["source"]), tuple(roles["sink"]))

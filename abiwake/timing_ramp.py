@@ -18,7 +18,7 @@ from .errors import AbiwakeError, InputError, MeasureError, ToolError
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 PORTS = ("VDD", "VSS", "pbias", "nbias", "qb", "ramp")
-MODELS = {"source": PFET, "sink": NFET, "pass": PFET}
+MODELS = {"source": PFET, "sink": NFET, "pass": PFET, "dump": PFET}
 
 REFERENCE = "tt"
 REFERENCE_TEMP = 27.0
@@ -70,15 +70,18 @@ def ramp_role(model, drain, gate, source):
         return "sink", "VSS"
     if model == PFET and gate == "qb" and {drain, source} == {"up", "ramp"}:
         return "pass", "up"
+    if model == PFET and gate == "VSS" and {drain, source} == {"up", "dump"}:
+        return "dump", "up"
     return None
 
 
 def roles(text, cell="timing_ramp"):
-    """The source units, the sink units and the pass device, marked where the netlist swaps drain and source."""
+    """The source and sink units, the pass device and its replica in the dump, marked where the netlist swaps
+    drain and source."""
     picked = celltest.saturated(text, cell, PORTS, ramp_role)
     empty = [role for role in MODELS if not any(device.role == role for device in picked)]
     if empty:
-        raise InputError(f"{cell} has no {' or '.join(empty)} devices (the nets up and ramp are needed)")
+        raise InputError(f"{cell} has no {' or '.join(empty)} devices (the nets up, ramp and dump are needed)")
     return picked
 
 
@@ -96,7 +99,7 @@ def forward(voltages, picked):
     """(vds, vdsat) of the source and sink units in their forward sense, turned where the netlist swaps them."""
     points = {}
     for device in picked:
-        if device.role == "pass":
+        if device.role not in ("source", "sink"):
             continue
         vds, vdsat = voltages[f"xramp.{device.instance}"]
         points[f"{device.role}.{device.instance}"] = (-vds if device.swapped else vds, vdsat)

@@ -325,11 +325,13 @@ def test_ramp_roles_with_swapped_diffusions():
 
 
 def test_ramp_roles_of_a_garbled_netlist_fail():
-    with pytest.raises(InputError, match="exactly one a pfet gated by qb"):
+    with pytest.raises(InputError, match="no pass"):
         latch.ramp_roles(RAMP_NETLIST.replace("X2 up qb ramp", "X2 up q ramp"))
+    with pytest.raises(InputError, match="2 devices where exactly one a pfet gated by qb"):
+        latch.ramp_roles(RAMP_NETLIST.replace(".ends", "X8 ramp qb up up sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1\n.ends"))
     with pytest.raises(InputError, match="2 devices"):
         latch.ramp_roles(RAMP_NETLIST.replace(".ends", "X7 dump VSS up up sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1\n.ends"))
-    with pytest.raises(InputError, match="nbias copies"):
+    with pytest.raises(InputError, match="no sink"):
         latch.ramp_roles(RAMP_NETLIST.replace("X5 VSS nbias", "X5 VSS pbias"))
     with pytest.raises(InputError, match="ports"):
         latch.ramp_roles(RAMP_NETLIST.replace(" qb ramp\n", " ramp\n", 1))

@@ -229,6 +229,11 @@ def test_netlist_without_xschem(rendered, monkeypatch, tmp_path):
         netlist(rendered)
 
 
+def part(pins, model, size, w="w"):
+    """One expected single-finger device of a size table with w and l."""
+    return (pins, model, {"W": size[w], "L": size["l"], "nf": 1, "m": 1})
+
+
 # Comparator
 
 def expected_comparator(sizes):
@@ -236,8 +241,8 @@ def expected_comparator(sizes):
     cell = sizes["comparator"]
     devices = {}
 
-    def mos(name, model, pins, part):
-        devices[name] = (pins, model, {"W": part["w"], "L": part["l"], "nf": 1, "m": 1})
+    def mos(name, model, pins, size):
+        devices[name] = part(pins, model, size)
 
     for index in range(1, cell["tail"]["count"] + 1):
         mos(f"XMT{index}", PFET, ("tail", "pbias", "VDD", "VDD"), cell["tail"])
@@ -293,8 +298,8 @@ def test_timing_ramp_netlist(tmp_path):
     cell = sizes["timing_ramp"]
     expected = {}
 
-    def mos(name, model, pins, part):
-        expected[name] = (pins, model, {"W": part["w"], "L": part["l"], "nf": 1, "m": 1})
+    def mos(name, model, pins, size):
+        expected[name] = part(pins, model, size)
 
     for index in range(1, cell["source"]["count"] + 1):
         mos(f"XMPS{index}", PFET, ("up", "pbias", "VDD", "VDD"), cell["source"])

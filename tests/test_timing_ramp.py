@@ -54,7 +54,7 @@ def ramp_wave(edge_rising, step, up=0.15e6, down=0.16e6, edge=4.4e-6, sample=5e-
 def test_roles_with_swapped_diffusions():
     picked = {device.instance: device for device in timing_ramp.roles(NETLIST)}
     assert {name: device.role for name, device in picked.items()} == {
-        "X0": "source", "X1": "source", "X2": "pass", "X5": "sink", "X6": "sink"}
+        "X0": "source", "X1": "source", "X2": "pass", "X3": "dump", "X5": "sink", "X6": "sink"}
     assert [name for name, device in picked.items() if device.swapped] == ["X1", "X6"]
 
 
