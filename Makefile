@@ -8,7 +8,7 @@ CELLS := beta_bias comparator
 # Schematics in dependency order, since the top reads the pins of the cells it places
 SCHEMATICS := beta_bias comparator timing_ramp sr_latch relax_osc
 
-.PHONY: all venv size sizes resize render schematic layout extract celltest characterise ramptest latchtest period eighth test signoff check clean
+.PHONY: all venv size sizes resize render schematic layout extract celltest characterise ramptest latchtest period eighth mc test signoff check clean
 
 all: size
 
@@ -103,6 +103,11 @@ eighth: characterise
 	$(PY) -m abiwake.comparator build/eighth/project/build/extracted/comparator.spice \
 	  --folder build/eighth/runs/extracted --table build/eighth/extracted --against build/comparator/delay.json; \
 	  status=$$?; [ $$status -le 1 ] || exit $$status
+
+# Run the mismatch Monte Carlo of the freq bench on the schematic at tt, outside CI
+SAMPLES ?= 40
+mc: schematic
+	$(PY) -m abiwake.montecarlo build/schematic/relax_osc.spice --samples $(SAMPLES) --folder build/mc --table build/mc/mc
 
 test: venv
 	$(PY) -m pytest -q tests

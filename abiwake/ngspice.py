@@ -7,10 +7,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from .errors import InputError, ToolError
 from .spec import KITS, PROCESSES
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+FIGURE_WORD = re.compile(NUMBER)
 FAILURE = re.compile(r"(^|\s)(error|fatal|could not find|singular matrix|timestep too small|aborted)", re.I)
 
 
@@ -87,6 +91,42 @@ def read_table(path, columns, scale=False):
     if not rows:
         raise ToolError(f"{path}: ngspice wrote no data")
     return (scales, rows) if scale else rows
+
+
+def read_vectors(path, names=()):
+    """Reads a wrdata file written with wr_vecnames and wr_singlescale into a dict of arrays by vector name.
+
+    The scale comes back under its own name (time for a transient). Each name of names must be in the file.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ToolError(f"{path}: ngspice wrote no data")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise ToolError(f"{path}: ngspice wrote no data")
+    header = lines[0].split()
+    if len(set(header)) != len(header) or any(FIGURE_WORD.fullmatch(word) for word in header):
+        raise ToolError(f"{path}: the first line is not a list of vector names (write it with wr_vecnames)")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header):
+            raise ToolError(f"{path}:{number}: {len(words)} columns where {len(header)} are named "
+                            f"(write it with wr_singlescale)")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise ToolError(f"{path}:{number}: not a row of numbers: {line[:60]}") from None
+    if len(rows) < 2:
+        raise ToolError(f"{path}: fewer than two rows of data")
+    columns = np.array(rows).T
+    if not np.all(np.isfinite(columns)):
+        raise ToolError(f"{path}: a value is not a finite number")
+    vectors = {name.lower(): column for name, column in zip(header, columns)}
+    missing = [name for name in names if name.lower() not in vectors]
+    if missing:
+        raise ToolError(f"{path}: holds no {', '.join(missing)}")
+    return vectors
 
 
 # Saturation margins

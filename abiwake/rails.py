@@ -21,18 +21,26 @@ def check(path, vdd, margin=ngspice.RAIL_MARGIN):
     return len(spans), len(points)
 
 
+def environment_supply():
+    """The corner's supply that signoff gives a post in SIGNOFF_VDD."""
+    word = os.environ.get("SIGNOFF_VDD")
+    if word is None:
+        raise InputError("SIGNOFF_VDD is not set, so the rails are unknown")
+    try:
+        vdd = float(word)
+    except ValueError:
+        raise InputError(f"SIGNOFF_VDD is not a voltage: {word!r}") from None
+    if not vdd > 0:
+        raise InputError(f"SIGNOFF_VDD is not a positive voltage: {word!r}")
+    return vdd
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(arguments[0]) if arguments else folder / START
     try:
-        word = os.environ.get("SIGNOFF_VDD")
-        if word is None:
-            raise InputError("SIGNOFF_VDD is not set, so the rails are unknown")
-        try:
-            vdd = float(word)
-        except ValueError:
-            raise InputError(f"SIGNOFF_VDD is not a voltage: {word!r}") from None
+        vdd = environment_supply()
         nodes, points = check(path, vdd)
     except AbiwakeError as error:
         print(f"rails: {error}", file=sys.stderr)

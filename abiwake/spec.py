@@ -40,6 +40,15 @@ class Spec:
                 return corner
         raise InputError(f"the specification has no corner named {name!r}")
 
+    def bounds(self, name):
+        """The row of this name, which must give both a min and a max."""
+        found = [row for row in self.rows if row.name == name]
+        if len(found) != 1:
+            raise InputError(f"the specification has no row {name} with a min and a max")
+        if found[0].minimum is None or found[0].maximum is None:
+            raise InputError(f"the specification's row {name} must give both a min and a max")
+        return found[0]
+
 
 def load(path):
     path = Path(path)

@@ -77,3 +77,22 @@ def mean(times, values, start, stop, name="current"):
     grid = np.concatenate(([start], times[(times > start) & (times < stop)], [stop]))
     level = np.interp(grid, times, values)
     return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def least_mean(times, values, start, stop, span, name="current"):
+    """The least time average over any stretch of length span inside start to stop."""
+    times, values = samples(name, times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise InputError(f"{name}: the window {start:g} to {stop:g} s lies outside the samples")
+    if not 0 < span <= stop - start:
+        raise InputError(f"{name}: a stretch of {span:g} s does not fit the window {start:g} to {stop:g} s")
+    grid = np.concatenate(([start], times[(times > start) & (times < stop)], [stop]))
+    level = np.interp(grid, times, values)
+    charge = np.concatenate(([0.0], np.cumsum((level[1:] + level[:-1]) * np.diff(grid) / 2)))
+
+    # Try a stretch from every sample that leaves room for the span, and one ending at every sample
+    heads = grid[grid <= stop - span]
+    tails = grid[grid >= start + span]
+    means = [(np.interp(heads + span, grid, charge) - np.interp(heads, grid, charge)) / span,
+             (np.interp(tails, grid, charge) - np.interp(tails - span, grid, charge)) / span]
+    return float(min(np.min(part) for part in means if part.size))

@@ -93,6 +93,30 @@ Measured runs
      - 2
      - 6 min 30 s
      - 12 min 52 s
+   * - ``signoff sim signoff/relax_osc.toml supply --schematic --samples 0``, one run of seven supplies
+     - 2
+     - 1 min 34 s
+     - 1 min 34 s
+   * - the same for ``current``, 15 runs of the block and its copy
+     - 2
+     - 3 min 42 s
+     - 7 min 3 s
+   * - the same for ``startup``, 18 runs
+     - 2
+     - 2 min 49 s
+     - 5 min 29 s
+   * - the same for ``ripple``, 18 runs of four 125 µs transients
+     - 2
+     - 14 min 0 s
+     - 27 min 49 s
+   * - ``signoff run signoff/relax_osc.toml`` with all five benches, 110 runs
+     - 4
+     - 14 min 17 s
+     - not measured
+   * - ``pytest tests`` (443 tests)
+     - 2
+     - 4 min 28 s
+     - 6 min 15 s
    * - ``signoff run --only spec`` with a stand-in ``freq`` bench, 58 runs
      - 8
      - 79 s
@@ -133,3 +157,19 @@ of its own that reads the kit's library. On two cores the whole of ``.ci/run`` t
 the tests took 4 min 36 s and the spec check of ``signoff run`` 6 min 17 s, so it stays inside the
 60 minutes with room for the benches still to come.
 
+
+The supply, current, startup and ripple benches
+-----------------------------------------------
+
+The four benches add 52 runs, about 42 CPU minutes on the schematic. Each was timed with ``taskset -c
+0,1 signoff sim signoff/relax_osc.toml BENCH --schematic --samples 0`` at its rows' corners, while other
+runs used other cores of the machine. The ripple bench is the largest part, because each of its 18 runs
+holds four transients of 125 µs at a 10 ns step, about 92 s of CPU a run. The supply bench is one run
+of seven windows, so it keeps one core busy for 94 s while the other runs go on beside it. The current
+bench simulates the block and its copy, about 28 s a run, and the startup bench about 18 s a run.
+
+The ripple bench's time was not cut. Its first 42 µs, the clean stretch that gives ``T_0``, is repeated
+in each of the four runs, and the 10 ns step is kept, because a trial of the freq bench at ``tt``
+with a 50 ns step gave 100.80 kHz against 100.27. The extracted block will have more nodes, and each
+bench must be measured again on it. ``make mc`` is outside CI. Its 40 samples took 6 min 5 s on two
+cores.

@@ -5,8 +5,9 @@ Before any design work, the Design review of the plan raised the findings DR-1 t
 plan of ``relax_osc``, and each was worked into the plan and the locked specification. A second review,
 filed as an issue, raised three more cases (SR-1 to SR-3). Building the oscillation checks raised four
 more against the plan and the book (TR-1 to TR-4). The Review of the step to the top schematic raised
-DR-11 to DR-15. Building the comparator raised CR-1, and building the timing ramp and the top schematic
-raised RR-1 and RR-2. The table tells you
+DR-11 to DR-15, and the Review after the top schematic raised DR-16 to DR-25, of which the table
+holds those that the benches cover (DR-16 to DR-19). Building the comparator raised CR-1, and building
+the timing ramp and the top schematic raised RR-1 and RR-2. The table tells you
 what was changed for each and which test or run covers it. Where that test belongs to a later part,
 the row names its open item of ``signoff/pending``.
 
@@ -27,14 +28,18 @@ the row names its open item of ``signoff/pending``.
        ``nbias`` at ``VSS``, and it must be at least 10 nA (the plan, section Benches).
      - ``abiwake.celltest`` on the extracted ``beta_bias`` (``make celltest``), which must fail with
        the injector drain opened by ``tests/faults/startup_opened.patch`` (``tests/test_fault_startup.py``).
-       The block comes later. Open: ``relax_osc:spec:startup_escape``, ``abiwake:fault:startup_opened``.
+       The startup bench prints ``dead_drive_na`` at all 18 lock corners on the schematic block (120 to
+       401 µA, the relax_osc guide). The block's fault entry comes later. Open:
+       ``abiwake:fault:startup_opened``.
    * - DR-2
      - ``first_edge_us`` timed the rising edge that power-up forces, which comes about 1.4 µs after
        ``VDD`` passes 2.5 V even with ``ramp`` grounded.
      - high
      - Timing starts at the first falling full-swing edge followed by two full periods, or reads the
-       200 µs window. ``timing_cap_shorted`` must also fail ``spec:startup_edge``.
-     - Later part. Open: ``relax_osc:spec:startup_edge``, ``abiwake:fault:timing_cap_shorted``.
+       100 µs window (DR-14). ``timing_cap_shorted`` must also fail ``spec:startup_edge``.
+     - The startup bench's ``post`` (``abiwake.startup``). ``tests/test_startup_bench.py`` times a
+       waveform whose forced rising edge and runt come before the counted falling edge, and a run with
+       no counted edge reads 100 µs. The fault comes later. Open: ``abiwake:fault:timing_cap_shorted``.
    * - DR-3
      - Both input pairs cut to one eighth trip no locked row, and units under 3.36 µm push W/8 below
        the 0.42 µm model bin.
@@ -83,12 +88,13 @@ the row names its open item of ``signoff/pending``.
      - The supply budget left out the output conductance of uncascoded mirrors (about 1.5 %/V).
      - medium
      - The budget is 2 %/V with long-channel mirrors, and the ``beta_bias`` mirrors use L = 8 µm.
-     - Partly addressed. Open: ``relax_osc:spec:supply_slope``.
+     - The supply bench gives 0.27 %/V at ``tt`` on the schematic block (the relax_osc guide).
    * - DR-10
      - The supply bench divided by the frequency at 3.3 V, which its sweep left out.
      - low
      - 3.3 V is in the sweep (the plan, section Benches).
-     - Later part, because the supply bench is not written yet. Open: ``relax_osc:spec:supply_slope``.
+     - ``test_the_deck_sweeps_the_supplies_of_the_post``, ``test_the_slope_is_over_the_reference_frequency`` and ``test_a_sweep_without_its_reference_fails`` in
+       ``tests/test_supply_bench.py``.
    * - DR-11
      - ngspice drops ``tc1`` and ``tc2`` of ``res_xhigh_po``, because the body depends on its own
        voltage, so no bench shows the resistor's share of the frequency drift (about 0.85 to 1.16).
@@ -123,16 +129,52 @@ the row names its open item of ``signoff/pending``.
      - medium
      - The ripple bench takes ``T_0`` from a clean stretch of its own run and the start-up window is
        100 µs. Each bench's time is measured when it is added.
-     - The freq bench's time on two cores is on the CI budget page. The ripple and startup benches
-       come later. Open: ``relax_osc:spec:ripple_dev``, ``relax_osc:spec:startup_edge``.
+     - The ripple bench's ``post`` (``abiwake.ripple``) takes ``T_0`` before the ripple's onset in each
+       run, and ``tests/test_ripple_bench.py`` leaves the onset period out. Each bench's time on two
+       cores is on the CI budget page.
    * - DR-15
      - The current budget left out each comparator's output-inverter crossover charge.
      - medium
      - The output inverter is long-channel (0.42/4 µm) to limit its crossover current while the second
        stage slews, and the latch's NOR gates are 1 µm long.
-     - ``make characterise`` prints each comparator's mean supply current over one ramp cycle, and
-       ``make latchtest`` prints the latch's charge per period at 2.5, 3.3 and 5.0 V
-       (the sr_latch guide). The block's current bench comes later. Open: ``relax_osc:spec:idd``.
+     - The current bench prints each comparator's charge per period above its tail at the block's own
+       slope, and the latch's, at the 15 corners at 3.3 V (0.26 and 0.26 pC for the schematic comparators
+       at ``tt``, 0.41 pC for the extracted ones). ``tests/test_current_bench.py`` reads a known charge.
+   * - DR-16
+     - The thresholds settle slowly, so the first periods after the first falling edge run at 118 and
+       133 kHz at ``tt``, and an edge that counts as a start can be followed by periods outside
+       ``freq_range``.
+     - medium
+     - The two periods that follow the counted edge must be full-swing and inside the ``freq_range``
+       limits, and the bench prints the frequency of the first two periods.
+     - The startup bench at all 18 lock corners. At ``tt`` it prints 117.8 and 132.9 kHz, so it counts
+       the edge a period later (the relax_osc guide). ``tests/test_startup_bench.py`` holds a fast
+       first period and frequencies on either side of 70 and 130 kHz.
+   * - DR-17
+     - Ripple below the specified frequency moves the period more. The review read 1.14 % at 1.3 MHz
+       and 2.45 % at 0.5 MHz with 100 mV square ripple at ``tt``.
+     - medium
+     - The ripple bench takes ``ripple_mhz`` and ``ripple_mv`` as parameters, so ``signoff sim --at``
+       reaches the 0.5 MHz case. The design is not changed here.
+     - The ripple bench gives 0.58 % at 1.3 MHz at ``tt`` and 2.28 % at 0.5 MHz, with the phase in
+       quarter ripple periods from an onset at 42 µs. The review's phases are not known, and the two
+       readings were not compared further. Open: ``abiwake:misses:ripple_0m5``.
+   * - DR-18
+     - Mismatch spreads the frequency and the duty. The review's 200 samples put 23 outside the duty
+       row, because the up current is the difference of a four-unit source and a two-unit sink.
+     - medium
+     - The duty of every sample is printed and the samples outside 45 to 55 % are listed as a miss.
+       The up and down currents from their own units come with corner closure.
+     - ``make mc SAMPLES=40`` gives 3 of 40 outside (the relax_osc guide). Open:
+       ``abiwake:misses:mc_duty``.
+   * - DR-19
+     - The block starts late at ``sf_cold_2v5``. The supply ramp lifts ``nbias`` through the gates of
+       the start-up pull-up stack, so the injector stays off while the loop carries picoamperes.
+     - high
+     - The start-up branch is redesigned in its own issue. The ``.op`` escape check cannot see the
+       state, so only the startup bench from all-zero nodes judges it.
+     - The startup bench at ``sf_cold_2v5`` makes one rising edge at 6.5 µs and no falling edge by
+       110 µs, so ``first_edge_us`` reads 100 µs. Open: ``relax_osc:spec:startup_edge/schematic``.
    * - SR-1
      - Taking ``sf`` as the fast PMOS, a pair sized at ``sf`` for the 2.5 V, 85 °C input range would
        lose it at ``ss`` or ``fs``.
@@ -156,8 +198,9 @@ the row names its open item of ``signoff/pending``.
      - medium
      - In ``beta_bias`` the injector runs from ``pbias`` to ``VSS``, so only one source carries it. The
        cell test prints the larger source current and compares it with the injector's drain current.
-     - ``abiwake.celltest`` in this issue. The startup bench comes later and takes the same rule.
-       Open: ``relax_osc:spec:startup_escape``.
+     - ``abiwake.celltest``, and the startup bench, which prints both held currents and the larger as
+       ``dead_drive_na`` (``test_the_larger_held_current_in_the_other_order_and_never_the_sum`` in ``tests/test_startup_bench.py``, in
+       both orders).
    * - TR-1
      - The plan's period ``C dV (1/I_up + 1/I_dn) + 2 (t_dH + t_dL)`` holds only when the two
        overshoots are equal (``I_up t_dH = I_dn t_dL``), because each overshoot builds at one slope and

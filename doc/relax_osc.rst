@@ -75,49 +75,186 @@ yet, signoff holds the rows on the schematic, which places the schematics of eve
 ``tests/test_freq_bench.py`` runs the bench's measurements on a stand-in clock of known period and duty,
 on one whose first periods differ, on a dead clock and on one too slow for the window.
 
-Frequency and duty
-------------------
+The supply bench
+----------------
+
+``benches/supply.spice`` runs the freq bench's window at 2.5, 3.0, 3.3, 3.5, 4.0, 4.5 and 5.0 V in one
+ngspice run, with ``alterparam vdd`` and ``reset`` before each point. Every point writes its own
+starting point (``start_2v5.raw`` and so on), and the ``post`` (``abiwake.supply``) checks each against
+the rails of its own supply. It prints the frequency at each point (``freq_2v5_khz`` to
+``freq_5v0_khz``) and ``slope_pct_per_v``, the largest change between neighbouring points over their
+voltage step, divided by the frequency at 3.3 V. A point at which the block is dead reads 0 kHz and sets
+the slope to 1000 %/V. ``supply_slope`` is judged at ``tt`` only. ``tests/test_supply_bench.py`` runs the
+measurement on a straight line of 2 %/V, on a largest step placed first and last, and on a dead point.
+
+The current bench
+-----------------
+
+``benches/current.spice`` places ``relax_osc`` as ``xdut`` and, beside it on a supply of its own, a copy
+built of the five cells and wired as the top schematic wires them. Each cell of the copy draws its supply
+through a 0 V source, so the bench reads each part's current directly. The ``post``
+(``abiwake.current``) takes ``idd_ua`` as the mean ``VDD`` current of ``xdut`` over three whole periods,
+from the second to the fifth rising edge of ``CLK``, and each part's mean over the copy's own three
+periods. A dead block is read over the last 30 µs. The run fails when the parts add up to more than 1 %
+away from ``idd_ua``, because the copy is then not the same circuit as the block.
+
+For each comparator the bench prints its least 1 µs mean (``upper_tail_ua``, ``lower_tail_ua``) and the
+charge per period that it draws above that (``upper_output_pc``, ``lower_output_pc``). The second
+stage and the output inverter draw that charge while the comparator switches at the block's own ramp
+slope, so it holds the output stage's crossover (design review DR-15). ``latch_pc`` is the latch's charge
+per period. The parts are read from a copy because the transient device currents of the kit's BSIM4
+models (``@m...[id]``) do not add up to the supply current. In a trial deck at ``tt`` that is not
+committed, the latch's devices summed to 0.83 µA against the 0.04 µA of its ammeter.
+
+Note that ``signoff run`` gives this bench the extracted ``beta_bias`` and ``comparator`` ahead of the
+schematic of ``relax_osc``, which defines both cells again, and ngspice keeps the first definition. The
+bench is the only one that names the cells, so its row ``idd`` is judged on the extracted bias and
+comparators with the schematic ramp and latch (the block runs at 95.96 kHz there at ``tt``). The run
+``signoff sim signoff/relax_osc.toml current --schematic --samples 0`` gives the schematic alone, and
+both are in the table below. ``signoff/pending`` keeps this as a ``tool:`` row.
+``tests/test_current_bench.py`` runs the measurement on stand-in cells of known currents, with a known
+charge per period in the comparators and the latch, and on a copy that is wired wrongly.
+
+The startup bench
+-----------------
+
+``benches/startup.spice`` first runs an ``.op`` in which bench sources hold ``pbias`` at ``VDD`` and
+``nbias`` at ``VSS`` through 1 mΩ. It prints both held currents (``pbias_held_na`` and
+``nbias_held_na``) and ``dead_drive_na``, the larger of the two. The two are never added, because the
+injector runs from ``pbias`` to ``VSS`` and so shows in the ``pbias`` source alone (design review SR-3).
+The bench then opens the holds to 1e15 Ω and runs 110 µs with ``uic`` and every node at zero while
+``VDD`` ramps from 0 to ``{vdd}`` in 10 µs. The ``post`` (``abiwake.startup``) checks the held point
+against the rails and times ``first_edge_us`` from ``VDD`` passing 2.5 V (2.499 V, so that the 2.5 V
+corners start at the end of the ramp). It counts the first falling ``CLK`` edge that swings past 90 % and
+10 % of ``VDD`` and is followed by two full periods, each with a frequency inside the 70 to 130 kHz of
+``freq_range``, which the ``post`` reads from the specification (design review DR-2 and DR-16). The two
+periods must end within 100 µs of the start, or the figure reads the 100 µs window. The bench also
+prints ``first_period_khz`` and ``second_period_khz``, the two periods after the first full-swing
+falling edge, whether they count or not. ``tests/test_startup_bench.py`` times waveforms whose first
+counting edge is known, after a runt pulse, after a fast first period and on either side of each limit.
+
+The ripple bench
+----------------
+
+``benches/ripple.spice`` feeds the block from a clean source in series with a square ripple of
+``ripple_mv`` peak to peak (100 mV) at ``ripple_mhz`` (1.3 MHz), centred on the supply and with 10 ns
+edges. The ripple starts at 42 µs plus the phase, and four runs of 125 µs step the phase by a quarter of
+the ripple period (192 ns at 1.3 MHz). In each run, the ``post`` (``abiwake.ripple``) takes ``T_0`` as
+the mean period from the second rising edge of ``CLK`` to the last one before the ripple starts, so
+``T_0`` comes from a clean stretch of the same run (design review DR-14). It then compares each of the
+six periods that follow the first rising edge after the ripple's onset with ``T_0``. It prints ``T_0``
+and the largest deviation of each run (``t0_0_us``, ``dev_0_pct`` and so on) and ``period_dev_pct``,
+the largest of the four. A block too slow to fit six periods in the window (below about 80 kHz) reads
+100 %. You rerun it at another ripple with ``--at ripple_mhz=0.5`` or ``--at ripple_mv=200``.
+``tests/test_ripple_bench.py`` runs the measurement on a clock with one period shifted by a known 1 %
+and checks the ripple that the deck writes.
+
+At 1.3 MHz the clock locks to the ripple. At ``tt``, 13 ripple periods last 10.000 µs against a ``T_0``
+of 9.973 µs, so the rippled periods are about 0.27 % long in every run, and the phase decides the rest.
+The same bench at 0.5 MHz, with ``signoff sim signoff/relax_osc.toml ripple --corner tt --schematic
+--samples 0 --at ripple_mhz=0.5``, gave 2.28 % (2.28, 2.14, 0.73 and 0.47 % at the four phases, 500 ns
+apart), which misses the 2 % of ``ripple_dev`` (design review DR-17, ``abiwake:misses:ripple_0m5``).
+
+Mismatch Monte Carlo
+--------------------
+
+``make mc`` runs the freq bench on the schematic at ``tt`` with mismatch on, one sample for each seed
+from 1 to ``SAMPLES`` (40 unless you give another number)::
+
+    make mc SAMPLES=200
+
+Sample ``K`` uses the kit's mismatch switch and ``.option seed=K``, with the kit's ``.spiceinit`` in its
+run folder, as ``signoff run`` draws its 40 samples for ``mc_sigma``. ``abiwake.montecarlo`` runs one
+sample on each core that the process may use, checks each starting point against the rails, and prints
+each sample as it finishes with the running mean, sigma, sigma over mean and the worst sample of
+frequency and duty (the least margin to their rows). It writes ``build/mc/mc.md`` and ``mc.json``, with
+the list of samples whose duty lies outside 45 to 55 %. The 40 samples of ``make mc`` gave the same
+sigma over mean as ``signoff run``, 0.044831 at ``tt`` against the stretch row's 0.05.
+
+=========== ======= ======= ========== ============== =============== ==============
+figure      mean    sigma   sigma/mean least (seed)   greatest (seed) limits
+=========== ======= ======= ========== ============== =============== ==============
+f (kHz)     100.294 4.496   0.0448     90.089 (7)     109.836 (4)     70 to 130
+duty (%)    51.00   2.88    0.0565     45.47 (20)     59.41 (7)       45 to 55
+=========== ======= ======= ========== ============== =============== ==============
+
+Three of the 40 samples have a duty outside the stretch row: seed 7 (59.41 %), seed 23 (55.95 %) and
+seed 31 (56.73 %). The up current is the difference of a four-unit source and a two-unit sink, so their
+mismatch adds (design review DR-18, ``abiwake:misses:mc_duty``). No sample was dead.
+
+Results
+-------
 
 The table is from ``make signoff`` (``signoff run signoff/relax_osc.toml``) on the schematic, read from
-``build/signoff/relax_osc/spec/values.csv``.
+``build/signoff/relax_osc/spec/values.csv``, except the column ``I_DD schematic``, which is from
+``signoff sim signoff/relax_osc.toml current --schematic --samples 0``. ``idd`` is judged at the 15
+corners at 3.3 V. The dead drive is ``dead_drive_na`` in µA.
 
-=========== ========= ========
-corner      f (kHz)   duty (%)
-=========== ========= ========
-tt          100.27    51.25
-tt_cold     98.01     51.17
-tt_hot      101.58    51.37
-ss          99.90     51.30
-ss_cold     97.59     51.21
-ss_hot      101.19    51.40
-ff          100.61    51.21
-ff_cold     98.48     51.10
-ff_hot      101.92    51.38
-sf          100.00    51.61
-sf_cold     97.70     51.62
-sf_hot      101.46    51.71
-fs          100.50    50.88
-fs_cold     98.42     50.71
-fs_hot      101.70    51.09
-ss_cold_2v5 97.43     50.95
-sf_cold_2v5 97.63     51.36
-ff_hot_5v0  101.75    51.83
-=========== ========= ========
+=========== ======= ======== ============== ========= =================== =============== ===============
+corner      f (kHz) duty (%) ripple dev (%) I_DD (µA) I_DD schematic (µA) first edge (µs) dead drive (µA)
+=========== ======= ======== ============== ========= =================== =============== ===============
+tt          100.27  51.25    0.58           1.317     1.293               27.2            203
+tt_cold     98.01   51.17    0.73           1.083     1.057               31.0            241
+tt_hot      101.58  51.37    0.68           1.524     1.497               15.5            176
+ss          99.90   51.30    0.62           1.293     1.272               30.1            188
+ss_cold     97.59   51.21    0.64           1.055     1.034               24.0            223
+ss_hot      101.19  51.40    0.63           1.498     1.478               16.3            163
+ff          100.61  51.21    0.66           1.344     1.317               24.7            219
+ff_cold     98.48   51.10    0.69           1.113     1.085               25.0            259
+ff_hot      101.92  51.38    0.77           1.546     1.522               14.9            189
+sf          100.00  51.61    0.48           1.312     1.287               28.0            216
+sf_cold     97.70   51.62    0.72           1.075     1.052               49.0            255
+sf_hot      101.46  51.71    0.64           1.515     1.492               15.8            182
+fs          100.50  50.88    0.82           1.324     1.301               22.4            191
+fs_cold     98.42   50.71    0.74           1.091     1.066               16.3            226
+fs_hot      101.70  51.09    0.70           1.532     1.504               16.8            166
+ss_cold_2v5 97.43   50.95    0.69           -         -                   28.2            120
+sf_cold_2v5 97.63   51.36    0.75           -         -                   100.0           145
+ff_hot_5v0  101.75  51.83    0.67           -         -                   10.9            401
+=========== ======= ======== ============== ========= =================== =============== ===============
 
-Every lock corner lies within 97.4 to 101.9 kHz against the 70 to 130 kHz of ``freq_range``, and the
-duty within 50.7 to 51.8 % against the 45 to 55 % of ``duty``. Note that this spread holds the
-transistors and the comparator delay alone. ngspice drops the temperature coefficient of
-``res_xhigh_po`` (design review DR-11), which by the plan's figures moves the frequency to about 0.85 of
-its 27 °C value at -40 °C and 1.16 at 85 °C. The study that applies it is not run yet
-(``abiwake:crossings:resistor_tc`` in ``signoff/pending``). The same run gave a ``mc_sigma`` of 0.0448 at
-``tt`` over 40 samples, against the stretch row's 0.05.
+Every corner meets ``freq_range`` (97.4 to 101.9 kHz against 70 to 130), ``duty`` (50.7 to 51.8 %
+against 45 to 55), ``ripple_dev`` (0.48 to 0.82 % against 2), ``idd`` (at most 1.55 µA against 3) and
+``startup_escape`` (at least 120 µA against 10 nA). ``startup_edge`` is missed at ``sf_cold_2v5``, where
+the block makes one rising edge at 6.5 µs and no falling edge by the end of the run. During the ramp, the
+gates of the start-up branch's pull-up stack lift ``nbias``, and the injector stays off while the loop
+carries picoamperes (design review DR-19). ``sf_cold`` at 3.3 V gives 49.0 µs, close to the 50 µs limit.
+At ``tt`` the first two periods after the first full-swing falling edge run at 117.8 and 132.9 kHz,
+because the thresholds are still settling (design review DR-16), so the counted edge comes one period
+later.
 
-The frequency barely follows the supply. The run ``signoff sim signoff/relax_osc.toml freq --corner tt
---schematic --samples 0 --at vdd=2.5,3.0,3.3,3.5,4.0,4.5,5.0`` gave 100.34, 100.25, 100.27, 100.30,
-100.16, 100.21 and 100.23 kHz, whose largest step is 0.28 %/V (from 3.5 to 4.0 V). The ramp currents
-move by 7 % from 2.5 to 5.0 V (the timing_ramp guide, section Results), but the threshold string's copy
-and the ``nbias`` diode's feed move with them. The supply bench, which judges ``supply_slope``, is not
-written yet.
+The ripple deviation of 0.48 to 0.82 % is above the plan's budget of 0.5 % but inside the limit. At
+``tt`` the block's current divides as follows (``I_DD schematic``).
+
+================ ====== =================================
+part             I (µA) charge per period
+================ ====== =================================
+``beta_bias``    0.284
+``timing_ramp``  0.309
+upper comparator 0.328  0.261 pC above a tail of 0.302 µA
+lower comparator 0.331  0.256 pC above a tail of 0.306 µA
+``sr_latch``     0.041  0.412 pC
+all              1.293
+================ ====== =================================
+
+With the extracted comparators in ``signoff run``, the charge above the tail is 0.415 and 0.417 pC, and
+the block draws 1.317 µA.
+
+The supply bench gave the following frequencies at ``tt`` in ``signoff run``.
+
+======= ====== ====== ====== ====== ====== ====== ====== ===============
+VDD (V) 2.5    3.0    3.3    3.5    4.0    4.5    5.0    slope (%/V)
+======= ====== ====== ====== ====== ====== ====== ====== ===============
+f (kHz) 100.34 100.25 100.27 100.30 100.16 100.21 100.23 0.273
+======= ====== ====== ====== ====== ====== ====== ====== ===============
+
+The largest step is from 3.5 to 4.0 V. The ramp currents move by 7 % from 2.5 to 5.0 V (the timing_ramp
+guide, section Results), but the threshold string's copy and the ``nbias`` diode's feed move with them.
+
+Note that this spread holds the transistors and the comparator delay alone. ngspice drops the
+temperature coefficient of ``res_xhigh_po`` (design review DR-11), which by the plan's figures moves
+the frequency to about 0.85 of its 27 °C value at -40 °C and 1.16 at 85 °C. The study that applies it is
+not run yet (``abiwake:crossings:resistor_tc`` in ``signoff/pending``).
 
 The schematic's comparators decide sooner than the extracted cell. At the block's slope the schematic
 comparator takes 155 and 145 ns (below), against 271 and 257 ns for the extraction at 0.13 V/µs, because

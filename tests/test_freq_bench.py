@@ -1,33 +1,13 @@
 """freq bench measurement tests on a stand-in clock"""
 
-import subprocess
-from pathlib import Path
-
 import pytest
 
 from abiwake import ngspice
-
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "freq.spice"
-NETS = ("pbias", "nbias", "vhigh", "vlow", "ramp", "q", "qb")
-
-
-def stand_in(clock):
-    """A relax_osc of ideal sources for the bench's measurements alone, kept out of the design."""
-    lines = [".subckt relax_osc VDD VSS CLK", f"vclock CLK VSS {clock}"]
-    lines += [f"r{net} {net} VSS 1meg" for net in NETS]
-    return "\n".join(lines + [".ends"])
+from standin import clock_block, run_bench as run_deck
 
 
 def run_bench(tmp_path, clock, vdd=3.3):
-    text = BENCH.read_text()
-    title, rest = text.split("\n", 1)
-    deck = "\n".join([title, f".param vdd={vdd}", stand_in(clock), rest])
-    path = tmp_path / "freq.sp"
-    path.write_text(deck)
-    result = subprocess.run([ngspice.executable(), "-b", path.name], cwd=tmp_path, capture_output=True, text=True)
-    printed = ngspice.figures(result.stdout + result.stderr)
-    assert result.returncode == 0, result.stdout[-500:]
-    return printed
+    return run_deck(tmp_path, "freq", clock_block(clock), vdd)
 
 
 def test_period_and_duty_of_a_known_clock(tmp_path):

@@ -64,6 +64,16 @@ def test_spec_reads_the_lock(spec_path):
     assert {row.name for row in specification.rows} >= {"freq_range", "startup_escape", "idd"}
 
 
+def test_spec_bounds_need_both_ends(spec_path):
+    specification = spec.load(spec_path)
+    row = specification.bounds("freq_range")
+    assert (row.minimum, row.maximum) == (70.0, 130.0)
+    with pytest.raises(InputError, match="both a min and a max"):
+        specification.bounds("supply_slope")
+    with pytest.raises(InputError, match="no row jitter"):
+        specification.bounds("jitter")
+
+
 def test_missing_ngspice(monkeypatch, tmp_path, capsys):
     print("running with no ngspice on the PATH")
     monkeypatch.setenv("PATH", str(tmp_path))

@@ -2,7 +2,7 @@
 
 Abiwake sizes the start-up clock of an energy harvester. It is proved on `relax_osc`, a relaxation oscillator on the SKY130 5 V devices that runs from the 2.5 to 5.0 V storage rail. The block contains a beta-multiplier bias with its start-up branch, a current-charged timing capacitor, two comparators and an SR latch. Abiwake reads the specification in `signoff/relax_osc.limits.toml`, characterises the kit's devices in ngspice, and writes the device sizes to `design/sizes.toml`. The schematics and layouts are generated from that file.
 
-Every cell is sized and drawn in xschem, and the top schematic `relax_osc` places `beta_bias`, `timing_ramp`, `sr_latch` and two `comparator` instances. `beta_bias` and `comparator` are also laid out in Magic. The `freq` bench runs on the schematic at all 18 lock corners under `signoff run`. What is not built or not met yet is listed in `signoff/pending`. The guides are `doc/beta_bias.rst`, `doc/comparator.rst`, `doc/timing_ramp.rst`, `doc/sr_latch.rst` and `doc/relax_osc.rst`. The oscillation checks of `abiwake.theory` (Barkhausen, Routh-Hurwitz, root locus, negative resistance, relaxation period, rational fit and operating region) are described in `doc/theory.rst`.
+Every cell is sized and drawn in xschem, and the top schematic `relax_osc` places `beta_bias`, `timing_ramp`, `sr_latch` and two `comparator` instances. `beta_bias` and `comparator` are also laid out in Magic. The benches `freq`, `supply`, `current`, `startup` and `ripple` run on the schematic at their lock corners under `signoff run`, and `make mc` runs more Monte Carlo samples of the frequency. What is not built or not met yet is listed in `signoff/pending`. The guides are `doc/beta_bias.rst`, `doc/comparator.rst`, `doc/timing_ramp.rst`, `doc/sr_latch.rst` and `doc/relax_osc.rst`. The oscillation checks of `abiwake.theory` (Barkhausen, Routh-Hurwitz, root locus, negative resistance, relaxation period, rational fit and operating region) are described in `doc/theory.rst`.
 
 ## Setting up
 
@@ -37,6 +37,7 @@ A test case of the project's own that fails stays in the tests and does not fail
 | `make ramptest` | runs the own testbench of `timing_ramp` (mirror ratios, switching steps, saturation over the swing) into `build/timing_ramp/` |
 | `make latchtest` | runs the own testbench of `sr_latch` (delays, charge per period, both inputs asserted) into `build/sr_latch/` |
 | `make period` | compares the block's period from `signoff run` with the relaxation period from the cell figures, into `build/period/` |
+| `make mc` | runs the freq bench at `SAMPLES` mismatch seeds (40 unless given) at `tt` on the schematic, printing the mean, sigma and worst sample as it goes, into `build/mc/` (outside CI) |
 | `make eighth` | runs the one-eighth cut of the comparator's input pairs on the schematics, into `build/eighth/` (outside CI) |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/relax_osc.toml` |
@@ -45,7 +46,7 @@ A test case of the project's own that fails stays in the tests and does not fail
 
 | path | contents |
 | --- | --- |
-| `abiwake/` | the sizing tool, its device tables, the oscillation checks, the cell testbenches, the comparator characterisation, the period comparison, the rails check of the benches and the Magic layout helpers |
+| `abiwake/` | the sizing tool, its device tables, the oscillation checks, the cell testbenches, the comparator characterisation, the period comparison, the rails check and `post` scripts of the benches, the Monte Carlo runner and the Magic layout helpers |
 | `design/` | `sizes.toml`, the schematic templates and the rendered xschem schematics and symbols |
 | `benches/` | the ngspice decks that `signoff run` simulates |
 | `layout/` | layout generators that write Magic Tcl |
