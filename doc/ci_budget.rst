@@ -38,6 +38,11 @@ Measured runs
      - 2
      - 22 min 32 s
      - 41 min 51 s
+   * - ``bash .ci/run`` on a clean clone with ``HOME`` empty, with the ``supply``, ``current``, ``startup``
+       and ``ripple`` benches (443 tests), under ``taskset -c 0,1``
+     - 2
+     - 38 min 31 s
+     - 74 min 1 s
    * - ``pytest tests`` (196 tests)
      - 2
      - 40 s
@@ -173,3 +178,7 @@ in each of the four runs, and the 10 ns step is kept, because a trial of the fre
 with a 50 ns step gave 100.80 kHz against 100.27. The extracted block will have more nodes, and each
 bench must be measured again on it. ``make mc`` is outside CI. Its 40 samples took 6 min 5 s on two
 cores.
+
+On two cores the whole of ``.ci/run`` took 38 min 31 s, of which the tests took 4 min 6 s and the spec
+check of ``signoff run`` 24 min 44 s. That leaves 21 minutes of the 60 for the loop checks, the faults,
+the co-simulation and the model, so the faults must be measured and fitted before they are added.
