@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import math
 import os
 import statistics
 import sys
@@ -89,29 +88,6 @@ def deck(bench, library, corner, seed, netlist):
     return "\n".join(lines)
 
 
-def read_figures(text, names):
-    """Reads each 'name = number' line of names from a log, exactly once each."""
-    found = {}
-    for line in text.splitlines():
-        name, equals, word = line.partition("=")
-        name = name.strip()
-        if not equals or name not in names:
-            continue
-        if name in found:
-            raise ToolError(f"ngspice printed {name} twice")
-        try:
-            value = float(word)
-        except ValueError:
-            raise ToolError(f"{name} is not a number: {word.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ToolError(f"{name} is {word.strip()}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ToolError(f"ngspice printed no {' or '.join(missing)}")
-    return found
-
-
 def run_sample(text, folder, vdd, spinit, frequency, duty):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / rails.START).unlink(missing_ok=True)
@@ -122,7 +98,7 @@ def run_sample(text, folder, vdd, spinit, frequency, duty):
         raise ToolError(f"ngspice did not read the kit's .spiceinit in {folder}, so the draws are not signoff's")
 
     # Check the figures, where a dead block reads 0 kHz and 0 %
-    figures = read_figures(log, (frequency.figure, duty.figure))
+    figures = ngspice.required_figures(log, (frequency.figure, duty.figure))
     if figures[frequency.figure] < 0:
         raise ToolError(f"{frequency.figure} is negative ({figures[frequency.figure]:g})")
     if not 0 <= figures[duty.figure] <= 100:

@@ -67,6 +67,29 @@ def figures(text):
     return found
 
 
+def required_figures(text, names):
+    """Reads each 'name = number' line of names from a log, exactly once each."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, word = line.partition("=")
+        name = name.strip()
+        if not equals or name not in names:
+            continue
+        if name in found:
+            raise ToolError(f"ngspice printed {name} twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise ToolError(f"{name} is not a number: {word.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ToolError(f"{name} is {word.strip()}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ToolError(f"ngspice printed no {' or '.join(missing)}")
+    return found
+
+
 def read_table(path, columns, scale=False):
     """Reads a wrdata file into a list of rows with the given number of value columns.
 

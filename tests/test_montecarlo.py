@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from abiwake import montecarlo, spec
+from abiwake import montecarlo, ngspice, spec
 from abiwake.errors import InputError, ToolError
 
 FREQUENCY = montecarlo.Limits("freq_range", "freq_khz", 70.0, 130.0)
@@ -73,7 +73,7 @@ def test_limits_come_from_the_specification(spec_path):
 
 def test_the_figures_are_read_from_the_log():
     log = "Circuit: * freq bench\nr5 = 4.97e-05\nfreq_khz = 94.5632\nduty_pct = 50.7652\n"
-    assert montecarlo.read_figures(log, ("freq_khz", "duty_pct")) == {"freq_khz": 94.5632, "duty_pct": 50.7652}
+    assert ngspice.required_figures(log, ("freq_khz", "duty_pct")) == {"freq_khz": 94.5632, "duty_pct": 50.7652}
 
 
 @pytest.mark.parametrize("log, message", [
@@ -85,7 +85,7 @@ def test_the_figures_are_read_from_the_log():
 ])
 def test_a_missing_or_garbled_figure_fails(log, message):
     with pytest.raises(ToolError, match=message):
-        montecarlo.read_figures(log, ("freq_khz", "duty_pct"))
+        ngspice.required_figures(log, ("freq_khz", "duty_pct"))
 
 
 def test_the_deck_switches_mismatch_on_after_the_library():
