@@ -8,7 +8,7 @@ CELLS := beta_bias comparator
 # Schematics in dependency order, since the top reads the pins of the cells it places
 SCHEMATICS := beta_bias comparator timing_ramp sr_latch relax_osc
 
-.PHONY: all venv size sizes resize render schematic layout extract celltest characterise ramptest latchtest period eighth mc test signoff check clean
+.PHONY: all venv size sizes resize render schematic layout extract celltest loops characterise ramptest latchtest period eighth mc test signoff check clean
 
 all: size
 
@@ -64,6 +64,12 @@ extract: schematic layout
 celltest: extract
 	$(PY) -m abiwake.celltest beta_bias build/extracted/beta_bias.spice
 
+# Sweep the bias loop of beta_bias broken at nbias, at every lock corner and sf_hot_2v5
+# Give LOOPS_NETLIST=build/extracted/beta_bias.spice to run it on the extraction after `make extract`.
+LOOPS_NETLIST ?= build/schematic/beta_bias.spice
+loops: schematic
+	$(PY) -m abiwake.loops $(LOOPS_NETLIST) --folder build/loops/runs --table build/loops/bias
+
 # Characterise the comparator's delay, offset and input range on its extraction
 characterise: extract
 	$(PY) -m abiwake.comparator build/extracted/comparator.spice --sized
@@ -104,10 +110,10 @@ eighth: characterise
 	  --folder build/eighth/runs/extracted --table build/eighth/extracted --against build/comparator/delay.json; \
 	  status=$$?; [ $$status -le 1 ] || exit $$status
 
-# Run the mismatch Monte Carlo of the freq bench on the schematic at tt, outside CI
+# Run the mismatch Monte Carlo of the freq bench with signoff sim on the schematic at tt, outside CI
 SAMPLES ?= 40
 mc: schematic
-	$(PY) -m abiwake.montecarlo build/schematic/relax_osc.spice --samples $(SAMPLES) --folder build/mc --table build/mc/mc
+	$(PY) -m abiwake.montecarlo --samples $(SAMPLES) $(if $(SEED),--seed $(SEED)) --out build/mc/signoff --table build/mc/mc
 
 test: venv
 	$(PY) -m pytest -q tests
@@ -115,7 +121,7 @@ test: venv
 signoff: resize schematic layout
 	signoff run signoff/relax_osc.toml
 
-check: test celltest characterise ramptest latchtest signoff period
+check: test celltest loops characterise ramptest latchtest signoff period
 
 clean:
 	rm -rf build

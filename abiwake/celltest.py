@@ -25,14 +25,14 @@ GUESS_VSG = 1.1
 GUESS_NBIAS = 0.65
 
 
-def bias_guesses(corner, prefix="", lines=None):
-    """Starting guesses of the bias nodes at a corner, for a beta_bias instance named prefix + "bias".
+def bias_guesses(corner, prefix="", lines=None, instance="xbias"):
+    """Starting guesses of the bias nodes at a corner, for a beta_bias instance named prefix + instance.
 
     lines maps the cell's ports pbias, nbias, vhigh and vlow to the nets they drive, where those differ.
     """
     nets = {"pbias": "pbias", "nbias": "nbias", "vhigh": "vhigh", "vlow": "vlow", **(lines or {})}
     scale = (corner.temp + 273.15) / (GUESS_TEMP + 273.15)
-    return {nets["pbias"]: corner.vdd - GUESS_VSG, nets["nbias"]: GUESS_NBIAS, f"{prefix}xbias.rb": GUESS_RB * scale,
+    return {nets["pbias"]: corner.vdd - GUESS_VSG, nets["nbias"]: GUESS_NBIAS, f"{prefix}{instance}.rb": GUESS_RB * scale,
             nets["vhigh"]: GUESS_VHIGH * scale, nets["vlow"]: GUESS_VLOW * scale}
 
 
@@ -48,20 +48,25 @@ class Device:
     swapped: bool
 
 
+def joined(text):
+    """The lines of a netlist with each continuation line joined to the line it continues."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def instances(text, cell, kinds="xX"):
     """(name, nodes, last word) of every element line of the given kinds inside the cell's subcircuit.
 
     Continuation lines are joined. The last word is the model of a subcircuit device and the value of a
     capacitor.
     """
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
     inside, found, ports = False, [], None
-    for line in joined:
+    for line in joined(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import devices, sizes, sizing, spec
+from . import devices, loops, sizes, sizing, spec
 from .errors import AbiwakeError
 
 SPEC = "signoff/relax_osc.limits.toml"
@@ -34,6 +34,26 @@ def show_bias(cell, report):
     ]
     for name, value in rows:
         print(f"| {name} | {value} |")
+
+
+def show_startup(cell, report):
+    pullup, sense, injector = cell["startup_pullup"], cell["startup_sense"], cell["startup_injector"]
+    print(f"Start-up branch: {pullup['count']} x {pullup['w']:g}/{pullup['l']:g} um PMOS stack with its gates on VSS, "
+          f"sense of {sense['count']} {sense['w']:g}/{sense['l']:g} um units on nbias, "
+          f"injector {injector['w']:g}/{injector['l']:g} um")
+    print(f"The injector runs while the loop carries less than the ratio times its live current. The ratio must be at "
+          f"most {report['release_max']:g} everywhere and at least {report['hold_min']:g} at the lock corners "
+          f"(stack drain at {report['hold']:g} V).")
+    print()
+    print("| corner | process | temp (C) | VDD (V) | live I_B (nA) | stack (nA) | ratio |")
+    print("| --- | --- | --- | --- | --- | --- | --- |")
+    others = [row for row in report["rows"] if not row["lock"]]
+    extremes = [max(others, key=lambda row: row["ratio"]), min(others, key=lambda row: row["ratio"])] if others else []
+    for row in [row for row in report["rows"] if row["lock"]] + extremes:
+        print(f"| {row['corner']} | {row['process']} | {row['temp']:g} | {row['vdd']:g} | {row['live'] * 1e9:.1f} | "
+              f"{row['pull'] * 1e9:.1f} | {row['ratio']:.3f} |")
+    if others:
+        print(f"\nThe last two rows are the largest and least ratio of the {len(others)} corners outside the lock.")
 
 
 def show_comparator(cell, report):
@@ -107,12 +127,20 @@ def main(argv=None):
     size.add_argument("--spec", default=SPEC, help="the limits file (default: %(default)s)")
     size.add_argument("--cache", default=str(devices.CACHE), help="folder of the device tables (default: %(default)s)")
     size.add_argument("--write", metavar="FILE", help="write the sizes file, such as design/sizes.toml")
+    commands.add_parser("loops", help="answer the loop questions on a beta_bias netlist (abiwake loops --help)")
+
+    # Hand the loop questions their own options
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["loops"]:
+        return loops.main(argv[1:])
     arguments = parser.parse_args(argv)
 
     try:
         specification = spec.load(arguments.spec)
         cell, report = sizing.size_bias(specification, folder=Path(arguments.cache))
         show_bias(cell, report)
+        print()
+        show_startup(cell, report["startup"])
         comparator, comparator_report = sizing.size_comparator(specification, cell, folder=Path(arguments.cache))
         print()
         show_comparator(comparator, comparator_report)

@@ -221,3 +221,50 @@ def parallel(jobs):
     with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
+
+
+def bias_startup(cell, kit="sky130", process="tt", temp=27.0, vdd=3.3, hold=0.5, folder=CACHE):
+    """Live current of the beta-multiplier core and the current of the start-up pull-up stack.
+
+    cell holds the [beta_bias] sizes: mirror, pair, rb and startup_pullup. The stack's gates sit on VSS and its
+    drain is held at hold volts. The core has no start-up branch, so a nodeset near the live point holds it there.
+    """
+    mirror, pair, rb, pullup = cell["mirror"], cell["pair"], cell["rb"], cell["startup_pullup"]
+    nfet, pfet = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
+    scale = (temp + 273.15) / 300.15
+    lines = [_header("beta-multiplier core and start-up pull-up stack", kit, process, temp),
+             f"vdd vdd 0 {vdd}",
+             f"xmp1 pbias pbias vdd vdd {pfet} w={mirror['w']} l={mirror['l']}",
+             f"xmp2 nbias pbias vdd vdd {pfet} w={mirror['w']} l={mirror['l']}",
+             f"xmn1 nbias nbias 0 0 {nfet} w={pair['w']} l={pair['l']}"]
+
+    # Repeat the K units and the R_B strips
+    lines += [f"xmn2_{unit} pbias nbias rb 0 {nfet} w={pair['w']} l={pair['l']}" for unit in range(1, pair["k"] + 1)]
+    ends = ["rb"] + [f"rb_{index}" for index in range(1, rb["count"])] + ["0"]
+    lines += [f"xrb{index} {ends[index - 1]} {ends[index]} 0 sky130_fd_pr__{rb['model']} l={rb['l']} mult=1"
+              for index in range(1, rb["count"] + 1)]
+
+    # Chain the pull-up stack from VDD to the held drain
+    stack = ["vdd"] + [f"su_{index}" for index in range(1, pullup["count"])] + ["x"]
+    lines += [f"xms1_{index} {stack[index]} 0 {stack[index - 1]} vdd {pfet} w={pullup['w']} l={pullup['l']}"
+              for index in range(1, pullup["count"] + 1)]
+    lines += [f"vx x 0 {hold}",
+              f".nodeset v(nbias)=0.65 v(pbias)={vdd - 1.1:.3f} v(rb)={0.083 * scale:.4f}",
+              ".control", "set num_threads=1", "op",
+              f"echo {ngspice.NODES_BEGIN}", "print all", f"echo {ngspice.NODES_END}",
+              f"let live = @m.xmn1.m{nfet}[id]", "echo live = $&live",
+              "let pull = i(vx)", "echo pull = $&pull", ".endc", ".end", ""]
+    deck = "\n".join(lines)
+
+    def compute(run_folder):
+        ngspice.run(deck, run_folder, "core")
+        log = (Path(run_folder) / "core.log").read_text()
+        ngspice.check_rails(ngspice.read_nodes(log), (0.0, vdd))
+        printed = ngspice.required_figures(log, ("live", "pull"))
+        if not printed["live"] > 1e-9:
+            raise ToolError(f"the bias core settled at {printed['live']:.3g} A, not at its live point")
+        if not printed["pull"] > 0:
+            raise ToolError(f"the pull-up stack carries {printed['pull']:.3g} A into its held drain")
+        return {"process": process, "temp": temp, "vdd": vdd, "hold": hold, **printed}
+
+    return _cached("bias_startup", deck, compute, folder)

@@ -3,26 +3,28 @@
 import argparse
 import dataclasses
 import os
+import shutil
 import statistics
+import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor, as_completed
+import time
 from pathlib import Path
 
-from . import ngspice, rails, report, spec
+from . import ngspice, report, spec
 from .errors import AbiwakeError, InputError, ToolError
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "freq.spice"
+CONFIG = "signoff/relax_osc.toml"
+BENCH = "freq"
 CORNER = "tt"
 FREQUENCY_ROW = "freq_range"
 DUTY_ROW = "duty"
-DECK = "freq"
+SAMPLE_PREFIX = f"{CORNER}_sample_"
+POLL_SECONDS = 10
 
-# Every run folder gets the kit's ngspice start-up file as .spiceinit. It selects the HSPICE compatibility
-# mode, without which ngspice draws other mismatch values for the same seed, so signoff's samples would not
-# be reproduced.
-SPINIT = Path("libs.tech") / "ngspice" / "spinit"
-COMPATIBILITY = "Compatibility modes selected: hs a"
+# Refuse a seed outside 0 to 99999 and more than 10000 samples, because signoff sim gives sample K of --seed S
+# the ngspice seed K + (10000 |S| modulo 10^9): such a draw would repeat samples of another seed.
+LAST_SEED = 99999
+MOST_SAMPLES = 10000
 
 
 @dataclasses.dataclass(frozen=True)
@@ -46,8 +48,8 @@ def limits(specification, name):
     """The bounds of one row of the freq bench."""
     row = specification.bounds(name)
     bench, _, figure = row.figure.partition(".")
-    if bench != DECK or not figure:
-        raise InputError(f"row {name} holds {row.figure}, which is not a figure of the {DECK} bench")
+    if bench != BENCH or not figure:
+        raise InputError(f"row {name} holds {row.figure}, which is not a figure of the {BENCH} bench")
     return Limits(name, figure, row.minimum, row.maximum)
 
 
@@ -77,108 +79,82 @@ def summarise(samples, frequency, duty):
     return result
 
 
-# Decks and runs
+# Runs of signoff sim
 
-def deck(bench, library, corner, seed, netlist):
-    title, _, rest = bench.partition("\n")
-
-    # Switch mismatch on after the library, whose tt section sets it to 0 (ngspice keeps the last value)
-    lines = [title, library, ".param MC_MM_SWITCH=1", f".option seed={seed}", f".temp {corner.temp:g}",
-             f".param vdd={corner.vdd:g}", f".include {netlist}", rest]
-    return "\n".join(lines)
+def command(config, count, seed, out, jobs):
+    arguments = ["signoff", "sim", str(config), BENCH, "--corner", CORNER, "--schematic", "--samples", str(count)]
+    if seed is not None:
+        arguments += ["--seed", str(seed)]
+    return arguments + ["--out", str(out), "-j", str(jobs)]
 
 
-def run_sample(text, folder, vdd, spinit, frequency, duty):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / rails.START).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(spinit)
-    ngspice.run(text, folder, DECK)
-    log = (folder / f"{DECK}.log").read_text()
-    if COMPATIBILITY not in log:
-        raise ToolError(f"ngspice did not read the kit's .spiceinit in {folder}, so the draws are not signoff's")
-
-    # Check the figures, where a dead block reads 0 kHz and 0 %
-    figures = ngspice.required_figures(log, (frequency.figure, duty.figure))
-    if figures[frequency.figure] < 0:
-        raise ToolError(f"{frequency.figure} is negative ({figures[frequency.figure]:g})")
-    if not 0 <= figures[duty.figure] <= 100:
-        raise ToolError(f"{duty.figure} is {figures[duty.figure]:g}, outside 0 to 100")
-
-    rails.check(folder / rails.START, vdd)
-    return figures
+def sample_folders(out):
+    return list((Path(out) / "spec" / BENCH).glob(SAMPLE_PREFIX + "*"))
 
 
-def workers(count):
-    return max(1, min(count, len(os.sched_getaffinity(0))))
-
-
-def progress(sample, done, count, frequency, duty):
-    figures = summarise(done, frequency, duty)
-    spread_of = figures[frequency.figure]
-    sigma = "-" if spread_of["sigma"] is None else f"{spread_of['sigma']:.3f}"
-    ratio = "-" if spread_of["sigma_over_mean"] is None else f"{spread_of['sigma_over_mean']:.4f}"
-    return (f"montecarlo: seed {sample['seed']:>3}: {sample[frequency.figure]:8.3f} kHz, duty "
-            f"{sample[duty.figure]:6.2f} % | {len(done)} of {count}: mean {spread_of['mean']:.3f} kHz, "
-            f"sigma {sigma} kHz, sigma/mean {ratio}, worst seed {spread_of['worst_seed']} "
-            f"({spread_of['worst']:.3f} kHz), worst duty seed {figures[duty.figure]['worst_seed']} "
-            f"({figures[duty.figure]['worst']:.2f} %)")
-
-
-def run(netlist, specification, folder, count, bench=BENCH):
-    """Runs seeds 1 to count side by side and returns the summary of all samples."""
-    netlist, folder, bench = Path(netlist), Path(folder), Path(bench)
-    if isinstance(count, bool) or not isinstance(count, int) or count < 2:
-        raise InputError(f"give at least 2 samples for a sigma, not {count!r}")
-    if not netlist.is_file():
-        raise InputError(f"{netlist}: the netlist of relax_osc is missing")
-    if not bench.is_file():
-        raise InputError(f"{bench}: the freq bench is missing")
-    text = netlist.read_text()
-    if ".subckt relax_osc " not in text.lower():
-        raise InputError(f"{netlist}: holds no .subckt relax_osc")
-
-    # Read the corner, the limits and the kit's start-up file
-    corner = specification.corner(CORNER)
-    frequency, duty = limits(specification, FREQUENCY_ROW), limits(specification, DUTY_ROW)
-    library = ngspice.library(specification.kit, corner.process)
-    spinit_path = Path(os.environ["PDK_ROOT"]) / spec.KITS[specification.kit] / SPINIT
-    if not spinit_path.is_file():
-        raise ToolError(f"the kit's ngspice start-up file is missing: {spinit_path}")
-    spinit = spinit_path.read_text()
-
-    # Include a copy of the netlist, because a netlist written anew during the run would mix two designs
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / "relax_osc.spice"
-    copy.write_text(text)
-    bench_text = bench.read_text()
-
-    def job(seed):
+def simulate(arguments, out, count, log_path):
+    """Runs signoff sim into its log, counting the finished samples as it goes."""
+    executable = shutil.which(arguments[0])
+    if not executable:
+        raise ToolError("signoff is not on the PATH")
+    log_path.parent.mkdir(parents=True, exist_ok=True)
+    start, done = time.monotonic(), 0
+    with log_path.open("w") as log, subprocess.Popen([executable, *arguments[1:]], stdout=log,
+                                                      stderr=subprocess.STDOUT) as process:
         try:
-            figures = run_sample(deck(bench_text, library, corner, seed, copy.resolve()), folder / f"sample_{seed}",
-                                 corner.vdd, spinit, frequency, duty)
-        except AbiwakeError as error:
-            raise type(error)(f"sample {seed}: {error}") from None
-        return {"seed": seed} | figures
+            while True:
+                try:
+                    status = process.wait(timeout=POLL_SECONDS)
+                    break
+                except subprocess.TimeoutExpired:
+                    pass
 
-    # Run at most one sample per usable core, and stop at the first failed run
-    pool_size = workers(count)
-    print(f"montecarlo: {count} samples of {netlist} at {corner.name} ({corner.temp:g} C, {corner.vdd:g} V) "
-          f"on {pool_size} workers", flush=True)
-    done = []
-    with ThreadPoolExecutor(max_workers=pool_size) as pool:
-        futures = [pool.submit(job, seed) for seed in range(1, count + 1)]
-        try:
-            for future in as_completed(futures):
-                sample = future.result()
-                done.append(sample)
-                print(progress(sample, done, count, frequency, duty), flush=True)
+                # Count the samples whose post has run
+                finished = sum((folder / "post.log").is_file() for folder in sample_folders(out))
+                if finished != done:
+                    done = finished
+                    print(f"montecarlo: {done} of {count} samples done after {time.monotonic() - start:.0f} s",
+                          flush=True)
         except BaseException:
-            pool.shutdown(wait=True, cancel_futures=True)
+            process.terminate()
+            process.wait()
             raise
+    print(f"montecarlo: signoff sim ended with status {status} after {time.monotonic() - start:.0f} s")
+    print(log_path.read_text(errors="replace").rstrip(), flush=True)
 
-    result = summarise(done, frequency, duty)
-    result.update({"netlist": str(netlist), "corner": dataclasses.asdict(corner), "count": count})
-    return result
+    # A failed post voids its sample and makes signoff sim exit 1, though the sample's run.log still holds figures
+    if status != 0:
+        raise ToolError(f"signoff sim exited with status {status}; its output is in {log_path}")
+
+
+def read_samples(out, count, frequency, duty):
+    """Reads the figures that each sample run of signoff sim printed, in the order of their seeds."""
+    found = []
+    for folder in sample_folders(out):
+        word = folder.name.removeprefix(SAMPLE_PREFIX)
+        if not word.isdigit():
+            raise ToolError(f"{folder}: the folder's name gives no seed")
+        found.append((int(word), folder))
+    if len(found) != count:
+        raise ToolError(f"{Path(out) / 'spec' / BENCH}: {len(found)} sample runs where {count} are due")
+
+    # Read each run's log, since spec/values.csv keeps only the sigma over mean of the samples. signoff sim
+    # still exits 0 when a sample prints a garbled figure, so every figure must parse here.
+    samples = []
+    for index, (seed, folder) in enumerate(sorted(found), 1):
+        log = folder / "run.log"
+        try:
+            if not log.is_file():
+                raise ToolError("the run left no run.log")
+            figures = ngspice.required_figures(log.read_text(errors="replace"), (frequency.figure, duty.figure))
+            if figures[frequency.figure] < 0:
+                raise ToolError(f"{frequency.figure} is negative ({figures[frequency.figure]:g})")
+            if not 0 <= figures[duty.figure] <= 100:
+                raise ToolError(f"{duty.figure} is {figures[duty.figure]:g}, outside 0 to 100")
+        except ToolError as error:
+            raise ToolError(f"sample {index} (seed {seed}): {error}, in {folder}") from None
+        samples.append({"index": index, "seed": seed} | figures)
+    return samples
 
 
 # Tables
@@ -187,13 +163,19 @@ def number(value, digits):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
-def table(result):
+def table(result, duty):
     corner = result["corner"]
-    lines = [f"Mismatch Monte Carlo of the freq bench on `{result['netlist']}` at {corner['name']} "
-             f"({corner['temp']:g} C, {corner['vdd']:g} V), seeds 1 to {result['count']}.", "",
-             "| Figure | Mean | Sigma | Sigma/mean | Least (seed) | Greatest (seed) | Limits | Worst (seed) "
-             "| Worst margin |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    draw = "the default draw" if result["seed"] is None else f"--seed {result['seed']}"
+    lines = [f"Mismatch Monte Carlo of the freq bench on the schematic at {corner['name']} "
+             f"({corner['temp']:g} C, {corner['vdd']:g} V), {result['count']} samples of {draw}.", "",
+             "| Sample | Seed | freq_khz | duty_pct | Duty |", "|---|---|---|---|---|"]
+    for sample in result["samples"]:
+        inside = duty.low <= sample[duty.figure] <= duty.high
+        lines.append(f"| {sample['index']} | {sample['seed']} | {sample['freq_khz']:.3f} | {sample['duty_pct']:.2f} "
+                     f"| {'' if inside else 'outside'} |")
+    lines += ["", "| Figure | Mean | Sigma | Sigma/mean | Least (seed) | Greatest (seed) | Limits | Worst (seed) "
+                  "| Worst margin |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for figure, digits in (("freq_khz", 3), ("duty_pct", 2)):
         row = result[figure]
         lines.append(f"| {figure} | {number(row['mean'], digits)} | {number(row['sigma'], digits)} "
@@ -205,30 +187,55 @@ def table(result):
     # List the dead blocks and the duty outliers
     dead = result["dead"]
     lines.append(f"Dead samples (0 kHz): {', '.join(str(seed) for seed in dead) if dead else 'none'}.")
-    duty = result["duty_pct"]
-    outside = ", ".join(f"{sample['seed']} ({sample['duty_pct']:.2f} %)" for sample in result["duty_outside"])
-    lines.append(f"Duty outside {duty['min']:g} to {duty['max']:g} %: {outside if outside else 'none'}.")
+    outside = result["duty_outside"]
+    listed = ", ".join(f"seed {sample['seed']} ({sample['duty_pct']:.2f} %)" for sample in outside)
+    lines.append(f"Duty outside {duty.low:g} to {duty.high:g} %: {len(outside)} of {result['count']}"
+                 f"{': ' + listed if listed else ''}.")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abiwake.montecarlo",
-                                     description="Mismatch Monte Carlo of the freq bench at tt")
-    parser.add_argument("netlist", help="the block's netlist, such as build/schematic/relax_osc.spice")
-    parser.add_argument("--samples", type=int, required=True, help="number of samples, seeded 1 to N")
-    parser.add_argument("--folder", default="build/mc", help="run folders, one for each sample")
+                                     description="Mismatch Monte Carlo of the freq bench at tt through signoff sim")
+    parser.add_argument("--samples", type=int, required=True, help="number of samples")
+    parser.add_argument("--seed", type=int, help="signoff sim's --seed, another draw of samples")
+    parser.add_argument("--config", default=CONFIG, help="signoff configuration")
     parser.add_argument("--spec", default="signoff/relax_osc.limits.toml")
+    parser.add_argument("--out", default="build/mc/signoff", help="signoff sim's folder, emptied first")
     parser.add_argument("--table", default="build/mc/mc", help="table stem; .md and .json are written")
+    parser.add_argument("-j", "--jobs", type=int, help="cores for signoff sim, all usable ones unless given")
     arguments = parser.parse_args(argv)
-    command = "python -m abiwake.montecarlo " + " ".join(sys.argv[1:] if argv is None else argv)
+    own_command = "python -m abiwake.montecarlo " + " ".join(sys.argv[1:] if argv is None else argv)
+    jobs = arguments.jobs or len(os.sched_getaffinity(0))
     try:
+        if not 2 <= arguments.samples <= MOST_SAMPLES:
+            raise InputError(f"give 2 to {MOST_SAMPLES} samples, not {arguments.samples}")
+        if arguments.seed is not None and not 0 <= arguments.seed <= LAST_SEED:
+            raise InputError(f"give a seed from 0 to {LAST_SEED}, not {arguments.seed}")
+        if not Path(arguments.config).is_file():
+            raise InputError(f"{arguments.config}: the signoff configuration is missing")
+
+        # Read the corner and the limits
         specification = spec.load(arguments.spec)
-        result = run(arguments.netlist, specification, arguments.folder, arguments.samples)
+        corner = specification.corner(CORNER)
+        frequency, duty = limits(specification, FREQUENCY_ROW), limits(specification, DUTY_ROW)
+
+        # Drop the last run's tables, so that a failed run leaves none
+        for suffix in (".md", ".json"):
+            Path(arguments.table).with_suffix(suffix).unlink(missing_ok=True)
+
+        # Run the samples and read them
+        simulation = command(arguments.config, arguments.samples, arguments.seed, arguments.out, jobs)
+        print(f"montecarlo: {' '.join(simulation)}", flush=True)
+        simulate(simulation, arguments.out, arguments.samples, Path(arguments.table).with_name("signoff.log"))
+        samples = read_samples(arguments.out, arguments.samples, frequency, duty)
     except AbiwakeError as error:
         print(f"montecarlo: {error}", file=sys.stderr)
         return 2
-    result["command"] = command
-    text = f"Made by `{command}`\n\n" + table(result)
+    result = summarise(samples, frequency, duty)
+    result.update({"command": own_command, "signoff_command": " ".join(simulation), "seed": arguments.seed,
+                   "count": arguments.samples, "corner": dataclasses.asdict(corner)})
+    text = f"Made by `{own_command}`\n\n" + table(result, duty)
     print(text)
     report.write_tables(arguments.table, text, result, "montecarlo")
     return 0

@@ -7,6 +7,7 @@ import numpy as np
 
 from . import devices
 from .errors import InputError, ToolError
+from . import spec
 from .spec import PROCESSES
 
 
@@ -27,13 +28,25 @@ class BiasTargets:
     settle_max: float = 15e-6
 
 
-# Start-up branch: a long PMOS stack pulls x up while the bias is dead, a wide sense NMOS
-# on nbias pulls x down once the bias runs, and the injector on x pulls current out of pbias.
-STARTUP = {
-    "startup_pullup": {"w": 0.42, "l": 20.0, "count": 16},
-    "startup_sense": {"w": 10.0, "l": 0.5, "nf": 4},
-    "startup_injector": {"w": 1.0, "l": 1.0},
-}
+@dataclasses.dataclass(frozen=True)
+class StartupTargets:
+    pullup_w: float = 0.42
+    pullup_l: float = 20.0
+    pullup_count: int = 16
+    injector_w: float = 1.0
+    injector_l: float = 1.0
+    # The stack's drain is read where the sense pulls x through the injector's threshold
+    hold: float = 0.5
+    # At the live point the sense carries count I_B against the stack, and x sits at U_T ln(1 / (1 - ratio)),
+    # which is 1.9 U_T for 0.85, far below the injector's threshold
+    release_max: float = 0.85
+    # Below ratio I_B the sense loses to the stack and the injector runs
+    hold_min: float = 0.1
+    counts: tuple = (1, 2, 3, 4, 5, 6, 7, 8, 10, 12)
+    # The stack's current grows with the square of its overdrive, so the release is checked over the whole
+    # supply range at every process and temperature, not at the lock corners alone
+    supplies: tuple = (2.5, 5.0)
+    temps: tuple = (-40.0, 27.0, 85.0)
 
 
 def beta_current(k, r_b, temp, slope=1.0):
@@ -98,7 +111,7 @@ def string(table, current, vhigh, vlow, longest):
         count_1 += 1
 
 
-def size_bias(spec, targets=BiasTargets(), corner="tt", folder=devices.CACHE):
+def size_bias(spec, targets=BiasTargets(), corner="tt", folder=devices.CACHE, startup_targets=StartupTargets()):
     """Sizes beta_bias at the typical corner of the specification."""
     centre = spec.corner(corner)
     kit, process, temp, vdd = spec.kit, centre.process, centre.temp, centre.vdd
@@ -143,7 +156,6 @@ def size_bias(spec, targets=BiasTargets(), corner="tt", folder=devices.CACHE):
         "vhigh": targets.vhigh, "vlow": targets.vlow,
         "mirror": {"w": targets.mirror_w, "l": targets.mirror_l},
         "pair": {"w": targets.pair_w, "l": targets.pair_l, "k": targets.k},
-        **STARTUP,
         "rb": {"model": targets.strip, "w": targets.strip_w, "l": round(rb_length, 2), "count": rb_count},
         "string": {"model": targets.strip, "w": targets.strip_w, "l": round(strip_length, 2),
                    "r1_count": count_1, "r2_count": count_2},
@@ -156,6 +168,88 @@ def size_bias(spec, targets=BiasTargets(), corner="tt", folder=devices.CACHE):
         "strip_ohms": strip_ohms, "r_1": strip_ohms * count_1, "r_2": strip_ohms * count_2,
         "decap_f": decap, "settle_s": settle,
     }
+
+    # Size the start-up branch on the core just sized, and list it after the pair
+    startup, report["startup"] = size_startup(spec, sizes, startup_targets, folder)
+    order = list(sizes)
+    order[order.index("pair") + 1:order.index("pair") + 1] = list(startup)
+    sizes = {name: {**sizes, **startup}[name] for name in order}
+    return sizes, report
+
+
+def corner_name(process, temp, vdd):
+    """A corner's name in the specification's manner, such as ss_cold_2v5."""
+    suffix = {-40.0: "_cold", 27.0: "", 85.0: "_hot"}.get(float(temp), f"_{temp:g}c")
+    return f"{process}{suffix}_{vdd:.1f}".replace(".", "v")
+
+
+def startup_corners(specification, targets=StartupTargets()):
+    """The lock corners, then every process at each temperature at both ends of the supply range."""
+    corners = list(specification.corners)
+    names = {corner.name for corner in corners}
+    for process in PROCESSES:
+        for temp in targets.temps:
+            for vdd in targets.supplies:
+                name = corner_name(process, temp, vdd)
+                if name not in names:
+                    corners.append(spec.Corner(name, process, vdd, temp))
+                    names.add(name)
+    return corners
+
+
+def release_ratios(rows, count):
+    """Stack current over count units of the live current, at each corner."""
+    if count < 1:
+        raise InputError(f"the sense needs at least one unit, not {count}")
+    return {row["corner"]: row["pull"] / (count * row["live"]) for row in rows}
+
+
+def sense_count(rows, targets=StartupTargets(), lock=None):
+    """The fewest sense units that let the injector go at the live point at every corner.
+
+    Fewer units keep the injector running to a larger share of the live current, so the least count that meets
+    release_max is taken, and it must still hold the injector on up to hold_min of the live current at the
+    lock corners.
+    """
+    for count in targets.counts:
+        ratios = release_ratios(rows, count)
+        if max(ratios.values()) <= targets.release_max:
+            break
+    else:
+        raise ToolError(f"no sense of up to {targets.counts[-1]} units lets the injector go below "
+                        f"{targets.release_max:g} of the live current")
+    held = {name: ratio for name, ratio in ratios.items() if lock is None or name in lock}
+    weakest = min(held, key=lambda name: (held[name], name))
+    if held[weakest] < targets.hold_min:
+        raise ToolError(f"with {count} sense units the injector lets go at {held[weakest]:.3f} of the live current "
+                        f"at {weakest}, below {targets.hold_min:g}")
+    return count, ratios
+
+
+def size_startup(specification, cell, targets=StartupTargets(), folder=devices.CACHE):
+    """Counts the sense units of the start-up branch from the live current and the stack current at each corner.
+
+    A stack of long PMOS devices with their gates on VSS pulls x up, a sense of pair units on nbias pulls it down,
+    and the injector on x pulls current out of pbias. The sense compares the loop's own current, copied by the
+    pair's unit device, with the stack, so a charge that a supply ramp puts on nbias reaches both alike.
+    """
+    pullup = {"w": targets.pullup_w, "l": targets.pullup_l, "count": targets.pullup_count}
+    core = {**cell, "startup_pullup": pullup}
+    corners = startup_corners(specification, targets)
+    tables = devices.parallel([
+        lambda corner=corner: devices.bias_startup(core, specification.kit, corner.process, corner.temp, corner.vdd,
+                                                   targets.hold, folder)
+        for corner in corners])
+    lock = {corner.name for corner in specification.corners}
+    rows = [{"corner": corner.name, "lock": corner.name in lock, **table} for corner, table in zip(corners, tables)]
+    count, ratios = sense_count(rows, targets, lock)
+    sizes = {
+        "startup_pullup": pullup,
+        "startup_sense": {"w": cell["pair"]["w"], "l": cell["pair"]["l"], "count": count},
+        "startup_injector": {"w": targets.injector_w, "l": targets.injector_l},
+    }
+    report = {"hold": targets.hold, "release_max": targets.release_max, "hold_min": targets.hold_min,
+              "rows": [{**row, "ratio": ratios[row["corner"]]} for row in rows]}
     return sizes, report
 
 

@@ -18,6 +18,10 @@ class Corner:
     temp: float
 
 
+# The hot, low-supply crossing that the input range and the loop checks add to the lock corners
+CROSSING = Corner("sf_hot_2v5", "sf", 2.5, 85.0)
+
+
 @dataclasses.dataclass(frozen=True)
 class Row:
     name: str
@@ -40,14 +44,21 @@ class Spec:
                 return corner
         raise InputError(f"the specification has no corner named {name!r}")
 
+    def row(self, name):
+        """The one row of this name."""
+        found = [row for row in self.rows if row.name == name]
+        if not found:
+            raise InputError(f"the specification has no row {name}")
+        if len(found) > 1:
+            raise InputError(f"the specification has {len(found)} rows named {name} where one is due")
+        return found[0]
+
     def bounds(self, name):
         """The row of this name, which must give both a min and a max."""
-        found = [row for row in self.rows if row.name == name]
-        if len(found) != 1:
-            raise InputError(f"the specification has no row {name} with a min and a max")
-        if found[0].minimum is None or found[0].maximum is None:
+        row = self.row(name)
+        if row.minimum is None or row.maximum is None:
             raise InputError(f"the specification's row {name} must give both a min and a max")
-        return found[0]
+        return row
 
 
 def load(path):

@@ -29,7 +29,6 @@ SUPPLY_ENDS = (2.5, 5.0)
 
 # The comparator table holds no decision delays at 85 C and 2.5 V, so the hot low-supply corner takes those of
 # the same process at 85 C and 3.3 V
-CROSSING = spec.Corner("sf_hot_2v5", "sf", 2.5, 85.0)
 CROSSING_DELAYS = "sf_hot"
 
 LEVELS = ("vlow", "vhigh")
@@ -424,7 +423,7 @@ def load_delays(path):
 
 
 def delays_for(delays, name):
-    source = CROSSING_DELAYS if name == CROSSING.name else name
+    source = CROSSING_DELAYS if name == spec.CROSSING.name else name
     if source not in delays:
         raise InputError(f"the comparator table has no delays at {source}")
     return source, delays[source]
@@ -527,8 +526,8 @@ def run(ramp, bias, delays_path, specification, folder, corners=None, supplies=S
     locked = [specification.corner(name) for name in names]
     reference = specification.corner(REFERENCE)
     ends = supply_corners(reference, supplies)
-    extra = ends + ([CROSSING] if crossing else [])
-    checked = locked + ([CROSSING] if crossing else [])
+    extra = ends + ([spec.CROSSING] if crossing else [])
+    checked = locked + ([spec.CROSSING] if crossing else [])
     chosen_delays = {corner.name: delays_for(delays, corner.name) for corner in checked}
 
     # Hold ramp at vlow and vhigh with qb low and high at every corner

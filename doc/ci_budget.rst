@@ -86,6 +86,12 @@ Measured runs
      - 8
      - 43 s
      - 2 min 29 s
+   * - ``make loops`` (netlisting of the five schematics, then the DC sweep of the broken bias loop with and
+       without the start-up branch at the 18 lock corners and ``sf_hot_2v5``, 19 runs), under ``taskset -c 5,6``
+       while a ``signoff run`` held cores 0 to 2
+     - 2
+     - 1 min 6 s
+     - 2 min 6 s
    * - ``make period`` (one comparator corner at the block's slope)
      - 8
      - 13 s
@@ -177,7 +183,8 @@ The ripple bench's time was not cut. Its first 42 µs, the clean stretch that gi
 in each of the four runs, and the 10 ns step is kept, because a trial of the freq bench at ``tt``
 with a 50 ns step gave 100.80 kHz against 100.27. The extracted block will have more nodes, and each
 bench must be measured again on it. ``make mc`` is outside CI. Its 40 samples took 6 min 5 s on two
-cores.
+cores with the project's own decks. Through ``signoff sim``, ``make mc SAMPLES=10`` took 66 s on two cores
+(6.6 s a sample, the relax_osc guide), and ``make mc SAMPLES=200 SEED=14437`` took about 8 minutes on five.
 
 On two cores the whole of ``.ci/run`` took 38 min 31 s, of which the tests took 4 min 6 s and the spec
 check of ``signoff run`` 24 min 44 s. That leaves 21 minutes of the 60 for the loop checks, the faults,

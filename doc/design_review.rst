@@ -5,8 +5,7 @@ Before any design work, the Design review of the plan raised the findings DR-1 t
 plan of ``relax_osc``, and each was worked into the plan and the locked specification. A second review,
 filed as an issue, raised three more cases (SR-1 to SR-3). Building the oscillation checks raised four
 more against the plan and the book (TR-1 to TR-4). The Review of the step to the top schematic raised
-DR-11 to DR-15, and the Review after the top schematic raised DR-16 to DR-25, of which the table
-holds those that the benches cover (DR-16 to DR-19). Building the comparator raised CR-1, and building
+DR-11 to DR-15, and the Review after the top schematic raised DR-16 to DR-25. Building the comparator raised CR-1, and building
 the timing ramp and the top schematic raised RR-1 and RR-2. The table tells you
 what was changed for each and which test or run covers it. Where that test belongs to a later part,
 the row names its open item of ``signoff/pending``.
@@ -146,35 +145,86 @@ the row names its open item of ``signoff/pending``.
        ``freq_range``.
      - medium
      - The two periods that follow the counted edge must be full-swing and inside the ``freq_range``
-       limits, and the bench prints the frequency of the first two periods.
-     - The startup bench at all 18 lock corners. At ``tt`` it prints 117.8 and 132.9 kHz, so it counts
-       the edge a period later (the relax_osc guide). ``tests/test_startup_bench.py`` holds a fast
-       first period and frequencies on either side of 70 and 130 kHz.
+       limits, and the bench prints the frequency of the first two periods. With the start-up branch of
+       DR-19 the 2.5 V corners start in 31.5 and 31.6 µs, so the threshold filter was not resized.
+     - The startup bench at all 18 lock corners (23.9 to 34.5 µs, the relax_osc guide).
+       ``tests/test_startup_bench.py`` holds a fast first period and frequencies on either side of 70
+       and 130 kHz.
    * - DR-17
      - Ripple below the specified frequency moves the period more. The review read 1.14 % at 1.3 MHz
        and 2.45 % at 0.5 MHz with 100 mV square ripple at ``tt``.
      - medium
      - The ripple bench takes ``ripple_mhz`` and ``ripple_mv`` as parameters, so ``signoff sim --at``
-       reaches the 0.5 MHz case. The design is not changed here.
-     - The ripple bench gives 0.58 % at 1.3 MHz at ``tt`` and 2.28 % at 0.5 MHz, with the phase in
-       quarter ripple periods from an onset at 42 µs. The review's phases are not known, and the two
-       readings were not compared further. Open: ``abiwake:misses:ripple_0m5``.
+       reaches the 0.5 MHz case. Moving the gates of the start-up stack from ``nbias`` to ``VSS`` (DR-19)
+       took away the largest path from ``VDD`` to ``nbias``.
+     - The ripple bench at 0.5 MHz at ``tt`` (``signoff sim ... --at ripple_mhz=0.5``) gave 2.28 % with the
+       old branch and gives 0.32 % with the new one, so ``abiwake:misses:ripple_0m5`` is closed. At
+       1.3 MHz the bench gives 0.13 to 0.36 % at the 18 lock corners (the relax_osc guide).
    * - DR-18
      - Mismatch spreads the frequency and the duty. The review's 200 samples put 23 outside the duty
        row, because the up current is the difference of a four-unit source and a two-unit sink.
      - medium
      - The duty of every sample is printed and the samples outside 45 to 55 % are listed as a miss.
        The up and down currents from their own units come with corner closure.
-     - ``make mc SAMPLES=40`` gives 3 of 40 outside (the relax_osc guide). Open:
+     - ``make mc SAMPLES=200 SEED=14437`` repeats the review: 88.57 to 112.82 kHz, sigma over mean
+       4.45 %, duty 42.29 to 60.76 % with 23 of 200 samples outside (the relax_osc guide). Open:
        ``abiwake:misses:mc_duty``.
    * - DR-19
      - The block starts late at ``sf_cold_2v5``. The supply ramp lifts ``nbias`` through the gates of
        the start-up pull-up stack, so the injector stays off while the loop carries picoamperes.
      - high
-     - The start-up branch is redesigned in its own issue. The ``.op`` escape check cannot see the
-       state, so only the startup bench from all-zero nodes judges it.
-     - The startup bench at ``sf_cold_2v5`` makes one rising edge at 6.5 µs and no falling edge by
-       110 µs, so ``first_edge_us`` reads 100 µs. Open: ``relax_osc:spec:startup_edge/schematic``.
+     - The stack's gates are on ``VSS``, and the sense is six units of the pair's device, so it reads the
+       loop's own current at any ``nbias`` voltage. ``abiwake size`` counts the units so that the injector
+       runs up to at least 0.13 of the live current at every lock corner and lets go at every process,
+       temperature and supply end (the beta_bias guide).
+     - The startup bench from all-zero nodes at every lock corner: ``sf_cold_2v5`` starts in 31.6 µs. The
+       bias loop question's escape margin (DR-22) at DC.
+   * - DR-20
+     - ``CLK`` makes fast pulses while the block powers up, so a counter clocked by it can count them as
+       cycles.
+     - medium
+     - The co-simulation counts the edges that the sequencer itself sees, and ``pgood_early`` is judged on
+       that count.
+     - The startup bench prints the first two periods after the first full-swing falling edge. With the
+       new start-up branch the first of them runs at 14 to 31 MHz at four lock corners (``tt``,
+       ``ff_hot``, ``ss_cold_2v5`` and ``ff_hot_5v0``). Open: ``relax_osc:spec:pgood_early`` and
+       ``abiwake:sequencer:cosim``.
+   * - DR-21
+     - The relaxation question found no equilibrium by ``.op``. ngspice's transient fallback returned a
+       point with 158 nA unbalanced at ``ramp``, and two runs at ``ff``, 85 °C, 5.0 V gave two points.
+     - high
+     - A source holds ``ramp`` and DC sweeps take it up with the latch set and down with it reset. An
+       ``.op`` that converges only through the fallback, or leaves more than 1 nA at ``ramp``, fails.
+     - Not built yet. Open: ``abiwake:loops``.
+   * - DR-22
+     - The bias DC crossing count cannot see the dead state. The loop gain at 1 pA is 23 to 308, so the
+       copy without the branch gets the same single crossing as the good block.
+     - high
+     - The bias loop question judges the branch by its escape margin, the least ``I_out - I_in`` from 1 pA
+       to a tenth of the live current, against the 10 nA of ``startup_escape``, and needs ``I_out`` with
+       and without the branch within 1 % at the crossing.
+     - ``make loops`` at every lock corner and ``sf_hot_2v5`` (escape margin 22 nA at ``sf_hot_2v5`` and 7310 nA or more at the lock corners), and
+       ``tests/test_loops.py``, where ``startup_opened`` fails on the escape margin and an ``.op`` with
+       ``nbias`` held checks the margin.
+   * - DR-23
+     - ``predict_error_pct`` divided by the bench's frequency, so a dead block voided the run.
+     - medium
+     - The error is taken over the predicted frequency and printed as its size, with
+       ``predict_signed_pct`` beside it.
+     - Not built yet. Open: ``abiwake:predict``.
+   * - DR-24
+     - The loop checks by ``.op`` from many nodesets took about 15 CPU minutes on the schematic.
+     - medium
+     - Every question is a DC sweep or an AC run, with its own line in the CI budget.
+     - The bias loop question is one DC sweep a corner (``make loops``, 1 min 6 s on two cores, the CI
+       budget). The other questions are open under ``abiwake:loops``.
+   * - DR-25
+     - Holding ``ramp`` 30 mV above ``vhigh`` put the upper comparator's input pair in triode, so the
+       operating-region check read margins that the one-eighth cut cannot use up.
+     - medium
+     - Each comparator is checked at its own trip point, found by a short DC search, and the ramp
+       sources at the ramp's extremes, at every lock corner and at ``sf_hot_2v5``.
+     - Not built yet. Open: ``abiwake:loops`` and ``abiwake:fault:comparator_eighth``.
    * - SR-1
      - Taking ``sf`` as the fast PMOS, a pair sized at ``sf`` for the 2.5 V, 85 °C input range would
        lose it at ``ss`` or ``fs``.

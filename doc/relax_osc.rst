@@ -152,35 +152,73 @@ and checks the ripple that the deck writes.
 At 1.3 MHz the clock locks to the ripple. At ``tt``, 13 ripple periods last 10.000 µs against a ``T_0``
 of 9.973 µs, so the rippled periods are about 0.27 % long in every run, and the phase decides the rest.
 The same bench at 0.5 MHz, with ``signoff sim signoff/relax_osc.toml ripple --corner tt --schematic
---samples 0 --at ripple_mhz=0.5``, gave 2.28 % (2.28, 2.14, 0.73 and 0.47 % at the four phases, 500 ns
-apart), which misses the 2 % of ``ripple_dev`` (design review DR-17, ``abiwake:misses:ripple_0m5``).
+--samples 0 --at ripple_mhz=0.5``, gave 0.32 % (0.22, 0.29, 0.11 and 0.32 % at the four phases, 500 ns
+apart) against the 2 % of ``ripple_dev`` (design review DR-17). With the start-up stack's gates on
+``nbias``, the same run gave 2.28 %, because the stack's 0.4 pF of gate capacitance coupled the ripple
+from ``VDD`` onto ``nbias``. The stack's gates are now on ``VSS`` (the beta_bias guide).
 
 Mismatch Monte Carlo
 --------------------
 
-``make mc`` runs the freq bench on the schematic at ``tt`` with mismatch on, one sample for each seed
-from 1 to ``SAMPLES`` (40 unless you give another number)::
+``make mc`` runs mismatch samples of the freq bench on the schematic at ``tt`` with ``signoff sim``,
+40 unless you give another number. ``SEED`` gives you another draw of samples::
 
     make mc SAMPLES=200
+    make mc SAMPLES=200 SEED=3
 
-Sample ``K`` uses the kit's mismatch switch and ``.option seed=K``, with the kit's ``.spiceinit`` in its
-run folder, as ``signoff run`` draws its 40 samples for ``mc_sigma``. ``abiwake.montecarlo`` runs one
-sample on each core that the process may use, checks each starting point against the rails, and prints
-each sample as it finishes with the running mean, sigma, sigma over mean and the worst sample of
-frequency and duty (the least margin to their rows). It writes ``build/mc/mc.md`` and ``mc.json``, with
-the list of samples whose duty lies outside 45 to 55 %. The 40 samples of ``make mc`` gave the same
-sigma over mean as ``signoff run``, 0.044831 at ``tt`` against the stretch row's 0.05.
+The target runs ``signoff sim signoff/relax_osc.toml freq --corner tt --schematic --samples N`` into
+``build/mc/signoff``, with ``--seed`` when you give ``SEED`` and ``-j`` set to the cores the process may
+use. ``signoff sim`` also runs the bench once without mismatch, for the ``freq_range`` and ``duty`` rows.
+Without ``SEED``, sample ``K`` has seed ``K``, so the first 40 samples are those of ``mc_sigma`` in
+``signoff run``: the decks are the same. With ``SEED=S``, sample ``K`` has seed ``10000 S + K``. Give
+``S`` from 0 to 99999, where 0 is the default draw, and at most 10000 samples, since other values give
+you samples of another draw again. The bench's post checks each starting point against the rails, as in
+``signoff run``.
+
+Because signoff's table of values keeps only the sigma over mean of the samples, ``abiwake.montecarlo``
+reads ``freq_khz`` and ``duty_pct`` from each sample's ``run.log``. It prints a row for each sample with
+its seed, frequency and duty, then the mean, sigma, sigma over mean and worst sample (the least margin to
+the ``freq_range`` and ``duty`` rows) of both figures, and the count and list of samples whose duty lies
+outside the ``duty`` row. It writes the same to ``build/mc/mc.md`` and ``mc.json``. If ``signoff sim``
+fails, a sample is missing, or a sample's figure is missing or not a number, ``make mc`` stops with an
+error and writes no table.
+
+On two cores, these runs took the following times. The wall time includes the netlisting and the run
+without mismatch.
+
+============================================== ======= ======== ========== ================
+command                                        samples wall     CPU        wall per sample
+============================================== ======= ======== ========== ================
+``taskset -c 3,4 make mc SAMPLES=10``          10      66 s     121 s      6.6 s
+``taskset -c 3,4 make mc SAMPLES=3 SEED=2``    3       23 s     44 s       7.6 s
+============================================== ======= ======== ========== ================
+
+The 40 samples of ``mc_sigma`` gave a sigma over mean of 0.044994 in ``signoff run`` at ``tt``, against
+the stretch row's 0.05. ``make mc SAMPLES=40`` gave these figures for the same samples.
 
 =========== ======= ======= ========== ============== =============== ==============
 figure      mean    sigma   sigma/mean least (seed)   greatest (seed) limits
 =========== ======= ======= ========== ============== =============== ==============
-f (kHz)     100.294 4.496   0.0448     90.089 (7)     109.836 (4)     70 to 130
-duty (%)    51.00   2.88    0.0565     45.47 (20)     59.41 (7)       45 to 55
+f (kHz)     100.307 4.513   0.0450     90.042 (7)     109.929 (4)     70 to 130
+duty (%)    51.00   2.88    0.0564     45.49 (20)     59.41 (7)       45 to 55
 =========== ======= ======= ========== ============== =============== ==============
 
-Three of the 40 samples have a duty outside the stretch row: seed 7 (59.41 %), seed 23 (55.95 %) and
-seed 31 (56.73 %). The up current is the difference of a four-unit source and a two-unit sink, so their
+Three of the 40 samples have a duty outside the stretch row: seed 7 (59.41 %), seed 23 (55.97 %) and
+seed 31 (56.72 %). The up current is the difference of a four-unit source and a two-unit sink, so their
 mismatch adds (design review DR-18, ``abiwake:misses:mc_duty``). No sample was dead.
+
+The review's draw of 200 samples, ``make mc SAMPLES=200 SEED=14437``, took about 8 minutes on five cores
+and gave the following figures.
+
+=========== ======= ======= ========== =============== =============== ==============
+figure      mean    sigma   sigma/mean least           greatest        limits
+=========== ======= ======= ========== =============== =============== ==============
+f (kHz)     100.255 4.465   0.0445     88.568          112.817         70 to 130
+duty (%)    51.27   3.08    0.0601     42.29           60.76           45 to 55
+=========== ======= ======= ========== =============== =============== ==============
+
+The least and greatest frequency are samples 19 and 105 (seeds 144370019 and 144370105), and the duty's
+are samples 13 and 56. 23 of the 200 samples have a duty outside 45 to 55 %, which is the review's count.
 
 Results
 -------
@@ -193,59 +231,61 @@ corners at 3.3 V. The dead drive is ``dead_drive_na`` in µA.
 =========== ======= ======== ============== ========= =================== =============== ===============
 corner      f (kHz) duty (%) ripple dev (%) I_DD (µA) I_DD schematic (µA) first edge (µs) dead drive (µA)
 =========== ======= ======== ============== ========= =================== =============== ===============
-tt          100.27  51.25    0.58           1.317     1.293               27.2            203
-tt_cold     98.01   51.17    0.73           1.083     1.057               31.0            241
-tt_hot      101.58  51.37    0.68           1.524     1.497               15.5            176
-ss          99.90   51.30    0.62           1.293     1.272               30.1            188
-ss_cold     97.59   51.21    0.64           1.055     1.034               24.0            223
-ss_hot      101.19  51.40    0.63           1.498     1.478               16.3            163
-ff          100.61  51.21    0.66           1.344     1.317               24.7            219
-ff_cold     98.48   51.10    0.69           1.113     1.085               25.0            259
-ff_hot      101.92  51.38    0.77           1.546     1.522               14.9            189
-sf          100.00  51.61    0.48           1.312     1.287               28.0            216
-sf_cold     97.70   51.62    0.72           1.075     1.052               49.0            255
-sf_hot      101.46  51.71    0.64           1.515     1.492               15.8            182
-fs          100.50  50.88    0.82           1.324     1.301               22.4            191
-fs_cold     98.42   50.71    0.74           1.091     1.066               16.3            226
-fs_hot      101.70  51.09    0.70           1.532     1.504               16.8            166
-ss_cold_2v5 97.43   50.95    0.69           -         -                   28.2            120
-sf_cold_2v5 97.63   51.36    0.75           -         -                   100.0           145
-ff_hot_5v0  101.75  51.83    0.67           -         -                   10.9            401
+tt          100.29  51.26    0.22           1.362     1.337               28.4            203
+tt_cold     98.01   51.18    0.33           1.148     1.123               33.4            241
+tt_hot      101.64  51.37    0.20           1.567     1.532               25.3            177
+ss          99.84   51.30    0.27           1.336     1.314               29.3            188
+ss_cold     97.68   51.20    0.27           1.117     1.094               34.5            223
+ss_hot      101.23  51.38    0.24           1.528     1.508               26.2            163
+ff          100.73  51.22    0.33           1.391     1.365               27.6            219
+ff_cold     98.42   51.08    0.27           1.185     1.153               32.2            259
+ff_hot      101.84  51.38    0.13           1.580     1.554               24.5            191
+sf          100.06  51.63    0.18           1.349     1.325               29.1            216
+sf_cold     97.77   51.63    0.27           1.134     1.107               34.3            255
+sf_hot      101.47  51.72    0.25           1.544     1.520               26.0            188
+fs          100.39  50.88    0.21           1.375     1.352               27.7            191
+fs_cold     98.34   50.72    0.25           1.163     1.138               32.5            226
+fs_hot      101.67  51.10    0.19           1.567     1.545               24.6            166
+ss_cold_2v5 97.64   50.95    0.36           -         -                   31.5            120
+sf_cold_2v5 97.67   51.35    0.20           -         -                   31.6            144
+ff_hot_5v0  101.82  51.81    0.13           -         -                   23.9            404
 =========== ======= ======== ============== ========= =================== =============== ===============
 
-Every corner meets ``freq_range`` (97.4 to 101.9 kHz against 70 to 130), ``duty`` (50.7 to 51.8 %
-against 45 to 55), ``ripple_dev`` (0.48 to 0.82 % against 2), ``idd`` (at most 1.55 µA against 3) and
-``startup_escape`` (at least 120 µA against 10 nA). ``startup_edge`` is missed at ``sf_cold_2v5``, where
-the block makes one rising edge at 6.5 µs and no falling edge by the end of the run. During the ramp, the
-gates of the start-up branch's pull-up stack lift ``nbias``, and the injector stays off while the loop
-carries picoamperes (design review DR-19). ``sf_cold`` at 3.3 V gives 49.0 µs, close to the 50 µs limit.
-At ``tt`` the first two periods after the first full-swing falling edge run at 117.8 and 132.9 kHz,
-because the thresholds are still settling (design review DR-16), so the counted edge comes one period
-later.
+Every corner meets ``freq_range`` (97.6 to 101.8 kHz against 70 to 130), ``duty`` (50.7 to 51.8 %
+against 45 to 55), ``ripple_dev`` (0.13 to 0.36 % against 2), ``idd`` (at most 1.58 µA against 3),
+``startup_edge`` (23.9 to 34.5 µs against 50) and ``startup_escape`` (at least 120 µA against 10 nA).
+With the start-up branch of the first top schematic, ``sf_cold_2v5`` made no falling edge by the end of
+the run, because the gates of the branch's pull-up stack lifted ``nbias`` during the ramp and the
+injector stayed off while the loop carried picoamperes (design review DR-19). The redesigned branch
+(the beta_bias guide) starts that corner in 31.6 µs. The first periods after the first full-swing
+falling edge still run fast while the thresholds settle (design review DR-16), and at ``tt``,
+``ff_hot``, ``ss_cold_2v5`` and ``ff_hot_5v0`` the first of them is a pulse of 14 to 31 MHz (DR-20), so
+the counted edge comes later.
 
-The ripple deviation of 0.48 to 0.82 % is above the plan's budget of 0.5 % but inside the limit. At
-``tt`` the block's current divides as follows (``I_DD schematic``).
+The ripple deviation of 0.13 to 0.36 % is inside the plan's budget of 0.5 %. With the start-up stack's
+gates on ``nbias`` it was 0.48 to 0.82 %. At ``tt`` the block's current divides as follows (``I_DD
+schematic``).
 
 ================ ====== =================================
 part             I (µA) charge per period
 ================ ====== =================================
-``beta_bias``    0.284
+``beta_bias``    0.328
 ``timing_ramp``  0.309
-upper comparator 0.328  0.261 pC above a tail of 0.302 µA
-lower comparator 0.331  0.256 pC above a tail of 0.306 µA
-``sr_latch``     0.041  0.412 pC
-all              1.293
+upper comparator 0.327  0.256 pC above a tail of 0.302 µA
+lower comparator 0.332  0.261 pC above a tail of 0.305 µA
+``sr_latch``     0.041  0.411 pC
+all              1.337
 ================ ====== =================================
 
-With the extracted comparators in ``signoff run``, the charge above the tail is 0.415 and 0.417 pC, and
-the block draws 1.317 µA.
+The start-up stack adds about 96 nA to ``beta_bias`` while the bias runs. With the extracted comparators
+in ``signoff run``, the charge above the tail is 0.413 and 0.420 pC, and the block draws 1.362 µA.
 
 The supply bench gave the following frequencies at ``tt`` in ``signoff run``.
 
 ======= ====== ====== ====== ====== ====== ====== ====== ===============
 VDD (V) 2.5    3.0    3.3    3.5    4.0    4.5    5.0    slope (%/V)
 ======= ====== ====== ====== ====== ====== ====== ====== ===============
-f (kHz) 100.34 100.25 100.27 100.30 100.16 100.21 100.23 0.273
+f (kHz) 100.35 100.31 100.29 100.25 100.15 100.21 100.30 0.206
 ======= ====== ====== ====== ====== ====== ====== ====== ===============
 
 The largest step is from 3.5 to 4.0 V. The ramp currents move by 7 % from 2.5 to 5.0 V (the timing_ramp
@@ -280,22 +320,22 @@ Period against the cell figures
 It also gives the period with each overshoot carried (``abiwake.theory.relaxation_period``), which
 differs from the plan's form only by the inequality of the two currents. The table is from ``make
 period`` after ``make signoff``, ``make ramptest``, ``make latchtest`` and ``make characterise``. The
-bench gave 9.9736 µs (100.27 kHz). ``C`` was 997.4 fF of the cell and 24.4 fF of the comparator inputs.
+bench gave 9.9708 µs (100.29 kHz). ``C`` was 997.4 fF of the cell and 24.4 fF of the comparator inputs.
 
 ========================================= ======= ====== ====== ====== ====== ====== ======= ==========
 basis                                     C (fF)  dV (V) I_up   I_dn   t_dH   t_dL   T (µs)  against
                                                          (nA)   (nA)   (ns)   (ns)           the bench
 ========================================= ======= ====== ====== ====== ====== ====== ======= ==========
-comparator table                          1021.8  0.6995 151.32 157.70 271.2  257.4  10.3138 +3.41 %
-schematic comparator at the block's slope 1021.8  0.6995 151.32 157.70 154.8  145.3  9.8568  -1.17 %
-the same with the latch's delays to qb    1021.8  0.6995 151.32 157.70 155.9  145.7  9.8599  -1.14 %
+comparator table                          1021.8  0.6996 151.32 157.70 271.2  257.4  10.3138 +3.44 %
+schematic comparator at the block's slope 1021.8  0.6996 151.32 157.70 154.8  145.3  9.8568  -1.14 %
+the same with the latch's delays to qb    1021.8  0.6996 151.32 157.70 155.9  145.7  9.8599  -1.11 %
 ========================================= ======= ====== ====== ====== ====== ====== ======= ==========
 
 With the delays of the comparator table, the computed period is 3.4 % long. Nearly all of that is the
 comparators' delay, because the table is of the extracted comparator at 0.13 V/µs and the block places
 the schematic one at 0.151 V/µs. With that comparator's own delays at the block's slope, the computed
-period is 1.2 % short of the bench's, and the latch's delays to ``qb`` (about 1 ns) take only 0.03 % of
+period is 1.1 % short of the bench's, and the latch's delays to ``qb`` (about 1 ns) take only 0.03 % of
 that off. The remaining 1.1 % was not broken down further. The formula leaves out the steps that
 switching leaves on ``ramp``, 1 to 2 mV at each edge (the timing_ramp guide), and it takes the
 comparators' input capacitance at balance, where both sides of each pair conduct. The carried overshoots change the period by 0.2 ns,
-because the two currents differ by 4 %. The computed duty is 51.03 % against the bench's 51.25 %.
+because the two currents differ by 4 %. The computed duty is 51.03 % against the bench's 51.26 %.

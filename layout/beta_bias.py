@@ -15,7 +15,7 @@ def build(sz):
 
     # -- devices -------------------------------------------------------
     # nfet row: MS3 | MS2 | MN1 | MN2, rings touching (contacts on one side)
-    ms2 = Mos("XMS2", "n", sense["w"], sense["l"], nf=sense["nf"])
+    ms2 = Mos("XMS2", "n", sense["w"], sense["l"], nf=sense["count"])
     mn1 = Mos("XMN1", "n", pair["w"], pair["l"], off=("l",))
     mn2 = Mos("XMN2", "n", pair["w"], pair["l"], nf=pair["k"], off=("l",))
     ms3 = Mos("XMS3", "n", inj["w"], inj["l"], off=("r",))
@@ -110,7 +110,8 @@ def build(sz):
     # -- x net ---------------------------------------------------------
     x_lane = -1.5
     t.comment("draw the x bar and lane from MS2's drains to the chain's start")
-    t.wire("m2", [(ms2.strip_x(ms2.nf), lvl["x"]), (x_lane, lvl["x"]),
+    last_drain = ms2.nf - ms2.nf % 2
+    t.wire("m2", [(ms2.strip_x(last_drain), lvl["x"]), (x_lane, lvl["x"]),
                   (x_lane, ms1.row_y(0)), (ms1.strip_x(0), ms1.row_y(0))])
     t.via("m1", "m2", ms1.strip_x(0), ms1.row_y(0))
     t.comment("connect the x bar to MS3's gate (bottom gate pad)")
@@ -141,7 +142,7 @@ def build(sz):
     t.wire("m2", [(xp, lvl["pbias"]), (xp, mb_y)])
 
     # -- pull-up chain -------------------------------------------------
-    t.comment("join the chain's gates with vertical metal1 bars (nbias)")
+    t.comment("join the chain's gates with vertical metal1 bars (VSS)")
     for k in range(ms1.nf):
         gx = ms1.gate_x(k)
         t.wire("m1", [(gx, ms1.pad_y(0, "bot")), (gx, ms1.pad_y(rows - 1, "top"))],
@@ -161,15 +162,20 @@ def build(sz):
     t.via("li", "m1", x_ring, ms1.row_y(last))
 
     # -- nbias ---------------------------------------------------------
-    t.comment("connect MP2's drain to the nfet gate bar and the chain's gates")
+    t.comment("connect MP2's drain to the nfet gate bar")
     xd = mp2.strip_x(0)
-    yb = ms1.pad_y(0, "bot")
     t.via("m1", "m2", xd, y_mir)
-    t.paint("m1", ms1.gate_x(0) - pull["l"] / 2 + 0.02, yb - 0.205,
-            ms1.gate_x(0) + pull["l"] / 2 - 0.02, yb + 0.115)
-    t.via("m1", "m2", xd, yb - 0.045)
     t.via("m1", "m2", xd, gb_y)
-    t.wire("m2", [(xd, gb_y), (xd, yb - 0.045)])
+    t.wire("m2", [(xd, gb_y), (xd, y_mir)])
+
+    # -- chain gates on VSS --------------------------------------------
+    t.comment("tie the chain's gates to MS3's VSS ring up a metal3 lane")
+    yb = ms1.pad_y(0, "bot")
+    gx = ms1.gate_x(0)
+    t.paint("m1", gx - pull["l"] / 2 + 0.02, yb - 0.205, gx + pull["l"] / 2 - 0.02, yb + 0.115)
+    t.stack(gx, yb - 0.045, "m1", "m3")
+    t.stack(ms3.left, ms3.cy, "li", "m3")
+    t.wire("m3", [(ms3.left, ms3.cy), (ms3.left, yb - 0.045), (gx, yb - 0.045)])
 
     # -- resistors -----------------------------------------------------
     def series(arr, start):

@@ -51,10 +51,10 @@ def expected_devices(sizes):
     pullup = cell["startup_pullup"]
     nets = ["VDD"] + [f"su_{index}" for index in range(1, pullup["count"])] + ["x"]
     for index in range(1, pullup["count"] + 1):
-        pins = (nets[index], "nbias", nets[index - 1], "VDD")
+        pins = (nets[index], "VSS", nets[index - 1], "VDD")
         mos(f"XMS1_{index}", PFET, pins, pullup["w"], pullup["l"])
     sense, injector = cell["startup_sense"], cell["startup_injector"]
-    mos("XMS2", NFET, ("x", "nbias", "VSS", "VSS"), sense["w"] * sense["nf"], sense["l"], nf=sense["nf"])
+    mos("XMS2", NFET, ("x", "nbias", "VSS", "VSS"), sense["w"], sense["l"], mult=sense["count"])
     mos("XMS3", NFET, ("pbias", "x", "VSS", "VSS"), injector["w"], injector["l"])
 
     # Decaps

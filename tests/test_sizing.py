@@ -1,12 +1,17 @@
 """Bias sizing against hand calculations"""
 
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from abiwake import devices, sizing, spec
-from abiwake.errors import InputError
+from abiwake import celltest, devices, ngspice, sizes, sizing, spec
+from abiwake.errors import InputError, ToolError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 U_T_27 = 8.617333262e-5 * 300.15
 
@@ -171,3 +176,86 @@ def test_latch_sizes_are_copies():
     first, second = sizing.size_latch(), sizing.size_latch()
     first["nor_p"]["w"] = 99.0
     assert second["nor_p"]["w"] == sizing.LATCH["nor_p"]["w"]
+
+
+def stack_rows(*entries):
+    """Start-up rows whose stack current is the given multiple of an 80 nA live current."""
+    return [{"corner": name, "live": 80e-9, "pull": multiple * 80e-9} for name, multiple in entries]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sense_count_takes_the_fewest_units_that_release(reverse):
+    targets = sizing.StartupTargets()
+    print(f"counting sense units against a release ratio of {targets.release_max:g}")
+    rows = stack_rows(("hot", 1.0), ("fast", 3 * targets.release_max))
+    count, ratios = sizing.sense_count(rows[::-1] if reverse else rows, targets)
+    assert count == 3 and ratios["fast"] == pytest.approx(targets.release_max)
+
+    # Just past the release ratio at one corner takes another unit
+    rows = stack_rows(("hot", 1.0), ("fast", 3 * targets.release_max + 0.01))
+    count, ratios = sizing.sense_count(rows[::-1] if reverse else rows, targets)
+    assert count == 4 and ratios["fast"] == pytest.approx((3 * targets.release_max + 0.01) / 4)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sense_count_holds_the_injector_at_the_lock_corners(reverse):
+    targets = sizing.StartupTargets()
+    print(f"checking the hold ratio of {targets.hold_min:g} at the lock corners")
+    fast, held = 3 * targets.release_max, 3 * targets.hold_min
+    rows = stack_rows(("fast", fast), ("slow", held + 0.003), ("crossing", held / 2))
+    count, ratios = sizing.sense_count(rows[::-1] if reverse else rows, targets, lock={"fast", "slow"})
+    assert count == 3 and ratios["crossing"] == pytest.approx(targets.hold_min / 2)
+
+    # Just under the hold ratio at a lock corner, and the weakest corner is named
+    rows = stack_rows(("fast", fast), ("slow", held - 0.003), ("cold", held - 0.006))
+    with pytest.raises(ToolError, match=f"at cold, below {targets.hold_min:g}"):
+        sizing.sense_count(rows[::-1] if reverse else rows, targets, lock={"fast", "slow", "cold"})
+
+
+def test_sense_count_fails_without_a_releasing_count():
+    targets = sizing.StartupTargets()
+    with pytest.raises(ToolError, match=f"no sense of up to {targets.counts[-1]} units"):
+        sizing.sense_count(stack_rows(("fast", targets.counts[-1] * targets.release_max + 0.01)), targets)
+    with pytest.raises(InputError):
+        sizing.release_ratios(stack_rows(("fast", 1.0)), 0)
+
+
+def test_start_up_corners_cover_the_supply_ends(spec_path):
+    specification = spec.load(spec_path)
+    corners = sizing.startup_corners(specification)
+    lock = list(specification.corners)
+    assert corners[:len(lock)] == lock
+    print(f"{len(corners)} corners: the lock and {len(corners) - len(lock)} more")
+
+    # Every process at each temperature at 2.5 and 5.0 V, each once
+    names = [corner.name for corner in corners]
+    assert len(names) == len(set(names)) == len(lock) + 27
+    assert spec.Corner("sf_hot_2v5", "sf", 2.5, 85.0) in corners
+    assert spec.Corner("ff_cold_5v0", "ff", 5.0, -40.0) in corners
+    assert spec.Corner("tt_2v5", "tt", 2.5, 27.0) in corners
+
+
+def test_start_up_core_matches_the_cell(spec_path, device_cache, tmp_path):
+    print("comparing the sizing's core run with the whole beta_bias schematic at tt")
+    specification = spec.load(spec_path)
+    corner = specification.corner("tt")
+    cell = sizes.load(ROOT / "design" / "sizes.toml", "beta_bias")
+    table = devices.bias_startup(cell, specification.kit, corner.process, corner.temp, corner.vdd, folder=device_cache)
+
+    # Netlist the cell and read its live current and stack current at the operating point
+    made = subprocess.run([sys.executable, "-m", "abiwake.schematic", "--output-dir", str(tmp_path), "--netlist",
+                           "beta_bias"], cwd=ROOT, capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    nfet, pfet = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
+    deck = "\n".join([
+        "* beta_bias at its live point", ngspice.library(specification.kit, corner.process),
+        (tmp_path / "beta_bias.spice").read_text(), f".temp {corner.temp}", ".option gmin=1e-15",
+        f"vdd vdd 0 {corner.vdd}", "xbias vdd 0 pbias nbias vhigh vlow beta_bias",
+        celltest.nodeset(celltest.bias_guesses(corner)),
+        ".control", "op", f"let live = @m.xbias.xmn1.m{nfet}[id]", "echo live = $&live",
+        f"let pull = @m.xbias.xms1_1.m{pfet}[id]", "echo pull = $&pull", ".endc", ".end", ""])
+    printed = ngspice.run(deck, tmp_path / "run", "cell")
+    print(f"core {table['live'] * 1e9:.2f} nA and {table['pull'] * 1e9:.2f} nA, "
+          f"cell {printed['live'] * 1e9:.2f} nA and {printed['pull'] * 1e9:.2f} nA")
+    assert printed["live"] == pytest.approx(table["live"], rel=0.01)
+    assert printed["pull"] == pytest.approx(table["pull"], rel=0.03)

@@ -2,7 +2,7 @@
 
 Abiwake sizes the start-up clock of an energy harvester. It is proved on `relax_osc`, a relaxation oscillator on the SKY130 5 V devices that runs from the 2.5 to 5.0 V storage rail. The block contains a beta-multiplier bias with its start-up branch, a current-charged timing capacitor, two comparators and an SR latch. Abiwake reads the specification in `signoff/relax_osc.limits.toml`, characterises the kit's devices in ngspice, and writes the device sizes to `design/sizes.toml`. The schematics and layouts are generated from that file.
 
-Every cell is sized and drawn in xschem, and the top schematic `relax_osc` places `beta_bias`, `timing_ramp`, `sr_latch` and two `comparator` instances. `beta_bias` and `comparator` are also laid out in Magic. The benches `freq`, `supply`, `current`, `startup` and `ripple` run on the schematic at their lock corners under `signoff run`, and `make mc` runs more Monte Carlo samples of the frequency. What is not built or not met yet is listed in `signoff/pending`. The guides are `doc/beta_bias.rst`, `doc/comparator.rst`, `doc/timing_ramp.rst`, `doc/sr_latch.rst` and `doc/relax_osc.rst`. The oscillation checks of `abiwake.theory` (Barkhausen, Routh-Hurwitz, root locus, negative resistance, relaxation period, rational fit and operating region) are described in `doc/theory.rst`.
+Every cell is sized and drawn in xschem, and the top schematic `relax_osc` places `beta_bias`, `timing_ramp`, `sr_latch` and two `comparator` instances. `beta_bias` and `comparator` are also laid out in Magic. The benches `freq`, `supply`, `current`, `startup` and `ripple` run on the schematic at their lock corners under `signoff run`, and `make mc` runs more Monte Carlo samples of the frequency and duty through `signoff sim`. What is not built or not met yet is listed in `signoff/pending`. The guides are `doc/beta_bias.rst`, `doc/comparator.rst`, `doc/timing_ramp.rst`, `doc/sr_latch.rst` and `doc/relax_osc.rst`. The oscillation checks of `abiwake.theory` (Barkhausen, Routh-Hurwitz, root locus, negative resistance, relaxation period, rational fit and operating region) are described in `doc/theory.rst`.
 
 ## Setting up
 
@@ -11,7 +11,7 @@ On a fresh machine you need two commands:
     make
     make check
 
-`make` creates the Python environment in `.venv` and runs `abiwake size` on the project's own specification, which prints the sizing of every cell. `make check` runs the tests, builds every schematic, netlist and layout from source, extracts the laid-out cells, runs the own cell tests of `beta_bias`, `timing_ramp` and `sr_latch` and the characterisation of `comparator`, runs `signoff run signoff/relax_osc.toml`, and then compares the block's period with the relaxation period computed from the cell figures.
+`make` creates the Python environment in `.venv` and runs `abiwake size` on the project's own specification, which prints the sizing of every cell. `make check` runs the tests, builds every schematic, netlist and layout from source, extracts the laid-out cells, runs the own cell tests of `beta_bias`, `timing_ramp` and `sr_latch`, the bias loop question on the schematic of `beta_bias` and the characterisation of `comparator`, runs `signoff run signoff/relax_osc.toml`, and then compares the block's period with the relaxation period computed from the cell figures.
 
 Both need these tools on the PATH: ngspice 45, xschem 3.4, Magic 8.3, Netgen, KLayout, and `signoff`, the project's sign-off tool. The SKY130A kit must be installed under `$PDK_ROOT`. Every Python package that the project names (numpy, scipy, sympy, spicelib, jinja2, matplotlib, pytest) is installed from PyPI, so none is replaced.
 
@@ -33,11 +33,12 @@ A test case of the project's own that fails stays in the tests and does not fail
 | `make layout` | writes the Magic scripts and draws each cell in its own folder under `build/layout/`, with its GDS copied to `build/layout/CELL.gds` |
 | `make extract` | extracts the laid-out cells with `signoff extract` into `build/extracted/` |
 | `make celltest` | runs the own cell test of `beta_bias` on its extracted netlist |
+| `make loops` | breaks the bias loop of `beta_bias` at `nbias` and sweeps it at DC at every lock corner and `sf_hot_2v5`, judging the live point and the escape margin, into `build/loops/` (`LOOPS_NETLIST=build/extracted/beta_bias.spice` runs it on the extraction) |
 | `make characterise` | characterises the comparator's delay, offset and input range on its extracted netlist at every corner, into `build/comparator/` |
 | `make ramptest` | runs the own testbench of `timing_ramp` (mirror ratios, switching steps, saturation over the swing) into `build/timing_ramp/` |
 | `make latchtest` | runs the own testbench of `sr_latch` (delays, charge per period, both inputs asserted) into `build/sr_latch/` |
 | `make period` | compares the block's period from `signoff run` with the relaxation period from the cell figures, into `build/period/` |
-| `make mc` | runs the freq bench at `SAMPLES` mismatch seeds (40 unless given) at `tt` on the schematic, printing the mean, sigma and worst sample as it goes, into `build/mc/` (outside CI) |
+| `make mc` | runs `SAMPLES` mismatch samples of the freq bench (40 unless you give another number) at `tt` on the schematic with `signoff sim`, or another draw of them with `SEED=N`, and prints each sample's seed, frequency and duty, the mean, sigma over mean and worst sample, and the samples whose duty lies outside the `duty` row, into `build/mc/` (outside CI) |
 | `make eighth` | runs the one-eighth cut of the comparator's input pairs on the schematics, into `build/eighth/` (outside CI) |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/relax_osc.toml` |
