@@ -43,6 +43,15 @@ Measured runs
      - 2
      - 38 min 31 s
      - 74 min 1 s
+   * - ``bash .ci/run`` on a clean clone with ``HOME`` empty, with the redesigned start-up branch and
+       ``make loops`` (485 tests)
+     - 8
+     - 15 min 19 s
+     - 88 min 57 s
+   * - the same, under ``taskset -c 0,1``
+     - 2
+     - 40 min 11 s
+     - 77 min 4 s
    * - ``pytest tests`` (196 tests)
      - 2
      - 40 s
@@ -187,5 +196,7 @@ cores with the project's own decks. Through ``signoff sim``, ``make mc SAMPLES=1
 (6.6 s a sample, the relax_osc guide), and ``make mc SAMPLES=200 SEED=14437`` took about 8 minutes on five.
 
 On two cores the whole of ``.ci/run`` took 38 min 31 s, of which the tests took 4 min 6 s and the spec
-check of ``signoff run`` 24 min 44 s. That leaves 21 minutes of the 60 for the loop checks, the faults,
-the co-simulation and the model, so the faults must be measured and fitted before they are added.
+check of ``signoff run`` 24 min 44 s. With the redesigned start-up branch and ``make loops`` it took
+40 min 11 s, of which the tests took 6 min 0 s and the spec check 24 min 4 s. That leaves about 20 minutes
+of the 60 for the other loop checks, the faults, the co-simulation and the model, so the faults must be
+measured and fitted before they are added.
