@@ -28,11 +28,13 @@ GUESS_NBIAS = 0.65
 def bias_guesses(corner, prefix="", lines=None, instance="xbias"):
     """Starting guesses of the bias nodes at a corner, for a beta_bias instance named prefix + instance.
 
-    lines maps the cell's ports pbias, nbias, vhigh and vlow to the nets they drive, where those differ.
+    lines maps the cell's ports pbias, nbias, vhigh and vlow to the nets they drive, where those differ. With
+    instance None the cell's inner node rb sits at the top level.
     """
     nets = {"pbias": "pbias", "nbias": "nbias", "vhigh": "vhigh", "vlow": "vlow", **(lines or {})}
     scale = (corner.temp + 273.15) / (GUESS_TEMP + 273.15)
-    return {nets["pbias"]: corner.vdd - GUESS_VSG, nets["nbias"]: GUESS_NBIAS, f"{prefix}{instance}.rb": GUESS_RB * scale,
+    rb = "rb" if instance is None else f"{prefix}{instance}.rb"
+    return {nets["pbias"]: corner.vdd - GUESS_VSG, nets["nbias"]: GUESS_NBIAS, rb: GUESS_RB * scale,
             nets["vhigh"]: GUESS_VHIGH * scale, nets["vlow"]: GUESS_VLOW * scale}
 
 

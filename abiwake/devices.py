@@ -21,7 +21,7 @@ def thermal_voltage(temp):
     return BOLTZMANN_OVER_CHARGE * (temp + 273.15)
 
 
-def _cached(kind, deck, compute, folder):
+def cached(kind, deck, compute, folder):
     """Runs the deck once for each distinct text and keeps the parsed table in build/devices."""
     key = hashlib.sha256(deck.encode()).hexdigest()[:16]
     path = Path(folder) / f"{kind}_{key}.json"
@@ -59,7 +59,7 @@ def resistor_table(model="res_xhigh_po_0p35", width=0.35, kit="sky130", process=
                 "lengths": list(RESISTOR_LENGTHS), "ohms": resistances,
                 "r_per_um": float(slope), "r_ends": float(intercept)}
 
-    return _cached("resistor", deck, compute, folder)
+    return cached("resistor", deck, compute, folder)
 
 
 def resistance(table, length):
@@ -95,7 +95,7 @@ def mim_table(kit="sky130", process="tt", temp=27.0, folder=CACHE):
         return {"sides": list(MIM_SIDES), "farads": farads,
                 "f_per_um2": float(per_area), "f_per_um": float(per_perimeter)}
 
-    return _cached("mim", deck, compute, folder)
+    return cached("mim", deck, compute, folder)
 
 
 def mim_capacitance(table, width, length):
@@ -113,7 +113,7 @@ def nmos_diode(w, l, kit="sky130", process="tt", temp=27.0, folder=CACHE):
         rows = ngspice.read_table(run_folder / "diode.txt", 1)
         return {"vg": list(np.arange(0.2, 1.2 + 1e-9, 0.002).round(4)), "id": [row[0] for row in rows]}
 
-    table = _cached("nmos_diode", deck, compute, folder)
+    table = cached("nmos_diode", deck, compute, folder)
     if len(table["vg"]) != len(table["id"]):
         raise ToolError("the diode table has a gate voltage for each current only when the sweep is complete")
     return table
@@ -135,7 +135,7 @@ def nmos_degenerated(w, l, vd, kit="sky130", process="tt", temp=27.0, folder=CAC
         currents = np.array([row[0] for row in rows]).reshape(len(gates), len(sources))
         return {"vd": vd, "vs": list(sources), "vg": list(gates), "id": currents.tolist()}
 
-    return _cached("nmos_source", deck, compute, folder)
+    return cached("nmos_source", deck, compute, folder)
 
 
 def pmos_diode(w, l, vdd, kit="sky130", process="tt", temp=27.0, folder=CACHE):
@@ -152,7 +152,7 @@ def pmos_diode(w, l, vdd, kit="sky130", process="tt", temp=27.0, folder=CACHE):
             raise ToolError(f"the PMOS diode sweep wrote {len(rows)} points where {len(vsg)} were due")
         return {"vsg": list(vsg), "id": [row[0] for row in rows]}
 
-    return _cached("pmos_diode", deck, compute, folder)
+    return cached("pmos_diode", deck, compute, folder)
 
 
 def pmos_output(w, l, vsg, vdd, kit="sky130", process="tt", temp=27.0, folder=CACHE):
@@ -169,7 +169,7 @@ def pmos_output(w, l, vsg, vdd, kit="sky130", process="tt", temp=27.0, folder=CA
             raise ToolError(f"the PMOS output sweep wrote {len(rows)} points where {len(vsd)} were due")
         return {"vsg": vsg, "vsd": list(vsd), "id": [row[0] for row in rows]}
 
-    return _cached("pmos_output", deck, compute, folder)
+    return cached("pmos_output", deck, compute, folder)
 
 
 def pmos_copy_saturation(w, l, current, vsd, vdd, kit="sky130", process="tt", temp=27.0, folder=CACHE):
@@ -193,7 +193,7 @@ def pmos_copy_saturation(w, l, current, vsd, vdd, kit="sky130", process="tt", te
                 raise ToolError(f"the PMOS copy run printed no {name}")
         return {"current": current, "vsd": vsd, **{name: printed[name] for name in ("vdsat", "vsg", "copy")}}
 
-    return _cached("pmos_copy", deck, compute, folder)
+    return cached("pmos_copy", deck, compute, folder)
 
 
 def voltage_at(voltages, currents, current):
@@ -222,49 +222,3 @@ def parallel(jobs):
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
 
-
-def bias_startup(cell, kit="sky130", process="tt", temp=27.0, vdd=3.3, hold=0.5, folder=CACHE):
-    """Live current of the beta-multiplier core and the current of the start-up pull-up stack.
-
-    cell holds the [beta_bias] sizes: mirror, pair, rb and startup_pullup. The stack's gates sit on VSS and its
-    drain is held at hold volts. The core has no start-up branch, so a nodeset near the live point holds it there.
-    """
-    mirror, pair, rb, pullup = cell["mirror"], cell["pair"], cell["rb"], cell["startup_pullup"]
-    nfet, pfet = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
-    scale = (temp + 273.15) / 300.15
-    lines = [_header("beta-multiplier core and start-up pull-up stack", kit, process, temp),
-             f"vdd vdd 0 {vdd}",
-             f"xmp1 pbias pbias vdd vdd {pfet} w={mirror['w']} l={mirror['l']}",
-             f"xmp2 nbias pbias vdd vdd {pfet} w={mirror['w']} l={mirror['l']}",
-             f"xmn1 nbias nbias 0 0 {nfet} w={pair['w']} l={pair['l']}"]
-
-    # Repeat the K units and the R_B strips
-    lines += [f"xmn2_{unit} pbias nbias rb 0 {nfet} w={pair['w']} l={pair['l']}" for unit in range(1, pair["k"] + 1)]
-    ends = ["rb"] + [f"rb_{index}" for index in range(1, rb["count"])] + ["0"]
-    lines += [f"xrb{index} {ends[index - 1]} {ends[index]} 0 sky130_fd_pr__{rb['model']} l={rb['l']} mult=1"
-              for index in range(1, rb["count"] + 1)]
-
-    # Chain the pull-up stack from VDD to the held drain
-    stack = ["vdd"] + [f"su_{index}" for index in range(1, pullup["count"])] + ["x"]
-    lines += [f"xms1_{index} {stack[index]} 0 {stack[index - 1]} vdd {pfet} w={pullup['w']} l={pullup['l']}"
-              for index in range(1, pullup["count"] + 1)]
-    lines += [f"vx x 0 {hold}",
-              f".nodeset v(nbias)=0.65 v(pbias)={vdd - 1.1:.3f} v(rb)={0.083 * scale:.4f}",
-              ".control", "set num_threads=1", "op",
-              f"echo {ngspice.NODES_BEGIN}", "print all", f"echo {ngspice.NODES_END}",
-              f"let live = @m.xmn1.m{nfet}[id]", "echo live = $&live",
-              "let pull = i(vx)", "echo pull = $&pull", ".endc", ".end", ""]
-    deck = "\n".join(lines)
-
-    def compute(run_folder):
-        ngspice.run(deck, run_folder, "core")
-        log = (Path(run_folder) / "core.log").read_text()
-        ngspice.check_rails(ngspice.read_nodes(log), (0.0, vdd))
-        printed = ngspice.required_figures(log, ("live", "pull"))
-        if not printed["live"] > 1e-9:
-            raise ToolError(f"the bias core settled at {printed['live']:.3g} A, not at its live point")
-        if not printed["pull"] > 0:
-            raise ToolError(f"the pull-up stack carries {printed['pull']:.3g} A into its held drain")
-        return {"process": process, "temp": temp, "vdd": vdd, "hold": hold, **printed}
-
-    return _cached("bias_startup", deck, compute, folder)

@@ -115,7 +115,7 @@ def instance(name, cell, ports, nets):
 
 def supply_corners(specification, supplies=SUPPLIES):
     base = specification.corner("tt")
-    return [dataclasses.replace(base, name=f"tt_{vdd:.1f}".replace(".", "v"), vdd=float(vdd))
+    return [dataclasses.replace(base, name=f"tt_{spec.supply_name(vdd)}", vdd=float(vdd))
             for vdd in supplies]
 
 

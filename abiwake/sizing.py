@@ -2,12 +2,12 @@
 
 import dataclasses
 import math
+from pathlib import Path
 
 import numpy as np
 
-from . import devices
+from . import celltest, devices, ngspice, spec
 from .errors import InputError, ToolError
-from . import spec
 from .spec import PROCESSES
 
 
@@ -180,7 +180,7 @@ def size_bias(spec, targets=BiasTargets(), corner="tt", folder=devices.CACHE, st
 def corner_name(process, temp, vdd):
     """A corner's name in the specification's manner, such as ss_cold_2v5."""
     suffix = {-40.0: "_cold", 27.0: "", 85.0: "_hot"}.get(float(temp), f"_{temp:g}c")
-    return f"{process}{suffix}_{vdd:.1f}".replace(".", "v")
+    return f"{process}{suffix}_{spec.supply_name(vdd)}"
 
 
 def startup_corners(specification, targets=StartupTargets()):
@@ -195,6 +195,52 @@ def startup_corners(specification, targets=StartupTargets()):
                     corners.append(spec.Corner(name, process, vdd, temp))
                     names.add(name)
     return corners
+
+
+def bias_startup(cell, corner, kit="sky130", hold=0.5, folder=devices.CACHE):
+    """Live current of the beta-multiplier core and the current of the start-up pull-up stack at one corner.
+
+    cell holds the [beta_bias] sizes: mirror, pair, rb and startup_pullup. The stack's gates sit on VSS and its
+    drain is held at hold volts. The core has no start-up branch, so a nodeset near the live point holds it there.
+    """
+    mirror, pair, rb, pullup = cell["mirror"], cell["pair"], cell["rb"], cell["startup_pullup"]
+    nfet, pfet = celltest.NFET, celltest.PFET
+    guesses = celltest.bias_guesses(corner, instance=None)
+    lines = [f"* beta-multiplier core and start-up pull-up stack, {corner.name}", ngspice.library(kit, corner.process),
+             f".temp {corner.temp}", ".option gmin=1e-15", f"vdd vdd 0 {corner.vdd}",
+             f"xmp1 pbias pbias vdd vdd {pfet} w={mirror['w']} l={mirror['l']}",
+             f"xmp2 nbias pbias vdd vdd {pfet} w={mirror['w']} l={mirror['l']}",
+             f"xmn1 nbias nbias 0 0 {nfet} w={pair['w']} l={pair['l']}"]
+
+    # Repeat the K units and the R_B strips
+    lines += [f"xmn2_{unit} pbias nbias rb 0 {nfet} w={pair['w']} l={pair['l']}" for unit in range(1, pair["k"] + 1)]
+    ends = ["rb"] + [f"rb_{index}" for index in range(1, rb["count"])] + ["0"]
+    lines += [f"xrb{index} {ends[index - 1]} {ends[index]} 0 sky130_fd_pr__{rb['model']} l={rb['l']} mult=1"
+              for index in range(1, rb["count"] + 1)]
+
+    # Chain the pull-up stack from VDD to the held drain
+    stack = ["vdd"] + [f"su_{index}" for index in range(1, pullup["count"])] + ["x"]
+    lines += [f"xms1_{index} {stack[index]} 0 {stack[index - 1]} vdd {pfet} w={pullup['w']} l={pullup['l']}"
+              for index in range(1, pullup["count"] + 1)]
+    lines += [f"vx x 0 {hold}", celltest.nodeset({node: guesses[node] for node in ("pbias", "nbias", "rb")}),
+              ".control", "set num_threads=1", "op",
+              f"echo {ngspice.NODES_BEGIN}", "print all", f"echo {ngspice.NODES_END}",
+              f"let live = @m.xmn1.m{nfet}[id]", "echo live = $&live",
+              "let pull = i(vx)", "echo pull = $&pull", ".endc", ".end", ""]
+    deck = "\n".join(lines)
+
+    def compute(run_folder):
+        ngspice.run(deck, run_folder, "core")
+        log = (Path(run_folder) / "core.log").read_text()
+        ngspice.check_rails(ngspice.read_nodes(log), (0.0, corner.vdd))
+        printed = ngspice.required_figures(log, ("live", "pull"))
+        if not printed["live"] > 1e-9:
+            raise ToolError(f"the bias core settled at {printed['live']:.3g} A, not at its live point")
+        if not printed["pull"] > 0:
+            raise ToolError(f"the pull-up stack carries {printed['pull']:.3g} A into its held drain")
+        return {"process": corner.process, "temp": corner.temp, "vdd": corner.vdd, "hold": hold, **printed}
+
+    return devices.cached("bias_startup", deck, compute, folder)
 
 
 def release_ratios(rows, count):
@@ -237,8 +283,7 @@ def size_startup(specification, cell, targets=StartupTargets(), folder=devices.C
     core = {**cell, "startup_pullup": pullup}
     corners = startup_corners(specification, targets)
     tables = devices.parallel([
-        lambda corner=corner: devices.bias_startup(core, specification.kit, corner.process, corner.temp, corner.vdd,
-                                                   targets.hold, folder)
+        lambda corner=corner: bias_startup(core, corner, specification.kit, targets.hold, folder)
         for corner in corners])
     lock = {corner.name for corner in specification.corners}
     rows = [{"corner": corner.name, "lock": corner.name in lock, **table} for corner, table in zip(corners, tables)]

@@ -22,6 +22,11 @@ class Corner:
 CROSSING = Corner("sf_hot_2v5", "sf", 2.5, 85.0)
 
 
+def supply_name(vdd):
+    """The supply part of a corner's name, such as 2v5."""
+    return f"{vdd:.1f}".replace(".", "v")
+
+
 @dataclasses.dataclass(frozen=True)
 class Row:
     name: str

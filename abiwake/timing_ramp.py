@@ -489,7 +489,7 @@ def side_by_side(jobs):
 
 
 def supply_corners(reference, supplies):
-    return [spec.Corner(f"{reference.name}_{f'{vdd:.1f}'.replace('.', 'v')}", reference.process, vdd, reference.temp)
+    return [spec.Corner(f"{reference.name}_{spec.supply_name(vdd)}", reference.process, vdd, reference.temp)
             for vdd in supplies]
 
 

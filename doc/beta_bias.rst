@@ -40,7 +40,7 @@ The start-up branch compares the loop's own current with a fixed pull-up. A stac
 
 Because the sense is built of the pair's unit device, it reads the same current as the ``nbias`` diode whatever voltage ``nbias`` sits at. A supply ramp that lifts ``nbias`` through gate capacitance therefore cannot shut the injector off while the loop still carries picoamperes (design review DR-19). The stack's gates sit on ``VSS`` for the same reason, since on ``nbias`` they pumped 0.34 pC onto it during a 10 us ramp.
 
-``abiwake size`` counts the sense units. It runs the bias core and the stack at every lock corner and at every process at -40, 27 and 85 °C at both 2.5 and 5.0 V. It takes the fewest units for which the stack current is at most 0.85 of the sense current at the live point everywhere, so that ``x`` sits at most ``U_T ln(1 / 0.15)`` above ``VSS``. At the lock corners the injector must then still run up to a tenth of the live current. The stack current grows with the square of its overdrive, so the ratio spans 0.065 to 0.844 over the 45 corners, and the release at ``ff``, -40 °C, 5.0 V sets the count. An earlier count of three, taken over the lock corners alone, left the injector carrying 20 to 36 nA at -40 °C and 5.0 V, and moved the frequency at ``tt`` and 5.0 V by 0.3 %.
+``abiwake size`` counts the sense units. It runs the bias core and the stack at every lock corner and at every process at -40, 27 and 85 °C at both 2.5 and 5.0 V. It takes the fewest units for which the stack current is at most 0.85 of the sense current at the live point everywhere, so that ``x`` sits at most ``U_T ln(1 / 0.15)`` above ``VSS``. At the lock corners the injector must then still run up to a tenth of the live current. The stack current grows with the square of its overdrive, so the ratio spans 0.065 to 0.845 over the 45 corners, and the release at ``ff``, -40 °C, 5.0 V sets the count. An earlier count of three, taken over the lock corners alone, left the injector carrying 20 to 36 nA at -40 °C and 5.0 V, and moved the frequency at ``tt`` and 5.0 V by 0.3 %.
 
 .. list-table::
    :header-rows: 1
@@ -54,9 +54,9 @@ Because the sense is built of the pair's unit device, it reads the same current 
      - 95.7
      - 0.201
    * - ``ss_cold_2v5``
-     - 58.9
+     - 59.0
      - 46.2
-     - 0.131
+     - 0.130
    * - ``sf_cold_2v5``
      - 59.2
      - 47.8
@@ -68,7 +68,7 @@ Because the sense is built of the pair's unit device, it reads the same current 
    * - ``ff``, -40 °C, 5.0 V
      - 71.8
      - 363.6
-     - 0.844
+     - 0.845
    * - ``ss``, 85 °C, 2.5 V
      - 89.2
      - 34.9

@@ -240,7 +240,7 @@ def test_start_up_core_matches_the_cell(spec_path, device_cache, tmp_path):
     specification = spec.load(spec_path)
     corner = specification.corner("tt")
     cell = sizes.load(ROOT / "design" / "sizes.toml", "beta_bias")
-    table = devices.bias_startup(cell, specification.kit, corner.process, corner.temp, corner.vdd, folder=device_cache)
+    table = sizing.bias_startup(cell, corner, specification.kit, folder=device_cache)
 
     # Netlist the cell and read its live current and stack current at the operating point
     made = subprocess.run([sys.executable, "-m", "abiwake.schematic", "--output-dir", str(tmp_path), "--netlist",
