@@ -1,7 +1,6 @@
 """Period of the block against the cell figures"""
 
 import argparse
-import csv
 import json
 import math
 import sys
@@ -52,22 +51,12 @@ def figure(row, key, what):
 
 def bench_frequency(path, corner=CORNER, row_name="freq_range"):
     """The freq bench's frequency at one corner, in Hz, from signoff's spec/values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: signoff's table of values is missing (run `make signoff`)")
-    with path.open(newline="") as handle:
-        rows = [row for row in csv.DictReader(handle) if row.get("row") == row_name and row.get("where") == corner]
-    if len(rows) != 1:
-        raise InputError(f"{path}: {len(rows)} values of {row_name} at {corner} where one is due")
-    if rows[0].get("unit") != "kHz":
-        raise InputError(f"{path}: {row_name} is in {rows[0].get('unit')!r}, not kHz")
-    try:
-        value = float(rows[0]["value"])
-    except (TypeError, ValueError):
-        raise InputError(f"{path}: the value of {row_name} at {corner} is not a number") from None
-    if not value > 0:
-        raise InputError(f"{path}: the block made no period at {corner} ({value:g} kHz)")
-    return value * 1e3, rows[0].get("netlist", "")
+    found = spec.run_values(path, row_name, [corner])[corner]
+    if found.unit != "kHz":
+        raise InputError(f"{path}: {row_name} is in {found.unit!r}, not kHz")
+    if not found.value > 0:
+        raise InputError(f"{path}: the block made no period at {corner} ({found.value:g} kHz)")
+    return found.value * 1e3, found.netlist
 
 
 def ramp_figures(data, corner=CORNER):

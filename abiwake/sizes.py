@@ -55,15 +55,21 @@ def dumps(cells):
     return "\n".join(lines)
 
 
-def load(path, cell):
-    """The sizes of one cell, with every key its views need."""
+def read(path):
+    """Every cell's table of a sizes file."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: the sizes file is missing (run `make sizes`)")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: not valid TOML ({error})") from None
+
+
+def load(path, cell):
+    """The sizes of one cell, with every key its views need."""
+    path = Path(path)
+    data = read(path)
     if cell not in data:
         raise InputError(f"{path}: no [{cell}] section")
     for group, keys in REQUIRED.get(cell, {}).items():

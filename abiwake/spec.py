@@ -1,6 +1,8 @@
 """Specification reader"""
 
+import csv
 import dataclasses
+import math
 import tomllib
 from pathlib import Path
 
@@ -109,3 +111,38 @@ def load(path):
             raise InputError(f"{path}: row {row.name} names unknown corners {', '.join(unknown)}")
         rows.append(row)
     return Spec(kit, tuple(corners), tuple(rows))
+
+
+# Values of a signoff run
+
+@dataclasses.dataclass(frozen=True)
+class Value:
+    value: float
+    unit: str
+    netlist: str
+
+
+def run_values(path, row, corners):
+    """One row's value at each given corner from the spec/values.csv of signoff run or sim, each exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: signoff's table of values is missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise InputError(f"{path}: the header lacks row, where, value or unit")
+        lines = [line for line in reader if line["row"] == row]
+    found = {}
+    for corner in corners:
+        chosen = [line for line in lines if line["where"] == corner]
+        if len(chosen) != 1:
+            raise InputError(f"{path}: {len(chosen)} values of {row} at {corner} where one is due")
+        word = chosen[0]["value"]
+        try:
+            value = float(word)
+        except (TypeError, ValueError):
+            raise InputError(f"{path}: the value of {row} at {corner} is not a number: {word!r}") from None
+        if not math.isfinite(value):
+            raise InputError(f"{path}: the value of {row} at {corner} is not a number: {word!r}")
+        found[corner] = Value(value, chosen[0]["unit"] or "", chosen[0].get("netlist") or "")
+    return found

@@ -269,6 +269,7 @@ ff_hot_5v0  134.1      116.5     125.3      108.1
 =========== ========== ========= ========== =========
 
 Neither the operating-region margins nor the input range fail on the cut at any lock corner, so they
-can't catch it (see the design review, CR-1).
+can't catch it (see the design review, CR-1). In the block the cut is two fault entries of ``signoff
+run``, which it does not fail either (the relax_osc guide, section Faults).
 
 Note that the tables of ``build/eighth/`` name the base and the changed netlist in their shift columns.

@@ -6,7 +6,8 @@ plan of ``relax_osc``, and each was worked into the plan and the locked specific
 filed as an issue, raised three more cases (SR-1 to SR-3). Building the oscillation checks raised four
 more against the plan and the book (TR-1 to TR-4). The Review of the step to the top schematic raised
 DR-11 to DR-15, and the Review after the top schematic raised DR-16 to DR-25. Building the comparator raised CR-1, and building
-the timing ramp and the top schematic raised RR-1 and RR-2. The table tells you
+the timing ramp and the top schematic raised RR-1 and RR-2, and writing the block's faults raised FT-1
+and FT-2. The table tells you
 what was changed for each and which test or run covers it. Where that test belongs to a later part,
 the row names its open item of ``signoff/pending``.
 
@@ -28,8 +29,9 @@ the row names its open item of ``signoff/pending``.
      - ``abiwake.celltest`` on the extracted ``beta_bias`` (``make celltest``), which must fail with
        the injector drain opened by ``tests/faults/startup_opened.patch`` (``tests/test_fault_startup.py``).
        The startup bench prints ``dead_drive_na`` at all 18 lock corners on the schematic block (120 to
-       401 µA, the relax_osc guide). The block's fault entry comes later. Open:
-       ``abiwake:fault:startup_opened``.
+       401 µA, the relax_osc guide). The fault entries ``startup_opened`` and ``startup_opened_edge`` of
+       ``signoff run`` fail ``startup_escape/schematic`` (0.020 to 0.32 nA) and ``startup_edge/schematic``
+       at all 18 corners (the relax_osc guide, section Faults).
    * - DR-2
      - ``first_edge_us`` timed the rising edge that power-up forces, which comes about 1.4 µs after
        ``VDD`` passes 2.5 V even with ``ramp`` grounded.
@@ -38,7 +40,9 @@ the row names its open item of ``signoff/pending``.
        100 µs window (DR-14). ``timing_cap_shorted`` must also fail ``spec:startup_edge``.
      - The startup bench's ``post`` (``abiwake.startup``). ``tests/test_startup_bench.py`` times a
        waveform whose forced rising edge and runt come before the counted falling edge, and a run with
-       no counted edge reads 100 µs. The fault comes later. Open: ``abiwake:fault:timing_cap_shorted``.
+       no counted edge reads 100 µs. The fault entry ``timing_cap_shorted_edge`` of ``signoff run``
+       fails ``startup_edge/schematic`` with no counted edge at all 18 corners. Its layout half comes with
+       the layout of ``timing_ramp``. Open: ``abiwake:fault:timing_cap_shorted_layout``.
    * - DR-3
      - Both input pairs cut to one eighth trip no locked row, and units under 3.36 µm push W/8 below
        the 0.42 µm model bin.
@@ -48,8 +52,9 @@ the row names its open item of ``signoff/pending``.
        (the comparator's are 4 µm, so the cut lands at 0.5 µm).
      - ``make eighth`` runs ``tests/faults/comparator_eighth.patch`` on the schematics at every lock
        corner, and the comparator guide records what it moves. ``test_eighth_patch_cuts_both_pairs`` checks
-       that the patch applies and cuts the width to one eighth. The block's entries come with its
-       benches. Open: ``abiwake:fault:comparator_eighth``.
+       that the patch applies and cuts the width to one eighth. The entries ``comparator_eighth_supply``
+       and ``comparator_eighth_freq`` of ``signoff run`` are not caught (FT-2). Open:
+       ``relax_osc:faults:comparator_eighth_supply`` and ``relax_osc:faults:comparator_eighth_freq``.
    * - DR-4
      - The CI budget did not close, and the power-good co-simulation was not counted.
      - high
@@ -100,9 +105,10 @@ the row names its open item of ``signoff/pending``.
      - high
      - The benches are run as the simulator gives them, and the project's own study applies the
        coefficients by scaling each strip's length at -40 and 85 °C.
-     - The freq bench's spread over the lock corners (the relax_osc guide) holds the transistors and
-       the delay alone, and the guide says so. The study is not run yet. Open:
-       ``abiwake:crossings:resistor_tc``.
+     - ``make tempco`` (the relax_osc guide, section The resistor's temperature coefficient) gives 83.3
+       to 84.2 kHz at -40 °C and 117.3 to 118.0 kHz at 85 °C on the scaled basis, against 97.6 to 101.8
+       kHz plain, and at most 1.78 µA. ``tests/test_resistor_tc.py`` checks the kit's coefficients and
+       one scaled strip against a hand calculation.
    * - DR-12
      - An unguided ``.op`` of the extracted ``beta_bias`` at 85 °C and 5.0 V lands on non-physical
        points with resistor nodes at kilovolts.
@@ -224,7 +230,10 @@ the row names its open item of ``signoff/pending``.
      - medium
      - Each comparator is checked at its own trip point, found by a short DC search, and the ramp
        sources at the ramp's extremes, at every lock corner and at ``sf_hot_2v5``.
-     - Not built yet. Open: ``abiwake:loops`` and ``abiwake:fault:comparator_eighth``.
+     - ``make characterise`` holds both inputs of each comparator at its threshold, which is within
+       1.2 mV of its trip point (the offset), at every lock corner. On the one-eighth cut its least
+       margin is 0.199 V (FT-2). The block-level check with ``ramp`` held and the latch forced is not
+       built yet. Open: ``abiwake:loops``.
    * - SR-1
      - Taking ``sf`` as the fast PMOS, a pair sized at ``sf`` for the 2.5 V, 85 °C input range would
        lose it at ``ss`` or ``fs``.
@@ -293,7 +302,7 @@ the row names its open item of ``signoff/pending``.
      - low
      - No change. The narrower pair takes 36 % of the capacitance off the first-stage node and only 18 %
        of its gm. The block's fault entries must be written from these figures, not the plan's.
-     - ``make eighth``, recorded in the comparator guide. Open: ``abiwake:fault:comparator_eighth``.
+     - ``make eighth``, recorded in the comparator guide. The block's entries are FT-2.
    * - RR-1
      - Switching the ramp's mirrors at their sources moved 20 to 24 mV of ``ramp`` at each edge (3 to
        3.4 % of ``C_T dV``) in a first trial at ``tt``, because the copies' gate charge kicked ``pbias``
@@ -312,6 +321,26 @@ the row names its open item of ``signoff/pending``.
      - Both bodies are on ``VDD``. The replica then has the pass device's body effect too, so ``up``
        still keeps its level, and the steps stayed within 2.5 mV at 5.0 V.
      - ``test_timing_ramp_netlist`` holds both bodies on ``VDD``.
+   * - FT-1
+     - A 1 by 1 µm metal-1 strip (0.1 ohm) from ``ramp`` to ``VSS`` made the freq bench run for over
+       6 minutes on 2 µs at ``ss`` after its 2 ns starting run, against 9 s for the whole 75 µs run of
+       the block with a 9 ohm strip.
+     - low
+     - ``timing_cap_shorted.patch`` ties ``ramp`` with a 0.14 by 10 µm strip, which holds it within a few
+       microvolts of ``VSS``.
+     - The fault entries ``timing_cap_shorted`` and ``timing_cap_shorted_edge`` and
+       ``test_shorted_capacitor_ties_ramp_to_vss``.
+   * - FT-2
+     - The one-eighth cut of both comparator input pairs trips no locked row. On the patched schematic
+       the block runs at 101.0 to 105.3 kHz (the design 97.6 to 101.8) with a supply slope of 0.755 %/V
+       at ``tt`` (the design 0.206). The operating-region check of ``make characterise`` keeps at least
+       0.199 V above saturation on the cut (``lower.pair`` at ``fs_cold``, the design 0.232 V).
+     - medium
+     - No change to the design. The cut touches only the comparators, whose margins the check already
+       holds at their thresholds, so no own check catches it, and both entries stay listed misses.
+     - The entries ``comparator_eighth_supply`` and ``comparator_eighth_freq`` run in ``signoff run``
+       and fail to catch it. Open: ``relax_osc:faults:comparator_eighth_supply`` and
+       ``relax_osc:faults:comparator_eighth_freq``.
 
 Input pair at 2.5 V and 85 °C
 -----------------------------

@@ -291,15 +291,121 @@ f (kHz) 100.35 100.31 100.29 100.25 100.15 100.21 100.30 0.206
 The largest step is from 3.5 to 4.0 V. The ramp currents move by 7 % from 2.5 to 5.0 V (the timing_ramp
 guide, section Results), but the threshold string's copy and the ``nbias`` diode's feed move with them.
 
-Note that this spread holds the transistors and the comparator delay alone. ngspice drops the
-temperature coefficient of ``res_xhigh_po`` (design review DR-11), which by the plan's figures moves
-the frequency to about 0.85 of its 27 °C value at -40 °C and 1.16 at 85 °C. The study that applies it is
-not run yet (``abiwake:crossings:resistor_tc`` in ``signoff/pending``).
+Note that this spread holds the transistors and the comparator delay alone, because ngspice drops the
+temperature coefficient of ``res_xhigh_po`` (design review DR-11). The section The resistor's temperature
+coefficient below gives the frequency and current with it.
 
 The schematic's comparators decide sooner than the extracted cell. At the block's slope the schematic
 comparator takes 155 and 145 ns (below), against 271 and 257 ns for the extraction at 0.13 V/µs, because
 the schematic has none of the wiring on the first-stage node. ``abiwake size`` sized ``C_T`` with the
 extracted delays for 98 kHz, so the block on its schematic runs about 2 % fast.
+
+The resistor's temperature coefficient
+--------------------------------------
+
+The kit's ``res_xhigh_po`` body resistor depends on its own voltage, so ngspice makes it a behavioural
+source and drops its ``tc1`` and ``tc2`` (design review DR-11). Every bench therefore holds the strips at
+their nominal value at every temperature. ``make tempco`` (``python -m abiwake.resistor_tc``, outside CI)
+applies the coefficients by scaling the strips instead:
+
+#. Read the body model of ``sky130_fd_pr__res_xhigh_po`` from the kit's
+   ``libs.tech/combined/continuous/models_resistors.spice``: the effective length ``l - 0.0592``, the
+   sheet resistance parameter, and ``tc1 = -1.47e-3 - 5e-7 rs``, ``tc2 = 2.7e-6``, ``tnom = 25``.
+#. Evaluate the expressions with ngspice at each process corner. Every lock corner uses the kit's
+   nominal resistance, so ``rs`` is 2000 ohm and ``tc1`` is -2.47e-3 at all five.
+#. Scale the effective length of every ``res_xhigh_po`` strip in ``design/sizes.toml`` by the body's
+   factor ``1 + tc1 (T - tnom) + tc2 (T - tnom)^2``: 1.1720 at -40 °C and 0.8615 at 85 °C. ``R_B``
+   goes from 50.17 to 58.787 µm and 43.231 µm, and the threshold string's strips from 55.3 to 64.799 µm
+   and 47.65 µm.
+#. Render the scaled schematics into ``build/resistor_tc/runs`` and run the ``freq`` and ``current``
+   benches through ``signoff sim`` with ``-D schematics=FOLDER``, on the plain and the scaled
+   schematics, at the 13 lock corners at -40 and 85 °C (``idd`` at the 10 of them at 3.3 V).
+
+The scaling was checked once against a hand calculation of one 50.17 µm strip at ``tt``
+(``tests/test_resistor_tc.py``). The body is 2000 × 50.1108 / 0.271152 = 369.6 kohm, so the scaled strip
+must read 63.56 kohm more than the plain one at -40 °C and 51.2 kohm less at 85 °C. ngspice agrees
+within 0.5 %. The table is from ``make tempco`` on the schematics of this design.
+
+=========== ====== ========= ========= ====== ========= ========= ======
+corner      body   f plain   f scaled  change I_DD      I_DD      change
+            factor (kHz)     (kHz)     (%)    plain     scaled    (%)
+                                              (µA)      (µA)
+=========== ====== ========= ========= ====== ========= ========= ======
+tt_cold     1.1720 98.01     83.75     -14.5  1.123     0.986     -12.2
+tt_hot      0.8615 101.64    117.69    +15.8  1.532     1.750     +14.2
+ss_cold     1.1720 97.68     83.32     -14.7  1.094     0.958     -12.4
+ss_hot      0.8615 101.23    117.27    +15.8  1.508     1.727     +14.5
+ff_cold     1.1720 98.42     84.15     -14.5  1.153     1.016     -11.9
+ff_hot      0.8615 101.84    117.99    +15.9  1.554     1.778     +14.4
+sf_cold     1.1720 97.77     83.42     -14.7  1.107     0.974     -12.0
+sf_hot      0.8615 101.47    117.47    +15.8  1.520     1.743     +14.7
+fs_cold     1.1720 98.34     84.05     -14.5  1.138     1.000     -12.1
+fs_hot      0.8615 101.67    117.82    +15.9  1.545     1.761     +14.0
+ss_cold_2v5 1.1720 97.64     83.26     -14.7  -         -         -
+sf_cold_2v5 1.1720 97.67     83.36     -14.7  -         -         -
+ff_hot_5v0  0.8615 101.82    117.96    +15.8  -         -         -
+=========== ====== ========= ========= ====== ========= ========= ======
+
+Every corner still meets ``freq_range`` (83.3 to 118.0 kHz against 70 to 130) and ``idd`` (at most
+1.78 µA against 3), so the study adds nothing to ``signoff/pending``. The margins shrink from 27 to
+13.3 kHz at the low end and from 28 to 12.0 kHz at the high end.
+
+By hand, the frequency follows ``1/R`` of the threshold string. The ramp's currents are copies of
+``I_B`` and ``vhigh - vlow`` is a copy of ``I_B`` times the string's resistance, so ``I_B`` cancels from
+``f = I / (C dV)`` whatever ``R_B`` makes of it. A body 1.172 times as long then gives 1/1.172 = 0.853
+of the frequency (-14.7 %), and one 0.8615 times as long 1.161 (+16.1 %). The table's -14.5 to -14.7 %
+and +15.8 to +15.9 % lie within 0.3 % of that, since the strips' heads keep their own coefficient. The
+current's change of -11.9 to -12.4 % and +14.0 to +14.7 % was not broken down into the cells.
+
+The plain figures stand for the body at ``tnom`` (25 °C), and the benches at 27 °C leave the body 0.5 %
+above the kit's value there. The scaling also lengthens the strips' parasitic capacitance and shortens
+their voltage coefficient's ``1/leff``, which the kit ties to the drawn length. Neither was separated
+from the table.
+
+Faults
+------
+
+Each fault of the plan (section Faults) is a ``[[fault]]`` entry in ``signoff/relax_osc.toml``. Signoff
+plants its patch from ``tests/faults/`` in a copy of the project, runs its ``build`` there and simulates
+the one row item that the entry names. The rows are held on the schematic until the block is laid out,
+so each entry names the item ``ROW/schematic``.
+
+======================== ============================= ============================ ==========================
+fault                    patch                         must fail                    on the patched schematic
+======================== ============================= ============================ ==========================
+startup_opened           ``startup_opened.patch``      ``startup_escape/schematic`` 0.020 to 0.32 nA at all 18
+                                                                                    corners (120 µA or more)
+startup_opened_edge      the same                      ``startup_edge/schematic``   no falling edge in the run
+                                                                                    (100 µs) at all 18
+timing_cap_shorted       ``timing_cap_shorted.patch``  ``freq_range/schematic``     0 kHz at all 18
+timing_cap_shorted_edge  the same                      ``startup_edge/schematic``   no falling edge at all 18
+comparator_eighth_supply ``comparator_eighth.patch``   ``supply_slope/schematic``   0.755 %/V against 3, not
+                                                                                    caught (0.206 %/V)
+comparator_eighth_freq   the same                      ``freq_range/schematic``     101.0 to 105.3 kHz, not
+                                                                                    caught (97.6 to 101.8)
+======================== ============================= ============================ ==========================
+
+The figures of the last column are from the fault copies of ``signoff run --only faults`` and, for the
+one-eighth cut, from ``signoff sim signoff/relax_osc.toml freq supply --schematic --samples 0`` on a
+patched copy. The design's figures are in brackets.
+
+* ``startup_opened`` opens the drain of the start-up injector ``MS3`` from ``pbias`` in the schematic
+  template and leaves out the via to the ``pbias`` bar in the layout generator of ``beta_bias``. The own
+  cell test and the bias loop question fail on it too.
+* ``timing_cap_shorted`` ties ``ramp`` to ``VSS`` with a metal-1 strip of 0.14 by 10 µm (about 9 ohm)
+  beside ``C_T`` in the schematic template of ``timing_ramp``. That cell has no layout yet, so the patch
+  has no layout half (``abiwake:fault:timing_cap_shorted_layout``). A 1 by 1 µm strip (0.1 ohm) made the
+  freq bench take over 6 minutes for 2 µs at ``ss`` (design review FT-1).
+* ``comparator_eighth`` cuts both input pairs to one eighth of their width (4.0 to 0.5 µm) in
+  ``design/sizes.toml``, so the schematic and the layout follow it. It raises the frequency by 3.3 to
+  3.5 % and the supply slope by 0.55 %/V, far inside both rows. By hand, the narrower gates take about
+  21 of the 24.4 fF that the comparator inputs add to ``ramp`` (section Period against the cell figures),
+  2.1 % of ``C``, and the 17 to 34 ns shorter delays (the comparator guide) about 0.5 % of the period;
+  the rest was not broken down. The operating-region check was tried as
+  the catch on the comparator as ``make characterise`` holds it, both inputs at their thresholds with
+  the bias of ``beta_bias``: the cut leaves at least 0.199 V above each saturation voltage (at
+  ``fs_cold``, where the design keeps 0.232 V), against the check's 0.1 V. The cut changes no device outside the comparators,
+  so no own check catches it, and both entries stay as listed misses (design review FT-2).
 
 Period against the cell figures
 -------------------------------

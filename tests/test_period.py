@@ -39,8 +39,8 @@ def test_bench_frequency_from_signoff_values(tmp_path):
 
 
 @pytest.mark.parametrize("rows, match", [
-    ([], "0 values"),
-    (["freq_range,tt,100,kHz,schematic", "freq_range,tt,101,kHz,schematic"], "2 values"),
+    ([], "0 values of freq_range at tt"),
+    (["freq_range,tt,100,kHz,schematic", "freq_range,tt,101,kHz,schematic"], "2 values of freq_range at tt"),
     (["freq_range,tt,garbled,kHz,schematic"], "not a number"),
     (["freq_range,tt,100,Hz,schematic"], "not kHz"),
     (["freq_range,tt,0,kHz,schematic"], "no period"),

@@ -2,7 +2,7 @@
 
 Abiwake sizes the start-up clock of an energy harvester. It is proved on `relax_osc`, a relaxation oscillator on the SKY130 5 V devices that runs from the 2.5 to 5.0 V storage rail. The block contains a beta-multiplier bias with its start-up branch, a current-charged timing capacitor, two comparators and an SR latch. Abiwake reads the specification in `signoff/relax_osc.limits.toml`, characterises the kit's devices in ngspice, and writes the device sizes to `design/sizes.toml`. The schematics and layouts are generated from that file.
 
-Every cell is sized and drawn in xschem, and the top schematic `relax_osc` places `beta_bias`, `timing_ramp`, `sr_latch` and two `comparator` instances. `beta_bias` and `comparator` are also laid out in Magic. The benches `freq`, `supply`, `current`, `startup` and `ripple` run on the schematic at their lock corners under `signoff run`, and `make mc` runs more Monte Carlo samples of the frequency and duty through `signoff sim`. What is not built or not met yet is listed in `signoff/pending`. The guides are `doc/beta_bias.rst`, `doc/comparator.rst`, `doc/timing_ramp.rst`, `doc/sr_latch.rst` and `doc/relax_osc.rst`. The oscillation checks of `abiwake.theory` (Barkhausen, Routh-Hurwitz, root locus, negative resistance, relaxation period, rational fit and operating region) are described in `doc/theory.rst`.
+Every cell is sized and drawn in xschem, and the top schematic `relax_osc` places `beta_bias`, `timing_ramp`, `sr_latch` and two `comparator` instances. `beta_bias` and `comparator` are also laid out in Magic. The benches `freq`, `supply`, `current`, `startup` and `ripple` run on the schematic at their lock corners under `signoff run`, and `make mc` runs more Monte Carlo samples of the frequency and duty through `signoff sim`. `signoff run` also plants the block's faults from `tests/faults/` in copies of the project, each of which must fail its row. What is not built or not met yet is listed in `signoff/pending`. The guides are `doc/beta_bias.rst`, `doc/comparator.rst`, `doc/timing_ramp.rst`, `doc/sr_latch.rst` and `doc/relax_osc.rst`. The oscillation checks of `abiwake.theory` (Barkhausen, Routh-Hurwitz, root locus, negative resistance, relaxation period, rational fit and operating region) are described in `doc/theory.rst`.
 
 ## Setting up
 
@@ -40,6 +40,7 @@ A test case of the project's own that fails stays in the tests and does not fail
 | `make period` | compares the block's period from `signoff run` with the relaxation period from the cell figures, into `build/period/` |
 | `make mc` | runs `SAMPLES` mismatch samples of the freq bench (40 unless you give another number) at `tt` on the schematic with `signoff sim`, or another draw of them with `SEED=N`, and prints each sample's seed, frequency and duty, the mean, sigma over mean and worst sample, and the samples whose duty lies outside the `duty` row, into `build/mc/` (outside CI) |
 | `make eighth` | runs the one-eighth cut of the comparator's input pairs on the schematics, into `build/eighth/` (outside CI) |
+| `make tempco` | reruns the `freq` and `current` benches at the cold and hot lock corners with every `res_xhigh_po` length scaled by the body's temperature coefficient, which ngspice drops, beside the plain figures, into `build/resistor_tc/` (outside CI) |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/relax_osc.toml` |
 
@@ -47,7 +48,7 @@ A test case of the project's own that fails stays in the tests and does not fail
 
 | path | contents |
 | --- | --- |
-| `abiwake/` | the sizing tool, its device tables, the oscillation checks, the cell testbenches, the comparator characterisation, the period comparison, the rails check and `post` scripts of the benches, the Monte Carlo runner and the Magic layout helpers |
+| `abiwake/` | the sizing tool, its device tables, the oscillation checks, the cell testbenches, the comparator characterisation, the period comparison, the rails check and `post` scripts of the benches, the Monte Carlo runner, the resistor temperature study and the Magic layout helpers |
 | `design/` | `sizes.toml`, the schematic templates and the rendered xschem schematics and symbols |
 | `benches/` | the ngspice decks that `signoff run` simulates |
 | `layout/` | layout generators that write Magic Tcl |
