@@ -322,14 +322,17 @@ the row names its open item of ``signoff/pending``.
        still keeps its level, and the steps stayed within 2.5 mV at 5.0 V.
      - ``test_timing_ramp_netlist`` holds both bodies on ``VDD``.
    * - FT-1
-     - A 1 by 1 µm metal-1 strip (0.1 ohm) from ``ramp`` to ``VSS`` made the freq bench run for over
-       6 minutes on 2 µs at ``ss`` after its 2 ns starting run, against 9 s for the whole 75 µs run of
-       the block with a 9 ohm strip.
+     - A metal tie from ``ramp`` to ``VSS`` fights the freq bench's ``.ic`` of ``ramp`` at 0.35 V. With a
+       1 by 1 µm metal-1 strip (0.1 ohm) the bench ran for over 6 minutes on 2 µs at ``ss`` after its
+       2 ns starting run, against 9 s for a whole run. With a 0.14 by 10 µm strip (9 ohm) ``ramp`` fell
+       0.35 V within picoseconds, and the pair's gate-drain charge pulled ``xupper.first`` to -46 mV at
+       the starting point, so the rails check voided all 18 runs and ``signoff run`` counted no catch.
      - low
-     - ``timing_cap_shorted.patch`` ties ``ramp`` with a 0.14 by 10 µm strip, which holds it within a few
-       microvolts of ``VSS``.
-     - The fault entries ``timing_cap_shorted`` and ``timing_cap_shorted_edge`` and
-       ``test_shorted_capacitor_ties_ramp_to_vss``.
+     - ``timing_cap_shorted.patch`` shorts ``C_T`` with a 0.35 by 1.75 µm ``res_xhigh_po`` strip (about
+       13 kohm), a resistive short of the capacitor. ``ramp`` then falls over about 13 ns and settles
+       within about 4 mV of ``VSS``. The bench and its rails check are unchanged.
+     - The fault entries ``timing_cap_shorted`` (0 kHz at all 18 corners) and ``timing_cap_shorted_edge``
+       of ``signoff run``, and ``test_shorted_capacitor_ties_ramp_to_vss``.
    * - FT-2
      - The one-eighth cut of both comparator input pairs trips no locked row. On the patched schematic
        the block runs at 101.0 to 105.3 kHz (the design 97.6 to 101.8) with a supply slope of 0.755 %/V

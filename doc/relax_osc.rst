@@ -385,17 +385,20 @@ comparator_eighth_freq   the same                      ``freq_range/schematic`` 
                                                                                     caught (97.6 to 101.8)
 ======================== ============================= ============================ ==========================
 
-The figures of the last column are from the fault copies of ``signoff run --only faults`` and, for the
-one-eighth cut, from ``signoff sim signoff/relax_osc.toml freq supply --schematic --samples 0`` on a
-patched copy. The design's figures are in brackets.
+The figures of the last column are from the fault copies of ``signoff run`` in ``.ci/run``
+(``build/signoff/relax_osc/faults/NAME/run/report.json``) and, for the one-eighth cut, from ``signoff sim
+signoff/relax_osc.toml freq supply --schematic --samples 0`` on a patched copy. The design's figures are
+in brackets.
 
 * ``startup_opened`` opens the drain of the start-up injector ``MS3`` from ``pbias`` in the schematic
   template and leaves out the via to the ``pbias`` bar in the layout generator of ``beta_bias``. The own
   cell test and the bias loop question fail on it too.
-* ``timing_cap_shorted`` ties ``ramp`` to ``VSS`` with a metal-1 strip of 0.14 by 10 µm (about 9 ohm)
-  beside ``C_T`` in the schematic template of ``timing_ramp``. That cell has no layout yet, so the patch
-  has no layout half (``abiwake:fault:timing_cap_shorted_layout``). A 1 by 1 µm strip (0.1 ohm) made the
-  freq bench take over 6 minutes for 2 µs at ``ss`` (design review FT-1).
+* ``timing_cap_shorted`` shorts ``C_T`` with a ``res_xhigh_po`` strip of 0.35 by 1.75 µm (about 13 kohm)
+  from ``ramp`` to ``VSS`` in the schematic template of ``timing_ramp``, which holds ``ramp`` within about
+  4 mV of ``VSS``. That cell has no layout yet, so the patch has no layout half
+  (``abiwake:fault:timing_cap_shorted_layout``). Two metal ties were tried first and failed as faults:
+  the freq bench crawled with a 0.1 ohm strip, and with a 9 ohm strip its rails check voided every run
+  (design review FT-1).
 * ``comparator_eighth`` cuts both input pairs to one eighth of their width (4.0 to 0.5 µm) in
   ``design/sizes.toml``, so the schematic and the layout follow it. It raises the frequency by 3.3 to
   3.5 % and the supply slope by 0.55 %/V, far inside both rows. By hand, the narrower gates take about

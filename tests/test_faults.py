@@ -43,11 +43,8 @@ def test_shorted_capacitor_ties_ramp_to_vss(tmp_path):
                             "timing_ramp"], cwd=copy, capture_output=True, text=True)
     assert built.returncode == 0, built.stdout + built.stderr
 
-    # One metal strip joins ramp and VSS, and the timing capacitor is still there
-    _, found = celltest.instances((copy / "build" / "schematic" / "timing_ramp.spice").read_text(), "timing_ramp",
-                                  kinds="rRxX")
-    ties = [name for name, nodes, model in found if model == "sky130_fd_pr__res_generic_m1"]
-    assert len(ties) == 1
-    tie = next(nodes for name, nodes, model in found if name == ties[0])
-    assert sorted(tie) == ["VSS", "ramp"]
+    # One poly strip joins ramp and VSS across the timing capacitor, which is still there
+    _, found = celltest.instances((copy / "build" / "schematic" / "timing_ramp.spice").read_text(), "timing_ramp")
+    ties = [nodes for name, nodes, model in found if name.startswith("XRSHORT")]
+    assert ties == [["ramp", "VSS", "VSS"]]
     assert any(model == "sky130_fd_pr__cap_mim_m3_1" and nodes == ["ramp", "VSS"] for _, nodes, model in found)
