@@ -52,6 +52,20 @@ Measured runs
      - 2
      - 40 min 11 s
      - 77 min 4 s
+   * - ``bash .ci/run`` on a clean clone with ``HOME`` empty, with the six fault entries (517 tests), under
+       ``taskset -c 0,1``, the first ``timing_cap_shorted`` patch (a 9 ohm metal tie)
+     - 2
+     - 52 min 0 s
+     - 97 min 2 s
+   * - the same with the patch of this revision (the 13 kohm poly strip), while a run of the same commit
+       held cores 2 to 7 for its first 22 minutes
+     - 2
+     - 55 min 21 s
+     - 102 min 55 s
+   * - that run of the same commit, under ``taskset -c 2-7``
+     - 6
+     - 21 min 51 s
+     - 104 min 13 s
    * - ``pytest tests`` (196 tests)
      - 2
      - 40 s
@@ -101,6 +115,20 @@ Measured runs
      - 2
      - 1 min 6 s
      - 2 min 6 s
+   * - the ``faults`` check of ``signoff run`` in the 2-core ``.ci/run`` of this revision (six fault copies,
+       91 bench runs)
+     - 2
+     - 12 min 40 s
+     - not measured
+   * - the same in the 6-core run
+     - 6
+     - 4 min 44 s
+     - not measured
+   * - ``make tempco`` (five operating points of the kit's expressions, two renders and 46 bench runs of
+       ``signoff sim``), under ``taskset -c 4-7`` while other runs held cores 0 to 3
+     - 4
+     - 4 min 57 s
+     - not measured
    * - ``make period`` (one comparator corner at the block's slope)
      - 8
      - 13 s
@@ -200,3 +228,32 @@ check of ``signoff run`` 24 min 44 s. With the redesigned start-up branch and ``
 40 min 11 s, of which the tests took 6 min 0 s and the spec check 24 min 4 s. That leaves about 20 minutes
 of the 60 for the other loop checks, the faults, the co-simulation and the model, so the faults must be
 measured and fitted before they are added.
+
+The faults
+----------
+
+The ``faults`` check of ``signoff run`` plants each of the six patches in a copy of the project, runs
+its ``build`` there (``make schematic``, with ``make layout`` where the patch touches a layout) and
+simulates the one row item that the entry names, at every corner of that row. It reuses the spec check's
+results for the clean design. The six copies make 91 bench runs: the startup bench at 18 corners for
+three entries, the freq bench at 18 for two, and one run of the supply bench. The two entries of the
+one-eighth cut are not caught, and they cost about a quarter of the check.
+
+On two cores the whole of ``.ci/run`` took 52 min 0 s with the faults, and 55 min 21 s with this
+revision's patch while another run used the machine's other cores for its first 22 minutes. The tests
+took 6 min 26 s, the spec check 24 min 53 s and the faults 12 min 40 s. The stages between took about 11
+minutes, of which the ``timing_ramp`` testbench took 5 min 31 s, the comparator's characterisation
+2 min 41 s, the ``sr_latch`` testbench 1 min 10 s and ``make loops`` 61 s.
+
+That leaves 5 to 8 minutes of the 60, so the next checks (the loop checks of the block, the
+co-simulation and the model) can't be added without buying time first. These are the two largest
+savings that this page's figures show:
+
+* The ``timing_ramp`` testbench runs each of its 141 held and saturation points as an ngspice run of its
+  own. Each run spends about 3.5 s of CPU reading the kit's library, so running the points of one corner
+  in one deck would save about 3 minutes on two cores.
+* The ``current`` bench simulates a copy of the block beside it to give each cell's share. That doubles
+  each of its 15 runs (about 28 s of CPU each). With the shares moved to a run outside CI, it would save
+  about 1.7 minutes.
+
+``make tempco`` is outside CI. Its unit tests, with five small ngspice runs, take about 20 s.
