@@ -25,19 +25,24 @@ def executable():
     return found
 
 
-def library(kit, process):
-    """The .lib line of the kit's combined models at one process corner."""
+def kit_file(kit, relative, root=None):
+    """A file of the kit under PDK_ROOT (or root), such as libs.tech/combined/sky130.lib.spice."""
     if kit not in KITS:
         raise InputError(f"kit {kit!r} is not one Abiwake can simulate (known: {', '.join(KITS)})")
-    if process not in PROCESSES:
-        raise InputError(f"process corner {process!r} is not one of {', '.join(PROCESSES)}")
-    root = os.environ.get("PDK_ROOT")
+    root = root if root is not None else os.environ.get("PDK_ROOT")
     if not root:
         raise ToolError("PDK_ROOT is not set, so the kit's models can't be found")
-    path = Path(root) / KITS[kit] / "libs.tech" / "combined" / "sky130.lib.spice"
+    path = Path(root) / KITS[kit] / relative
     if not path.is_file():
-        raise ToolError(f"the kit's model library is missing: {path}")
-    return f".lib {path} {process}"
+        raise ToolError(f"the kit's file is missing: {path}")
+    return path
+
+
+def library(kit, process):
+    """The .lib line of the kit's combined models at one process corner."""
+    if process not in PROCESSES:
+        raise InputError(f"process corner {process!r} is not one of {', '.join(PROCESSES)}")
+    return f".lib {kit_file(kit, Path('libs.tech') / 'combined' / 'sky130.lib.spice')} {process}"
 
 
 def run(deck, folder, name):

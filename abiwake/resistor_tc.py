@@ -64,13 +64,7 @@ class Coefficients:
 
 
 def model_path(root=None):
-    root = root if root is not None else os.environ.get("PDK_ROOT")
-    if not root:
-        raise ToolError("PDK_ROOT is not set, so the kit's resistor models can't be found")
-    path = Path(root) / spec.KITS["sky130"] / MODEL_FILE
-    if not path.is_file():
-        raise ToolError(f"the kit's resistor model file is missing: {path}")
-    return path
+    return ngspice.kit_file("sky130", MODEL_FILE, root)
 
 
 def read_body_model(path):
@@ -281,22 +275,24 @@ def run(specification, model, folder, jobs, sizes_path, plain_schematics, config
     processes = sorted({corner.process for corner in corners})
     found = {process: coefficients(model, process, folder / "coefficients") for process in processes}
     data = sizes.read(sizes_path)
+    pairs = strips(data)
+    names = [f"{cell}.{group}" for cell, group in pairs]
     factors, groups = {}, {}
     for corner in corners:
         factor = found[corner.process].factor(corner.temp)
         factors[corner.name] = factor
         scaled = scaled_sizes(data, model.length_offset, factor)
-        key = tuple(scaled[cell][group]["l"] for cell, group in strips(data))
+        key = tuple(scaled[cell][group]["l"] for cell, group in pairs)
         groups.setdefault(key, (scaled, corner.temp, factor, []))[3].append(corner.name)
 
     # Render one set of scaled schematics for each set of lengths
     sets = []
-    for index, (key, (scaled, temp, factor, names)) in enumerate(sorted(groups.items()), 1):
+    for index, (key, (scaled, temp, factor, chosen)) in enumerate(sorted(groups.items()), 1):
         base = folder / f"scaled_{index}"
         write_sizes(base / "sizes.toml", scaled, temp, factor)
         render(base / "sizes.toml", base / "schematic")
-        sets.append((base / "schematic", names, dict(zip([f"{c}.{g}" for c, g in strips(data)], key))))
-        print(f"resistor_tc: scaled set {index} for {', '.join(names)}: "
+        sets.append((base / "schematic", chosen, dict(zip(names, key))))
+        print(f"resistor_tc: scaled set {index} for {', '.join(chosen)}: "
               + ", ".join(f"{name} l = {length:g} um" for name, length in sets[-1][2].items()), flush=True)
 
     # Run each bench on both bases at the corners of its row

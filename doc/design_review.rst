@@ -29,7 +29,7 @@ the row names its open item of ``signoff/pending``.
      - ``abiwake.celltest`` on the extracted ``beta_bias`` (``make celltest``), which must fail with
        the injector drain opened by ``tests/faults/startup_opened.patch`` (``tests/test_fault_startup.py``).
        The startup bench prints ``dead_drive_na`` at all 18 lock corners on the schematic block (120 to
-       401 µA, the relax_osc guide). The fault entries ``startup_opened`` and ``startup_opened_edge`` of
+       404 µA, the relax_osc guide). The fault entries ``startup_opened`` and ``startup_opened_edge`` of
        ``signoff run`` fail ``startup_escape/schematic`` (0.020 to 0.32 nA) and ``startup_edge/schematic``
        at all 18 corners (the relax_osc guide, section Faults).
    * - DR-2

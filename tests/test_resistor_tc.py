@@ -102,11 +102,14 @@ def test_garbled_model_files_fail(tmp_path, old, new, message):
         resistor_tc.read_body_model(path)
 
 
-def test_missing_model_file_fails(tmp_path):
+def test_missing_model_file_fails(tmp_path, monkeypatch):
     with pytest.raises(InputError, match="missing"):
         resistor_tc.read_body_model(tmp_path / "none.spice")
     with pytest.raises(ToolError, match="missing"):
         resistor_tc.model_path(str(tmp_path))
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ToolError, match="PDK_ROOT is not set"):
+        resistor_tc.model_path()
 
 
 def test_factor_follows_the_coefficients_in_both_senses():
