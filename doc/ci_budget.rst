@@ -246,8 +246,9 @@ minutes, of which the ``timing_ramp`` testbench took 5 min 31 s, the comparator'
 2 min 41 s, the ``sr_latch`` testbench 1 min 10 s and ``make loops`` 61 s.
 
 That leaves 5 to 8 minutes of the 60, so the next checks (the loop checks of the block, the
-co-simulation and the model) can't be added without buying time first. These are the two largest
-savings that this page's figures show:
+co-simulation and the model) can't be added without buying time first. The pending list says so in
+the rows of those checks (``abiwake:loops``, ``abiwake:sequencer:cosim`` and ``abiwake:views:veriloga``).
+These are the two largest savings that this page's figures show:
 
 * The ``timing_ramp`` testbench runs each of its 141 held and saturation points as an ngspice run of its
   own. Each run spends about 3.5 s of CPU reading the kit's library, so running the points of one corner

@@ -42,7 +42,7 @@ the row names its open item of ``signoff/pending``.
        waveform whose forced rising edge and runt come before the counted falling edge, and a run with
        no counted edge reads 100 µs. The fault entry ``timing_cap_shorted_edge`` of ``signoff run``
        fails ``startup_edge/schematic`` with no counted edge at all 18 corners. Its layout half comes with
-       the layout of ``timing_ramp``. Open: ``abiwake:fault:timing_cap_shorted_layout``.
+       the layout of ``timing_ramp``. Open: ``abiwake:fault:timing_cap_shorted``.
    * - DR-3
      - Both input pairs cut to one eighth trip no locked row, and units under 3.36 µm push W/8 below
        the 0.42 µm model bin.

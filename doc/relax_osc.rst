@@ -396,7 +396,7 @@ in brackets.
 * ``timing_cap_shorted`` shorts ``C_T`` with a ``res_xhigh_po`` strip of 0.35 by 1.75 µm (about 13 kohm)
   from ``ramp`` to ``VSS`` in the schematic template of ``timing_ramp``, which holds ``ramp`` within about
   4 mV of ``VSS``. That cell has no layout yet, so the patch has no layout half
-  (``abiwake:fault:timing_cap_shorted_layout``). Two metal ties were tried first and failed as faults:
+  (``abiwake:fault:timing_cap_shorted``). Two metal ties were tried first and failed as faults:
   the freq bench crawled with a 0.1 ohm strip, and with a 9 ohm strip its rails check voided every run
   (design review FT-1).
 * ``comparator_eighth`` cuts both input pairs to one eighth of their width (4.0 to 0.5 µm) in
