@@ -3,6 +3,8 @@ CI budget
 
 CI must end within 60 minutes on a two-core machine. This page records what the runs on the development machine took, so that each bench can be fitted into the plan's budget when it is added. The machine has 8 cores. ``signoff`` uses as many cores as the process may run on (``-j`` defaults to the CPU affinity), so ``taskset -c 0,1`` gives the two-core case.
 
+Clone the repository beside the project's shared folder, as CI has it, when you time ``.ci/run``: ``signoff`` compares the lock there, and a clone elsewhere reports the lock check as N/A and can hide a pending row that is not on the locked list.
+
 Measured runs
 -------------
 
@@ -66,6 +68,11 @@ Measured runs
      - 6
      - 21 min 51 s
      - 104 min 13 s
+   * - ``bash .ci/run`` on a clean clone with ``HOME`` empty, with every pending row under a locked key
+       (517 tests), outside the shared folder, so the lock check was N/A (checked apart with ``signoff lock``)
+     - 8
+     - 16 min 58 s
+     - 92 min 51 s
    * - ``pytest tests`` (196 tests)
      - 2
      - 40 s
