@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import os
 import shutil
 import statistics
 import subprocess
@@ -199,14 +198,12 @@ def main(argv=None):
                                      description="Mismatch Monte Carlo of the freq bench at tt through signoff sim")
     parser.add_argument("--samples", type=int, required=True, help="number of samples")
     parser.add_argument("--seed", type=int, help="signoff sim's --seed, another draw of samples")
-    parser.add_argument("--config", default=CONFIG, help="signoff configuration")
     parser.add_argument("--spec", default="signoff/relax_osc.limits.toml")
     parser.add_argument("--out", default="build/mc/signoff", help="signoff sim's folder, emptied first")
-    parser.add_argument("--table", default="build/mc/mc", help="table stem; .md and .json are written")
-    parser.add_argument("-j", "--jobs", type=int, help="cores for signoff sim, all usable ones unless given")
+    report.study_options(parser, CONFIG, "build/mc/mc")
     arguments = parser.parse_args(argv)
-    own_command = "python -m abiwake.montecarlo " + " ".join(sys.argv[1:] if argv is None else argv)
-    jobs = arguments.jobs or len(os.sched_getaffinity(0))
+    own_command = report.command_line("abiwake.montecarlo", argv)
+    jobs = report.cores(arguments.jobs)
     try:
         if not 2 <= arguments.samples <= MOST_SAMPLES:
             raise InputError(f"give 2 to {MOST_SAMPLES} samples, not {arguments.samples}")
@@ -221,8 +218,7 @@ def main(argv=None):
         frequency, duty = limits(specification, FREQUENCY_ROW), limits(specification, DUTY_ROW)
 
         # Drop the last run's tables, so that a failed run leaves none
-        for suffix in (".md", ".json"):
-            Path(arguments.table).with_suffix(suffix).unlink(missing_ok=True)
+        report.clear_tables(arguments.table)
 
         # Run the samples and read them
         simulation = command(arguments.config, arguments.samples, arguments.seed, arguments.out, jobs)

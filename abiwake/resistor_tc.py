@@ -9,7 +9,6 @@ current benches through signoff sim on the plain and the scaled schematics side 
 
 import argparse
 import dataclasses
-import os
 import re
 import shutil
 import subprocess
@@ -211,9 +210,10 @@ def simulate(bench, corners, schematics, out, jobs, config=CONFIG):
     return " ".join(["signoff", *arguments[1:]])
 
 
-def read_values(path, row, corners):
-    """The value of one row at each corner from a values.csv that signoff sim wrote."""
-    return {corner: found.value for corner, found in spec.run_values(path, row, corners).items()}
+def values(out, row, corners):
+    """One row's value at each corner from the spec/values.csv of a signoff sim folder."""
+    found = spec.run_values(Path(out) / "spec" / "values.csv", row, corners)
+    return {corner: value.value for corner, value in found.items()}
 
 
 # Judgement
@@ -305,14 +305,14 @@ def run(specification, model, folder, jobs, sizes_path, plain_schematics, config
         results[bench] = {"row": row_name, "unit": units[bench], "plain": {}, "scaled": {}}
         out = folder / f"{bench}_plain"
         results["commands"].append(simulate(bench, wanted, plain_schematics, out, jobs, config))
-        results[bench]["plain"] = read_values(out / "spec" / "values.csv", row_name, wanted)
+        results[bench]["plain"] = values(out, row_name, wanted)
         for index, (schematics, names, _) in enumerate(sets, 1):
             chosen = [name for name in names if name in wanted]
             if not chosen:
                 continue
             out = folder / f"{bench}_scaled_{index}"
             results["commands"].append(simulate(bench, chosen, schematics, out, jobs, config))
-            results[bench]["scaled"].update(read_values(out / "spec" / "values.csv", row_name, chosen))
+            results[bench]["scaled"].update(values(out, row_name, chosen))
         print(f"resistor_tc: {bench} done at {len(wanted)} corners on both bases", flush=True)
     results["sets"] = [{"schematics": str(schematics), "corners": names, "lengths_um": lengths}
                        for schematics, names, lengths in sets]
@@ -324,22 +324,19 @@ def main(argv=None):
                                      description="freq and current with the res_xhigh_po body's temperature "
                                                  "coefficient, by scaled strip lengths, at the cold and hot corners")
     parser.add_argument("--spec", default=SPECIFICATION)
-    parser.add_argument("--config", default=CONFIG, help="signoff configuration")
     parser.add_argument("--sizes", default="design/sizes.toml")
     parser.add_argument("--plain", default="build/schematic", help="folder of the plain schematics' netlists")
     parser.add_argument("--folder", default="build/resistor_tc/runs", help="run folder, emptied first")
-    parser.add_argument("--table", default="build/resistor_tc/tc", help="table stem; .md and .json are written")
-    parser.add_argument("-j", "--jobs", type=int, help="cores for signoff sim, all usable ones unless given")
+    report.study_options(parser, CONFIG, "build/resistor_tc/tc")
     arguments = parser.parse_args(argv)
-    own_command = "python -m abiwake.resistor_tc " + " ".join(sys.argv[1:] if argv is None else argv)
-    jobs = arguments.jobs or len(os.sched_getaffinity(0))
+    own_command = report.command_line("abiwake.resistor_tc", argv)
+    jobs = report.cores(arguments.jobs)
     try:
         specification = spec.load(arguments.spec)
         model = read_body_model(model_path())
         if not (Path(arguments.plain) / "relax_osc.spice").is_file():
             raise InputError(f"{arguments.plain}: no netlist of relax_osc (run `make schematic`)")
-        for suffix in (".md", ".json"):
-            Path(arguments.table).with_suffix(suffix).unlink(missing_ok=True)
+        report.clear_tables(arguments.table)
         shutil.rmtree(arguments.folder, ignore_errors=True)
         results = run(specification, model, arguments.folder, jobs, arguments.sizes, arguments.plain,
                       arguments.config)

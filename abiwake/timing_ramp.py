@@ -673,7 +673,7 @@ def main(argv=None):
     parser.add_argument("--table", default="build/timing_ramp/ramp", help="table stem; .md and .json are written")
     parser.add_argument("--corners", help="comma-separated lock corners (default: every corner of the specification)")
     arguments = parser.parse_args(argv)
-    command = "python -m abiwake.timing_ramp " + " ".join(sys.argv[1:] if argv is None else argv)
+    command = report.command_line("abiwake.timing_ramp", argv)
     try:
         specification = spec.load(arguments.spec)
         corners = arguments.corners.split(",") if arguments.corners else None

@@ -99,3 +99,40 @@ def test_table_with_a_garbled_line(tmp_path):
     path.write_text("")
     with pytest.raises(ToolError, match="no data"):
         ngspice.read_table(path, 1)
+
+
+# Reading signoff's values.csv
+
+def values_file(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_reads_each_corner_of_a_row(tmp_path):
+    path = values_file(tmp_path, ["freq_range,tt_cold,99.5,kHz,schematic", "duty,tt_cold,51,%,schematic",
+                                  "freq_range,tt_hot,101.25,kHz,schematic"])
+    found = spec.run_values(path, "freq_range", ["tt_hot", "tt_cold"])
+    assert found == {"tt_hot": spec.Value(101.25, "kHz", "schematic"),
+                     "tt_cold": spec.Value(99.5, "kHz", "schematic")}
+
+
+@pytest.mark.parametrize("lines,message", [
+    (["freq_range,tt_cold,99.5,kHz,schematic"], "0 values of freq_range at tt_hot"),
+    (["freq_range,tt_cold,99.5,kHz,schematic", "freq_range,tt_cold,99.6,kHz,schematic",
+      "freq_range,tt_hot,1,kHz,schematic"], "2 values of freq_range at tt_cold"),
+    (["freq_range,tt_cold,fast,kHz,schematic", "freq_range,tt_hot,1,kHz,schematic"], "not a number"),
+    (["freq_range,tt_cold,nan,kHz,schematic", "freq_range,tt_hot,1,kHz,schematic"], "not a number"),
+])
+def test_garbled_values_fail(tmp_path, lines, message):
+    with pytest.raises(InputError, match=message):
+        spec.run_values(values_file(tmp_path, lines), "freq_range", ["tt_cold", "tt_hot"])
+
+
+def test_missing_values_or_header_fail(tmp_path):
+    with pytest.raises(InputError, match="missing"):
+        spec.run_values(tmp_path / "none.csv", "freq_range", ["tt"])
+    path = tmp_path / "bare.csv"
+    path.write_text("freq_range,tt,99\n")
+    with pytest.raises(InputError, match="header"):
+        spec.run_values(path, "freq_range", ["tt"])

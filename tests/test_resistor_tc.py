@@ -157,39 +157,14 @@ def test_written_sizes_read_back(tmp_path):
     assert "scaled by 0.861520" in path.read_text()
 
 
-# Reading signoff sim's values
+# Reading signoff sim's folder
 
-def values_file(tmp_path, lines):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
-    return path
-
-
-def test_reads_each_corner_of_a_row(tmp_path):
-    path = values_file(tmp_path, ["freq_range,tt_cold,99.5,kHz,schematic", "duty,tt_cold,51,%,schematic",
-                                  "freq_range,tt_hot,101.25,kHz,schematic"])
-    assert resistor_tc.read_values(path, "freq_range", ["tt_hot", "tt_cold"]) == {"tt_hot": 101.25, "tt_cold": 99.5}
-
-
-@pytest.mark.parametrize("lines,message", [
-    (["freq_range,tt_cold,99.5,kHz,schematic"], "0 values of freq_range at tt_hot"),
-    (["freq_range,tt_cold,99.5,kHz,schematic", "freq_range,tt_cold,99.6,kHz,schematic",
-      "freq_range,tt_hot,1,kHz,schematic"], "2 values of freq_range at tt_cold"),
-    (["freq_range,tt_cold,fast,kHz,schematic", "freq_range,tt_hot,1,kHz,schematic"], "not a number"),
-    (["freq_range,tt_cold,nan,kHz,schematic", "freq_range,tt_hot,1,kHz,schematic"], "not a number"),
-])
-def test_garbled_values_fail(tmp_path, lines, message):
-    with pytest.raises(InputError, match=message):
-        resistor_tc.read_values(values_file(tmp_path, lines), "freq_range", ["tt_cold", "tt_hot"])
-
-
-def test_missing_values_or_header_fail(tmp_path):
-    with pytest.raises(InputError, match="missing"):
-        resistor_tc.read_values(tmp_path / "none.csv", "freq_range", ["tt"])
-    path = tmp_path / "bare.csv"
-    path.write_text("freq_range,tt,99\n")
-    with pytest.raises(InputError, match="header"):
-        resistor_tc.read_values(path, "freq_range", ["tt"])
+def test_reads_the_values_of_a_sim_folder(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                                  "freq_range,tt_cold,99.5,kHz,schematic\n"
+                                                  "freq_range,tt_hot,101.25,kHz,schematic\n")
+    assert resistor_tc.values(tmp_path, "freq_range", ["tt_hot", "tt_cold"]) == {"tt_hot": 101.25, "tt_cold": 99.5}
 
 
 # Judging the scaled basis
