@@ -41,20 +41,30 @@ resize: venv
 render: venv
 	$(PY) -m abiwake.schematic $(SCHEMATICS)
 
-schematic: venv
-	$(PY) -m abiwake.schematic --output-dir build/schematic --netlist $(SCHEMATICS)
+# Netlist each schematic once its sources change, so that a fault copy redraws only what its patch touches
+SCHEMATIC_SOURCES := design/sizes.toml design/templates/symbols.sch.j2 design/templates/symbol.sym.j2 \
+  abiwake/schematic.py abiwake/sizes.py
+build/schematic/%.spice: design/templates/%.sch.j2 $(SCHEMATIC_SOURCES) | $(VENV)/done
+	$(PY) -m abiwake.schematic --output-dir build/schematic --netlist $*
+
+# The top reads the pins of the cells it places
+PLACED := $(filter-out relax_osc,$(SCHEMATICS))
+build/schematic/relax_osc.spice: $(PLACED:%=build/schematic/%.spice)
+
+schematic: $(SCHEMATICS:%=build/schematic/%.spice)
 
 # Draw the layouts in Magic
 # Each cell draws in a folder of its own, because its script deletes the .mag files it finds there.
-layout: venv
-	for cell in $(CELLS); do \
-	  folder=build/layout/$$cell; mkdir -p $$folder; rm -f build/layout/$$cell.gds; \
-	  $(PY) layout/$$cell.py $$folder/$$cell.tcl design/sizes.toml || exit 1; \
-	  (cd $$folder && magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.log 2>&1) || { tail -20 $$folder/$$cell.log; exit 1; }; \
-	  test -s $$folder/$$cell.gds || { echo "magic wrote no GDS of $$cell"; tail -20 $$folder/$$cell.log; exit 1; }; \
-	  ! grep "PLACE-MISMATCH" $$folder/$$cell.log || exit 1; \
-	  cp $$folder/$$cell.gds build/layout/$$cell.gds; \
-	done
+LAYOUT_SOURCES := design/sizes.toml abiwake/magic.py abiwake/sizes.py
+build/layout/%.gds: layout/%.py $(LAYOUT_SOURCES) | $(VENV)/done
+	folder=build/layout/$*; mkdir -p $$folder; rm -f $@; \
+	$(PY) layout/$*.py $$folder/$*.tcl design/sizes.toml || exit 1; \
+	(cd $$folder && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.log 2>&1) || { tail -20 $$folder/$*.log; exit 1; }; \
+	test -s $$folder/$*.gds || { echo "magic wrote no GDS of $*"; tail -20 $$folder/$*.log; exit 1; }; \
+	! grep "PLACE-MISMATCH" $$folder/$*.log || exit 1; \
+	cp $$folder/$*.gds $@
+
+layout: $(CELLS:%=build/layout/%.gds)
 
 # Extract the laid-out cells with signoff
 extract: schematic layout
@@ -120,8 +130,9 @@ mc: schematic
 tempco: schematic
 	$(PY) -m abiwake.resistor_tc --folder build/resistor_tc/runs --table build/resistor_tc/tc
 
+# Run the tests two wide, as CI has two cores
 test: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n 2 tests
 
 signoff: resize schematic layout
 	signoff run signoff/relax_osc.toml

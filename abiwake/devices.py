@@ -3,6 +3,7 @@
 import hashlib
 import json
 import math
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -27,9 +28,12 @@ def cached(kind, deck, compute, folder):
     path = Path(folder) / f"{kind}_{key}.json"
     if path.is_file():
         return json.loads(path.read_text())
-    table = compute(Path(folder) / "runs" / f"{kind}_{key}")
+    # Run and write under this process's own names, because test workers may fill the same table at once
+    table = compute(Path(folder) / "runs" / f"{kind}_{key}_{os.getpid()}")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(table, indent=1))
+    written = path.with_suffix(f".{os.getpid()}.tmp")
+    written.write_text(json.dumps(table, indent=1))
+    os.replace(written, path)
     return table
 
 

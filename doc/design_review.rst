@@ -5,10 +5,10 @@ Before any design work, the Design review of the plan raised the findings DR-1 t
 plan of ``relax_osc``, and each was worked into the plan and the locked specification. A second review,
 filed as an issue, raised three more cases (SR-1 to SR-3). Building the oscillation checks raised four
 more against the plan and the book (TR-1 to TR-4). The Review of the step to the top schematic raised
-DR-11 to DR-15, and the Review after the top schematic raised DR-16 to DR-25. Building the comparator raised CR-1, and building
-the timing ramp and the top schematic raised RR-1 and RR-2, and writing the block's faults raised FT-1
-and FT-2. The table tells you
-what was changed for each and which test or run covers it. Where that test belongs to a later part,
+DR-11 to DR-15, the Review after the top schematic raised DR-16 to DR-25, and the Review of the CI
+budget and the layout check raised DR-26 to DR-31. Building the comparator raised CR-1, building the
+timing ramp and the top schematic raised RR-1 and RR-2, and writing the block's faults raised FT-1 and
+FT-2. The table tells you what was changed for each and which test or run covers it. Where that test belongs to a later part,
 the row names its open item of ``signoff/pending``.
 
 .. list-table::
@@ -234,6 +234,65 @@ the row names its open item of ``signoff/pending``.
        1.2 mV of its trip point (the offset), at every lock corner. On the one-eighth cut its least
        margin is 0.199 V (FT-2). The block-level check with ``ramp`` held and the latch forced is not
        built yet. Open: ``abiwake:loops``.
+   * - DR-26
+     - Signoff's DRC does not see the guard ring's p+ tap 0 to 0.1 µm from the moat's n-well. Magic
+       paints p-well around every p+ tap when it reads a GDS, and the kit's KLayout deck has no
+       tap-to-well rule, so ``guard_ring_spacing`` would be caught only by other rules, if at all.
+     - high
+     - The layout check gets a spacing question, and the ``drc`` entry of the fault stays a ``tool:``
+       row with the trial's figures unless the patch breaks a rule that the decks see by itself.
+     - Comes with the top layout (issue 25). Open: ``abiwake:fault:guard_ring_spacing`` and
+       ``abiwake:layout_check``.
+   * - DR-27
+     - The projected CI did not fit. The stages of ``make check`` run one after another, so adding CPU
+       minutes and halving them undercounts, and the finished CI came to about 67 to 70 minutes on two
+       cores.
+     - high
+     - The budget is kept in wall minutes on two cores, stage by stage. The cell testbenches run one
+       ngspice process a corner, two corners at a time, pytest runs two wide, the ripple bench takes
+       ``T_0`` from one clean run, the current bench simulates the block alone, each bench's step comes
+       from a convergence run (DR-29), and ``make`` rebuilds only the cells that a fault's patch touches.
+     - The measured lines of the CI budget page, for each stage of ``.ci/run`` on two cores, and the
+       projection redone from them.
+   * - DR-28
+     - ``alter`` of a device's width in a ``.control`` loop keeps the model bin of the old width, and
+       gave a current 4.9 times low with exit 0. A point whose ``op`` failed printed the previous point's
+       current, also with exit 0.
+     - high
+     - Geometry moves only through ``alterparam`` and ``reset``. Every cell testbench is a deck template
+       run through ``abiwake.testbench``, which refuses a rendered deck that alters ``w``, ``l`` or
+       ``nf``, fails a log with an error, fatal or missing-model line, and fails a point whose figures
+       repeat the previous point's.
+     - ``tests/test_testbench.py`` (``test_alter_of_geometry_is_refused``,
+       ``test_no_template_alters_geometry``, ``test_a_repeated_point_fails`` and
+       ``test_a_log_with_an_error_or_missing_model_fails``), and each judge's own test with a
+       missing-model line and a repeated point.
+   * - DR-29
+     - A coarser step can move ``first_edge_us`` by whole periods, because the start-up bench's
+       frequency window tests periods that run up to 33 % fast and the step error biases every
+       frequency upwards.
+     - medium
+     - Each bench's step is chosen on every figure it prints and every threshold test inside it, at
+       the corner where each is nearest its limit, against a 2 ns reference. The run is repeated when a
+       margin falls below ten times its recorded step error.
+     - The convergence runs recorded in each bench's comment and on the CI budget page.
+   * - DR-30
+     - The ring question counted holes, and a cell's own tap ring that shares a side with the top
+       ring adds a hole to a closed ring, so a legal ring failed.
+     - medium
+     - A ring is closed when no gate lies in any part of a frame around the cell that the ring does
+       not cut off. The moat is judged the same way.
+     - Comes with the top layout and the layout check (issue 25). Open: ``abiwake:layout_check``.
+   * - DR-31
+     - ``CLK`` still makes fast pulses while the repaired block powers up. 13 of 90 cold starts have a
+       first or second period under 1 µs, down to 22 ns, and at ``ss``, -40 °C, 2.5 V two full-swing
+       pulses of 17 and 8 ns come while ``set`` and ``reset`` are asserted together. A sequencer that
+       counts ``CLK`` edges would count them.
+     - high
+     - Not mended yet. The block must make no phase shorter than a tenth of the nominal period from its
+       first rising edge on, and the ``startup`` bench will print the count of such phases.
+     - Comes with its own repair (issue 23). Open: ``abiwake:misses:clk_runt`` and
+       ``relax_osc:spec:pgood_early``.
    * - SR-1
      - Taking ``sf`` as the fast PMOS, a pair sized at ``sf`` for the 2.5 V, 85 °C input range would
        lose it at ``ss`` or ``fs``.
