@@ -2,37 +2,21 @@
 
 import argparse
 import dataclasses
+import json
 import math
 import sys
 from pathlib import Path
 
-import numpy as np
+from . import celltest, ngspice, report, spec, testbench, timing_ramp
+from .errors import AbiwakeError, InputError, ToolError
 
-from . import celltest, devices, ngspice, report, spec, timing_ramp, waves
-from .errors import AbiwakeError, InputError, MeasureError, ToolError
-
-NFET = "sky130_fd_pr__nfet_g5v0d10v5"
-PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 LATCH_PORTS = ("VDD", "VSS", "set", "reset", "q", "qb", "CLK")
 BIAS_PORTS = ("VDD", "VSS", "pbias", "nbias", "vhigh", "vlow")
+TEMPLATE = "sr_latch"
 
 SUPPLIES = (2.5, 3.3, 5.0)
-PERIOD = 10e-6
-FREQUENCY = 98e3
-EDGE = 20e-9
-PULSE = 0.75e-6
-SET_AT = 1e-6
-RESET_AT = 6e-6
-PERIODS = 2
-CLK_LOAD = 100e-15
-RAMP_HELD = 0.7
-MAX_STEP = 5e-9
-GRID = 50e-12
-GRID_SPAN = (-2e-9, 40e-9)
 
-# Both-asserted schedule: (name, set, reset, expected q, expected qb), one phase each PHASE long
-PHASE = 1e-6
-SAMPLE = (0.6e-6, 0.95e-6)
+# Both-asserted schedule: (name, set, reset, expected q, expected qb), one phase each
 PHASES = (
     ("set", 1, 0, 1, 0),
     ("both after set", 1, 1, 0, 0),
@@ -61,8 +45,17 @@ DELAYS = (
     ("reset_clk_fall", "reset", True, "clk", False),
 )
 DRIVES = ("delay", "both")
-DELAY_COLUMNS = ("set", "reset", "q", "qb", "clk", "draw", "pbias")
-BOTH_COLUMNS = ("set", "reset", "q", "qb", "clk", "steer", "dump", "source", "sink", "net", "pbias")
+DELAY_FIGURES = tuple(f"{key}_ns" for key, *_ in DELAYS) + ("clk_rise_ns", "clk_fall_ns", "charge_pc",
+                                                             "clk_load_pc", "cell_pc", "mean_na")
+PHASE_FIGURES = ("set", "reset", "q", "qb", "clk", "steer_na", "dump_na", "source_na", "sink_na", "net_na")
+START_FIGURES = ("op_pbias", "tran_pbias")
+
+# Agreement with an earlier run: delays to 1 ps, levels to 1 mV, charge and currents to ngspice's reltol
+# (and its abstol of 1 pA)
+DELAY_AGREE_NS = 1e-3
+LEVEL_AGREE = 1e-3
+RELTOL = 1e-3
+ABSTOL_NA = 1e-3
 
 
 # Netlists
@@ -111,7 +104,7 @@ def instance(name, cell, ports, nets):
     return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
 
 
-# Bench
+# Deck
 
 def supply_corners(specification, supplies=SUPPLIES):
     base = specification.corner("tt")
@@ -119,196 +112,89 @@ def supply_corners(specification, supplies=SUPPLIES):
             for vdd in supplies]
 
 
-def pulse(name, node, vdd, at):
-    # Keep 0.75 us between the 50 % points of the two edges
-    width = PULSE - EDGE
-    return f"{name} {node} 0 pulse(0 {vdd:g} {at:.6g} {EDGE:g} {EDGE:g} {width:.6g} {PERIOD:g})"
+def probes(cells):
+    """The drain current vectors of the steering pair, the source copies and the sink copies, by role."""
+    groups = {"steer": [(cells.steer, "pass")], "dump": [(cells.dump, "dump")],
+              "source": [(name, "source") for name in cells.sources], "sink": [(name, "sink") for name in cells.sinks]}
+    return {group: [ngspice.device_vector(f"xramp.{name}", timing_ramp.MODELS[role], "id") for name, role in members]
+            for group, members in groups.items()}
 
 
-def grid():
-    """An idle source whose corners hold the time step to 50 ps around every input edge of the second period.
-
-    The latch switches in about a nanosecond, but ngspice keeps to the maximum step there (its truncation
-    error does not cut the step), and it takes one maximum step for the whole run. A 50 ps maximum step
-    over 21 us would be 420,000 steps, so the corners of this source, which are breakpoints, do it locally.
-    """
-    corners = []
-    for at in (SET_AT, RESET_AT):
-        for edge in (PERIOD + at, PERIOD + at + PULSE - EDGE):
-            count = round((GRID_SPAN[1] - GRID_SPAN[0]) / GRID)
-            corners += [edge + GRID_SPAN[0] + index * GRID for index in range(count + 1)]
-    return "vgrid grid 0 pwl(0 0 " + " ".join(f"{time:.12g} 0" for time in sorted(corners)) + ")"
-
-
-def wave(name, node, vdd, levels):
-    """A piecewise-linear source that takes each level at the start of its phase with a 20 ns edge."""
-    points = [(0.0, 0.0)]
-    for index, level in enumerate(levels):
-        start = (index + 1) * PHASE
-        if level != points[-1][1] / vdd:
-            points += [(start, points[-1][1]), (start + EDGE, level * vdd)]
-    words = " ".join(f"{time:.6g} {value:g}" for time, value in points)
-    return f"{name} {node} 0 pwl({words})"
-
-
-def bench(cells, corner, kit, drive):
-    """The latch on its own VDD ammeter, with 100 fF on CLK and timing_ramp on qb, ramp held by a source."""
-    if drive not in DRIVES:
-        raise InputError(f"the bench drives the latch for {' or '.join(DRIVES)}, not {drive!r}")
-    vdd = corner.vdd
+def deck(cells, corner, kit):
+    """The testbench of one corner: both drives, each from its own operating point."""
     ports = cells.ports
-
-    # Start the bias from its nodeset and the latch reset
     guesses = celltest.bias_guesses(corner)
-    guesses.update({"q": 0.0, "qb": vdd, "clk": 0.0})
-    lines = [f"* sr_latch testbench at {corner.name}", ngspice.library(kit, corner.process),
-             f".include {cells.bias.resolve()}", f".include {cells.ramp.resolve()}",
-             f".include {cells.latch.resolve()}", f".temp {corner.temp:g}", ".option gmin=1e-15",
-             f"vdd vdd 0 {vdd:g}", "vsupply vdd vdd_latch 0",
-             instance("xbias", "beta_bias", ports["beta_bias"],
-                      {"VDD": "vdd", "VSS": "0", "pbias": "pbias", "nbias": "nbias", "vhigh": "vhigh",
-                       "vlow": "vlow"}),
-             instance("xramp", "timing_ramp", ports["timing_ramp"],
-                      {"VDD": "vdd", "VSS": "0", "pbias": "pbias", "nbias": "nbias", "qb": "qb", "ramp": "ramp"}),
-             f"vramp ramp 0 {RAMP_HELD:g}",
-             instance("xlatch", "sr_latch", ports["sr_latch"],
-                      {"VDD": "vdd_latch", "VSS": "0", "set": "set", "reset": "reset", "q": "q", "qb": "qb",
-                       "CLK": "clk"}),
-             f"cload clk 0 {CLK_LOAD:g}"]
-    if drive == "delay":
-        lines += [pulse("vset", "set", vdd, SET_AT), pulse("vreset", "reset", vdd, RESET_AT), grid(), "rgrid grid 0 1meg"]
-    else:
-        lines += [wave("vset", "set", vdd, [phase[1] for phase in PHASES]),
-                  wave("vreset", "reset", vdd, [phase[2] for phase in PHASES])]
-    lines.append(celltest.nodeset(guesses))
-    return "\n".join(lines) + "\n"
+    guesses.update({"q": 0.0, "qb": corner.vdd, "clk": 0.0})
+    instances = {
+        "bias": instance("xbias", "beta_bias", ports["beta_bias"],
+                         {"VDD": "vdd", "VSS": "0", "pbias": "pbias", "nbias": "nbias", "vhigh": "vhigh",
+                          "vlow": "vlow"}),
+        "ramp": instance("xramp", "timing_ramp", ports["timing_ramp"],
+                         {"VDD": "vdd", "VSS": "0", "pbias": "pbias", "nbias": "nbias", "qb": "qb", "ramp": "ramp"}),
+        "latch": instance("xlatch", "sr_latch", ports["sr_latch"],
+                          {"VDD": "vdd_latch", "VSS": "0", "set": "set", "reset": "reset", "q": "q", "qb": "qb",
+                           "CLK": "clk"}),
+    }
+    schedule = {"set": [phase[1] for phase in PHASES], "reset": [phase[2] for phase in PHASES]}
+    return testbench.render(TEMPLATE, corner=corner, library=ngspice.library(kit, corner.process),
+                            bias=cells.bias.resolve(), ramp=cells.ramp.resolve(), latch=cells.latch.resolve(),
+                            instances=instances, nodeset=celltest.nodeset(guesses), schedule=schedule,
+                            delays=DELAYS, probes=probes(cells))
 
 
-def current(instance_name, model):
-    return ngspice.device_vector(f"xramp.{instance_name}", model, "id")
+# Log
+
+def drives(text, where):
+    """The log of each drive, from its marker line to the next, with the node listing of its operating point
+    taken out, and the nodes of that listing."""
+    lines = text.splitlines()
+    markers = [f"drive {name}" for name in DRIVES]
+    found = [index for index, line in enumerate(lines) if line.strip() in markers]
+    if [lines[index].strip() for index in found] != markers:
+        raise ToolError(f"{where}: the log does not hold the {' and '.join(DRIVES)} runs once each, in order")
+    parts = {}
+    for name, begin, end in zip(DRIVES, found, found[1:] + [len(lines)]):
+        part = "\n".join(lines[begin + 1:end])
+        nodes = ngspice.read_nodes(part)
+        listing = part.index(ngspice.NODES_BEGIN), part.index(ngspice.NODES_END) + len(ngspice.NODES_END)
+        parts[name] = part[:listing[0]] + part[listing[1]:], nodes
+    return parts
 
 
-def control(cells, drive):
-    lines = [".control", "set num_threads=1", "op", f"echo {ngspice.NODES_BEGIN}", "print all",
-             f"echo {ngspice.NODES_END}", "let start_pbias = v(pbias)", "echo pbias = $&start_pbias"]
-    if drive == "delay":
-        stop = (PERIODS + 0.1) * PERIOD
-        lines += [f"tran {GRID:g} {stop:.6g} 0 {MAX_STEP:g}", "let draw = i(vsupply)",
-                  "wrdata delay.txt v(set) v(reset) v(q) v(qb) v(clk) draw v(pbias)"]
-    else:
-        probes = {"steer": [(cells.steer, PFET)], "dump": [(cells.dump, PFET)],
-                  "source": [(name, PFET) for name in cells.sources], "sink": [(name, NFET) for name in cells.sinks]}
-        saved = " ".join(current(name, model) for group in probes.values() for name, model in group)
-        stop = (len(PHASES) + 1) * PHASE
-        lines += [f"save all {saved}", f"tran {GRID:g} {stop:.6g} 0 {MAX_STEP:g}"]
-        for role, group in probes.items():
-            lines.append(f"let {role} = " + " + ".join(f"abs({current(name, model)})" for name, model in group))
-        lines += ["let net = i(vramp)",
-                  "wrdata both.txt v(set) v(reset) v(q) v(qb) v(clk) steer dump source sink net v(pbias)"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+def read_corner(text, corner, where):
+    """The delay row and the both-asserted row of one corner from its log."""
+    testbench.check_log(text, where)
+    parts = drives(text, where)
+    for name, (part, nodes) in parts.items():
+        try:
+            ngspice.check_rails(nodes, (0.0, corner.vdd))
+        except ToolError as error:
+            raise ToolError(f"{where}: the {name} run: {error}") from None
+
+        # Check that the transient starts where the operating point lies
+        start = ngspice.required_figures(part, START_FIGURES)
+        if abs(start["tran_pbias"] - start["op_pbias"]) > RAILS_AGREE:
+            raise ToolError(f"the {name} run at {corner.name} starts with pbias at {start['tran_pbias']:.4f} V, "
+                            f"away from the operating point's {start['op_pbias']:.4f} V")
+
+    delay = testbench.points(parts["delay"][0], DELAY_FIGURES, f"{where} (delay run)")
+    if len(delay) != 1:
+        raise ToolError(f"{where}: the delay run printed {len(delay)} points where one is due")
+    phases = testbench.points(parts["both"][0], PHASE_FIGURES, f"{where} (both-asserted run)")
+    if len(phases) != len(PHASES):
+        raise ToolError(f"{where}: the both-asserted run printed {len(phases)} phases where {len(PHASES)} are due")
+
+    delay_row = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, **delay[0]}
+    rows = [{"phase": name, "q_due": q_due, "qb_due": qb_due, **figures}
+            for (name, _, _, q_due, qb_due), figures in zip(PHASES, phases)]
+    return delay_row, {"corner": corner.name, "vdd": corner.vdd, "phases": rows}
 
 
-def simulate(cells, corner, kit, folder, drive):
-    """Runs one deck, checks its operating point against the rails and returns its waveforms by name."""
+def simulate(cells, corner, kit, folder):
+    """Runs the deck of one corner in its own folder and reads its rows."""
     folder = Path(folder)
-    data = folder / f"{drive}.txt"
-    data.unlink(missing_ok=True)
-    printed = ngspice.run(bench(cells, corner, kit, drive) + control(cells, drive), folder, drive)
-    ngspice.check_rails(ngspice.read_nodes((folder / f"{drive}.log").read_text()), (0.0, corner.vdd))
-    names = DELAY_COLUMNS if drive == "delay" else BOTH_COLUMNS
-    times, rows = ngspice.read_table(data, len(names), scale=True)
-    columns = np.array(rows).T
-    found = {name: columns[index] for index, name in enumerate(names)}
-    found["time"] = np.array(times)
-
-    # Check that the transient starts where the operating point lies
-    if "pbias" not in printed:
-        raise ToolError(f"the {drive} run at {corner.name} printed no pbias")
-    if abs(found["pbias"][0] - printed["pbias"]) > RAILS_AGREE:
-        raise ToolError(f"the {drive} run at {corner.name} starts with pbias at {found['pbias'][0]:.4f} V, away from "
-                        f"the operating point's {printed['pbias']:.4f} V")
-    return found
-
-
-# Measurements
-
-def edge_delay(times, source, out, vdd, source_rising, out_rising, start=0.0):
-    """Time from the input's first 50 % crossing after start to the output's 50 % crossing, negative when it leads.
-
-    An input edge of 20 ns is slow against these gates, whose trip points lie far from VDD/2, so the output
-    can pass VDD/2 before the input does. Search it from the input's 10 % (or 90 %) crossing up to the
-    input's next 50 % crossing.
-    """
-    half = vdd / 2
-    edges = [edge for edge in waves.crossings(times, source, half, "input") if edge.time > start]
-    wanted = [edge for edge in edges if edge.rising == source_rising]
-    direction = "rising" if source_rising else "falling"
-    if not wanted:
-        raise MeasureError(f"the input never crosses {half:g} V {direction} after {start * 1e6:g} us")
-    crossing = wanted[0]
-    later = [edge.time for edge in edges if edge.time > crossing.time]
-    limit = later[0] if later else math.inf
-    onset_level = (LOW_SHARE if source_rising else HIGH_SHARE) * vdd
-    onsets = [edge.time for edge in waves.crossings(times, source, onset_level, "input")
-              if edge.rising == source_rising and edge.time <= crossing.time]
-    onset = onsets[-1] if onsets else times[0]
-    answers = [edge for edge in waves.crossings(times, out, half, "output")
-               if onset < edge.time < limit and edge.rising == out_rising]
-    if not answers:
-        sense = "rise" if out_rising else "fall"
-        raise MeasureError(f"the output does not {sense} through {half:g} V on the input edge "
-                           f"{direction} at {crossing.time * 1e6:.3f} us")
-    return answers[0].time - crossing.time
-
-
-def transition(times, values, vdd, rising, start=0.0):
-    """10 to 90 % rise or 90 to 10 % fall time of the first such edge after start."""
-    low, high = LOW_SHARE * vdd, HIGH_SHARE * vdd
-    if rising:
-        return waves.delay(times, values, values, low, high, True, True, start)
-    return waves.delay(times, values, values, high, low, False, False, start)
-
-
-def charge(times, current, start, stop):
-    """Charge a current carries between start and stop."""
-    return waves.mean(times, current, start, stop, "supply current") * (stop - start)
-
-
-def delays(found, vdd, start=PERIOD):
-    """Every delay of the table in ns, from the edges of the second period."""
-    times = found["time"]
-    figures = {}
-    for key, source, source_rising, out, out_rising in DELAYS:
-        figures[f"{key}_ns"] = edge_delay(times, found[source], found[out], vdd, source_rising, out_rising,
-                                          start) * 1e9
-    figures["clk_rise_ns"] = transition(times, found["clk"], vdd, True, start) * 1e9
-    figures["clk_fall_ns"] = transition(times, found["clk"], vdd, False, start) * 1e9
-    return figures
-
-
-def supply_charge(found, vdd, start=PERIOD):
-    """Charge drawn from VDD over one period after the first, and what it comes to at 98 kHz."""
-    total = charge(found["time"], found["draw"], start, start + PERIOD)
-    load = CLK_LOAD * vdd
-    return {"charge_pc": total * 1e12, "clk_load_pc": load * 1e12, "cell_pc": (total - load) * 1e12,
-            "mean_na": total * FREQUENCY * 1e9}
-
-
-def phases(found):
-    """Mean of every waveform over the settled end of each phase of the both-asserted schedule."""
-    times = found["time"]
-    rows = []
-    for index, (name, _, _, q_due, qb_due) in enumerate(PHASES):
-        begin = (index + 1) * PHASE
-        window = (begin + SAMPLE[0], begin + SAMPLE[1])
-        row = {"phase": name, "q_due": q_due, "qb_due": qb_due}
-        for key in ("set", "reset", "q", "qb", "clk"):
-            row[key] = waves.mean(times, found[key], *window, key)
-        for key in ("steer", "dump", "source", "sink", "net"):
-            row[f"{key}_na"] = waves.mean(times, found[key], *window, key) * 1e9
-        rows.append(row)
-    return rows
+    text = testbench.run(deck(cells, corner, kit), folder, TEMPLATE)
+    return read_corner(text, corner, str(folder / f"{TEMPLATE}.sp"))
 
 
 # Verdicts
@@ -416,16 +302,16 @@ def tables(delay_rows, both_rows):
              "| VDD (V) | set to qb fall | set to q rise | reset to q fall | reset to qb rise | q to CLK rise "
              "| q to CLK fall | set to CLK rise | reset to CLK fall | CLK rise 10-90 % | CLK fall 90-10 % |",
              "| --- " * 11 + "|"]
-    keys = [f"{key}_ns" for key, *_ in DELAYS] + ["clk_rise_ns", "clk_fall_ns"]
+    keys = DELAY_FIGURES[:len(DELAYS) + 2]
     for row in delay_rows:
         lines.append(f"| {row['vdd']:.1f} | " + " | ".join(f"{row[key]:.2f}" for key in keys) + " |")
-    lines += ["", f"VDD charge per period ({PERIOD * 1e6:g} us, the second), including the 100 fF on CLK", "",
+    lines += ["", "VDD charge per period (10 us, the second), including the 100 fF on CLK", "",
               "| VDD (V) | charge (pC) | CLK load C VDD (pC) | rest of the cell (pC) | mean at 98 kHz (nA) |",
               "| --- " * 5 + "|"]
     for row in delay_rows:
         lines.append(f"| {row['vdd']:.1f} | {row['charge_pc']:.4f} | {row['clk_load_pc']:.4f} | {row['cell_pc']:.4f} "
                      f"| {row['mean_na']:.2f} |")
-    lines += ["", f"Both inputs asserted, ramp held at {RAMP_HELD:g} V (currents in nA, voltages in V)", "",
+    lines += ["", "Both inputs asserted, ramp held at 0.7 V (currents in nA, voltages in V)", "",
               "| VDD (V) | phase | set | reset | q | qb | CLK | MPP (source to ramp) | MPR (source to dump) "
               "| I_S | I_dn | net into ramp | path |", "| --- " * 13 + "|"]
     for corner in both_rows:
@@ -436,6 +322,87 @@ def tables(delay_rows, both_rows):
                          f"| {row['dump_na']:.3g} "
                          f"| {row['source_na']:.1f} | {row['sink_na']:.1f} | {row['net_na']:.1f} | {carrier} |")
     return "\n".join(lines) + "\n"
+
+
+# Agreement with an earlier run
+
+def tolerance(figure, old_row):
+    if figure.endswith("_ns"):
+        return DELAY_AGREE_NS
+    if figure == "clk_load_pc":
+        return 1e-6
+    if figure in ("charge_pc", "cell_pc"):
+        return RELTOL * abs(_number(old_row, "charge_pc"))
+    if figure == "mean_na":
+        return RELTOL * abs(_number(old_row, figure))
+    if figure.endswith("_na"):
+        return RELTOL * abs(_number(old_row, figure)) + ABSTOL_NA
+    return LEVEL_AGREE
+
+
+def _paired(old, new, what):
+    if not isinstance(old, list) or not isinstance(new, list) or not old:
+        raise ToolError(f"the runs give no {what} to compare")
+    if len(old) != len(new):
+        raise ToolError(f"the runs give {len(old)} and {len(new)} {what}")
+    return zip(old, new)
+
+
+def agreement(old, new):
+    """Every figure of two runs side by side, as (corner, phase, figure, old, new, tolerance) rows."""
+    rows = []
+    for old_row, new_row in _paired(old.get("delays"), new.get("delays"), "delay rows"):
+        if old_row.get("corner") != new_row.get("corner"):
+            raise ToolError(f"the delay rows of {old_row.get('corner')} and {new_row.get('corner')} do not pair")
+        rows += [(old_row["corner"], "", figure, _number(old_row, figure), _number(new_row, figure),
+                  tolerance(figure, old_row)) for figure in DELAY_FIGURES]
+    for old_corner, new_corner in _paired(old.get("both"), new.get("both"), "both-asserted runs"):
+        corner = old_corner.get("corner")
+        if corner != new_corner.get("corner"):
+            raise ToolError(f"the both-asserted runs of {corner} and {new_corner.get('corner')} do not pair")
+        for old_row, new_row in _paired(old_corner.get("phases"), new_corner.get("phases"), f"phases at {corner}"):
+            if old_row.get("phase") != new_row.get("phase"):
+                raise ToolError(f"the phases {old_row.get('phase')} and {new_row.get('phase')} at {corner} do not pair")
+            rows += [(corner, old_row["phase"], figure, _number(old_row, figure), _number(new_row, figure),
+                      tolerance(figure, old_row)) for figure in PHASE_FIGURES]
+    return rows
+
+
+def disagreements(rows):
+    return [f"{corner}: {phase + ': ' if phase else ''}{figure} moved from {old:.6g} to {new:.6g}, by more than "
+            f"{limit:.3g}" for corner, phase, figure, old, new, limit in rows if not abs(new - old) <= limit]
+
+
+def agreement_table(rows):
+    """The rows as a reStructuredText table."""
+    cells = [("corner", "phase", "figure", "old", "new", "difference", "tolerance")]
+    cells += [(corner, phase or "delay run", figure, f"{old:.6g}", f"{new:.6g}", f"{new - old:+.3g}", f"{limit:.3g}")
+              for corner, phase, figure, old, new, limit in rows]
+    widths = [max(len(row[index]) for row in cells) for index in range(len(cells[0]))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(cells[0], widths)).rstrip(), rule]
+    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells[1:]]
+    return "\n".join(lines + [rule]) + "\n"
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: the latch table is missing")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: the latch table is not JSON ({error})") from None
+
+
+def compare(old_path, new_path, output):
+    """Writes the table of every figure of two runs and returns the figures outside their tolerance."""
+    rows = agreement(read_table(old_path), read_table(new_path))
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(agreement_table(rows))
+    print(f"latch: compared {len(rows)} figures of {old_path} and {new_path} into {output}")
+    return disagreements(rows)
 
 
 # Runs
@@ -452,39 +419,44 @@ def supply_list(text):
 
 def run(cells, specification, folder, supplies=SUPPLIES):
     corners = supply_corners(specification, supplies)
-    jobs = []
+    jobs = [lambda corner=corner: simulate(cells, corner, specification.kit, Path(folder) / corner.name)
+            for corner in corners]
+    print(f"latch: running one deck a corner at {', '.join(corner.name for corner in corners)}")
+    results = testbench.side_by_side(jobs)
     for corner in corners:
-        for drive in DRIVES:
-            jobs.append(lambda corner=corner, drive=drive:
-                        simulate(cells, corner, specification.kit, Path(folder) / f"{corner.name}_{drive}", drive))
-    print(f"latch: running {len(jobs)} decks at {', '.join(corner.name for corner in corners)}")
-    results = devices.parallel(jobs)
-
-    # Measure each supply from its two decks
-    delay_rows, both_rows = [], []
-    for index, corner in enumerate(corners):
-        found, both = results[2 * index], results[2 * index + 1]
-        row = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp}
-        row.update(delays(found, corner.vdd))
-        row.update(supply_charge(found, corner.vdd))
-        delay_rows.append(row)
-        both_rows.append({"corner": corner.name, "vdd": corner.vdd, "phases": phases(both)})
         print(f"latch: measured {corner.name}")
-    return delay_rows, both_rows
+    return [delay for delay, _ in results], [both for _, both in results]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abiwake.latch",
                                      description="Delays, supply charge and both-asserted states of sr_latch")
-    parser.add_argument("netlist", help="the latch's netlist, such as build/schematic/sr_latch.spice")
+    parser.add_argument("netlist", nargs="?", help="the latch's netlist, such as build/schematic/sr_latch.spice")
     parser.add_argument("--ramp", default="build/schematic/timing_ramp.spice", help="the netlist of timing_ramp")
     parser.add_argument("--bias", default="build/extracted/beta_bias.spice", help="the netlist of beta_bias")
     parser.add_argument("--spec", default="signoff/relax_osc.limits.toml")
-    parser.add_argument("--folder", default="build/sr_latch/runs", help="run folders, one for each deck")
+    parser.add_argument("--folder", default="build/sr_latch/runs", help="run folders, one for each corner")
     parser.add_argument("--table", default="build/sr_latch/latch", help="table stem; .md and .json are written")
     parser.add_argument("--supplies", default=",".join(f"{vdd:g}" for vdd in SUPPLIES),
                         help="comma-separated supplies in V at tt, 27 C")
+    parser.add_argument("--compare", metavar="OLD_JSON",
+                        help="instead of running, compare the table's figures with an earlier run's and write them "
+                             "side by side to STEM.compare.rst")
     arguments = parser.parse_args(argv)
+
+    # Compare two runs
+    if arguments.compare:
+        try:
+            faults = compare(arguments.compare, Path(arguments.table).with_suffix(".json"),
+                             Path(arguments.table).with_suffix(".compare.rst"))
+        except AbiwakeError as error:
+            print(f"latch: {error}", file=sys.stderr)
+            return 2
+        return report.verdict("latch", faults)
+
+    # Run the testbench
+    if not arguments.netlist:
+        parser.error("the latch's netlist is needed for a run")
     try:
         supplies = supply_list(arguments.supplies)
         specification = spec.load(arguments.spec)

@@ -1,7 +1,7 @@
 """SR latch testbench tests"""
 
 import json
-import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,11 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abiwake import latch, spec
-from abiwake.errors import InputError, MeasureError, ToolError
+from abiwake import latch, spec, testbench
+from abiwake.errors import InputError, ToolError
 
 VDD = 3.3
-STEP = 10e-12
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -28,165 +27,376 @@ def cells(tmp_path_factory):
     return folder / "sr_latch.spice", folder / "timing_ramp.spice", folder / "beta_bias.spice"
 
 
-def trace(corners, stop, step=STEP):
-    """A waveform sampled every step through the given (time, value) corners."""
-    times = np.arange(0.0, stop, step)
-    corner_times, values = zip(*corners)
-    return times, np.interp(times, corner_times, values)
+@pytest.fixture(scope="module")
+def rendered(cells, spec_path):
+    """The deck of the schematic latch at 2.5 V, as its lines."""
+    corner = latch.supply_corners(spec.load(spec_path), [2.5])[0]
+    return latch.deck(latch.netlists(*cells), corner, "sky130").splitlines()
+
+
+# Measures, run by ngspice on piecewise-linear stand-ins for the latch's waveforms
+
+def measures():
+    return testbench.environment().get_template("sr_latch_measures.j2").module
+
+
+def measured(folder, waves, stop, lines, figures, step=10e-12):
+    """Runs the measure lines on sources that follow the (time, value) corners of each wave and reads the
+    figures, each printed from the vector of its name."""
+    deck = ["* sr_latch measure check"]
+    for node, corners in waves.items():
+        deck.append(f"v{node} {node} 0 pwl(" + " ".join(f"{time:.12g} {value:.12g}" for time, value in corners) + ")")
+    deck += [".control", "set num_threads=1", f"tran {step:g} {stop:g} 0 {step:g}", "echo point = 1", str(lines)]
+    deck += [f"echo {figure} = $&{figure}" for figure in figures]
+    deck += [".endc", ".end", ""]
+    text = testbench.run("\n".join(deck), folder, "measure")
+    return testbench.points(text, figures, "measure check")[0]
 
 
 def input_pulse(stop=200e-9):
     """An input that rises from 10 to 30 ns and falls from 100 to 120 ns, so it crosses VDD/2 at 20 and 110 ns."""
-    return trace([(0, 0), (10e-9, 0), (30e-9, VDD), (100e-9, VDD), (120e-9, 0), (stop, 0)], stop)
+    return [(0, 0), (10e-9, 0), (30e-9, VDD), (100e-9, VDD), (120e-9, 0), (stop, 0)]
 
 
-def answer(times, first, second, rising_first, edge=1e-9):
+def answer(first, second, rising_first, stop=200e-9, edge=1e-9):
     """An output with 1 ns edges that crosses VDD/2 at first and again at second."""
     start, end = (0.0, VDD) if rising_first else (VDD, 0.0)
-    corners = [(0, start), (first - edge / 2, start), (first + edge / 2, end),
-               (second - edge / 2, end), (second + edge / 2, start), (times[-1] + STEP, start)]
-    return np.interp(times, *zip(*corners))
+    return [(0, start), (first - edge / 2, start), (first + edge / 2, end), (second - edge / 2, end),
+            (second + edge / 2, start), (stop, start)]
 
 
-# Delays
+def scaled(corners, factor):
+    return [(time, value * factor) for time, value in corners]
+
+
+def edge_delay(folder, source, out, source_rising, out_rising, start=0.0):
+    lines = measures().edge_delay("found", "v(source)", source_rising, "v(out)", out_rising, VDD, start)
+    return measured(folder, {"source": source, "out": out}, 200e-9, lines, ["found"])["found"]
+
 
 @pytest.mark.parametrize("lag, lead", [(0.4e-9, 1.2e-9), (1.2e-9, 0.4e-9)])
-def test_delay_in_both_directions(lag, lead):
+def test_delay_in_both_directions(tmp_path, lag, lead):
     print(f"an inverting output {lag * 1e9:.1f} ns behind the rising input and {lead * 1e9:.1f} ns behind the falling one")
-    times, source = input_pulse()
-    out = answer(times, 20e-9 + lag, 110e-9 + lead, rising_first=False)
-    assert latch.edge_delay(times, source, out, VDD, True, False) == pytest.approx(lag, abs=1e-12)
-    assert latch.edge_delay(times, source, out, VDD, False, True) == pytest.approx(lead, abs=1e-12)
+    out = answer(20e-9 + lag, 110e-9 + lead, rising_first=False)
+    assert edge_delay(tmp_path, input_pulse(), out, True, False) == pytest.approx(lag, abs=1e-12)
+    assert edge_delay(tmp_path, input_pulse(), out, False, True) == pytest.approx(lead, abs=1e-12)
 
     print("the same for an output that follows the input")
-    out = answer(times, 20e-9 + lag, 110e-9 + lead, rising_first=True)
-    assert latch.edge_delay(times, source, out, VDD, True, True) == pytest.approx(lag, abs=1e-12)
-    assert latch.edge_delay(times, source, out, VDD, False, False) == pytest.approx(lead, abs=1e-12)
+    out = answer(20e-9 + lag, 110e-9 + lead, rising_first=True)
+    assert edge_delay(tmp_path, input_pulse(), out, True, True) == pytest.approx(lag, abs=1e-12)
+    assert edge_delay(tmp_path, input_pulse(), out, False, False) == pytest.approx(lead, abs=1e-12)
 
 
-def test_delay_is_negative_when_the_output_leads():
+def test_delay_is_negative_when_the_output_leads(tmp_path):
     print("an output that falls 3 ns before the input reaches VDD/2, after the input has left its rail")
-    times, source = input_pulse()
-    out = answer(times, 17e-9, 110e-9, rising_first=False)
-    assert latch.edge_delay(times, source, out, VDD, True, False) == pytest.approx(-3e-9, abs=1e-12)
+    out = answer(17e-9, 110e-9, rising_first=False)
+    assert edge_delay(tmp_path, input_pulse(), out, True, False) == pytest.approx(-3e-9, abs=1e-12)
 
 
-def test_output_before_the_input_moves_is_no_answer():
+def test_input_above_its_onset_is_searched_from_the_start(tmp_path):
+    print("an input that starts at 20 % of VDD never passes 10 %, so an output falling at 5 ns answers it")
+    source = [(0, 0.2 * VDD), (10e-9, 0.2 * VDD), (30e-9, VDD), (200e-9, VDD)]
+    out = answer(5e-9, 150e-9, rising_first=False)
+    assert edge_delay(tmp_path, source, out, True, False) == pytest.approx(5e-9 - 17.5e-9, abs=1e-12)
+
+
+def test_output_before_the_input_moves_is_no_answer(tmp_path):
     print("the input passes 10 % of VDD at 12 ns, and an output that falls at 11 ns does not answer it")
-    times, source = input_pulse()
-    out = answer(times, 11e-9, 110e-9, rising_first=False)
-    with pytest.raises(MeasureError, match="does not fall"):
-        latch.edge_delay(times, source, out, VDD, True, False)
+    out = answer(11e-9, 110e-9, rising_first=False)
+    with pytest.raises(ToolError, match="found_span"):
+        edge_delay(tmp_path, input_pulse(), out, True, False)
 
 
-def test_delay_without_its_events_fails():
-    times, source = input_pulse()
-    out = answer(times, 21e-9, 111e-9, rising_first=False)
-    with pytest.raises(MeasureError, match="never crosses"):
-        latch.edge_delay(times, source * 0.4, out, VDD, True, False)
-    with pytest.raises(MeasureError, match="never crosses"):
-        latch.edge_delay(times, source, out, VDD, True, False, start=150e-9)
-    with pytest.raises(MeasureError, match="does not fall"):
-        latch.edge_delay(times, source, np.full_like(times, VDD), VDD, True, False)
+def test_delay_without_its_events_fails(tmp_path):
+    out = answer(21e-9, 111e-9, rising_first=False)
+    print("an input that never reaches VDD/2, and one that does not rise after 150 ns")
+    with pytest.raises(ToolError, match="found_in"):
+        edge_delay(tmp_path, scaled(input_pulse(), 0.4), out, True, False)
+    with pytest.raises(ToolError, match="found_in"):
+        edge_delay(tmp_path, input_pulse(), out, True, False, start=150e-9)
+
+    print("an output that never falls")
+    with pytest.raises(ToolError, match="found_span"):
+        edge_delay(tmp_path, input_pulse(), [(0, VDD), (200e-9, VDD)], True, False)
 
     print("an output that falls only after the input has fallen back is no answer either")
-    late = answer(times, 115e-9, 150e-9, rising_first=False)
-    with pytest.raises(MeasureError, match="does not fall"):
-        latch.edge_delay(times, source, late, VDD, True, False)
-
-
-def test_garbled_samples_fail():
-    times, source = input_pulse()
-    with pytest.raises(InputError):
-        latch.edge_delay(times, source, source[:-1], VDD, True, True)
-    source[5] = math.nan
-    with pytest.raises(InputError):
-        latch.edge_delay(times, source, source, VDD, True, True)
+    late = answer(115e-9, 150e-9, rising_first=False)
+    with pytest.raises(ToolError, match="passes only after the source has crossed back"):
+        edge_delay(tmp_path, input_pulse(), late, True, False)
 
 
 @pytest.mark.parametrize("rise, fall", [(2e-9, 1e-9), (1e-9, 2e-9)])
-def test_rise_and_fall_times_in_both_orders(rise, fall):
+def test_rise_and_fall_times_in_both_orders(tmp_path, rise, fall):
     print(f"a linear CLK rise of {rise * 1e9:g} ns and fall of {fall * 1e9:g} ns, rail to rail")
-    times, clk = trace([(0, 0), (10e-9, 0), (10e-9 + rise, VDD), (50e-9, VDD), (50e-9 + fall, 0), (80e-9, 0)], 80e-9)
-    assert latch.transition(times, clk, VDD, True) == pytest.approx(0.8 * rise, abs=1e-12)
-    assert latch.transition(times, clk, VDD, False) == pytest.approx(0.8 * fall, abs=1e-12)
-    with pytest.raises(MeasureError):
-        latch.transition(times, clk, VDD, True, start=60e-9)
+    clk = [(0, 0), (10e-9, 0), (10e-9 + rise, VDD), (50e-9, VDD), (50e-9 + fall, 0), (80e-9, 0)]
+    lines = (measures().transition("rising", "v(clk)", VDD, True, 0.0)
+             + measures().transition("falling", "v(clk)", VDD, False, 0.0))
+    found = measured(tmp_path, {"clk": clk}, 80e-9, lines, ["rising", "falling"])
+    assert found["rising"] == pytest.approx(0.8 * rise, abs=1e-12)
+    assert found["falling"] == pytest.approx(0.8 * fall, abs=1e-12)
+
+    print("no rising edge after 60 ns")
+    with pytest.raises(ToolError, match="late_in"):
+        measured(tmp_path, {"clk": clk}, 80e-9, measures().transition("late", "v(clk)", VDD, True, 60e-9), ["late"])
 
 
 # Charge
 
-def supply_train(periods=3, peak=50e-6, width=20e-9, floor=1e-9, step=1e-9):
-    """A floor current with a triangular pulse at the set and reset edges of every period."""
-    times = np.arange(0.0, periods * latch.PERIOD + step / 2, step)
-    current = np.full_like(times, floor)
+PERIOD = 10e-6
+
+
+def supply_train(periods=3, peak=50e-6, width=20e-9, floor=1e-9):
+    """A floor current with a triangular pulse at 1 and 6 us of every period, in A as volts."""
+    corners = [(0.0, floor)]
     for number in range(periods):
-        for at in (latch.SET_AT, latch.RESET_AT):
-            begin = number * latch.PERIOD + at
-            current += np.interp(times, [begin, begin + width / 2, begin + width], [0, peak, 0], left=0, right=0)
-    return times, current
+        for at in (1e-6, 6e-6):
+            begin = number * PERIOD + at
+            corners += [(begin, floor), (begin + width / 2, floor + peak), (begin + width, floor)]
+    return corners + [(periods * PERIOD, floor)]
 
 
-def test_charge_of_a_known_pulse_train():
-    times, current = supply_train()
+def test_charge_of_a_known_pulse_train(tmp_path):
     print("two triangles of 50 uA by 20 ns (0.5 pC each) and 1 nA for 10 us: 1.01 pC in each period")
-    figures = latch.supply_charge({"time": times, "draw": current}, VDD)
-    assert figures["charge_pc"] == pytest.approx(1.01, rel=1e-6)
-    assert figures["clk_load_pc"] == pytest.approx(0.33)
-    assert figures["cell_pc"] == pytest.approx(0.68, rel=1e-5)
-    assert figures["mean_na"] == pytest.approx(1.01e-12 * 98e3 * 1e9, rel=1e-6)
-    assert latch.charge(times, current, 0.0, 30e-6) == pytest.approx(3.03e-12, rel=1e-6)
+    lines = (measures().supply("v(draw)", VDD, PERIOD, PERIOD, 1e-13, 98e3)
+             + measures().integral("whole", "v(draw)", 0.0, 3 * PERIOD) + "let total = whole\n")
+    figures = ["charge_pc", "clk_load_pc", "cell_pc", "mean_na", "total"]
+    found = measured(tmp_path, {"draw": supply_train()}, 3 * PERIOD, lines, figures, step=1e-9)
+    assert found["charge_pc"] == pytest.approx(1.01, rel=1e-5)
+    assert found["clk_load_pc"] == pytest.approx(0.33)
+    assert found["cell_pc"] == pytest.approx(0.68, rel=1e-5)
+    assert found["mean_na"] == pytest.approx(1.01e-12 * 98e3 * 1e9, rel=1e-5)
+    assert found["total"] == pytest.approx(3.03e-12, rel=1e-5)
 
 
-def test_charge_outside_the_run_fails():
-    print("a run of one and a half periods has no whole period after the first")
-    times, current = supply_train(periods=1)
-    with pytest.raises(InputError, match="outside"):
-        latch.supply_charge({"time": times, "draw": current}, VDD)
+def test_charge_outside_the_run_fails(tmp_path):
+    print("a run of one period has no whole period after the first")
+    lines = measures().supply("v(draw)", VDD, PERIOD, PERIOD, 1e-13, 98e3)
+    with pytest.raises(ToolError, match="outside the run"):
+        measured(tmp_path, {"draw": supply_train(periods=1)}, PERIOD, lines, ["charge_pc"], step=1e-9)
 
 
-# Schedules
+def test_mean_of_a_step(tmp_path):
+    print("a 1 ns step from 0 to 1 V centred on 30 ns, read from 10 to 60 ns: 0.6 V")
+    lines = measures().mean("level", "v(step)", 10e-9, 60e-9)
+    assert measured(tmp_path, {"step": [(0, 0), (29.5e-9, 0), (30.5e-9, 1), (80e-9, 1)]}, 80e-9, lines,
+                    ["level"])["level"] == pytest.approx(0.6, rel=1e-5)
+    with pytest.raises(ToolError, match="outside the run"):
+        measured(tmp_path, {"step": [(0, 0), (80e-9, 1)]}, 80e-9, measures().mean("late", "v(step)", 50e-9, 90e-9),
+                 ["late"])
 
-def pwl_levels(line, at):
-    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
-    times, values = [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
-    return np.interp(at, times, values)
+
+# Deck
+
+def source(lines, name):
+    """The words of a source's pulse or pwl, and the word after it."""
+    line = next(line for line in lines if line.startswith(f"{name} "))
+    inside, after = line[line.index("(") + 1:line.rindex(")")], line[line.rindex(")") + 1:]
+    return re.findall(r"\{[^}]*\}|[^\s{}]+", inside), after.strip()
 
 
-def test_both_asserted_schedule():
-    print("each source holds the level of its phase at the sampling window")
-    set_line = latch.wave("vset", "set", VDD, [phase[1] for phase in latch.PHASES])
-    reset_line = latch.wave("vreset", "reset", VDD, [phase[2] for phase in latch.PHASES])
-    for index, (name, set_level, reset_level, _, _) in enumerate(latch.PHASES):
-        for offset in latch.SAMPLE:
-            at = (index + 1) * latch.PHASE + offset
-            assert pwl_levels(set_line, at) == pytest.approx(set_level * VDD), name
-            assert pwl_levels(reset_line, at) == pytest.approx(reset_level * VDD), name
+def value(word, both):
+    """A number of the deck, with an expression in the drive parameter both worked out."""
+    if word.startswith("{"):
+        return eval(word.strip("{}"), {"__builtins__": {}}, {"both": both})
+    return float(word)
+
+
+def pwl_levels(words, at, both):
+    return np.interp(at, [value(word, both) for word in words[0::2]], [value(word, both) for word in words[1::2]])
+
+
+def test_both_asserted_schedule(rendered):
+    print("each input holds the level of its phase at the sampling window in drive 1, and its pulse waits 1 s")
+    vdd = 2.5
+    for node, column in (("vset", 1), ("vreset", 2)):
+        wave, after = source(rendered, f"{node}_wave")
+        assert after == "td={1 - both}" and value("{1 - both}", 1) == 0
+        for index, phase in enumerate(latch.PHASES):
+            for offset in (0.6e-6, 0.95e-6):
+                at = (index + 1) * 1e-6 + offset
+                assert pwl_levels(wave, at, 1) == pytest.approx(phase[column] * vdd), phase[0]
+        pulse, _ = source(rendered, f"{node}_pulse")
+        assert value(pulse[2], 1) > 1
     assert "reset released first" in [phase[0] for phase in latch.PHASES]
     assert "set released first" in [phase[0] for phase in latch.PHASES]
 
 
-def test_grid_covers_every_edge_of_the_second_period():
-    line = latch.grid()
-    words = line[line.index("pwl(") + 4:-1].split()
+def test_delay_drive_holds_the_schedule_off(rendered):
+    print("in drive 0 the phase steps wait 1 s, past the 21 us run")
+    for node in ("vset", "vreset"):
+        wave, after = source(rendered, f"{node}_wave")
+        assert after == "td={1 - both}" and value("{1 - both}", 0) == 1
+        assert "alterparam both=1" in rendered[rendered.index("echo drive both"):]
+        assert "alterparam" not in "\n".join(rendered[:rendered.index("echo drive both")])
+
+
+def test_grid_covers_every_edge_of_the_second_period(rendered):
+    words, _ = source(rendered, "vgrid")
     corners = np.array([float(word) for word in words[0::2]])
     assert np.all(np.diff(corners) > 0)
     for edge in (11e-6, 11.73e-6, 16e-6, 16.73e-6):
-        near = corners[(corners > edge) & (corners < edge + latch.EDGE + 10e-9)]
-        assert len(near) > 0 and np.max(np.diff(near)) == pytest.approx(latch.GRID, rel=1e-3), edge
+        near = corners[(corners > edge) & (corners < edge + 20e-9 + 10e-9)]
+        assert len(near) > 0 and np.max(np.diff(near)) == pytest.approx(50e-12, rel=1e-3), edge
 
 
-def test_pulses_last_0p75_us_between_their_half_points():
-    line = latch.pulse("vset", "set", VDD, latch.SET_AT)
-    _, _, delay, rise, fall, width, period = line[line.index("(") + 1:-1].split()
-    assert float(width) + (float(rise) + float(fall)) / 2 == pytest.approx(0.75e-6)
-    assert float(period) == pytest.approx(10e-6) and float(rise) == pytest.approx(20e-9)
+def test_pulses_last_0p75_us_between_their_half_points(rendered):
+    for node, at in (("vset_pulse", 1e-6), ("vreset_pulse", 6e-6)):
+        (low, high, delay, rise, fall, width, period), _ = source(rendered, node)
+        assert (float(low), float(high), value(delay, 0)) == (0, 2.5, pytest.approx(at))
+        assert float(width) + (float(rise) + float(fall)) / 2 == pytest.approx(0.75e-6)
+        assert float(period) == pytest.approx(10e-6) and float(rise) == pytest.approx(20e-9)
+
+
+def test_bench_text(rendered):
+    text = "\n".join(rendered)
+    print("the deck holds the latch on its own ammeter and starts the bias from its nodeset")
+    assert rendered[0] == "* sr_latch testbench at tt_2v5"
+    assert "vsupply vdd vdd_latch 0" in rendered and "cload clk 0 1e-13" in rendered
+    assert "xlatch vdd_latch 0 set reset q qb clk sr_latch" in rendered
+    nodeset = next(line for line in rendered if line.startswith(".nodeset"))
+    assert "v(xbias.rb)=0.083" in nodeset and "v(q)=0.000" in nodeset and "v(qb)=2.500" in nodeset
+    assert "set num_threads=1" in rendered and rendered.count("print all") == 2
+    assert "@m.xramp.xmpp.msky130_fd_pr__pfet_g5v0d10v5[id]" in text
+    assert "alterparam both=1" in rendered and "reset" in rendered
+    print("one operating point and one transient for each drive, on one tran line each")
+    assert rendered.count("op") == 2
+    assert [line for line in rendered if line.startswith("tran ")] == ["tran 50p 21u 0 5n", "tran 50p 9e-06 0 5n"]
+    testbench.check_geometry(text)
 
 
 def test_supply_corners(spec_path):
     corners = latch.supply_corners(spec.load(spec_path))
     assert [(corner.name, corner.process, corner.vdd, corner.temp) for corner in corners] == [
         ("tt_2v5", "tt", 2.5, 27.0), ("tt_3v3", "tt", 3.3, 27.0), ("tt_5v0", "tt", 5.0, 27.0)]
+
+
+# Reading a corner's log
+
+DELAY_VALUES = {"set_qb_fall_ns": 0.41, "set_q_rise_ns": 1.12, "reset_q_fall_ns": 0.40, "reset_qb_rise_ns": 1.15,
+                "q_clk_rise_ns": 0.77, "q_clk_fall_ns": 0.94, "set_clk_rise_ns": 1.89, "reset_clk_fall_ns": 1.34,
+                "clk_rise_ns": 1.23, "clk_fall_ns": 0.95, "charge_pc": 0.481, "clk_load_pc": 0.33,
+                "cell_pc": 0.151, "mean_na": 47.1}
+
+
+def phase_values(index):
+    _, set_level, reset_level, q_due, qb_due = latch.PHASES[index]
+    charging = not qb_due
+    return {"set": set_level * VDD, "reset": reset_level * VDD, "q": q_due * VDD, "qb": qb_due * VDD,
+            "clk": q_due * VDD, "steer_na": 309.0 if charging else 4.1e-29, "dump_na": 0.002 if charging else 309.0,
+            "source_na": 309.0, "sink_na": 158.2, "net_na": 150.8 if charging else -158.2}
+
+
+def drive_log(name, points, nodes=None, op_pbias=2.2, tran_pbias=2.2):
+    nodes = nodes or {"vdd": VDD, "pbias": op_pbias, "q": 0.0, "qb": VDD}
+    lines = [f"drive {name}", "Circuit: * sr_latch testbench at tt_3v3", "saturation nodes begin"]
+    lines += [f"{node} = {value:e}" for node, value in nodes.items()]
+    lines += ["vdd#branch = -1.2e-05", "saturation nodes end", f"op_pbias = {op_pbias}",
+              "No. of Data Rows : 9001", f"tran_pbias = {tran_pbias}"]
+    for number, figures in enumerate(points, 1):
+        lines.append(f"point = {number}")
+        lines.append(f"meas_{number}            =  1.000000e-09 from=  1.000000e-06 to=  2.000000e-06")
+        lines += [f"{figure} = {value:g}" for figure, value in figures.items()]
+    return lines
+
+
+def corner_log(delay=None, phases=None, **changes):
+    delay = [DELAY_VALUES] if delay is None else delay
+    phases = [phase_values(index) for index in range(len(latch.PHASES))] if phases is None else phases
+    return "\n".join(drive_log("delay", delay, **changes) + drive_log("both", phases, **changes)) + "\n"
+
+
+CORNER = latch.supply_corners(spec.load(ROOT / "signoff" / "relax_osc.limits.toml"), [VDD])[0]
+
+
+def test_a_corner_log_reads():
+    delay_row, both_row = latch.read_corner(corner_log(), CORNER, "deck")
+    assert delay_row == {"corner": "tt_3v3", "vdd": VDD, "temp": 27.0, **DELAY_VALUES}
+    assert list(delay_row)[3:] == list(latch.DELAY_FIGURES)
+    assert [row["phase"] for row in both_row["phases"]] == [phase[0] for phase in latch.PHASES]
+    assert both_row["phases"][4]["dump_na"] == 309.0 and both_row["phases"][4]["qb_due"] == 1
+    assert latch.judge([both_row]) == []
+
+
+def test_a_missing_model_fails_the_corner():
+    text = corner_log().replace("Circuit:", "Warning: can't find model 'sky130_fd_pr__nfet_g5v0d10v5'\nCircuit:", 1)
+    with pytest.raises(ToolError, match="model is missing"):
+        latch.read_corner(text, CORNER, "deck")
+
+
+def test_a_repeated_point_fails_the_corner():
+    print("a phase whose figures repeat the phase before, as when its analysis failed")
+    phases = [phase_values(index) for index in range(len(latch.PHASES))]
+    phases[2] = phases[1]
+    with pytest.raises(ToolError, match="point 3 gave no new result"):
+        latch.read_corner(corner_log(phases=phases), CORNER, "deck")
+    print("the delay run repeating its point, and the both-asserted run printing its first point twice")
+    with pytest.raises(ToolError, match="point 2 gave no new result"):
+        latch.read_corner(corner_log(delay=[DELAY_VALUES, DELAY_VALUES]), CORNER, "deck")
+    with pytest.raises(ToolError, match="point 1 comes where point 2 is due"):
+        latch.read_corner(corner_log().replace("point = 2", "point = 1", 1), CORNER, "deck")
+    with pytest.raises(ToolError, match="2 points where one is due"):
+        latch.read_corner(corner_log(delay=[DELAY_VALUES, dict(DELAY_VALUES, mean_na=47.2)]), CORNER, "deck")
+
+
+@pytest.mark.parametrize("figure", ["set_qb_fall_ns", "clk_fall_ns", "charge_pc", "mean_na"])
+def test_a_missing_or_garbled_delay_figure_fails(figure):
+    with pytest.raises(ToolError, match=f"printed no {figure}"):
+        latch.read_corner(corner_log(delay=[{key: value for key, value in DELAY_VALUES.items() if key != figure}]),
+                          CORNER, "deck")
+    for garbled, message in (("nan", "nan"), ("0.41ns", "not a number")):
+        text = re.sub(rf"^{figure} = .*$", f"{figure} = {garbled}", corner_log(), flags=re.M)
+        with pytest.raises(ToolError, match=message):
+            latch.read_corner(text, CORNER, "deck")
+
+
+@pytest.mark.parametrize("figure", latch.PHASE_FIGURES)
+def test_a_missing_phase_figure_fails(figure):
+    phases = [phase_values(index) for index in range(len(latch.PHASES))]
+    del phases[5][figure]
+    with pytest.raises(ToolError, match=f"point 6 printed no {figure}"):
+        latch.read_corner(corner_log(phases=phases), CORNER, "deck")
+
+
+def test_a_missing_phase_fails():
+    phases = [phase_values(index) for index in range(len(latch.PHASES) - 1)]
+    with pytest.raises(ToolError, match="7 phases where 8 are due"):
+        latch.read_corner(corner_log(phases=phases), CORNER, "deck")
+
+
+def test_missing_or_swapped_drives_fail():
+    text = corner_log()
+    both = text.index("drive both")
+    for broken in (text[:both], text[both:], text[both:] + text[:both]):
+        with pytest.raises(ToolError, match="delay and both runs"):
+            latch.read_corner(broken, CORNER, "deck")
+
+
+def test_an_error_line_fails_the_corner():
+    text = corner_log().replace("No. of Data Rows", "Error: measure  set_qb_fall_out  when(WHEN) : out of interval\n"
+                                                    "No. of Data Rows", 1)
+    with pytest.raises(ToolError, match="out of interval"):
+        latch.read_corner(text, CORNER, "deck")
+
+
+def test_a_node_outside_the_rails_fails_the_corner():
+    print("a node 10 mV past VDD passes, and one 11 mV past fails")
+    latch.read_corner(corner_log(nodes={"vdd": VDD, "xbias.rb": VDD + 0.0099}), CORNER, "deck")
+    with pytest.raises(ToolError, match="outside the rails"):
+        latch.read_corner(corner_log(nodes={"vdd": VDD, "xbias.rb": VDD + 0.011}), CORNER, "deck")
+    with pytest.raises(ToolError, match="outside the rails"):
+        latch.read_corner(corner_log(nodes={"vdd": VDD, "xbias.rb": -9000.0}), CORNER, "deck")
+    with pytest.raises(ToolError, match="no node voltages"):
+        latch.read_corner(corner_log().replace("saturation nodes end", "nodes end"), CORNER, "deck")
+
+
+@pytest.mark.parametrize("shift", [0.0099, -0.0099])
+def test_transient_start_just_inside_and_past(shift):
+    print(f"the transient starting {shift * 1000:+.1f} mV from the operating point's pbias, then just past 10 mV")
+    latch.read_corner(corner_log(op_pbias=2.2, tran_pbias=2.2 + shift), CORNER, "deck")
+    with pytest.raises(ToolError, match="away from the operating point"):
+        latch.read_corner(corner_log(op_pbias=2.2, tran_pbias=2.2 + shift * 1.02), CORNER, "deck")
+    with pytest.raises(ToolError, match="printed no tran_pbias"):
+        latch.read_corner(corner_log().replace("tran_pbias = 2.2", "tran_pbias"), CORNER, "deck")
 
 
 # Verdicts
@@ -280,7 +490,7 @@ def test_ramp_drive_just_inside_and_past():
 def test_missing_or_garbled_figure_fails(key):
     with pytest.raises(ToolError, match=key):
         latch.judge_phase({name: value for name, value in phase().items() if name != key}, VDD)
-    for garbled in (math.nan, "0.1", None, True):
+    for garbled in (float("nan"), "0.1", None, True):
         with pytest.raises(ToolError):
             latch.judge_phase(phase(**{key: garbled}), VDD)
 
@@ -302,6 +512,90 @@ def test_judge_of_the_runs():
         latch.judge([dict(good, phases=good["phases"][:-1])])
     with pytest.raises(ToolError, match="vdd"):
         latch.judge([{key: value for key, value in good.items() if key != "vdd"}])
+
+
+# Agreement with an earlier run
+
+def tables(changes=None):
+    """The JSON of a run at 3.3 V, with figures replaced by {(phase or None, figure): value}."""
+    delay = {"corner": "tt_3v3", "vdd": VDD, "temp": 27.0, **DELAY_VALUES}
+    phases = [{"phase": latch.PHASES[index][0], **phase_values(index)} for index in range(len(latch.PHASES))]
+    for (name, figure), value in (changes or {}).items():
+        row = delay if name is None else next(row for row in phases if row["phase"] == name)
+        row[figure] = value
+    return {"delays": [delay], "both": [{"corner": "tt_3v3", "vdd": VDD, "phases": phases}]}
+
+
+def test_every_figure_is_compared():
+    rows = latch.agreement(tables(), tables())
+    assert len(rows) == len(latch.DELAY_FIGURES) + len(latch.PHASES) * len(latch.PHASE_FIGURES)
+    assert latch.disagreements(rows) == []
+
+
+@pytest.mark.parametrize("phase, figure, old, inside, past", [
+    (None, "set_qb_fall_ns", 0.41, 0.4109, 0.4111),
+    (None, "clk_load_pc", 0.33, 0.3300009, 0.3300011),
+    (None, "charge_pc", 0.481, 0.481 + 0.000480, 0.481 + 0.000482),
+    (None, "cell_pc", 0.151, 0.151 - 0.000480, 0.151 - 0.000482),
+    (None, "mean_na", 47.1, 47.1 + 0.0470, 47.1 + 0.0472),
+    ("set", "q", VDD, VDD - 0.00099, VDD - 0.00101),
+    ("set", "steer_na", 309.0, 309.0 + 0.3099, 309.0 + 0.3101),
+    ("set", "dump_na", 0.002, 0.002 + 0.0010019, 0.002 + 0.0010021),
+])
+def test_tolerance_just_inside_and_past(phase, figure, old, inside, past):
+    print(f"{figure} moving from {old} to {inside}, then to {past}, and the same the other way round")
+    base = tables({(phase, figure): old})
+    assert latch.disagreements(latch.agreement(base, tables({(phase, figure): inside}))) == []
+    faults = latch.disagreements(latch.agreement(base, tables({(phase, figure): past})))
+    assert len(faults) == 1 and figure in faults[0]
+    mirrored = 2 * old - past
+    assert len(latch.disagreements(latch.agreement(base, tables({(phase, figure): mirrored})))) == 1
+
+
+@pytest.mark.parametrize("garbled", [None, float("nan"), "0.41", True])
+def test_a_missing_or_garbled_figure_fails_the_comparison(garbled):
+    broken = tables()
+    broken["delays"][0]["set_q_rise_ns"] = garbled
+    with pytest.raises(ToolError, match="set_q_rise_ns"):
+        latch.agreement(tables(), broken)
+    with pytest.raises(ToolError, match="set_q_rise_ns"):
+        latch.agreement(broken, tables())
+    del broken["delays"][0]["set_q_rise_ns"]
+    with pytest.raises(ToolError, match="lacks set_q_rise_ns"):
+        latch.agreement(tables(), broken)
+
+
+def test_runs_that_do_not_pair_fail_the_comparison():
+    other = tables()
+    other["delays"][0]["corner"] = "tt_5v0"
+    with pytest.raises(ToolError, match="do not pair"):
+        latch.agreement(tables(), other)
+    other = tables()
+    other["both"][0]["phases"].reverse()
+    with pytest.raises(ToolError, match="do not pair"):
+        latch.agreement(tables(), other)
+    other = tables()
+    other["both"][0]["phases"].pop()
+    with pytest.raises(ToolError, match="8 and 7"):
+        latch.agreement(tables(), other)
+    with pytest.raises(ToolError, match="no delay rows"):
+        latch.agreement({"both": []}, tables())
+
+
+def test_compare_from_the_command_line(tmp_path, capsys):
+    old, new = tmp_path / "old.json", tmp_path / "latch.json"
+    old.write_text(json.dumps(tables()))
+    new.write_text(json.dumps(tables({("reset", "net_na"): -158.2 + 0.17})))
+    print("a net current 0.17 nA off, past its tolerance of 0.16 nA")
+    assert latch.main(["--compare", str(old), "--table", str(tmp_path / "latch")]) == 1
+    table = (tmp_path / "latch.compare.rst").read_text().splitlines()
+    assert len(table) == 4 + len(latch.DELAY_FIGURES) + len(latch.PHASES) * len(latch.PHASE_FIGURES)
+    assert "latch FAIL tt_3v3: reset: net_na moved" in capsys.readouterr().out
+    new.write_text(json.dumps(tables()))
+    assert latch.main(["--compare", str(old), "--table", str(tmp_path / "latch")]) == 0
+    assert latch.main(["--compare", str(tmp_path / "absent.json"), "--table", str(tmp_path / "latch")]) == 2
+    new.write_text("{")
+    assert latch.main(["--compare", str(old), "--table", str(tmp_path / "latch")]) == 2
 
 
 # Netlists
@@ -357,21 +651,6 @@ def test_missing_or_garbled_netlists_fail(tmp_path, cells):
         latch.netlists(garbled, ramp_path, bias_path)
 
 
-def test_bench_text(spec_path, cells):
-    cells = latch.netlists(*cells)
-    corner = latch.supply_corners(spec.load(spec_path), [2.5])[0]
-    text = latch.bench(cells, corner, "sky130", "both") + latch.control(cells, "both")
-    lines = text.splitlines()
-    print("the deck holds the latch on its own ammeter and starts the bias from its nodeset")
-    assert "vsupply vdd vdd_latch 0" in lines and "cload clk 0 1e-13" in lines
-    assert "xlatch vdd_latch 0 set reset q qb clk sr_latch" in lines
-    nodeset = next(line for line in lines if line.startswith(".nodeset"))
-    assert "v(xbias.rb)=0.083" in nodeset and "v(q)=0.000" in nodeset and "v(qb)=2.500" in nodeset
-    assert "set num_threads=1" in lines and "print all" in lines
-    assert "@m.xramp.xmpp.msky130_fd_pr__pfet_g5v0d10v5[id]" in text
-    assert "vgrid" in latch.bench(cells, corner, "sky130", "delay")
-
-
 # Command line
 
 def test_missing_input_exits_with_two(tmp_path, capsys, cells):
@@ -382,6 +661,9 @@ def test_missing_input_exits_with_two(tmp_path, capsys, cells):
     for garbled in ("3.3,x", "0", "3.3,3.3", "nan"):
         assert latch.main([str(latch_path), "--supplies", garbled, "--folder", str(tmp_path)]) == 2, garbled
     assert not (tmp_path / "latch.json").exists()
+    with pytest.raises(SystemExit) as stop:
+        latch.main(["--folder", str(tmp_path)])
+    assert stop.value.code == 2
 
 
 def test_ngspice_failure_exits_with_two(tmp_path, capsys, cells):
@@ -392,12 +674,13 @@ def test_ngspice_failure_exits_with_two(tmp_path, capsys, cells):
                                                 "XMNC2 CLK clkb VSS VSS sky130_fd_pr__nfet_g5v0d10v9"))
     assert latch.main([str(broken), "--ramp", str(ramp_path), "--bias", str(bias_path), "--supplies", "3.3",
                        "--folder", str(tmp_path / "runs"), "--table", str(tmp_path / "latch")]) == 2
-    assert "ngspice failed" in capsys.readouterr().err
+    assert "model is missing" in capsys.readouterr().err
+    assert not (tmp_path / "latch.json").exists()
 
 
 def test_module_at_3v3(tmp_path, cells):
     latch_path, ramp_path, bias_path = cells
-    print("running both decks of the schematic latch at 3.3 V")
+    print("running the deck of the schematic latch at 3.3 V")
     stem = tmp_path / "latch"
     assert latch.main([str(latch_path), "--ramp", str(ramp_path), "--bias", str(bias_path), "--supplies", "3.3",
                        "--folder", str(tmp_path / "runs"), "--table", str(stem)]) == 0
@@ -410,4 +693,4 @@ def test_module_at_3v3(tmp_path, cells):
     both = {phase_row["phase"]: phase_row for phase_row in table["both"][0]["phases"]}
     assert both["both after set"]["q"] < 0.1 and both["both after reset"]["qb"] < 0.1
     assert both["both after set"]["net_na"] > 0.9 * (both["both after set"]["source_na"] - both["both after set"]["sink_na"])
-    assert (tmp_path / "runs" / "tt_3v3_delay" / "delay.log").is_file()
+    assert (tmp_path / "runs" / "tt_3v3" / "sr_latch.log").is_file()
