@@ -5,14 +5,12 @@ import dataclasses
 import hashlib
 import json
 import math
-import os
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
 
-from . import celltest, devices, ngspice, report, spec, theory, waves
+from . import celltest, ngspice, report, spec, testbench, theory, waves
 from .errors import AbiwakeError, InputError, MeasureError, ToolError
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -36,11 +34,18 @@ QB_STATES = ("low", "high")
 QUANTITIES = ("source", "sink", "net")
 LABELS = {"source": "I_S/I_B", "sink": "I_dn/I_B(n)", "net": "net/I_B"}
 HELD_FIGURES = ("source_current", "sink_current", "pbias_diode", "nbias_diode", "net_current", "ramp", "vlow",
-                "vhigh", "capacitance")
+                "vhigh", "pbias", "nbias", "capacitance")
+
+# A point whose ramp, net current and capacitance all repeat the previous point's gave no new result
+FRESH_FIGURES = ("ramp", "net_current", "capacitance")
 
 # Saturation states: ramp level, side of the overshoot, qb high
 SATURATION_STATES = {"top_source_on": ("vhigh", 1, False), "bottom_source_on": ("vlow", -1, False),
                      "bottom_source_off": ("vlow", -1, True)}
+
+# The deck applies the overshoot from its own rounded figures, so the held ramp must land within 10 uV of
+# the level plus the overshoot worked out here
+SHIFT_AGREE = 10e-6
 
 # Switching transient
 HALF_PERIOD = 4.4e-6
@@ -53,6 +58,12 @@ AFTER = (0.3e-6, 1.4e-6)
 FIT_POINTS = 111
 START_AGREE = 0.01
 WAVES = ("ramp", "qb", "sink", "pass", "pbias", "nbias", "vlow", "vhigh", "up")
+WAVE_FILE = "ramp.txt"
+
+# Hold ramp through 1 mOhm, which drops under a nanovolt, and free it for the transient with 1e18 Ohm, which
+# leaks under 1e-17 A
+HELD_RESISTANCE = 1e-3
+FREE_RESISTANCE = 1e18
 
 # Read C on ramp at 10 MHz. Below about 1 MHz the held ramp moves nbias through the sinks' gate-drain
 # capacitance, and the sinks' answer adds up to 2 % to the reading, by an amount that depends on qb.
@@ -94,83 +105,99 @@ def nbias_diodes(text, cell="beta_bias"):
     return diodes
 
 
-def forward(voltages, picked):
+def forward(figures, picked):
     """(vds, vdsat) of the source and sink units in their forward sense, turned where the netlist swaps them."""
     points = {}
     for device in picked:
         if device.role not in ("source", "sink"):
             continue
-        vds, vdsat = voltages[f"xramp.{device.instance}"]
+        vds, vdsat = figures[f"{device.instance}_vds"], figures[f"{device.instance}_vdsat"]
         points[f"{device.role}.{device.instance}"] = (-vds if device.swapped else vds, vdsat)
     return points
 
 
-# Benches
+# Deck
 
-def bench(ramp, bias, corner, kit):
-    return [f"* timing_ramp testbench at {corner.name}", ngspice.library(kit, corner.process),
-            f".include {Path(bias).resolve()}", f".include {Path(ramp).resolve()}",
-            f".temp {corner.temp:g}", ".option gmin=1e-15", f"vdd vdd 0 {corner.vdd:g}",
-            "xbias vdd 0 pbias nbias vhigh vlow beta_bias", celltest.nodeset(celltest.bias_guesses(corner)),
-            "xramp vdd 0 pbias nbias qb ramp timing_ramp"]
+def state_name(level, qb):
+    return f"{level}_qb_{qb}"
 
 
-def held_circuit(ramp, bias, corner, kit, level, shift=0.0, qb_high=False):
-    """The bench with ramp held at the bias cell's own vlow or vhigh plus shift, and qb held low or high."""
-    if level not in LEVELS:
-        raise InputError(f"ramp can be held at {' or '.join(LEVELS)}, not {level!r}")
-    lines = bench(ramp, bias, corner, kit)
-    lines += [f"vqb qb 0 {corner.vdd if qb_high else 0.0:g}", f"elevel level 0 {level} 0 1",
-              f"vhold ramp level dc {shift:.6g} ac 1"]
-    return "\n".join(lines) + "\n"
+def held_states():
+    """The held points of every corner in deck order: (state name, level, qb high)."""
+    return [(state_name(level, qb), level, qb == "high") for level in LEVELS for qb in QB_STATES]
 
 
-def _currents(picked, role):
-    return " + ".join(f"abs({ngspice.device_vector(f'xramp.{device.instance}', MODELS[role], 'id')})"
-                      for device in picked if device.role == role)
-
-
-def held_commands(picked, pbias, nbias):
-    """Currents, bias lines and the capacitance on ramp at the held operating point."""
-    pbias_sum = " + ".join(f"abs({ngspice.device_vector(f'xbias.{name}', PFET, 'id')})" for name in pbias)
-    nbias_sum = " + ".join(f"abs({ngspice.device_vector(f'xbias.{name}', NFET, 'id')})" for name in nbias)
-    expressions = {"source_current": _currents(picked, "source"), "sink_current": _currents(picked, "sink"),
-                   "pbias_diode": pbias_sum, "nbias_diode": nbias_sum, "net_current": "i(vhold)",
-                   "ramp": "v(ramp)", "vlow": "v(vlow)", "vhigh": "v(vhigh)"}
-    lines = []
-    for name, expression in expressions.items():
-        lines += [f"let held_{name} = {expression}", f"echo {name} = $&held_{name}"]
-    frequency = CAPACITANCE_FREQUENCY
-    lines += [f"ac lin 1 {frequency:g} {frequency:g}",
-              f"let held_capacitance = -imag(i(vhold)) / (2 * pi * {frequency:g})",
-              "echo capacitance = $&held_capacitance"]
-    return lines
-
-
-def transient_circuit(ramp, bias, corner, kit, start):
-    """The bench with ramp free from start, and qb from a pulse: charge, discharge, for CYCLES cycles."""
-    lines = bench(ramp, bias, corner, kit)
-    lines += [f".ic v(ramp)={start:.6g}",
-              f"vqb qb 0 pulse(0 {corner.vdd:g} {HALF_PERIOD:g} {EDGE:g} {EDGE:g} {HALF_PERIOD - EDGE:g} "
-              f"{2 * HALF_PERIOD:g})"]
-    return "\n".join(lines) + "\n"
+def figure_names(picked):
+    units = [device.instance for device in picked if device.role in ("source", "sink")]
+    return HELD_FIGURES + tuple(f"{unit}_{parameter}" for unit in units for parameter in ("vds", "vdsat"))
 
 
 def transient_stop():
     return 2 * CYCLES * HALF_PERIOD + AFTER[1] + 0.2e-6
 
 
-def transient_commands(picked):
-    saved = " ".join(ngspice.device_vector(f"xramp.{device.instance}", MODELS[device.role], "id")
-                     for device in picked if device.role in ("sink", "pass"))
-    lines = []
-    for node in ("pbias", "nbias", "vlow", "vhigh"):
-        lines += [f"let start_{node} = v({node})", f"echo {node} = $&start_{node}"]
-    lines += [f"save all {saved}", f"tran {TIME_STEP:g} {transient_stop():.6g} 0 {MAX_STEP:g}",
-              f"let sink_current = {_currents(picked, 'sink')}", f"let pass_current = {_currents(picked, 'pass')}",
-              "wrdata ramp.txt v(ramp) v(qb) sink_current pass_current v(pbias) v(nbias) v(vlow) v(vhigh) "
-              "v(xramp.up)"]
-    return lines
+def deck(ramp, bias, corner, kit, picked, probes, delay=None, transient=False):
+    """The deck of one corner: the held points, the points past the thresholds when delay (t_dH, t_dL) is
+    given, and the switching transient when asked for."""
+    def path(instance, model):
+        return ngspice.device_path(instance, model)
+
+    def role(name):
+        return [path(f"xramp.{device.instance}", MODELS[name]) for device in picked if device.role == name]
+
+    points = [{"level": level, "qb_high": qb_high, "past": False} for _, level, qb_high in held_states()]
+    saturation = None
+    if delay is not None:
+        names = [name for name, _, _ in held_states()]
+        saturation = {"t_dh": delay[0], "t_dl": delay[1],
+                      "top_from": names.index(state_name("vhigh", "low")) + 1,
+                      "bottom_from": names.index(state_name("vlow", "high")) + 1}
+        points += [{"level": level, "qb_high": qb_high, "past": True}
+                   for level, _, qb_high in SATURATION_STATES.values()]
+    switching = {"half_period": HALF_PERIOD, "edge": EDGE, "time_step": TIME_STEP, "max_step": MAX_STEP,
+                 "stop": transient_stop(), "file": WAVE_FILE}
+    units = [{"name": device.instance, "path": path(f"xramp.{device.instance}", MODELS[device.role])}
+             for device in picked if device.role in ("source", "sink")]
+    return testbench.render(
+        "timing_ramp", corner=corner, library=ngspice.library(kit, corner.process), bias=Path(bias).resolve(),
+        ramp=Path(ramp).resolve(), nodeset=celltest.nodeset(celltest.bias_guesses(corner)), points=points,
+        held_count=len(held_states()), saturation=saturation, transient=transient, switching=switching,
+        units=units, sources=role("source"), sinks=role("sink"), passes=role("pass"),
+        pbias_diodes=[path(f"xbias.{name}", PFET) for name in probes[0]],
+        nbias_diodes=[path(f"xbias.{name}", NFET) for name in probes[1]],
+        frequency=CAPACITANCE_FREQUENCY, held_resistance=HELD_RESISTANCE, free_resistance=FREE_RESISTANCE,
+        nodes_begin=ngspice.NODES_BEGIN, nodes_end=ngspice.NODES_END)
+
+
+# Reading a corner
+
+def node_listings(text, where):
+    """The node voltages listed at each point, by point number, and the log without the listings."""
+    listings, kept, block, point = {}, [], None, 0
+    for line in text.splitlines():
+        if block is not None:
+            block.append(line)
+            if line.strip() == ngspice.NODES_END:
+                if point in listings:
+                    raise ToolError(f"{where}: point {point} listed its nodes twice")
+                try:
+                    listings[point] = ngspice.read_nodes("\n".join(block))
+                except ToolError as error:
+                    raise ToolError(f"{where}: point {point}: {error}") from None
+                block = None
+            continue
+        if line.strip() == ngspice.NODES_BEGIN:
+            if not point:
+                raise ToolError(f"{where}: nodes are listed before the first point")
+            block = [line.strip()]
+            continue
+        match = testbench.POINT.match(line)
+        if match and match[1].isdigit():
+            point = int(match[1])
+        kept.append(line)
+    if block is not None:
+        raise ToolError(f"{where}: the node listing of point {point} does not end")
+    return listings, "\n".join(kept) + "\n"
 
 
 def _figure(printed, name, where):
@@ -182,31 +209,50 @@ def _figure(printed, name, where):
     return value
 
 
-def _saturated(picked):
-    return {f"xramp.{device.instance}": MODELS[device.role] for device in picked if device.role in ("source", "sink")}
+def read_corner(text, corner, picked, delay=None):
+    """The held figures of one corner's log by state name, and with delay (t_dH, t_dL) the points past the
+    thresholds by saturation state, each point checked against the rails."""
+    where = f"the bench at {corner.name}"
+    testbench.check_log(text, where)
+    listings, rest = node_listings(text, where)
+    found = testbench.points(rest, figure_names(picked), where, fresh=FRESH_FIGURES)
+    names = [name for name, _, _ in held_states()]
+    expected = len(names) + (len(SATURATION_STATES) if delay is not None else 0)
+    if len(found) != expected:
+        raise ToolError(f"{where} printed {len(found)} points where {expected} are due")
 
+    # Check each operating point against the rails and the signs of its figures
+    labels = names + list(SATURATION_STATES)
+    for number, (label, figures) in enumerate(zip(labels, found), 1):
+        if number not in listings:
+            raise ToolError(f"{where} listed no node voltages at point {number} ({label})")
+        try:
+            ngspice.check_rails(listings[number], (0.0, corner.vdd))
+        except ToolError as error:
+            raise ToolError(f"{where}, point {number} ({label}): {error}") from None
+        for name in ("pbias_diode", "nbias_diode", "capacitance"):
+            if not figures[name] > 0:
+                raise ToolError(f"{where} reads {name} = {figures[name]:g} at point {number} ({label}), where a "
+                                "positive figure is due")
+        figures["margins"] = forward(figures, picked)
 
-def hold(ramp, bias, corner, kit, folder, picked, probes, level, shift=0.0, qb_high=False):
-    """One held operating point: its rails check, currents, capacitance on ramp and unit saturation voltages."""
-    folder = Path(folder)
-    circuit = held_circuit(ramp, bias, corner, kit, level, shift, qb_high)
-    voltages = ngspice.saturation_voltages(circuit, folder, "bench", _saturated(picked), rails=(0.0, corner.vdd),
-                                           commands=held_commands(picked, *probes))
-    printed = ngspice.figures((folder / "bench.log").read_text())
-    where = f"{corner.name} with ramp at {level} {shift * 1e3:+.1f} mV and qb {'high' if qb_high else 'low'}"
-    figures = {name: _figure(printed, name, where) for name in HELD_FIGURES}
-    for name in ("pbias_diode", "nbias_diode", "capacitance"):
-        if not figures[name] > 0:
-            raise ToolError(f"the bench at {where} reads {name} = {figures[name]:g}, where a positive figure is due")
-    figures["margins"] = forward(voltages, picked)
-    return figures
+    states = dict(zip(names, found))
+    if delay is None:
+        return states, {}
+
+    # Check that the deck held ramp past each threshold by the overshoot worked out from its held figures
+    swing = overshoots(states, delay)
+    past = dict(zip(SATURATION_STATES, found[len(names):]))
+    for name, (level, side, _) in SATURATION_STATES.items():
+        reference = states[state_name(level, "low")][level]
+        due = reference + (swing["top"] if side > 0 else -swing["bottom"])
+        if not abs(past[name]["ramp"] - due) <= SHIFT_AGREE:
+            raise ToolError(f"{where} held ramp at {past[name]['ramp']:.6f} V in {name}, where {level} "
+                            f"{'plus' if side > 0 else 'less'} the overshoot is {due:.6f} V")
+    return states, past
 
 
 # Mirror ratios
-
-def state_name(level, qb):
-    return f"{level}_qb_{qb}"
-
 
 def ratios(figures):
     """I_S over the pbias diode, I_dn over the nbias diode and the net current into ramp over the pbias diode."""
@@ -354,9 +400,10 @@ def edge_figures(step, capacitance, dv):
 
 
 def switching(folder, corner, printed, start):
-    """Steps at every qb edge of the transient, and C on ramp, checked against the rails and the operating point."""
+    """Steps at every qb edge of the transient, and C on ramp, checked against the rails and the held operating
+    point that printed (its pbias, nbias, vlow and vhigh)."""
     where = corner.name
-    times, rows = ngspice.read_table(Path(folder) / "ramp.txt", len(WAVES), scale=True)
+    times, rows = ngspice.read_table(Path(folder) / WAVE_FILE, len(WAVES), scale=True)
     columns = {name: np.array(values) for name, values in zip(WAVES, zip(*rows))}
 
     # Check every sampled node against the rails
@@ -478,14 +525,8 @@ def judge_saturation(rows, minimum=SATURATION_MIN):
 # Runs
 
 def side_by_side(jobs):
-    """Runs the jobs with devices.parallel, at most one ngspice run per usable core at a time."""
-    gate = threading.BoundedSemaphore(len(os.sched_getaffinity(0)))
-
-    def limited(job):
-        with gate:
-            return job()
-
-    return devices.parallel([lambda job=job: limited(job) for job in jobs])
+    """Runs the jobs, one ngspice process each, two at a time."""
+    return testbench.side_by_side(jobs)
 
 
 def supply_corners(reference, supplies):
@@ -495,6 +536,19 @@ def supply_corners(reference, supplies):
 
 def digest(text):
     return hashlib.sha256(text.encode()).hexdigest()[:12]
+
+
+def run_corner(ramp, bias, corner, kit, folder, picked, probes, delay=None, transient=False):
+    """Runs one corner's deck and reads it: (held states, points past the thresholds, switching row or None)."""
+    folder = Path(folder)
+    (folder / WAVE_FILE).unlink(missing_ok=True)
+    text = testbench.run(deck(ramp, bias, corner, kit, picked, probes, delay, transient), folder)
+    states, past = read_corner(text, corner, picked, delay)
+    steps = None
+    if transient:
+        start = states[state_name("vlow", "low")]
+        steps = switching(folder, corner, start, start["vlow"])
+    return states, past, steps
 
 
 def run(ramp, bias, delays_path, specification, folder, corners=None, supplies=SUPPLY_ENDS, crossing=True):
@@ -529,51 +583,29 @@ def run(ramp, bias, delays_path, specification, folder, corners=None, supplies=S
     extra = ends + ([spec.CROSSING] if crossing else [])
     checked = locked + ([spec.CROSSING] if crossing else [])
     chosen_delays = {corner.name: delays_for(delays, corner.name) for corner in checked}
+    switched = sorted([reference] + ends, key=lambda corner: corner.vdd)
 
-    # Hold ramp at vlow and vhigh with qb low and high at every corner
-    held = [(corner, level, qb) for corner in locked + extra for level in LEVELS for qb in QB_STATES]
-    print(f"timing_ramp: holding ramp at {len(locked + extra)} corners ({len(held)} operating points)", flush=True)
-    results = side_by_side([lambda corner=corner, level=level, qb=qb:
-                            hold(ramp, bias, corner, specification.kit, folder / corner.name / state_name(level, qb),
-                                 picked, probes, level, qb_high=qb == "high")
-                            for corner, level, qb in held])
-    states = {}
-    for (corner, level, qb), figures in zip(held, results):
-        states.setdefault(corner.name, {})[state_name(level, qb)] = figures
-    rows = add_deviations([ratio_row(corner, states[corner.name], corner in locked) for corner in locked + extra])
+    # Run one deck a corner, the corners with a transient first since they take longest
+    every = locked + extra
+    order = sorted(every, key=lambda corner: corner not in switched)
+    print(f"timing_ramp: {len(every)} corners, one deck each, with ramp held at {len(held_states())} points, "
+          f"past the thresholds at {len(checked)} corners and switched at "
+          f"{', '.join(f'{corner.vdd:g}' for corner in switched)} V", flush=True)
 
-    # Run the transients from each supply's own vlow, and hold ramp past the thresholds by the overshoots
-    transient_corners = sorted([reference] + ends, key=lambda corner: corner.vdd)
-    starts = {corner.name: states[corner.name][state_name("vlow", "low")]["vlow"] for corner in transient_corners}
-    swings = {corner.name: overshoots(states[corner.name], chosen_delays[corner.name][1]) for corner in checked}
-    saturation_jobs = [(corner, name) for corner in checked for name in SATURATION_STATES]
-    print(f"timing_ramp: switching transients at {', '.join(f'{corner.vdd:g}' for corner in transient_corners)} V "
-          f"and {len(saturation_jobs)} saturation points", flush=True)
+    def job(corner):
+        delay = chosen_delays[corner.name][1] if corner in checked else None
+        result = run_corner(ramp, bias, corner, specification.kit, folder / corner.name, picked, probes, delay,
+                            corner in switched)
+        print(f"timing_ramp: {corner.name} done", flush=True)
+        return result
 
-    def transient(corner):
-        run_folder = folder / corner.name / "switching"
-        (run_folder / "ramp.txt").unlink(missing_ok=True)
-        circuit = transient_circuit(ramp, bias, corner, specification.kit, starts[corner.name])
-        ngspice.saturation_voltages(circuit, run_folder, "bench", _saturated(picked), rails=(0.0, corner.vdd),
-                                    commands=transient_commands(picked))
-        printed = ngspice.figures((run_folder / "bench.log").read_text())
-        return switching(run_folder, corner, printed, starts[corner.name])
-
-    def saturation(corner, name):
-        level, side, qb_high = SATURATION_STATES[name]
-        swing = swings[corner.name]
-        shift = side * (swing["top"] if side > 0 else swing["bottom"])
-        return hold(ramp, bias, corner, specification.kit, folder / corner.name / name, picked, probes, level,
-                    shift, qb_high)
-
-    jobs = [lambda corner=corner: transient(corner) for corner in transient_corners]
-    jobs += [lambda corner=corner, name=name: saturation(corner, name) for corner, name in saturation_jobs]
-    results = side_by_side(jobs)
-    steps = results[:len(transient_corners)]
-    held_past = {}
-    for (corner, name), figures in zip(saturation_jobs, results[len(transient_corners):]):
-        held_past.setdefault(corner.name, {})[name] = figures
-    margins = [saturation_row(corner, *chosen_delays[corner.name], swings[corner.name], held_past[corner.name])
+    results = dict(zip((corner.name for corner in order), side_by_side([lambda corner=corner: job(corner)
+                                                                         for corner in order])))
+    states = {name: result[0] for name, result in results.items()}
+    rows = add_deviations([ratio_row(corner, states[corner.name], corner in locked) for corner in every])
+    steps = [results[corner.name][2] for corner in switched]
+    margins = [saturation_row(corner, *chosen_delays[corner.name],
+                              overshoots(states[corner.name], chosen_delays[corner.name][1]), results[corner.name][1])
                for corner in checked]
 
     # Check that C from the transient agrees with the one read at 10 MHz at tt
@@ -662,6 +694,118 @@ def table(results):
     return "\n".join(lines) + "\n"
 
 
+# Comparison with another run
+
+# Two runs of the same netlists from the same nodeset agree to the six digits that ngspice prints, about 1e-5,
+# so a figure may move by 1e-4 of itself, a tenth of reltol, and a deviation from tt, made of two ratios, by
+# 0.02 points. A step is the difference of two lines fitted through ramp, so it may move by vntol (1 uV), its
+# charge by 1 uV on 1 pF, its share by 1 uV of the 0.67 V swing at 2.5 V, and the growth by two steps' worth.
+AGREE_RELATIVE = 1e-4
+AGREE_ABSOLUTE = {"deviation_pct": 0.02, "step_mv": 1e-3, "charge_fc": 1e-3, "share_pct": 1.5e-4, "growth_mv": 2e-3}
+LISTS = {"ratios": "corner", "steps": "corner", "saturation": "corner", "edges": None, "growth_mv": None}
+UNCOMPARED = ("command", "digests", "netlist", "bias", "delays")
+
+
+def flatten(data, where=""):
+    """{path: value} of every figure and name of a results dictionary, rows of a corner keyed by its name."""
+    found = {}
+    if isinstance(data, dict):
+        for key, value in data.items():
+            if not where and key in UNCOMPARED:
+                continue
+            found.update(flatten(value, f"{where}/{key}" if where else key))
+    elif isinstance(data, list):
+        key = LISTS.get(where.rsplit("/", 1)[-1])
+        for number, value in enumerate(data, 1):
+            name = value[key] if key and isinstance(value, dict) and key in value else str(number)
+            found.update(flatten(value, f"{where}/{name}"))
+    else:
+        found[where] = data
+    return found
+
+
+def tolerance(path, value):
+    absolute = [AGREE_ABSOLUTE[part] for part in path.split("/") if part in AGREE_ABSOLUTE]
+    return absolute[0] if absolute else AGREE_RELATIVE * abs(value)
+
+
+def figure_kind(path):
+    """The kind of a figure's path, without its corner, state and row numbers: ratios/states/source."""
+    parts = path.split("/")
+    kept = [part for number, part in enumerate(parts)
+            if not part.isdigit() and not (number == 1 and parts[0] in LISTS)
+            and not (number > 0 and parts[number - 1] == "states")]
+    return "/".join(kept)
+
+
+def compare(old, new):
+    """Rows (path, old, new, difference, tolerance) of every figure of two runs, and the faults among them."""
+    before, after = flatten(old), flatten(new)
+    faults = [f"{path} is in the old run only" for path in before if path not in after]
+    faults += [f"{path} is in the new run only" for path in after if path not in before]
+    rows = []
+    for path, value in before.items():
+        if path not in after:
+            continue
+        other = after[path]
+        numbers = [isinstance(item, (int, float)) and not isinstance(item, bool) for item in (value, other)]
+        if not all(numbers):
+            if any(numbers) or value != other:
+                faults.append(f"{path} reads {value!r} in the old run and {other!r} in the new one")
+            continue
+        if not (math.isfinite(value) and math.isfinite(other)):
+            faults.append(f"{path} reads {value} in the old run and {other} in the new one")
+            continue
+        allowed = tolerance(path, value)
+        rows.append((path, value, other, other - value, allowed))
+        if not abs(other - value) <= allowed:
+            faults.append(f"{path} moves from {value:.6g} to {other:.6g}, by {other - value:+.3g}, past {allowed:.3g}")
+    return rows, faults
+
+
+def _share(row):
+    _, _, _, difference, allowed = row
+    if allowed > 0:
+        return abs(difference) / allowed
+    return 0.0 if difference == 0 else math.inf
+
+
+def worst_moves(rows):
+    """The row of each kind of figure that moves most against its tolerance: {kind: (count, row)}."""
+    worst = {}
+    for row in rows:
+        kind = figure_kind(row[0])
+        count, chosen = worst.get(kind, (0, None))
+        if chosen is None or _share(row) > _share(chosen):
+            chosen = row
+        worst[kind] = (count + 1, chosen)
+    return worst
+
+
+def load_results(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: the earlier table is missing")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: not a table of timing_ramp ({error})") from None
+    if not isinstance(data, dict) or not all(key in data for key in ("ratios", "steps", "saturation")):
+        raise InputError(f"{path}: not a table of timing_ramp (no ratios, steps or saturation)")
+    return data
+
+
+def comparison_table(rows, faults, against):
+    lines = [f"Against {against}: {len(rows)} figures, {len(faults)} outside their tolerance", "",
+             "| figure | count | worst at | old | new | difference | tolerance |", "| --- " * 7 + "|"]
+    for kind, (count, (path, value, other, difference, allowed)) in sorted(worst_moves(rows).items()):
+        lines.append(f"| {kind} | {count} | {path} | {value:.6g} | {other:.6g} | {difference:+.3g} | {allowed:.3g} |")
+    lines += ["", "| figure | old | new | difference | tolerance |", "| --- " * 5 + "|"]
+    lines += [f"| {path} | {value:.6g} | {other:.6g} | {difference:+.3g} | {allowed:.3g} |"
+              for path, value, other, difference, allowed in rows]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abiwake.timing_ramp",
                                      description="Mirror ratios, switching steps and saturation of timing_ramp")
@@ -672,21 +816,28 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/timing_ramp/runs", help="run folders, one for each deck")
     parser.add_argument("--table", default="build/timing_ramp/ramp", help="table stem; .md and .json are written")
     parser.add_argument("--corners", help="comma-separated lock corners (default: every corner of the specification)")
+    parser.add_argument("--against", metavar="JSON", help="the table of an earlier run to compare every figure with")
     arguments = parser.parse_args(argv)
     command = report.command_line("abiwake.timing_ramp", argv)
     try:
         specification = spec.load(arguments.spec)
         corners = arguments.corners.split(",") if arguments.corners else None
         print(f"timing_ramp: testing {arguments.netlist} on {arguments.bias}", flush=True)
+        earlier = load_results(arguments.against) if arguments.against else None
         results = run(arguments.netlist, arguments.bias, arguments.delays, specification, arguments.folder, corners)
     except AbiwakeError as error:
         print(f"timing_ramp: {error}", file=sys.stderr)
         return 2
     results["command"] = command
     text = f"Made by `{command}`\n\n" + table(results)
+    faults = judge(results)
+    if earlier is not None:
+        rows, moved = compare(earlier, results)
+        text += "\n" + comparison_table(rows, moved, arguments.against)
+        faults += moved
     print(text)
     report.write_tables(arguments.table, text, results, "timing_ramp")
-    return report.verdict("timing_ramp", judge(results))
+    return report.verdict("timing_ramp", faults)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Timing ramp testbench tests"""
 
 import json
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abiwake import spec, timing_ramp, waves
+from abiwake import ngspice, spec, timing_ramp, waves
 from abiwake.errors import InputError, MeasureError, ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,9 +78,10 @@ def test_nbias_diode_either_way_round():
 def test_forward_turns_swapped_units():
     print("the swapped units read a negative vds, which must come back positive")
     picked = timing_ramp.roles(NETLIST)
-    voltages = {"xramp.X0": (0.5, 0.1), "xramp.X1": (-0.6, 0.1), "xramp.X5": (0.4, 0.1), "xramp.X6": (-0.3, 0.1)}
-    assert timing_ramp.forward(voltages, picked) == {"source.X0": (0.5, 0.1), "source.X1": (0.6, 0.1),
-                                                     "sink.X5": (0.4, 0.1), "sink.X6": (0.3, 0.1)}
+    voltages = {"X0": (0.5, 0.1), "X1": (-0.6, 0.1), "X5": (0.4, 0.1), "X6": (-0.3, 0.1)}
+    figures = {f"{unit}_{name}": value for unit, pair in voltages.items() for name, value in zip(("vds", "vdsat"), pair)}
+    assert timing_ramp.forward(figures, picked) == {"source.X0": (0.5, 0.1), "source.X1": (0.6, 0.1),
+                                                    "sink.X5": (0.4, 0.1), "sink.X6": (0.3, 0.1)}
 
 
 # Switching step
@@ -311,22 +313,212 @@ def test_missing_figure_in_the_printed_output(tmp_path):
         timing_ramp.switching(tmp_path, corner, printed, 0.5)
 
 
-def test_held_figures_missing_from_the_log_fail(tmp_path, monkeypatch):
-    print("an ngspice log that lacks the capacitance line must stop the measurement")
-    picked = timing_ramp.roles(NETLIST)
-    corner = spec.Corner("tt", "tt", VDD, 27.0)
+# Reading a corner's log
 
-    def fake(circuit, folder, name, devices, rails=None, commands=()):
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / f"{name}.log").write_text("\n".join(f"{figure} = 1e-7" for figure in timing_ramp.HELD_FIGURES
-                                                            if figure != "capacitance"))
-        return {instance: (0.5, 0.1) for instance in devices}
+DELAY = (270e-9, 250e-9)
+HELD = {"vlow_qb_low": (0.35, 150e-9), "vlow_qb_high": (0.35, -160e-9), "vhigh_qb_low": (1.05, 148e-9),
+        "vhigh_qb_high": (1.05, -162e-9)}
 
-    monkeypatch.setattr(timing_ramp.ngspice, "saturation_voltages", fake)
+
+def corner_points(delay=DELAY):
+    """Figures of the held points and, with delay, of the points past the thresholds by the overshoots."""
+    points = [{"ramp": ramp, "net_current": net} for ramp, net in HELD.values()]
+    if delay is not None:
+        top = HELD["vhigh_qb_low"][1] / 1e-12 * delay[0]
+        bottom = -HELD["vlow_qb_high"][1] / 1e-12 * delay[1]
+        points += [{"ramp": 1.05 + top, "net_current": 147e-9}, {"ramp": 0.35 - bottom, "net_current": 152e-9},
+                   {"ramp": 0.35 - bottom, "net_current": -157e-9}]
+    for point in points:
+        point.update({"source_current": 300e-9, "sink_current": 160e-9, "pbias_diode": 75e-9, "nbias_diode": 80e-9,
+                      "vlow": 0.35, "vhigh": 1.05, "pbias": 2.2, "nbias": 0.67, "capacitance": 1e-12,
+                      "X0_vds": 1.9, "X0_vdsat": 0.12, "X1_vds": -1.9, "X1_vdsat": 0.12,
+                      "X5_vds": point["ramp"], "X5_vdsat": 0.04, "X6_vds": -point["ramp"], "X6_vdsat": 0.04})
+    return points
+
+
+def corner_log(points, nodes=None):
+    """An ngspice log of one corner: each point with its node listing and then its figures."""
+    lines = ["Circuit: * timing_ramp testbench at tt"]
+    for number, point in enumerate(points, 1):
+        listed = nodes or {"vdd": VDD, "ramp": point["ramp"], "vlow": point["vlow"], "xramp.up": 1.3}
+        lines += [f"point = {number}", ngspice.NODES_BEGIN] + [f"{name} = {value:.6e}" for name, value in listed.items()]
+        lines += ["vhold#branch = 1e-07", ngspice.NODES_END] + [f"{name} = {value:.10g}" for name, value in point.items()]
+    return "\n".join(lines) + "\n"
+
+
+CORNER = spec.Corner("tt", "tt", VDD, 27.0)
+
+
+@pytest.fixture(scope="module")
+def picked():
+    return timing_ramp.roles(NETLIST)
+
+
+def test_a_corner_reads_back(picked):
+    states, past = timing_ramp.read_corner(corner_log(corner_points()), CORNER, picked, DELAY)
+    assert list(states) == [name for name, _, _ in timing_ramp.held_states()]
+    assert list(past) == list(timing_ramp.SATURATION_STATES)
+    assert past["top_source_on"]["ramp"] == pytest.approx(1.05 + 0.03996)
+    assert past["bottom_source_off"]["margins"]["sink.X6"] == pytest.approx((0.31, 0.04))
+    states, past = timing_ramp.read_corner(corner_log(corner_points(None)), CORNER, picked)
+    assert len(states) == 4 and past == {}
+
+
+def test_a_missing_model_line_fails(picked):
+    text = corner_log(corner_points()).replace("point = 3\n", "point = 3\nwarning, can't find model 'sky130_fd_pr__nfet_g5v0d10v5'\n")
+    with pytest.raises(ToolError, match="model is missing"):
+        timing_ramp.read_corner(text, CORNER, picked, DELAY)
+
+
+def test_a_repeated_point_fails(picked):
+    print("point 7 repeats point 6, as a point whose op failed would")
+    points = corner_points()
+    points[6] = dict(points[5])
+    with pytest.raises(ToolError, match="point 7 gave no new result"):
+        timing_ramp.read_corner(corner_log(points), CORNER, picked, DELAY)
+
+
+@pytest.mark.parametrize("name", ["capacitance", "X6_vdsat", "net_current"])
+def test_a_missing_figure_fails(picked, name):
+    points = corner_points()
+    del points[2][name]
+    with pytest.raises(ToolError, match=f"point 3 printed no {name}"):
+        timing_ramp.read_corner(corner_log(points), CORNER, picked, DELAY)
+
+
+def test_a_garbled_figure_or_listing_fails(picked):
+    text = corner_log(corner_points())
+    with pytest.raises(ToolError, match="not a number"):
+        timing_ramp.read_corner(text.replace("capacitance = 1e-12", "capacitance = 1e-12F", 1), CORNER, picked, DELAY)
+    with pytest.raises(ToolError, match="point 1: a line of the node voltages"):
+        timing_ramp.read_corner(text.replace("vdd = 3.300000e+00", "vdd 3.3", 1), CORNER, picked, DELAY)
+    with pytest.raises(ToolError, match="does not end"):
+        timing_ramp.read_corner(text.rsplit(ngspice.NODES_END, 1)[0], CORNER, picked, DELAY)
+    print("a point without its node listing can't be checked against the rails")
+    lines = text.splitlines()
+    begin = [number for number, line in enumerate(lines) if line == ngspice.NODES_BEGIN][3]
+    end = lines.index(ngspice.NODES_END, begin)
+    with pytest.raises(ToolError, match="no node voltages at point 4"):
+        timing_ramp.read_corner("\n".join(lines[:begin] + lines[end + 1:]), CORNER, picked, DELAY)
+
+
+def test_a_point_short_or_over_fails(picked):
+    with pytest.raises(ToolError, match="4 points where 7 are due"):
+        timing_ramp.read_corner(corner_log(corner_points(None)), CORNER, picked, DELAY)
+    with pytest.raises(ToolError, match="7 points where 4 are due"):
+        timing_ramp.read_corner(corner_log(corner_points()), CORNER, picked)
+
+
+@pytest.mark.parametrize("node, value, fails", [("xramp.up", -0.0101, True), ("xramp.up", -0.0099, False),
+                                                ("xbias.rb", VDD + 0.0101, True), ("xbias.rb", VDD + 0.0099, False)])
+def test_a_node_just_outside_the_rails_fails(picked, node, value, fails):
+    print(f"{node} at {value:g} V with the rails at 0 and {VDD:g} V")
+    text = corner_log(corner_points(), {"vdd": VDD, node: value})
+    if fails:
+        with pytest.raises(ToolError, match="outside the rails"):
+            timing_ramp.read_corner(text, CORNER, picked, DELAY)
+    else:
+        timing_ramp.read_corner(text, CORNER, picked, DELAY)
+
+
+@pytest.mark.parametrize("point, sign", [(4, 1), (5, -1), (6, -1)])
+def test_a_point_off_its_overshoot_fails(picked, point, sign):
+    for miss, fails in ((1.01 * timing_ramp.SHIFT_AGREE, True), (0.99 * timing_ramp.SHIFT_AGREE, False)):
+        points = corner_points()
+        points[point]["ramp"] += sign * miss
+        text = corner_log(points)
+        if fails:
+            with pytest.raises(ToolError, match="overshoot"):
+                timing_ramp.read_corner(text, CORNER, picked, DELAY)
+        else:
+            timing_ramp.read_corner(text, CORNER, picked, DELAY)
+
+
+@pytest.mark.parametrize("name", ["pbias_diode", "nbias_diode", "capacitance"])
+def test_a_figure_that_must_be_positive_fails(picked, name):
+    points = corner_points()
+    points[1][name] = 0.0
+    with pytest.raises(ToolError, match=f"{name} = 0 at point 2"):
+        timing_ramp.read_corner(corner_log(points), CORNER, picked, DELAY)
+
+
+def test_a_deck_holds_every_point_of_its_corner(tmp_path, monkeypatch, picked):
     monkeypatch.setattr(timing_ramp.ngspice, "library", lambda kit, process: f".lib models {process}")
-    with pytest.raises(ToolError, match="printed no capacitance"):
-        timing_ramp.hold(tmp_path / "a.spice", tmp_path / "b.spice", corner, "sky130", tmp_path, picked,
-                         (["X0"], ["X2"]), "vlow")
+    probes = (["X0"], ["X2"])
+    full = timing_ramp.deck(tmp_path / "a.spice", tmp_path / "b.spice", CORNER, "sky130", picked, probes, DELAY, True)
+    held = timing_ramp.deck(tmp_path / "a.spice", tmp_path / "b.spice", CORNER, "sky130", picked, probes)
+    assert full.startswith("* timing_ramp testbench at tt\n") and ".control" in full
+    assert full.count("echo point = ") == 7 and held.count("echo point = ") == 4
+    assert full.count("\nreset\n") == 8 and held.count("\nreset\n") == 4
+    assert "tran " in full and "tran " not in held and "top_shift" not in held
+    assert "alterparam shift=$top_shift" in full and full.count("alterparam shift=$bottom_shift") == 2
+    print("points move by sources alone")
+    assert "alter " not in full.replace("alterparam", "")
+
+
+# Comparison with an earlier run
+
+def results(**changes):
+    data = {"command": "python -m abiwake.timing_ramp", "digests": {"a": "1"},
+            "ratios": [{"corner": "tt", "vlow": 0.35, "states": {"vlow_qb_low": {"source": 4.0,
+                                                                                 "deviation_pct": {"net": 0.5}}}},
+                       {"corner": "ss", "vlow": 0.34, "states": {"vlow_qb_low": {"source": 4.1,
+                                                                                 "deviation_pct": {"net": 0.7}}}}],
+            "steps": [{"corner": "tt", "edges": [{"step_mv": -2.0}, {"step_mv": -1.0}]}],
+            "growth_mv": [0.25], "saturation": [{"corner": "tt", "sink_device": "sink.X5", "sink_margin": 0.27}]}
+    for path, value in changes.items():
+        target = data
+        keys = path.split(".")
+        for key in keys[:-1]:
+            target = target[int(key)] if key.isdigit() else target[key]
+        target[int(keys[-1]) if keys[-1].isdigit() else keys[-1]] = value
+    return data
+
+
+@pytest.mark.parametrize("path, old, scale", [("ratios.0.vlow", 0.35, 0.35 * timing_ramp.AGREE_RELATIVE),
+                                             ("ratios.1.states.vlow_qb_low.deviation_pct.net", 0.7, 0.02),
+                                             ("steps.0.edges.1.step_mv", -1.0, 1e-3), ("growth_mv.0", 0.25, 2e-3)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_figure_just_past_its_tolerance_fails(path, old, scale, sign):
+    for share, faults in ((1.01, 1), (0.99, 0)):
+        rows, moved = timing_ramp.compare(results(), results(**{path: old + sign * share * scale}))
+        assert len(moved) == faults, (path, share)
+        assert len(rows) == 10
+
+
+def test_a_missing_changed_or_garbled_figure_fails():
+    _, moved = timing_ramp.compare(results(), results(**{"saturation.0.sink_device": "sink.X6"}))
+    assert moved == ["saturation/tt/sink_device reads 'sink.X5' in the old run and 'sink.X6' in the new one"]
+    _, moved = timing_ramp.compare(results(), results(**{"ratios.0.vlow": "0.35 V"}))
+    assert len(moved) == 1 and "ratios/tt/vlow" in moved[0]
+    _, moved = timing_ramp.compare(results(), results(**{"ratios.0.vlow": math.nan}))
+    assert len(moved) == 1
+    newer = results()
+    del newer["ratios"][1]
+    _, moved = timing_ramp.compare(results(), newer)
+    assert len(moved) == 4 and all("old run only" in fault for fault in moved)
+    print("the command line and the digests differ from run to run and are not compared")
+    assert timing_ramp.compare(results(), results(command="other", digests={"b": "2"}))[1] == []
+
+
+@pytest.mark.parametrize("order", [(1e-6, 3e-5), (3e-5, 1e-6)])
+def test_worst_move_in_both_orders(order):
+    rows, _ = timing_ramp.compare(results(), results(**{"ratios.0.vlow": 0.35 + order[0], "ratios.1.vlow": 0.34 + order[1]}))
+    count, row = timing_ramp.worst_moves(rows)["ratios/vlow"]
+    assert count == 2 and row[0] == ("ratios/tt/vlow" if order[0] > order[1] else "ratios/ss/vlow")
+    assert row[3] == pytest.approx(3e-5)
+
+
+def test_an_earlier_table_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(InputError, match="missing"):
+        timing_ramp.load_results(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"ratios\": [")
+    with pytest.raises(InputError, match="not a table"):
+        timing_ramp.load_results(garbled)
+    garbled.write_text("{\"ratios\": []}")
+    with pytest.raises(InputError, match="not a table"):
+        timing_ramp.load_results(garbled)
 
 
 # Simulation
