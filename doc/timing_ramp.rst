@@ -82,11 +82,21 @@ You run the cell's own testbench with::
         --folder build/timing_ramp/runs --table build/timing_ramp/ramp
 
 It places the cell on the extracted ``beta_bias`` with nothing else on ``ramp`` and writes
-``build/timing_ramp/ramp.md`` and ``ramp.json``. ``--corners`` limits the lock corners. Every deck starts
-from the nodeset of the bias nodes, and every operating point fails the run when a node lies more than
-10 mV outside the rails. The run copies both netlists into its run folder before the first deck and
-prints the first 12 hex digits of their SHA-256 with the tables, so a netlist written anew during the
-run can't mix two designs in one table. It does the following:
+``build/timing_ramp/ramp.md`` and ``ramp.json``. ``--corners`` limits the lock corners. The run copies both
+netlists into its run folder before the first deck and prints the first 12 hex digits of their SHA-256
+with the tables, so a netlist written anew during the run can't mix two designs in one table.
+
+The testbench is the deck template ``testbenches/timing_ramp.sp.j2``. It is rendered once for each corner
+and run as one ngspice process, two corners at a time, so the kit's library is read once a corner. The
+deck holds every point of its corner. Each point sets the sources with ``alterparam`` and ``reset`` and
+solves a fresh operating point from the nodeset of the bias nodes, so no device's geometry is ever
+altered. ``ramp`` is held through 1 mΩ from a source at ``vlow`` or ``vhigh`` plus a shift, and is freed
+for the transient by raising that resistor to 1e18 Ω, which leaks less than 1e-17 A. Each point prints
+``point = K``, the list of its node voltages and then its figures, and the run fails when a node lies
+more than 10 mV outside the rails at any point. It also fails on an error, fatal or missing-model line
+in the log, on a missing, repeated or garbled figure, and on a point whose ``ramp``, net current and
+capacitance all repeat the previous point's, since a point whose analysis failed can print the
+previous figures again. It does the following:
 
 #. Hold ``ramp`` with a source at the bias cell's own ``vlow`` and ``vhigh``, with ``qb`` low and high,
    at the 18 lock corners, at ``tt`` 27 °C at 2.5 and 5.0 V, and at ``sf`` 85 °C 2.5 V. Read ``I_S``
@@ -95,7 +105,8 @@ run can't mix two designs in one table. It does the following:
    point at 10 MHz, because below about 1 MHz the held ramp moves ``nbias`` through the sinks'
    gate-drain capacitance and the reading grows by up to 2 %.
 #. At ``tt`` 27 °C at 2.5, 3.3 and 5.0 V, start ``ramp`` at ``vlow`` and drive ``qb`` with 10 ns edges,
-   4.4 µs low and 4.4 µs high, for two cycles. At each ``qb`` edge, fit straight lines to ``ramp`` from
+   4.4 µs low and 4.4 µs high, for two cycles. The transient must start within 10 mV of ``pbias``,
+   ``nbias``, ``vlow`` and ``vhigh`` of the held point with ``ramp`` at ``vlow`` and ``qb`` low. At each ``qb`` edge, fit straight lines to ``ramp`` from
    1.2 to 0.1 µs before the edge and from 0.3 to 1.4 µs after it, and take the step as the difference of
    the two lines at the edge. C on ``ramp`` is ``I_dn`` over the discharge slope in the same windows, and
    must agree with the 10 MHz reading at ``tt`` to 2 %. The charge is C times the step, and its share of
@@ -104,8 +115,11 @@ run can't mix two designs in one table. It does the following:
    ``qb`` low and high, at the 18 lock corners and at ``sf`` 85 °C 2.5 V. The overshoot past ``vhigh``
    is the up slope (net current at ``vhigh`` over C) times ``t_dH``, and the one past ``vlow`` the down
    slope times ``t_dL``, with the delays of the same corner from ``build/comparator/delay.json``. That
-   table has no delays at 85 °C and 2.5 V, so the run takes those of ``sf_hot`` there. Read
-   ``V_DS - V_DSsat`` of every ``MPS`` and ``MNK`` unit in its forward sense.
+   table has no delays at 85 °C and 2.5 V, so the run takes those of ``sf_hot`` there. The deck works
+   out the overshoots from its own held figures with ``let``, and the run fails when one of these
+   points holds ``ramp`` more than 10 µV away from the level plus or less the overshoot that the judge
+   works out from the same printed figures. Read ``V_DS - V_DSsat`` of every ``MPS`` and ``MNK`` unit in
+   its forward sense.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +142,387 @@ with the supply belongs to the supply bench, so the lock corners at 2.5 V and 5.
 ``tt`` rows at 2.5 V and 5.0 V. Those rows and the one at ``sf`` 85 °C 2.5 V are printed but not judged.
 The command exits with 1 when a check fails and with 2 when a measurement can't be made, such as a
 missing input, a missing figure in ngspice's output, an ngspice failure or a node outside the rails.
-``tests/test_timing_ramp.py`` holds the measurement code to each limit on made-up data and runs the bench
-at ``tt`` on freshly netlisted schematics.
+``tests/test_timing_ramp.py`` holds the measurement code to each limit on made-up data and logs, and runs
+the bench at ``tt`` on freshly netlisted schematics.
+
+With ``--against`` and the ``ramp.json`` of an earlier run, the command also compares every figure with
+that run and lists the old value, the new one and the difference, with the largest move of each kind of
+figure first. A figure that moves past its tolerance, or that is in one run only, fails the run. Both
+runs solve the same netlists from the same nodeset and ngspice prints six digits, so a figure read from
+an operating point, or worked out from such figures, agrees to about 1e-5 of itself. It may move by 1e-4
+of itself, a tenth of ngspice's ``reltol``, and a deviation from ``tt``, which is made of two ratios, by
+0.02 percentage points. A step is the difference of two lines fitted through ``ramp``, so it may move by
+``vntol`` (1 µV), its charge by 1 µV on 1 pF, its share of ``C dV`` by 1 µV of the 0.67 V swing at 2.5 V
+(1.5e-4 %), and the growth of the step by 2 µV.
+
+Deck against the earlier testbench
+----------------------------------
+
+The earlier testbench started an ngspice process for each of its 141 held and saturation points and
+each of its three transients, and every process read the kit's library first. The deck testbench starts
+one process a corner (21 in all). Both were run on the same inputs (digests ``5fdc7bc498f2`` for
+``timing_ramp``, ``881520822c44`` for ``beta_bias`` and ``c4adbb1015bf`` for ``delay.json``), on cores
+0 and 1 of a machine that other jobs kept loaded, so the wall times are an upper bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - command
+     - wall time
+     - user CPU time
+   * - one process a point (commit ``e00ec1c``)
+     - ``taskset -c 0,1 make ramptest``
+     - 27 min 57 s
+     - 13 min 23 s
+   * - one deck a corner
+     - the command above with ``--against build/old/ramp.json``, under ``taskset -c 0,1``
+     - 3 min 51 s
+     - 2 min 28 s
+
+The first run's ``ramp.json`` was copied to ``build/old/ramp.json`` before the second. The second run
+compared 1331 figures at every corner with the first, and none moved past its tolerance. The table gives
+the largest move of each kind of figure over all corners, states and edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - count
+     - largest move at
+     - old
+     - new
+     - difference
+     - tolerance
+   * - ``capacitance_ff``
+     - 1
+     - ``capacitance_ff``
+     - 997.372
+     - 997.372
+     - +4.45e-07
+     - 0.0997
+   * - ``capacitance_read_ff``
+     - 1
+     - ``capacitance_read_ff``
+     - 997.308
+     - 997.308
+     - +0
+     - 0.0997
+   * - ``growth_mv``
+     - 4
+     - ``growth_mv/4``
+     - -0.710141
+     - -0.710141
+     - +5.25e-07
+     - 0.002
+   * - ``ratios/i_b_na``
+     - 21
+     - ``ratios/tt/i_b_na``
+     - 74.9824
+     - 74.9824
+     - +0
+     - 0.0075
+   * - ``ratios/i_bn_na``
+     - 21
+     - ``ratios/tt/i_bn_na``
+     - 79.0277
+     - 79.0277
+     - +0
+     - 0.0079
+   * - ``ratios/states/capacitance_ff``
+     - 84
+     - ``ratios/tt/states/vlow_qb_low/capacitance_ff``
+     - 998.061
+     - 998.061
+     - +0
+     - 0.0998
+   * - ``ratios/states/deviation_pct/net``
+     - 84
+     - ``ratios/sf_cold_2v5/states/vhigh_qb_low/deviation_pct/net``
+     - -2.17601
+     - -2.1769
+     - -0.000884
+     - 0.02
+   * - ``ratios/states/deviation_pct/sink``
+     - 84
+     - ``ratios/tt/states/vlow_qb_low/deviation_pct/sink``
+     - 0
+     - 0
+     - +0
+     - 0.02
+   * - ``ratios/states/deviation_pct/source``
+     - 84
+     - ``ratios/tt/states/vlow_qb_low/deviation_pct/source``
+     - 0
+     - 0
+     - +0
+     - 0.02
+   * - ``ratios/states/i_dn_na``
+     - 84
+     - ``ratios/tt/states/vlow_qb_low/i_dn_na``
+     - 156.085
+     - 156.085
+     - +0
+     - 0.0156
+   * - ``ratios/states/i_s_na``
+     - 84
+     - ``ratios/tt/states/vlow_qb_low/i_s_na``
+     - 309.105
+     - 309.105
+     - +0
+     - 0.0309
+   * - ``ratios/states/net``
+     - 84
+     - ``ratios/sf_cold_2v5/states/vhigh_qb_low/net``
+     - 1.91491
+     - 1.91489
+     - -1.73e-05
+     - 0.000191
+   * - ``ratios/states/net_na``
+     - 84
+     - ``ratios/sf_cold_2v5/states/vhigh_qb_low/net_na``
+     - 110.626
+     - 110.625
+     - -0.001
+     - 0.0111
+   * - ``ratios/states/sink``
+     - 84
+     - ``ratios/tt/states/vlow_qb_low/sink``
+     - 1.97507
+     - 1.97507
+     - +0
+     - 0.000198
+   * - ``ratios/states/source``
+     - 84
+     - ``ratios/tt/states/vlow_qb_low/source``
+     - 4.12237
+     - 4.12237
+     - +0
+     - 0.000412
+   * - ``ratios/temp``
+     - 21
+     - ``ratios/tt/temp``
+     - 27
+     - 27
+     - +0
+     - 0.0027
+   * - ``ratios/vdd``
+     - 21
+     - ``ratios/tt/vdd``
+     - 3.3
+     - 3.3
+     - +0
+     - 0.00033
+   * - ``ratios/vhigh``
+     - 21
+     - ``ratios/tt/vhigh``
+     - 1.04943
+     - 1.04943
+     - +0
+     - 0.000105
+   * - ``ratios/vlow``
+     - 21
+     - ``ratios/tt/vlow``
+     - 0.349873
+     - 0.349873
+     - +0
+     - 3.5e-05
+   * - ``saturation/bottom``
+     - 19
+     - ``saturation/tt/bottom``
+     - 0.309624
+     - 0.309624
+     - +0
+     - 3.1e-05
+   * - ``saturation/down_slope_v_per_us``
+     - 19
+     - ``saturation/tt/down_slope_v_per_us``
+     - 0.156396
+     - 0.156396
+     - +0
+     - 1.56e-05
+   * - ``saturation/overshoot_bottom_mv``
+     - 19
+     - ``saturation/tt/overshoot_bottom_mv``
+     - 40.2493
+     - 40.2493
+     - +0
+     - 0.00402
+   * - ``saturation/overshoot_top_mv``
+     - 19
+     - ``saturation/sf_cold_2v5/overshoot_top_mv``
+     - 34.9577
+     - 34.9574
+     - -0.000316
+     - 0.0035
+   * - ``saturation/sink_margin``
+     - 19
+     - ``saturation/tt/sink_margin``
+     - 0.270814
+     - 0.270814
+     - +0
+     - 2.71e-05
+   * - ``saturation/sink_vds``
+     - 19
+     - ``saturation/tt/sink_vds``
+     - 0.309623
+     - 0.309623
+     - +0
+     - 3.1e-05
+   * - ``saturation/sink_vdsat``
+     - 19
+     - ``saturation/tt/sink_vdsat``
+     - 0.0388094
+     - 0.0388094
+     - +0
+     - 3.88e-06
+   * - ``saturation/source_margin``
+     - 19
+     - ``saturation/tt/source_margin``
+     - 1.82274
+     - 1.82274
+     - +0
+     - 0.000182
+   * - ``saturation/source_vds``
+     - 19
+     - ``saturation/tt/source_vds``
+     - 1.94736
+     - 1.94736
+     - +0
+     - 0.000195
+   * - ``saturation/source_vdsat``
+     - 19
+     - ``saturation/tt/source_vdsat``
+     - 0.124618
+     - 0.124618
+     - +0
+     - 1.25e-05
+   * - ``saturation/t_dh_ns``
+     - 19
+     - ``saturation/tt/t_dh_ns``
+     - 271.217
+     - 271.217
+     - +0
+     - 0.0271
+   * - ``saturation/t_dl_ns``
+     - 19
+     - ``saturation/tt/t_dl_ns``
+     - 257.355
+     - 257.355
+     - +0
+     - 0.0257
+   * - ``saturation/top``
+     - 19
+     - ``saturation/tt/top``
+     - 1.09014
+     - 1.09014
+     - +0
+     - 0.000109
+   * - ``saturation/up_slope_v_per_us``
+     - 19
+     - ``saturation/sf_cold_2v5/up_slope_v_per_us``
+     - 0.110976
+     - 0.110975
+     - -1e-06
+     - 1.11e-05
+   * - ``steps/capacitance_ff``
+     - 3
+     - ``steps/tt/capacitance_ff``
+     - 997.372
+     - 997.372
+     - +4.45e-07
+     - 0.0997
+   * - ``steps/charging_capacitance_ff``
+     - 3
+     - ``steps/tt_5v0/charging_capacitance_ff``
+     - 997.369
+     - 997.369
+     - +1.84e-06
+     - 0.0997
+   * - ``steps/dv``
+     - 3
+     - ``steps/tt_2v5/dv``
+     - 0.670055
+     - 0.670055
+     - +0
+     - 6.7e-05
+   * - ``steps/edges/charge_fc``
+     - 12
+     - ``steps/tt_5v0/edges/4/charge_fc``
+     - -1.41237
+     - -1.41237
+     - +3.9e-07
+     - 0.001
+   * - ``steps/edges/share_pct``
+     - 12
+     - ``steps/tt_5v0/edges/4/share_pct``
+     - -0.183016
+     - -0.183016
+     - +5.06e-08
+     - 0.00015
+   * - ``steps/edges/slope_after_v_per_us``
+     - 12
+     - ``steps/tt_5v0/edges/4/slope_after_v_per_us``
+     - 0.165781
+     - 0.165781
+     - -2.07e-09
+     - 1.66e-05
+   * - ``steps/edges/slope_before_v_per_us``
+     - 12
+     - ``steps/tt_5v0/edges/1/slope_before_v_per_us``
+     - 0.162921
+     - 0.162921
+     - -1.81e-09
+     - 1.63e-05
+   * - ``steps/edges/step_mv``
+     - 12
+     - ``steps/tt_5v0/edges/4/step_mv``
+     - -1.41619
+     - -1.41619
+     - +3.92e-07
+     - 0.001
+   * - ``steps/edges/time_us``
+     - 12
+     - ``steps/tt_2v5/edges/1/time_us``
+     - 4.405
+     - 4.405
+     - +0
+     - 0.000441
+   * - ``steps/start``
+     - 3
+     - ``steps/tt_2v5/start``
+     - 0.335115
+     - 0.335115
+     - +0
+     - 3.35e-05
+   * - ``steps/vdd``
+     - 3
+     - ``steps/tt_2v5/vdd``
+     - 2.5
+     - 2.5
+     - +0
+     - 0.00025
+   * - ``steps/vhigh``
+     - 3
+     - ``steps/tt_2v5/vhigh``
+     - 1.00517
+     - 1.00517
+     - +0
+     - 0.000101
+   * - ``steps/vlow``
+     - 3
+     - ``steps/tt_2v5/vlow``
+     - 0.335115
+     - 0.335115
+     - +0
+     - 3.35e-05
+
+The largest moves are one unit in the sixth printed digit of a current (the net current at
+``sf_cold_2v5`` with ``ramp`` at ``vhigh`` and ``qb`` low), which carries into its ratio, its deviation
+from ``tt_2v5``, the up slope and the overshoot past ``vhigh`` at that corner. The transient figures
+agree to better than 1e-6 mV.
+
+
 
 Results
 -------
