@@ -5,7 +5,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import devices, ngspice, spec
+from . import ngspice, spec, testbench
 from .errors import AbiwakeError, InputError, ToolError
 
 CORNERS = ("tt", "ss_cold_2v5", "ff_hot_5v0")
@@ -14,6 +14,13 @@ INJECTOR_SHARE = 0.9
 RELEASE_SHARE = 0.01
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+TEMPLATE = "beta_bias"
+FIGURES = ("ib_na", "injector_na", "x", "vhigh", "vlow", "idd_ua", "pbias_na", "nbias_na")
+LIVE_FIGURES = ("ib_na", "injector_na", "x", "vhigh", "vlow", "idd_ua")
+
+# The holds of the dead point conduct 1 kS, which leaves a held line within 0.5 uV of its rail at the 405 uA
+# drive of ff_hot_5v0, below ngspice's vntol of 1 uV
+HOLD_SIEMENS = 1e3
 
 # Nodeset guesses near the live bias: the drop across R_B and the thresholds at 27 C, which follow absolute
 # temperature, and the bias lines
@@ -133,33 +140,34 @@ def current(name, model):
     return f"@m.{name.lower()}.m{model}[id]"
 
 
-def deck(netlist, corner, kit, diodes, injector, dead):
-    """One operating point of the cell, alive or with the bias lines held at the zero-current state."""
-    lines = [f"* beta_bias cell test at {corner.name}{' held dead' if dead else ''}",
-             ngspice.library(kit, corner.process), f".include {Path(netlist).resolve()}",
-             f".temp {corner.temp}", ".option gmin=1e-15",
-             f"vdd vdd 0 {corner.vdd}",
-             "xbias vdd 0 pbias nbias vhigh vlow beta_bias"]
-    if dead:
-        lines += ["vpbias vdd pbias 0", "vnbias nbias 0 0"]
-    else:
-        lines.append(nodeset(bias_guesses(corner)))
-    lines += [".control", "set num_threads=1", "op"]
-    if not dead:
-        lines += [f"echo {ngspice.NODES_BEGIN}", "print all", f"echo {ngspice.NODES_END}"]
-    if dead:
-        lines += ["let pulled = i(vpbias) * 1e9", "echo pbias_na = $&pulled",
-                  "let pushed = i(vnbias) * 1e9", "echo nbias_na = $&pushed",
-                  f"let injected = {current('xbias.' + injector, NFET)} * 1e9", "echo injector_na = $&injected"]
-    else:
-        diode_sum = " + ".join(f"abs({current('xbias.' + name, PFET)})" for name in diodes)
-        lines += [f"let ib = ({diode_sum}) * 1e9", "echo ib_na = $&ib",
-                  f"let injected = abs({current('xbias.' + injector, NFET)}) * 1e9", "echo injector_na = $&injected",
-                  "let node = v(xbias.x)", "echo x = $&node",
-                  "let top = v(vhigh)", "echo vhigh = $&top", "let bottom = v(vlow)", "echo vlow = $&bottom",
-                  "let supply = -i(vdd) * 1e6", "echo idd_ua = $&supply"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+def held_guesses(corner):
+    """(node, live guess, held guess) of each bias node, the held guess being the zero-current state."""
+    held = {"pbias": corner.vdd, "nbias": 0.0}
+    return [(node, value, held.get(node, 0.0)) for node, value in bias_guesses(corner).items()]
+
+
+def deck(netlist, corner, kit, diodes, injector):
+    """The deck of one corner: the live operating point, then the bias lines held at the zero-current state."""
+    return testbench.render(TEMPLATE, corner=corner, library=ngspice.library(kit, corner.process),
+                            netlist=Path(netlist).resolve(), guesses=held_guesses(corner),
+                            diodes=[current(f"xbias.{name}", PFET) for name in diodes],
+                            injector=current(f"xbias.{injector}", NFET), hold_siemens=f"{HOLD_SIEMENS:g}",
+                            nodes_begin=ngspice.NODES_BEGIN, nodes_end=ngspice.NODES_END)
+
+
+def read(text, vdd, where):
+    """The live and the held-dead figures of one corner's log, once its live nodes have passed the rails check."""
+    testbench.check_log(text, where)
+    ngspice.check_rails(ngspice.read_nodes(text), (0.0, vdd))
+
+    # Drop the node listing, whose vhigh and vlow lines read like figures
+    lines = text.splitlines()
+    begin = lines.index(ngspice.NODES_BEGIN)
+    end = lines.index(ngspice.NODES_END, begin)
+    found = testbench.points("\n".join(lines[:begin] + lines[end + 1:]), FIGURES, where)
+    if len(found) != 2:
+        raise ToolError(f"{where}: {len(found)} points where the live and the held-dead point are due")
+    return found[0], found[1]
 
 
 def judge(figures):
@@ -181,8 +189,9 @@ def released(figures):
     for name in ("ib_na", "injector_na"):
         if name not in figures:
             raise ToolError(f"the live run printed no {name}")
-    if not figures["injector_na"] <= RELEASE_SHARE * figures["ib_na"]:
-        return [f"the injector still carries {figures['injector_na']:.3g} nA with the bias running at {figures['ib_na']:.3g} nA"]
+    injected = abs(figures["injector_na"])
+    if not injected <= RELEASE_SHARE * figures["ib_na"]:
+        return [f"the injector still carries {injected:.3g} nA with the bias running at {figures['ib_na']:.3g} nA"]
     return []
 
 
@@ -192,29 +201,26 @@ def run(netlist, specification, folder, corners=CORNERS):
         raise InputError(f"{netlist}: the extracted netlist is missing (run `make extract`)")
     diodes, injector = probes(netlist.read_text())
     chosen = [specification.corner(name) for name in corners]
-    jobs = []
-    for corner in chosen:
-        for dead in (False, True):
-            text = deck(netlist, corner, specification.kit, diodes, injector, dead)
-            jobs.append(lambda text=text, name=f"{corner.name}_{'dead' if dead else 'live'}":
-                        ngspice.run(text, Path(folder), name))
-    results = devices.parallel(jobs)
+    decks = [deck(netlist, corner, specification.kit, diodes, injector) for corner in chosen]
 
-    # Check the live operating points against the rails
-    for corner in chosen:
-        log = Path(folder) / f"{corner.name}_live.log"
-        ngspice.check_rails(ngspice.read_nodes(log.read_text()), (0.0, corner.vdd))
+    # Run each corner in one ngspice process, two corners at a time
+    def job(corner, text):
+        log = testbench.run(text, Path(folder) / corner.name, TEMPLATE)
+        print(f"celltest: ran {corner.name}", flush=True)
+        return log
+
+    logs = testbench.side_by_side([lambda corner=corner, text=text: job(corner, text)
+                                   for corner, text in zip(chosen, decks)])
 
     # Report and judge each corner
     print("| corner | I_B (nA) | vhigh (V) | vlow (V) | I_VDD (uA) | x (V) | injector live (nA) "
           "| pbias held (nA) | nbias held (nA) | injector held (nA) | dead_drive_na |")
     print("| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
     faults, measured = [], {}
-    for index, corner in enumerate(chosen):
-        live, dead = results[2 * index], results[2 * index + 1]
-        for name in ("ib_na", "vhigh", "vlow", "idd_ua", "x"):
-            if name not in live:
-                raise ToolError(f"the live run at {corner.name} printed no {name}")
+    for corner, log in zip(chosen, logs):
+        live, dead = read(log, corner.vdd, str(Path(folder) / corner.name / f"{TEMPLATE}.sp"))
+        live = {name: live[name] for name in LIVE_FIGURES}
+        live["injector_na"] = abs(live["injector_na"])
         drive, found = judge(dead)
         found = released(live) + found
         faults += [f"{corner.name}: {fault}" for fault in found]
