@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import celltest, ngspice, rails, report, spec, timing_ramp
+from . import celltest, ngspice, rails, report, spec, testbench
 from .errors import AbiwakeError, InputError, ToolError, UndecidedError
 
 CELL = "beta_bias"
@@ -37,6 +37,7 @@ SWEEP_ITERATIONS = 200
 
 SIDES = ("with", "without")
 SWEEP = "sweep"
+TEMPLATE = "bias_loop"
 
 
 # Devices of the loop
@@ -103,33 +104,25 @@ def broken_copy(text, loop, name, open_injector, cell=CELL):
 
 def deck(text, netlist, corner, kit, loop):
     """One DC sweep of I_in into both broken copies, with and without the start-up branch."""
-    lines = [f"* bias loop of {CELL} broken at nbias, {corner.name}", ngspice.library(kit, corner.process),
-             f".include {Path(netlist).resolve()}",
-             broken_copy(text, loop, f"{CELL}_with_branch", open_injector=False),
-             broken_copy(text, loop, f"{CELL}_without_branch", open_injector=True),
-             f".temp {corner.temp}",
-             f".option gmin=1e-15 itl1={OPERATING_POINT_ITERATIONS} itl2={SWEEP_ITERATIONS}",
-             f"vdd vdd 0 {corner.vdd}", "vcontrol control 0 0"]
-    guesses = {}
+    nets, guesses = {}, {}
     for side in SIDES:
         # Feed nbias from the swept source and lead the mirror output into the replica
-        nets = {port: {"VDD": "vdd", "VSS": "0"}.get(port, f"{port}_{side}") for port in loop.ports}
-        lines += [f"x{side} {' '.join(nets.values())} mirror_{side} replica_{side} {CELL}_{side}_branch",
-                  f"b{side} 0 feed_{side} i=pow(10, v(control) / {CONTROL_PER_DECADE:g} - {-math.log10(SWEEP_LOW):g})",
-                  f"vin_{side} feed_{side} nbias_{side} 0",
-                  f"vout_{side} mirror_{side} replica_{side} 0"]
-        guesses.update(celltest.bias_guesses(corner, lines={port: nets[port] for port in PORTS[2:]},
+        named = {port: {"VDD": "vdd", "VSS": "0"}.get(port, f"{port}_{side}") for port in loop.ports}
+        nets[side] = " ".join(named.values())
+        guesses.update(celltest.bias_guesses(corner, lines={port: named[port] for port in PORTS[2:]},
                                              instance=f"x{side}"))
-        guesses.update({f"mirror_{side}": guesses[nets["nbias"]], f"replica_{side}": guesses[nets["nbias"]]})
+        guesses.update({f"mirror_{side}": guesses[named["nbias"]], f"replica_{side}": guesses[named["nbias"]]})
 
     # Sweep from the live bias guess and keep every node for the rails check
-    stop = math.log10(SWEEP_HIGH / SWEEP_LOW) * CONTROL_PER_DECADE
-    vectors = " ".join(name for side in SIDES for name in vector_names(side))
-    lines += [celltest.nodeset(guesses),
-              ".control", "set num_threads=1", "set filetype=ascii", "set wr_vecnames", "set wr_singlescale",
-              f"dc vcontrol 0 {stop:g} {CONTROL_STEP:g}",
-              f"write {SWEEP}.raw", f"wrdata {SWEEP}.txt {vectors}", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return testbench.render(
+        TEMPLATE, cell=CELL, corner=corner, library=ngspice.library(kit, corner.process),
+        netlist=Path(netlist).resolve(),
+        copies=[broken_copy(text, loop, f"{CELL}_with_branch", open_injector=False),
+                broken_copy(text, loop, f"{CELL}_without_branch", open_injector=True)],
+        operating_point_iterations=OPERATING_POINT_ITERATIONS, sweep_iterations=SWEEP_ITERATIONS,
+        sides=SIDES, nets=nets, per_decade=f"{CONTROL_PER_DECADE:g}", decades_below=f"{-math.log10(SWEEP_LOW):g}",
+        nodeset=celltest.nodeset(guesses), stop=f"{math.log10(SWEEP_HIGH / SWEEP_LOW) * CONTROL_PER_DECADE:g}",
+        step=f"{CONTROL_STEP:g}", sweep=SWEEP, vectors=[name for side in SIDES for name in vector_names(side)])
 
 
 # Reading the sweep
@@ -275,16 +268,22 @@ def corners_of(specification, names=None):
 
 
 def sweep(text, netlist, corner, kit, loop, folder):
-    """Runs the sweep of one corner in its own folder, checks the rails and reads the currents."""
+    """Runs the sweep of one corner in its own folder and reads it."""
     folder = Path(folder) / corner.name
 
     # Remove the files of an earlier run, so that a run that writes none can't pass on them
     for suffix in (".raw", ".txt"):
         (folder / f"{SWEEP}{suffix}").unlink(missing_ok=True)
-    ngspice.run(deck(text, netlist, corner, kit, loop), folder, SWEEP)
-    nodes, points = rails.check(folder / f"{SWEEP}.raw", corner.vdd)
+    log = testbench.run(deck(text, netlist, corner, kit, loop), folder, SWEEP)
+    return read(log, folder, corner)
+
+
+def read(log, folder, corner):
+    """The checked currents of one corner's sweep, once its log and the rails check of every node have passed."""
+    testbench.check_log(log, str(Path(folder) / f"{SWEEP}.sp"))
+    nodes, points = rails.check(Path(folder) / f"{SWEEP}.raw", corner.vdd)
     print(f"loops: swept {corner.name}, {nodes} nodes within the rails over {points} points", flush=True)
-    return read_sweep(folder / f"{SWEEP}.txt")
+    return read_sweep(Path(folder) / f"{SWEEP}.txt")
 
 
 def run(netlist, specification, folder, names=None):
@@ -301,8 +300,8 @@ def run(netlist, specification, folder, names=None):
     print(f"loops: sweeping I_in from {SWEEP_LOW:g} to {SWEEP_HIGH:g} A at {len(corners)} corners", flush=True)
 
     # Sweep the corners side by side, one ngspice thread each
-    sweeps = timing_ramp.side_by_side([lambda corner=corner: sweep(text, netlist, corner, specification.kit, loop, folder)
-                                       for corner in corners])
+    sweeps = testbench.side_by_side([lambda corner=corner: sweep(text, netlist, corner, specification.kit, loop, folder)
+                                     for corner in corners])
 
     # Answer the question at each corner
     rows = []

@@ -11,6 +11,7 @@ import pytest
 from abiwake import celltest, loops, ngspice, spec
 from abiwake.errors import InputError, ToolError, UndecidedError
 from test_fault_startup import PATCH, source_copy
+from test_rails import raw_text
 
 ROOT = Path(__file__).resolve().parent.parent
 LIVE = 80e-9
@@ -199,6 +200,86 @@ def test_missing_or_garbled_sweep_file_fails(tmp_path):
     unnamed.write_text("\n".join([rows[0].replace("i(vout_without)", "i(vout_other)")] + rows[1:]) + "\n")
     with pytest.raises(ToolError, match="i\\(vout_without\\)"):
         loops.read_sweep(unnamed)
+
+
+# Reading one corner's run
+
+CLEAN_LOG = "Circuit: * bias loop of beta_bias broken at nbias, tt\nNo. of Data Rows : 701\n"
+
+
+def sweep_rows(repeat=None):
+    names = [name for side in loops.SIDES for name in loops.vector_names(side)]
+    rows = [" ".join(["v-sweep", *names])]
+    for index, current in enumerate(CURRENTS):
+        rows.append(" ".join(f"{value:.6e}" for value in (index * 1e-3, current, live_loop()[index], 0.5, current,
+                                                            live_loop()[index], 0.5)))
+        if index == repeat:
+            rows.append(rows[-1])
+    return "\n".join(rows) + "\n"
+
+
+def corner_run(folder, rows=None, top=3.3):
+    """A corner's run folder as the template leaves it: the raw file of every node and the sweep table."""
+    folder.mkdir(parents=True, exist_ok=True)
+    names = ["v(v-sweep)", "v(control)", "v(pbias_with)", "v(xwith.rb)", "i(vin_with)"]
+    kinds = ["voltage", "voltage", "voltage", "voltage", "current"]
+    points = [[0.0, 0.0, 2.2, 0.08, 1e-12], [0.001, 0.001, 2.1, 0.09, 1.02e-12], [0.002, 0.002, top, 0.09, 1e-5]]
+    (folder / f"{loops.SWEEP}.raw").write_text(raw_text(names, points, kinds))
+    (folder / f"{loops.SWEEP}.txt").write_text(sweep_rows() if rows is None else rows)
+    return folder
+
+
+def test_a_corner_run_reads_its_sweep(tmp_path, spec_path):
+    corner = spec.load(spec_path).corner("tt")
+    measured = loops.read(CLEAN_LOG, corner_run(tmp_path / "tt"), corner)
+    assert len(measured["i(vin_with)"]) == len(CURRENTS)
+    assert loops.answer(measured, LIMIT)[1] == []
+
+
+def test_a_missing_model_line_fails_the_corner(tmp_path, spec_path):
+    corner = spec.load(spec_path).corner("tt")
+    log = CLEAN_LOG + "Warning: can't find model 'sky130_fd_pr__pfet_g5v0d10v5' from line\n"
+    with pytest.raises(ToolError, match="model is missing"):
+        loops.read(log, corner_run(tmp_path / "tt"), corner)
+
+
+def test_a_repeated_point_fails_the_corner(tmp_path, spec_path):
+    print("a sweep point that gave no new result repeats the row before it")
+    corner = spec.load(spec_path).corner("tt")
+    with pytest.raises(ToolError, match="does not rise"):
+        loops.read(CLEAN_LOG, corner_run(tmp_path / "tt", sweep_rows(repeat=350)), corner)
+
+
+def test_a_node_just_past_the_rails_fails_the_corner(tmp_path, spec_path):
+    corner = spec.load(spec_path).corner("tt")
+    loops.read(CLEAN_LOG, corner_run(tmp_path / "inside", top=3.309), corner)
+    with pytest.raises(ToolError, match="pbias_with"):
+        loops.read(CLEAN_LOG, corner_run(tmp_path / "outside", top=3.311), corner)
+
+
+def test_a_corner_without_its_raw_file_fails(tmp_path, spec_path):
+    corner = spec.load(spec_path).corner("tt")
+    folder = corner_run(tmp_path / "tt")
+    (folder / f"{loops.SWEEP}.raw").unlink()
+    with pytest.raises(ToolError, match="no raw file"):
+        loops.read(CLEAN_LOG, folder, corner)
+
+
+def test_the_template_holds_both_sides(spec_path, tmp_path):
+    netlist = tmp_path / "beta_bias.spice"
+    netlist.write_text(NETLIST)
+    specification = spec.load(spec_path)
+    deck = loops.deck(NETLIST, netlist, spec.CROSSING, specification.kit,
+                      loops.loop_devices(NETLIST))
+    print(deck)
+    lines = deck.splitlines()
+    assert lines[0] == "* bias loop of beta_bias broken at nbias, sf_hot_2v5"
+    assert "xwith vdd 0 pbias_with nbias_with vhigh_with vlow_with mirror_with replica_with beta_bias_with_branch" in lines
+    assert "bwithout 0 feed_without i=pow(10, v(control) / 0.1 - 12)" in lines
+    assert "dc vcontrol 0 0.7 0.001" in lines and ".temp 85.0" in lines and "vdd vdd 0 2.5" in lines
+    assert [line.split()[1] for line in lines if line.startswith(".subckt")] == ["beta_bias_with_branch",
+                                                                                "beta_bias_without_branch"]
+    assert any(line.startswith(".nodeset v(pbias_with)=1.400") for line in lines)
 
 
 def test_a_run_that_cannot_be_made_exits_two(tmp_path, capsys):
