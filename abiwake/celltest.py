@@ -18,9 +18,10 @@ TEMPLATE = "beta_bias"
 FIGURES = ("ib_na", "injector_na", "x", "vhigh", "vlow", "idd_ua", "pbias_na", "nbias_na")
 LIVE_FIGURES = ("ib_na", "injector_na", "x", "vhigh", "vlow", "idd_ua")
 
-# The holds of the dead point conduct 1 kS, which leaves a held line within 0.5 uV of its rail at the 405 uA
-# drive of ff_hot_5v0, below ngspice's vntol of 1 uV
-HOLD_SIEMENS = 1e3
+# A hold's current is read across its own conductance, so one bit of a 5 V node is 0.9 fV times the conductance.
+# At 1 kS that came to picoamperes on the opened injector, so the holds conduct 10 S, which leaves a held line
+# 41 uV off its rail at the 405 uA drive of ff_hot_5v0.
+HOLD_SIEMENS = 10.0
 
 # Nodeset guesses near the live bias: the drop across R_B and the thresholds at 27 C, which follow absolute
 # temperature, and the bias lines

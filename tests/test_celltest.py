@@ -128,7 +128,8 @@ def test_a_repeated_point_fails_the_corner():
 @pytest.mark.parametrize("text, message", [
     (corner_log(LIVE), "1 points"),
     (corner_log(LIVE, DEAD, DEAD | {"x": 3.2}), "3 points"),
-    (corner_log(LIVE, {name: value for name, value in DEAD.items() if name != "nbias_na"}), "point 2 printed no nbias_na"),
+    (corner_log(LIVE, {name: value for name, value in DEAD.items() if name != "nbias_na"}),
+     "point 2 printed no nbias_na"),
     (corner_log(LIVE, DEAD).replace("pbias_na = 203424", "pbias_na = 2.03e5nA"), "not a number"),
     (corner_log(LIVE, DEAD).replace("saturation nodes end\n", ""), "no node voltages"),
     (corner_log(LIVE, DEAD).replace("x = 0.007", "x = 0.007\nx = 0.008"), "twice"),
