@@ -299,7 +299,7 @@ def run(netlist, specification, folder, names=None):
           f"injector {', '.join(loop.injectors) or 'none on pbias'}", flush=True)
     print(f"loops: sweeping I_in from {SWEEP_LOW:g} to {SWEEP_HIGH:g} A at {len(corners)} corners", flush=True)
 
-    # Sweep the corners side by side, one ngspice thread each
+    # Sweep two corners at a time, one ngspice thread each
     sweeps = testbench.side_by_side([lambda corner=corner: sweep(text, netlist, corner, specification.kit, loop, folder)
                                      for corner in corners])
 

@@ -1,6 +1,8 @@
 """Bias loop question of abiwake.loops"""
 
+import fcntl
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -274,7 +276,8 @@ def test_the_template_holds_both_sides(spec_path, tmp_path):
     print(deck)
     lines = deck.splitlines()
     assert lines[0] == "* bias loop of beta_bias broken at nbias, sf_hot_2v5"
-    assert "xwith vdd 0 pbias_with nbias_with vhigh_with vlow_with mirror_with replica_with beta_bias_with_branch" in lines
+    assert ("xwith vdd 0 pbias_with nbias_with vhigh_with vlow_with mirror_with replica_with "
+            "beta_bias_with_branch") in lines
     assert "bwithout 0 feed_without i=pow(10, v(control) / 0.1 - 12)" in lines
     assert "dc vcontrol 0 0.7 0.001" in lines and ".temp 85.0" in lines and "vdd vdd 0 2.5" in lines
     assert [line.split()[1] for line in lines if line.startswith(".subckt")] == ["beta_bias_with_branch",
@@ -297,18 +300,28 @@ def test_unknown_corner_fails(spec_path):
 
 # The schematic at tt
 
-@pytest.fixture(scope="module")
+@pytest.fixture(scope="session")
 def schematic(tmp_path_factory):
     """The question at tt on a fresh schematic netlist of beta_bias, since a clean checkout has no build."""
-    folder = tmp_path_factory.mktemp("loops")
-    print(f"netlisting beta_bias into {folder}")
-    result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "beta_bias", "--output-dir", str(folder),
-                             "--netlist"], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    print("sweeping the broken bias loop at tt")
-    asked = subprocess.run([sys.executable, "-m", "abiwake.loops", str(folder / "beta_bias.spice"), "--folder",
-                            str(folder / "runs"), "--table", str(folder / "bias"), "--corners", "tt"],
-                           cwd=ROOT, capture_output=True, text=True)
+    # Sweep once for every xdist worker, in the session's folder above the workers' own, under a lock
+    base = tmp_path_factory.getbasetemp()
+    folder = (base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base) / "loops_tt"
+    with open(f"{folder}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = folder / "asked.json"
+        if not record.is_file():
+            folder.mkdir(exist_ok=True)
+            print(f"netlisting beta_bias into {folder}")
+            result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "beta_bias", "--output-dir",
+                                     str(folder), "--netlist"], cwd=ROOT, capture_output=True, text=True)
+            assert result.returncode == 0, result.stderr
+            print("sweeping the broken bias loop at tt")
+            asked = subprocess.run([sys.executable, "-m", "abiwake.loops", str(folder / "beta_bias.spice"), "--folder",
+                                    str(folder / "runs"), "--table", str(folder / "bias"), "--corners", "tt"],
+                                   cwd=ROOT, capture_output=True, text=True)
+            record.write_text(json.dumps({"returncode": asked.returncode, "stdout": asked.stdout,
+                                          "stderr": asked.stderr}))
+    asked = subprocess.CompletedProcess("loops", **json.loads(record.read_text()))
     print(asked.stdout)
     return folder, asked
 
@@ -323,7 +336,7 @@ def test_schematic_answers_at_tt(schematic):
     assert (folder / "bias.md").read_text().startswith("| corner |")
 
 
-def test_escape_margin_against_a_held_operating_point(schematic, spec_path):
+def test_escape_margin_against_a_held_operating_point(schematic, spec_path, tmp_path):
     folder, asked = schematic
     assert asked.returncode == 0, asked.stdout + asked.stderr
     row, = json.loads((folder / "bias.json").read_text())["rows"]
@@ -347,8 +360,8 @@ def test_escape_margin_against_a_held_operating_point(schematic, spec_path):
         f"let drained = ({diode}) * 1e9", "echo diode_na = $&drained",
         f"let injected = ({injector}) * 1e9", "echo injector_na = $&injected",
         ".endc", ".end", ""])
-    ngspice.run(deck, folder / "held", "held")
-    figures = ngspice.required_figures((folder / "held" / "held.log").read_text(),
+    ngspice.run(deck, tmp_path, "held")
+    figures = ngspice.required_figures((tmp_path / "held.log").read_text(),
                                        ("held_na", "mirror_na", "diode_na", "injector_na"))
     print(f"held source sinks {figures['held_na']:.4g} nA: mirror {figures['mirror_na']:.4g} nA less diode "
           f"{figures['diode_na']:.4g} nA, injector {figures['injector_na']:.4g} nA")
