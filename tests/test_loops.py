@@ -1,6 +1,8 @@
 """Bias loop question of abiwake.loops"""
 
+import fcntl
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +13,7 @@ import pytest
 from abiwake import celltest, loops, ngspice, spec
 from abiwake.errors import InputError, ToolError, UndecidedError
 from test_fault_startup import PATCH, source_copy
+from test_rails import raw_text
 
 ROOT = Path(__file__).resolve().parent.parent
 LIVE = 80e-9
@@ -201,6 +204,87 @@ def test_missing_or_garbled_sweep_file_fails(tmp_path):
         loops.read_sweep(unnamed)
 
 
+# Reading one corner's run
+
+CLEAN_LOG = "Circuit: * bias loop of beta_bias broken at nbias, tt\nNo. of Data Rows : 701\n"
+
+
+def sweep_rows(repeat=None):
+    names = [name for side in loops.SIDES for name in loops.vector_names(side)]
+    rows = [" ".join(["v-sweep", *names])]
+    for index, current in enumerate(CURRENTS):
+        rows.append(" ".join(f"{value:.6e}" for value in (index * 1e-3, current, live_loop()[index], 0.5, current,
+                                                            live_loop()[index], 0.5)))
+        if index == repeat:
+            rows.append(rows[-1])
+    return "\n".join(rows) + "\n"
+
+
+def corner_run(folder, rows=None, top=3.3):
+    """A corner's run folder as the template leaves it: the raw file of every node and the sweep table."""
+    folder.mkdir(parents=True, exist_ok=True)
+    names = ["v(v-sweep)", "v(control)", "v(pbias_with)", "v(xwith.rb)", "i(vin_with)"]
+    kinds = ["voltage", "voltage", "voltage", "voltage", "current"]
+    points = [[0.0, 0.0, 2.2, 0.08, 1e-12], [0.001, 0.001, 2.1, 0.09, 1.02e-12], [0.002, 0.002, top, 0.09, 1e-5]]
+    (folder / f"{loops.SWEEP}.raw").write_text(raw_text(names, points, kinds))
+    (folder / f"{loops.SWEEP}.txt").write_text(sweep_rows() if rows is None else rows)
+    return folder
+
+
+def test_a_corner_run_reads_its_sweep(tmp_path, spec_path):
+    corner = spec.load(spec_path).corner("tt")
+    measured = loops.read(CLEAN_LOG, corner_run(tmp_path / "tt"), corner)
+    assert len(measured["i(vin_with)"]) == len(CURRENTS)
+    assert loops.answer(measured, LIMIT)[1] == []
+
+
+def test_a_missing_model_line_fails_the_corner(tmp_path, spec_path):
+    corner = spec.load(spec_path).corner("tt")
+    log = CLEAN_LOG + "Warning: can't find model 'sky130_fd_pr__pfet_g5v0d10v5' from line\n"
+    with pytest.raises(ToolError, match="model is missing"):
+        loops.read(log, corner_run(tmp_path / "tt"), corner)
+
+
+def test_a_repeated_point_fails_the_corner(tmp_path, spec_path):
+    print("a sweep point that gave no new result repeats the row before it")
+    corner = spec.load(spec_path).corner("tt")
+    with pytest.raises(ToolError, match="does not rise"):
+        loops.read(CLEAN_LOG, corner_run(tmp_path / "tt", sweep_rows(repeat=350)), corner)
+
+
+def test_a_node_just_past_the_rails_fails_the_corner(tmp_path, spec_path):
+    corner = spec.load(spec_path).corner("tt")
+    loops.read(CLEAN_LOG, corner_run(tmp_path / "inside", top=3.309), corner)
+    with pytest.raises(ToolError, match="pbias_with"):
+        loops.read(CLEAN_LOG, corner_run(tmp_path / "outside", top=3.311), corner)
+
+
+def test_a_corner_without_its_raw_file_fails(tmp_path, spec_path):
+    corner = spec.load(spec_path).corner("tt")
+    folder = corner_run(tmp_path / "tt")
+    (folder / f"{loops.SWEEP}.raw").unlink()
+    with pytest.raises(ToolError, match="no raw file"):
+        loops.read(CLEAN_LOG, folder, corner)
+
+
+def test_the_template_holds_both_sides(spec_path, tmp_path):
+    netlist = tmp_path / "beta_bias.spice"
+    netlist.write_text(NETLIST)
+    specification = spec.load(spec_path)
+    deck = loops.deck(NETLIST, netlist, spec.CROSSING, specification.kit,
+                      loops.loop_devices(NETLIST))
+    print(deck)
+    lines = deck.splitlines()
+    assert lines[0] == "* bias loop of beta_bias broken at nbias, sf_hot_2v5"
+    assert ("xwith vdd 0 pbias_with nbias_with vhigh_with vlow_with mirror_with replica_with "
+            "beta_bias_with_branch") in lines
+    assert "bwithout 0 feed_without i=pow(10, v(control) / 0.1 - 12)" in lines
+    assert "dc vcontrol 0 0.7 0.001" in lines and ".temp 85.0" in lines and "vdd vdd 0 2.5" in lines
+    assert [line.split()[1] for line in lines if line.startswith(".subckt")] == ["beta_bias_with_branch",
+                                                                                "beta_bias_without_branch"]
+    assert any(line.startswith(".nodeset v(pbias_with)=1.400") for line in lines)
+
+
 def test_a_run_that_cannot_be_made_exits_two(tmp_path, capsys):
     assert loops.main([str(tmp_path / "beta_bias.spice"), "--folder", str(tmp_path / "runs"), "--table",
                        str(tmp_path / "bias")]) == 2
@@ -216,18 +300,28 @@ def test_unknown_corner_fails(spec_path):
 
 # The schematic at tt
 
-@pytest.fixture(scope="module")
+@pytest.fixture(scope="session")
 def schematic(tmp_path_factory):
     """The question at tt on a fresh schematic netlist of beta_bias, since a clean checkout has no build."""
-    folder = tmp_path_factory.mktemp("loops")
-    print(f"netlisting beta_bias into {folder}")
-    result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "beta_bias", "--output-dir", str(folder),
-                             "--netlist"], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    print("sweeping the broken bias loop at tt")
-    asked = subprocess.run([sys.executable, "-m", "abiwake.loops", str(folder / "beta_bias.spice"), "--folder",
-                            str(folder / "runs"), "--table", str(folder / "bias"), "--corners", "tt"],
-                           cwd=ROOT, capture_output=True, text=True)
+    # Sweep once for every xdist worker, in the session's folder above the workers' own, under a lock
+    base = tmp_path_factory.getbasetemp()
+    folder = (base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base) / "loops_tt"
+    with open(f"{folder}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = folder / "asked.json"
+        if not record.is_file():
+            folder.mkdir(exist_ok=True)
+            print(f"netlisting beta_bias into {folder}")
+            result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "beta_bias", "--output-dir",
+                                     str(folder), "--netlist"], cwd=ROOT, capture_output=True, text=True)
+            assert result.returncode == 0, result.stderr
+            print("sweeping the broken bias loop at tt")
+            asked = subprocess.run([sys.executable, "-m", "abiwake.loops", str(folder / "beta_bias.spice"), "--folder",
+                                    str(folder / "runs"), "--table", str(folder / "bias"), "--corners", "tt"],
+                                   cwd=ROOT, capture_output=True, text=True)
+            record.write_text(json.dumps({"returncode": asked.returncode, "stdout": asked.stdout,
+                                          "stderr": asked.stderr}))
+    asked = subprocess.CompletedProcess("loops", **json.loads(record.read_text()))
     print(asked.stdout)
     return folder, asked
 
@@ -242,7 +336,7 @@ def test_schematic_answers_at_tt(schematic):
     assert (folder / "bias.md").read_text().startswith("| corner |")
 
 
-def test_escape_margin_against_a_held_operating_point(schematic, spec_path):
+def test_escape_margin_against_a_held_operating_point(schematic, spec_path, tmp_path):
     folder, asked = schematic
     assert asked.returncode == 0, asked.stdout + asked.stderr
     row, = json.loads((folder / "bias.json").read_text())["rows"]
@@ -266,8 +360,8 @@ def test_escape_margin_against_a_held_operating_point(schematic, spec_path):
         f"let drained = ({diode}) * 1e9", "echo diode_na = $&drained",
         f"let injected = ({injector}) * 1e9", "echo injector_na = $&injected",
         ".endc", ".end", ""])
-    ngspice.run(deck, folder / "held", "held")
-    figures = ngspice.required_figures((folder / "held" / "held.log").read_text(),
+    ngspice.run(deck, tmp_path, "held")
+    figures = ngspice.required_figures((tmp_path / "held.log").read_text(),
                                        ("held_na", "mirror_na", "diode_na", "injector_na"))
     print(f"held source sinks {figures['held_na']:.4g} nA: mirror {figures['mirror_na']:.4g} nA less diode "
           f"{figures['diode_na']:.4g} nA, injector {figures['injector_na']:.4g} nA")
