@@ -6,9 +6,8 @@ import math
 import sys
 from pathlib import Path
 
-from . import celltest, devices, ngspice, report, sizing, spec, theory
-from .waves import delay, mean, trip
-from .errors import AbiwakeError, InputError, ToolError
+from . import celltest, ngspice, report, sizing, spec, testbench, theory
+from .errors import AbiwakeError, InputError, MeasureError, ToolError
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -34,6 +33,10 @@ CROSSING = {"temp": 85.0, "vdd": 2.5, "vhigh": 1.25}
 NODESET_VSG = 1.0
 NODESET_MIRROR = 0.8
 RAILS_AGREE = 0.01
+
+# The two comparators, each with the ramp edge it decides on and the one it releases on
+SIDES = ("upper", "lower")
+EDGES = {"upper": ("rise", "fall"), "lower": ("fall", "rise")}
 
 
 # Hand calculation
@@ -195,175 +198,161 @@ def nodeset(corner, threshold=None):
     return celltest.nodeset(guesses)
 
 
-def deck(comparator, bias, corner, kit, slope, threshold=None):
-    """The bench: two comparators on one beta_bias, wired as the block wires them, each on its own ramp.
+def deck(comparator, bias, corner, kit, slope, picked, inputs, loading=None, threshold=None):
+    """The bench of one corner, rendered from its template: two comparators on one beta_bias, wired as the block
+    wires them, each on its own ramp.
 
     The upper one has the ramp on inp against vhigh, the lower one vlow on inp against the ramp on inn. Both
     ramps are the threshold plus one swept source, so both inputs sit exactly at their threshold at the
     operating point. With threshold, the upper comparator compares against a held source instead of vhigh.
+    With loading, the first node of first_node(), the deck goes on to the offset sweep and the ramp transient.
     """
-    times = schedule(slope)
-    upper = "vhigh" if threshold is None else "held"
-    lines = [f"* comparator characterisation at {corner.name}", ngspice.library(kit, corner.process),
-             f".include {Path(bias).resolve()}", f".include {Path(comparator).resolve()}",
-             f".temp {corner.temp:g}", ".option gmin=1e-15",
-             f"vdd vdd 0 {corner.vdd:g}", "vsupply_upper vdd vdd_upper 0", "vsupply_lower vdd vdd_lower 0",
-             "xbias vdd 0 pbias nbias vhigh vlow beta_bias",
-             nodeset(corner, threshold),
-             f"vsweep sweep 0 dc 0 pwl(0 0 {times['down']:.6g} {-SPAN} {times['up']:.6g} {SPAN} "
-             f"{times['end']:.6g} {-SPAN})",
-             f"eupper ramp_upper {upper} sweep 0 1", "elower ramp_lower vlow sweep 0 1",
-             f"xupper vdd_upper 0 pbias ramp_upper {upper} out_upper comparator",
-             "xlower vdd_lower 0 pbias vlow ramp_lower out_lower comparator",
-             f"cupper out_upper 0 {LOAD:g}", f"clower out_lower 0 {LOAD:g}"]
-    if threshold is not None:
-        lines.append(f"vheld held 0 {threshold:g}")
-    return "\n".join(lines) + "\n"
-
-
-def control(picked, transient, slope, loading=None, inputs=None):
-    """Lines after the operating point: currents and node voltages, the offset sweep and the ramp transient."""
-    lines = []
-    for side, (gated, _) in (inputs or {}).items():
-        if not gated:
-            continue
-        lines.append(f"let {side}_input = 0")
-        for instance in gated:
-            lines.append(f"let {side}_input = {side}_input + abs(@m.x{side}.{instance.lower()}.m{PFET}[cgg])")
-        lines.append(f"echo {side}_input = $&{side}_input")
+    sides = [{"name": side, "decides": EDGES[side][0], "releases": EDGES[side][1],
+              "tails": [device.instance.lower() for device in picked if device.role == "tail"],
+              "inputs": [instance.lower() for instance in inputs[side][0]]} for side in SIDES]
+    terms, gm = [], []
     if loading is not None:
-        terms, side, _ = loading
-        for number, (instance, model, terminal) in enumerate(terms):
-            for parameter in PARAMETERS[terminal]:
-                lines += [f"let load_{number}_{parameter} = @m.xupper.{instance.lower()}.m{model}[{parameter}]",
-                          f"echo load_{number}_{parameter} = $&load_{number}_{parameter}"]
-        lines.append("let side_gm = 0")
-        for instance in side:
-            lines.append(f"let side_gm = side_gm + abs(@m.xupper.{instance.lower()}.m{PFET}[gm])")
-        lines.append("echo side_gm = $&side_gm")
-    for side in ("upper", "lower"):
-        tails = " + ".join(f"abs(@m.x{side}.{device.instance.lower()}.m{PFET}[id])"
-                           for device in picked if device.role == "tail")
-        lines += [f"let {side}_tail = ({tails})", f"echo {side}_tail = $&{side}_tail",
-                  f"let {side}_node = v(x{side}.tail)", f"echo {side}_tail_node = $&{side}_node",
-                  f"let {side}_mirror = v(x{side}.mirror)", f"echo {side}_mirror = $&{side}_mirror",
-                  f"let {side}_supply = i(vsupply_{side})", f"echo {side}_supply = $&{side}_supply"]
-    for node in ("pbias", "vhigh", "vlow"):
-        lines += [f"let node_{node} = v({node})", f"echo {node} = $&node_{node}"]
-    if not transient:
-        return lines
-    times = schedule(slope)
-    start, stop, step = SWEEP
-    lines += [f"dc vsweep {start:g} {stop:g} {step:g}", "wrdata offset.txt v(out_upper) v(out_lower)",
-              f"tran {STEP / 2:g} {times['stop']:.6g} 0 {STEP:g}",
-              "let draw_upper = i(vsupply_upper)", "let draw_lower = i(vsupply_lower)",
-              "wrdata ramp.txt v(sweep) v(out_upper) v(out_lower) draw_upper draw_lower v(pbias) v(vhigh) v(vlow)"]
-    return lines
+        terms = [{"number": number, "name": instance.lower(), "model": model, "parameters": PARAMETERS[terminal]}
+                 for number, (instance, model, terminal) in enumerate(loading[0])]
+        gm = [instance.lower() for instance in loading[1]]
+    return testbench.render(
+        "comparator", corner=corner.name, library=ngspice.library(kit, corner.process),
+        bias=Path(bias).resolve(), comparator=Path(comparator).resolve(), temp=corner.temp, vdd=corner.vdd,
+        nodeset=nodeset(corner, threshold), times=schedule(slope), span=SPAN,
+        reference="vhigh" if threshold is None else "held", held=threshold, load=LOAD, pfet=PFET,
+        sides=sides, devices=[{"name": device.instance.lower(), "model": PFET if device.role != "load" else NFET}
+                              for device in picked],
+        transient=loading is not None, terms=terms, gm=gm, level=corner.vdd / 2,
+        sweep={"start": SWEEP[0], "stop": SWEEP[1], "step": SWEEP[2]}, step=STEP)
 
 
-def _figure(printed, name, where):
-    if name not in printed:
-        raise ToolError(f"the bench at {where} printed no {name}")
-    return printed[name]
-
-
-def _margins(voltages, picked, side):
-    """Forward (vds, vdsat) of each saturated device, turned where extraction swapped drain and source."""
-    points = {}
+def names(picked, loading=None):
+    """The figures each comparator's point prints, with those of the sweep and the transient when loading is
+    given."""
+    found = ["bias_pbias", "bias_vhigh", "bias_vlow", "tail", "tail_node", "mirror", "input"]
     for device in picked:
-        vds, vdsat = voltages[f"x{side}.{device.instance}"]
-        points[f"{side}.{device.role}.{device.instance}"] = (-vds if device.swapped else vds, vdsat)
-    return points
+        found += [f"vds_{device.instance.lower()}", f"vdsat_{device.instance.lower()}"]
+    if loading is not None:
+        found += [f"load_{number}_{parameter}" for number, (_, _, terminal) in enumerate(loading[0])
+                  for parameter in PARAMETERS[terminal]]
+        found += ["side_gm", "trips", "trip", "decision", "decision_window", "release", "release_window", "supply",
+                  "start_pbias", "start_vhigh", "start_vlow"]
+    return found
 
 
-def measure(folder, corner, printed, slope):
-    """Figures of one corner from the operating point, the offset sweep and the ramp transient."""
-    where = corner.name
-    vdd = corner.vdd
-    sweep, rows = ngspice.read_table(Path(folder) / "offset.txt", 2, scale=True)
-    offset_upper = trip(sweep, [row[0] for row in rows], vdd / 2, "upper output")
-    offset_lower = -trip(sweep, [row[1] for row in rows], vdd / 2, "lower output")
-
-    # Check that the transient starts where the operating point lies
-    times, rows = ngspice.read_table(Path(folder) / "ramp.txt", 8, scale=True)
-    for column, node in ((5, "pbias"), (6, "vhigh"), (7, "vlow")):
-        expected = _figure(printed, node, where)
-        if abs(rows[0][column] - expected) > RAILS_AGREE:
-            raise ToolError(f"the transient at {where} starts with {node} at {rows[0][column]:.4f} V, away from "
-                            f"the operating point's {expected:.4f} V")
-
-    sweep_wave = [row[0] for row in rows]
-    upper, lower = [row[1] for row in rows], [row[2] for row in rows]
-    times_at = schedule(slope)
-    start = times_at["down"]
-    figures = {
-        "t_dh_ns": delay(times, sweep_wave, upper, 0.0, vdd / 2, True, True, start) * 1e9,
-        "upper_release_ns": delay(times, sweep_wave, upper, 0.0, vdd / 2, False, False, start) * 1e9,
-        "t_dl_ns": delay(times, sweep_wave, lower, 0.0, vdd / 2, False, True, start) * 1e9,
-        "lower_release_ns": delay(times, sweep_wave, lower, 0.0, vdd / 2, True, False, start) * 1e9,
-        "offset_upper_mv": offset_upper * 1e3, "offset_lower_mv": offset_lower * 1e3,
-        "upper_supply_na": mean(times, [row[3] for row in rows], start, times_at["end"]) * 1e9,
-        "lower_supply_na": mean(times, [row[4] for row in rows], start, times_at["end"]) * 1e9,
-    }
-    return figures
+def reading(text, where, figures, vdd):
+    """The points of both comparators from one corner's log, {side: figures}, after the log and rails checks."""
+    testbench.check_log(text, where)
+    found = testbench.points(text, figures, where)
+    if len(found) != len(SIDES):
+        raise ToolError(f"{where}: ngspice printed {len(found)} points where one for each of the {len(SIDES)} "
+                        f"comparators is due")
+    ngspice.check_rails(ngspice.read_nodes(text), (0.0, vdd))
+    return dict(zip(SIDES, found))
 
 
-def operating(printed, voltages, picked, corner, threshold):
+def _margins(point, picked, side):
+    """Forward (vds, vdsat) of each saturated device, turned where extraction swapped drain and source."""
+    margins = {}
+    for device in picked:
+        vds, vdsat = point[f"vds_{device.instance.lower()}"], point[f"vdsat_{device.instance.lower()}"]
+        margins[f"{side}.{device.role}.{device.instance}"] = (-vds if device.swapped else vds, vdsat)
+    return margins
+
+
+def operating(points, picked, corner, threshold):
     """Input range and saturation figures at the operating point, with both inputs at their threshold."""
-    where = corner.name
-    upper_threshold = threshold if threshold is not None else _figure(printed, "vhigh", where)
-    node = _figure(printed, "upper_tail_node", where)
-    upper, lower = _margins(voltages, picked, "upper"), _margins(voltages, picked, "lower")
-    vdsat_tail = max(vdsat for name, (_, vdsat) in upper.items() if ".tail." in name)
-    vsg = node - upper_threshold
+    upper = points["upper"]
+    upper_threshold = threshold if threshold is not None else upper["bias_vhigh"]
+    node = upper["tail_node"]
+    margins = {side: _margins(points[side], picked, side) for side in SIDES}
+    vdsat_tail = max(vdsat for name, (_, vdsat) in margins["upper"].items() if ".tail." in name)
     vsd_tail = corner.vdd - node
-    held = {**upper, **lower}
+    held = {**margins["upper"], **margins["lower"]}
     region = theory.operating_region({"held": held}, list(held), SATURATION_MIN)
     return {
-        "i_b_na": _figure(printed, "upper_tail", where) / sum(device.role == "tail" for device in picked) * 1e9,
-        "tail_na": _figure(printed, "upper_tail", where) * 1e9,
-        "vhigh": _figure(printed, "vhigh", where), "vlow": _figure(printed, "vlow", where),
-        "threshold": upper_threshold, "vsg_pair": vsg, "vsd_tail": vsd_tail, "vdsat_tail": vdsat_tail,
-        "input_range": vsd_tail - vdsat_tail,
+        "i_b_na": upper["tail"] / sum(device.role == "tail" for device in picked) * 1e9,
+        "tail_na": upper["tail"] * 1e9, "vhigh": upper["bias_vhigh"], "vlow": upper["bias_vlow"],
+        "threshold": upper_threshold, "vsg_pair": node - upper_threshold, "vsd_tail": vsd_tail,
+        "vdsat_tail": vdsat_tail, "input_range": vsd_tail - vdsat_tail,
         "saturation_margin": region.worst.margin, "saturation_device": region.worst.device,
-        "first_swing": _figure(printed, "upper_mirror", where),
+        "first_swing": upper["mirror"],
+    }
+
+
+def trip(point, side, level):
+    """The sweep's value where one output passes the level, which it must do exactly once."""
+    trips = point["trips"]
+    if abs(trips - round(trips)) > 1e-6:
+        raise ToolError(f"the {side} output's count of trips is {trips:g}, not a whole number")
+    if round(trips) != 1:
+        raise MeasureError(f"the {side} output crosses {level:g} V {round(trips)} times in the sweep where once is due")
+    return point["trip"]
+
+
+def delay(point, side, edge, level):
+    """The delay of one output edge, which must come before the ramp crosses back."""
+    value, window = point[edge], point[f"{edge}_window"]
+    if not 0 < value < window:
+        sense = "rise" if edge == "decision" else "fall"
+        raise MeasureError(f"the {side} output does not {sense} through {level:g} V within {window * 1e9:.1f} ns "
+                           f"of the ramp's crossing ({value * 1e9:.1f} ns)")
+    return value
+
+
+def measure(points, corner):
+    """Figures of one corner from the offset sweep and the ramp transient."""
+    level = corner.vdd / 2
+
+    # Check that the transient starts where the operating point lies
+    for side in SIDES:
+        for node in ("pbias", "vhigh", "vlow"):
+            start, expected = points[side][f"start_{node}"], points[side][f"bias_{node}"]
+            if abs(start - expected) > RAILS_AGREE:
+                raise ToolError(f"the transient at {corner.name} starts with {node} at {start:.4f} V, away from "
+                                f"the operating point's {expected:.4f} V")
+
+    upper, lower = points["upper"], points["lower"]
+    return {
+        "t_dh_ns": delay(upper, "upper", "decision", level) * 1e9,
+        "upper_release_ns": delay(upper, "upper", "release", level) * 1e9,
+        "t_dl_ns": delay(lower, "lower", "decision", level) * 1e9,
+        "lower_release_ns": delay(lower, "lower", "release", level) * 1e9,
+        "offset_upper_mv": trip(upper, "upper", level) * 1e3, "offset_lower_mv": -trip(lower, "lower", level) * 1e3,
+        "upper_supply_na": upper["supply"] * 1e9, "lower_supply_na": lower["supply"] * 1e9,
     }
 
 
 def characterise(comparator, bias, corner, kit, folder, picked, threshold=None, transient=True, slope=None):
-    """One corner: the operating point with its rails check, then the offset sweep and the ramp transient.
+    """One corner in one ngspice run: the operating point with its rails check, then the offset sweep and the
+    ramp transient.
 
     slope (V/s) replaces the design slope of the corner's temperature.
     """
-    folder = Path(folder)
     if slope is None:
         slope = slope_at(corner.temp) if transient else SLOPES[27.0]
-    circuit = deck(comparator, bias, corner, kit, slope, threshold)
-    wanted = {f"x{side}.{device.instance}": (PFET if device.role != "load" else NFET)
-              for side in ("upper", "lower") for device in picked}
-    for stale in ("offset.txt", "ramp.txt"):
-        (folder / stale).unlink(missing_ok=True)
     text = Path(comparator).read_text()
     loading = first_node(text) if transient else None
     inputs = {side: input_load(text, net) for side, net in RAMP_INPUTS.items()}
-    voltages = ngspice.saturation_voltages(circuit, folder, "bench", wanted, rails=(0.0, corner.vdd),
-                                           commands=control(picked, transient, slope, loading, inputs))
-    printed = ngspice.figures((folder / "bench.log").read_text())
+    bench = deck(comparator, bias, corner, kit, slope, picked, inputs, loading, threshold)
+    log = testbench.run(bench, folder, "bench")
+    points = reading(log, f"{Path(folder) / 'bench.sp'}", names(picked, loading), corner.vdd)
+
     figures = {"corner": corner.name, "process": corner.process, "temp": corner.temp, "vdd": corner.vdd,
                "slope_v_per_us": slope / 1e6 if transient else None}
-    figures.update(operating(printed, voltages, picked, corner, threshold))
+    figures.update(operating(points, picked, corner, threshold))
     for side, (gated, wiring) in inputs.items():
-        figures[f"{side}_input_ff"] = (_figure(printed, f"{side}_input", corner.name) + wiring) * 1e15 if gated else None
+        figures[f"{side}_input_ff"] = (points[side]["input"] + wiring) * 1e15 if gated else None
     if transient:
-        figures.update(measure(folder, corner, printed, slope))
+        figures.update(measure(points, corner))
 
         # Estimate the decision delay by hand from the first node's load at the operating point
+        upper = points["upper"]
         capacitance = loading[2]
         for number, (_, _, terminal) in enumerate(loading[0]):
-            values = {parameter: _figure(printed, f"load_{number}_{parameter}", corner.name)
-                      for parameter in PARAMETERS[terminal]}
+            values = {parameter: upper[f"load_{number}_{parameter}"] for parameter in PARAMETERS[terminal]}
             capacitance += terminal_capacitance(terminal, values)
-        gm = _figure(printed, "side_gm", corner.name)
+        gm = upper["side_gm"]
         figures.update({"first_ff": capacitance * 1e15, "side_gm_us": gm * 1e6,
                         "t_d_hand_ns": ramp_delay(figures["tail_na"] * 1e-9, gm, slope, capacitance,
                                                   figures["first_swing"]) * 1e9})
@@ -374,8 +363,9 @@ def crossing_corners():
     return [spec.Corner(f"{process}_hot_2v5", process, CROSSING["vdd"], CROSSING["temp"]) for process in spec.PROCESSES]
 
 
-def run(comparator, bias, specification, folder, corners=None, slope=None, crossings=True):
-    """Characterises every named corner of the specification and the five hot, low-supply crossings."""
+def run(comparator, bias, specification, folder, corners=None, slope=None, crossings=True, at_once=None):
+    """Characterises every named corner of the specification and the five hot, low-supply crossings, one
+    ngspice run a corner with at_once of them side by side (two unless given)."""
     comparator, bias = Path(comparator), Path(bias)
     for path, what in ((comparator, "comparator"), (bias, "beta_bias")):
         if not path.is_file():
@@ -389,7 +379,7 @@ def run(comparator, bias, specification, folder, corners=None, slope=None, cross
         jobs += [lambda corner=corner: characterise(comparator, bias, corner, specification.kit,
                                                     Path(folder) / corner.name, picked, CROSSING["vhigh"], False)
                  for corner in crossing_corners()]
-    results = devices.parallel(jobs)
+    results = testbench.side_by_side(jobs, at_once)
     return results[:len(chosen)], results[len(chosen):]
 
 
@@ -474,6 +464,49 @@ def shifts(base, changed):
     return "\n".join(lines) + "\n"
 
 
+# Tolerance of each figure against an earlier run, absolute and relative. A delay may move by one time step
+# and an offset by one step of the sweep. The other figures come from the same operating point and must agree
+# to 1 mV for a voltage and to ngspice's reltol otherwise.
+AGREEMENT = {**dict.fromkeys(("t_dh_ns", "upper_release_ns", "t_dl_ns", "lower_release_ns"), (STEP * 1e9, 0.0)),
+             **dict.fromkeys(("offset_upper_mv", "offset_lower_mv"), (SWEEP[2] * 1e3, 0.0)),
+             **dict.fromkeys(("vhigh", "vlow", "threshold", "vsg_pair", "vsd_tail", "vdsat_tail", "input_range",
+                              "saturation_margin", "first_swing"), (1e-3, 0.0)),
+             **dict.fromkeys(("i_b_na", "tail_na", "upper_input_ff", "lower_input_ff", "upper_supply_na",
+                              "lower_supply_na", "first_ff", "side_gm_us", "t_d_hand_ns"), (0.0, 1e-3))}
+EXACT = ("process", "temp", "vdd", "slope_v_per_us", "saturation_device")
+
+
+def agreement(base, rows):
+    """Every figure against an earlier run's table, as a table, and the faults where one moves past its
+    tolerance or is missing from one side."""
+    index = {row["corner"]: row for row in base}
+    lines = ["| corner | figure | base | this run | difference | tolerance |", "| --- " * 6 + "|"]
+    faults = [f"{corner}: the base table has this corner, this run has not"
+              for corner in index if corner not in {row["corner"] for row in rows}]
+    for row in rows:
+        old = index.get(row["corner"])
+        if old is None:
+            faults.append(f"{row['corner']}: the base table lacks this corner")
+            continue
+        faults += [f"{row['corner']}: {key} is {row.get(key)!r} against {old.get(key)!r}"
+                   for key in EXACT if row.get(key) != old.get(key)]
+        for key, (absolute, relative) in AGREEMENT.items():
+            if old.get(key) is None and row.get(key) is None:
+                continue
+            if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                       for value in (old.get(key), row.get(key))):
+                faults.append(f"{row['corner']}: {key} is {row.get(key)!r} against {old.get(key)!r}")
+                continue
+            tolerance = absolute + relative * abs(old[key])
+            difference = row[key] - old[key]
+            lines.append(f"| {row['corner']} | {key} | {old[key]:.6g} | {row[key]:.6g} | {difference:.3g} "
+                         f"| {tolerance:.3g} |")
+            if not abs(difference) <= tolerance:
+                faults.append(f"{row['corner']}: {key} moved by {difference:.3g} from {old[key]:.6g}, past "
+                              f"{tolerance:.3g}")
+    return "\n".join(lines) + "\n", faults
+
+
 def load_table(path):
     path = Path(path)
     if not path.is_file():
@@ -495,6 +528,8 @@ def main(argv=None):
     parser.add_argument("--table", default="build/comparator/delay", help="table stem; .md and .json are written")
     parser.add_argument("--corners", help="comma-separated corners (default: every corner of the specification)")
     parser.add_argument("--against", metavar="JSON", help="a table of another netlist to print the shifts against")
+    parser.add_argument("--compare", metavar="JSON",
+                        help="an earlier run's table to hold every figure to, within the bench's tolerances")
     parser.add_argument("--slope", type=float, metavar="V_PER_US", help="one ramp slope at every corner")
     parser.add_argument("--sized", action="store_true",
                         help="also hold the design centre's delays to those the timing ramp was sized with")
@@ -505,6 +540,7 @@ def main(argv=None):
         specification = spec.load(arguments.spec)
         corners = arguments.corners.split(",") if arguments.corners else None
         base = load_table(arguments.against) if arguments.against else None
+        earlier = load_table(arguments.compare) if arguments.compare else None
         print(f"comparator: characterising {arguments.netlist} on {arguments.bias}")
         slope = arguments.slope * 1e6 if arguments.slope is not None else None
         rows, crossings_rows = run(arguments.netlist, arguments.bias, specification, arguments.folder, corners, slope,
@@ -512,6 +548,10 @@ def main(argv=None):
         text = table(rows, crossings_rows)
         if base is not None:
             text += f"\nShifts against {arguments.against}\n\n" + shifts(base, rows + crossings_rows)
+        moved = []
+        if earlier is not None:
+            compared, moved = agreement(earlier, rows + crossings_rows)
+            text += f"\nEvery figure against {arguments.compare}\n\n" + compared
     except AbiwakeError as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 2
@@ -519,8 +559,9 @@ def main(argv=None):
     report.write_tables(arguments.table, text, {"netlist": arguments.netlist, "corners": rows,
                                                 "crossings": crossings_rows}, "comparator")
     if arguments.measure_only:
-        return 0
-    return report.verdict("comparator", judge(rows, crossings_rows) + (sized_delays(rows) if arguments.sized else []))
+        return report.verdict("comparator", moved) if earlier is not None else 0
+    return report.verdict("comparator", judge(rows, crossings_rows) + (sized_delays(rows) if arguments.sized else [])
+                          + moved)
 
 
 if __name__ == "__main__":
