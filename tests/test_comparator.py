@@ -1,7 +1,9 @@
 """Comparator characterisation"""
 
+import fcntl
 import json
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abiwake import comparator, devices, ngspice, sizes, sizing, spec, waves
+from abiwake import comparator, devices, ngspice, sizes, sizing, spec, testbench, waves
 from abiwake.errors import InputError, MeasureError, ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -238,27 +240,212 @@ def test_spice_numbers():
         comparator.spice_number("x")
 
 
+# Reading a corner's log
+
+LOADING = comparator.first_node(NETLIST)
+TRANSIENT = {"side_gm": 3e-6, "trips": 1.0, "supply": 4.1e-7, "start_pbias": 2.2, "start_vhigh": 1.05,
+             "start_vlow": 0.35}
+EDGES = {"upper": {"trip": 5e-4, "decision": 250e-9, "decision_window": 2.3e-6, "release": 560e-9,
+                   "release_window": 3.4e-6},
+         "lower": {"trip": 8e-4, "decision": 240e-9, "decision_window": 3.4e-6, "release": 480e-9,
+                   "release_window": 2.3e-6}}
+
+
+def point(picked, side, vdsat=None, transient=False, **changes):
+    """The figures one comparator of the bench prints, as the deck names them."""
+    figures = {"bias_pbias": 2.2, "bias_vhigh": 1.05, "bias_vlow": 0.35, "tail": 300e-9,
+               "tail_node": 2.0 if side == "upper" else 1.3, "mirror": 0.8, "input": 5e-15}
+    for device in picked:
+        vds = 1.3 if device.role == "tail" else 0.5
+        figures[f"vds_{device.instance.lower()}"] = -vds if device.swapped else vds
+        figures[f"vdsat_{device.instance.lower()}"] = (vdsat or {}).get(device.instance, 0.1)
+    if transient:
+        for name in comparator.names(picked, LOADING):
+            if name.startswith("load_"):
+                figures[name] = 0.5 if name.endswith("_vds") else 1e-15
+        figures.update(TRANSIENT, **EDGES[side])
+    figures.update(changes)
+    return figures
+
+
+def corner_log(points, nodes=None, extra=()):
+    """A log of one corner: the nodes of the operating point, then a point for each comparator."""
+    nodes = {"vdd": 3.3, "pbias": 2.2, "xupper.tail": 2.0, "vdd#branch": -1.1e-6} if nodes is None else nodes
+    lines = ["Circuit: * comparator characterisation at tt", ngspice.NODES_BEGIN]
+    lines += [f"{name} = {value:g}" for name, value in nodes.items()] + [ngspice.NODES_END, *extra]
+    for number, side in enumerate(comparator.SIDES, 1):
+        lines.append(f"point = {number}")
+        lines += [f"{name} = {value:.6g}" for name, value in points[side].items()]
+    return "\n".join(lines) + "\n"
+
+
+def both(picked, transient=True, **changes):
+    return {side: point(picked, side, transient=transient, **changes.get(side, {})) for side in comparator.SIDES}
+
+
+def test_reading_a_corner():
+    picked = comparator.roles(NETLIST)
+    points = both(picked)
+    found = comparator.reading(corner_log(points), "deck", comparator.names(picked, LOADING), 3.3)
+    assert found == {side: pytest.approx(points[side]) for side in comparator.SIDES}
+
+    print("the crossing decks print the operating point alone")
+    points = both(picked, transient=False)
+    found = comparator.reading(corner_log(points), "deck", comparator.names(picked), 3.3)
+    assert found["lower"]["tail_node"] == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("line", ["warning, can't find model 'sky130_fd_pr__pfet_g5v0d10v5' from line",
+                                  "Error: measure  ramp_rise  when(WHEN) : out of interval",
+                                  "Error: measure  upper_decided  when(WHEN) : out of interval"])
+def test_a_log_with_a_missing_model_or_a_failed_measure_fails(line):
+    print(f"a log with: {line}")
+    picked = comparator.roles(NETLIST)
+    with pytest.raises(ToolError):
+        comparator.reading(corner_log(both(picked), extra=[line]), "deck", comparator.names(picked, LOADING), 3.3)
+
+
+@pytest.mark.parametrize("repeat, message", [("figures", "point 2 gave no new result"),
+                                             ("number", "point 1 comes where point 2 is due"),
+                                             ("third", "3 points"), ("missing", "1 points")])
+def test_a_repeated_or_missing_point_fails(repeat, message):
+    picked = comparator.roles(NETLIST)
+    points = both(picked)
+    text = corner_log(points)
+    if repeat == "figures":
+        text = corner_log({"upper": points["upper"], "lower": points["upper"]})
+    elif repeat == "number":
+        text = text.replace("point = 2", "point = 1")
+    elif repeat == "third":
+        text += "point = 3\n" + text.split("point = 1\n")[1].split("point = 2\n")[0]
+    else:
+        text = text.split("point = 2\n")[0]
+    with pytest.raises(ToolError, match=message):
+        comparator.reading(text, "deck", comparator.names(picked, LOADING), 3.3)
+
+
+@pytest.mark.parametrize("line, garbled, message", [("trip = 0.0005", "", "printed no trip"),
+                                                    ("decision = 2.5e-07", "decision = nan", "nan"),
+                                                    ("supply = 4.1e-07", "supply = 4.1e-07A", "not a number")])
+def test_missing_or_garbled_figures_fail(line, garbled, message):
+    picked = comparator.roles(NETLIST)
+    text = corner_log(both(picked))
+    assert line in text
+    with pytest.raises(ToolError, match=message):
+        comparator.reading(text.replace(line, garbled, 1), "deck", comparator.names(picked, LOADING), 3.3)
+
+
+@pytest.mark.parametrize("node, passes", [(3.3 + 0.0099, True), (3.3 + 0.0101, False), (-0.0099, True),
+                                          (-0.0101, False)])
+def test_rails_just_past_ten_millivolts(node, passes):
+    picked = comparator.roles(NETLIST)
+    text = corner_log(both(picked), nodes={"vdd": 3.3, "xbias.rb": node})
+    if passes:
+        comparator.reading(text, "deck", comparator.names(picked, LOADING), 3.3)
+    else:
+        with pytest.raises(ToolError, match="outside the rails"):
+            comparator.reading(text, "deck", comparator.names(picked, LOADING), 3.3)
+    with pytest.raises(ToolError, match="no node voltages"):
+        comparator.reading(text.replace(ngspice.NODES_BEGIN, ""), "deck", comparator.names(picked, LOADING), 3.3)
+
+
+@pytest.mark.parametrize("upper, lower", [((250e-9, 560e-9), (240e-9, 480e-9)), ((240e-9, 480e-9), (250e-9, 560e-9))])
+def test_delays_and_offsets_of_each_comparator(upper, lower):
+    print(f"upper decides in {upper[0] * 1e9:.0f} ns and lower in {lower[0] * 1e9:.0f} ns")
+    picked = comparator.roles(NETLIST)
+    points = both(picked, upper={"decision": upper[0], "release": upper[1]},
+                  lower={"decision": lower[0], "release": lower[1]})
+    figures = comparator.measure(points, spec.Corner("tt", "tt", 3.3, 27.0))
+    assert (figures["t_dh_ns"], figures["upper_release_ns"]) == pytest.approx((upper[0] * 1e9, upper[1] * 1e9))
+    assert (figures["t_dl_ns"], figures["lower_release_ns"]) == pytest.approx((lower[0] * 1e9, lower[1] * 1e9))
+    assert (figures["offset_upper_mv"], figures["offset_lower_mv"]) == pytest.approx((0.5, -0.8))
+    assert figures["upper_supply_na"] == pytest.approx(410.0)
+
+
+@pytest.mark.parametrize("side", ["upper", "lower"])
+@pytest.mark.parametrize("edge", ["decision", "release"])
+def test_an_output_after_the_ramp_turns_back_fails(side, edge):
+    print(f"the {side} {edge} just inside and just past the ramp's next crossing")
+    picked = comparator.roles(NETLIST)
+    corner = spec.Corner("tt", "tt", 3.3, 27.0)
+    window = EDGES[side][f"{edge}_window"]
+    comparator.measure(both(picked, **{side: {edge: window * 0.999}}), corner)
+    for value in (window * 1.001, 0.0, -1e-9):
+        with pytest.raises(MeasureError, match="within"):
+            comparator.measure(both(picked, **{side: {edge: value}}), corner)
+
+
+@pytest.mark.parametrize("trips, message", [(0.0, "0 times"), (2.0, "2 times"), (1.5, "whole number")])
+def test_trip_once_and_only_once_in_the_sweep(trips, message):
+    picked = comparator.roles(NETLIST)
+    corner = spec.Corner("tt", "tt", 3.3, 27.0)
+    for side in comparator.SIDES:
+        with pytest.raises(ToolError if message == "whole number" else MeasureError, match=message):
+            comparator.measure(both(picked, **{side: {"trips": trips}}), corner)
+
+
+@pytest.mark.parametrize("node", ["pbias", "vhigh", "vlow"])
+def test_transient_starts_at_the_operating_point(node):
+    picked = comparator.roles(NETLIST)
+    corner = spec.Corner("tt", "tt", 3.3, 27.0)
+    held = point(picked, "upper")[f"bias_{node}"]
+    for shift in (0.0099, -0.0099):
+        comparator.measure(both(picked, upper={f"start_{node}": held + shift}), corner)
+    for shift in (0.0101, -0.0101):
+        with pytest.raises(ToolError, match=f"starts with {node}"):
+            comparator.measure(both(picked, lower={f"start_{node}": held + shift}), corner)
+
+
 @pytest.mark.parametrize("order", [(0.12, 0.16), (0.16, 0.12)])
 def test_operating_point_takes_the_greater_tail_saturation_voltage(order):
     print(f"two tail units with V_DSsat {order[0]} and {order[1]} V")
     picked = comparator.roles(NETLIST)
     corner = spec.Corner("tt", "tt", 3.3, 27.0)
-    printed = {"vhigh": 1.05, "vlow": 0.35, "upper_tail_node": 2.0, "upper_tail": 300e-9, "upper_mirror": 0.8}
-    voltages = {}
-    for side in ("upper", "lower"):
-        for device in picked:
-            vdsat = {"X0": order[0], "X1": order[1]}.get(device.instance, 0.1)
-            vds = 1.3 if device.role == "tail" else 0.5
-            voltages[f"x{side}.{device.instance}"] = (-vds if device.swapped else vds, vdsat)
-    figures = comparator.operating(printed, voltages, picked, corner, None)
+    points = {side: point(picked, side, vdsat={"X0": order[0], "X1": order[1]}) for side in comparator.SIDES}
+    figures = comparator.operating(points, picked, corner, None)
     assert figures["vdsat_tail"] == pytest.approx(0.16)
     assert figures["vsg_pair"] == pytest.approx(0.95)
     assert figures["input_range"] == pytest.approx(3.3 - 2.0 - 0.16)
     assert figures["i_b_na"] == pytest.approx(150.0)
     assert figures["saturation_margin"] == pytest.approx(0.4)
-    with pytest.raises(ToolError, match="printed no vhigh"):
-        comparator.operating({key: value for key, value in printed.items() if key != "vhigh"}, voltages, picked,
-                             corner, None)
+
+    print("a log without vhigh must fail")
+    text = corner_log(points)
+    with pytest.raises(ToolError, match="printed no bias_vhigh"):
+        comparator.reading(text.replace("bias_vhigh = ", "bias_vhi = "), "deck", comparator.names(picked), 3.3)
+
+
+def full_row(**changes):
+    base = {"corner": "tt", "process": "tt", "temp": 27.0, "vdd": 3.3, "slope_v_per_us": 0.13,
+            "saturation_device": "lower.pair.X4", "upper_input_ff": None}
+    base.update({key: 1.0 for key in comparator.AGREEMENT if key != "upper_input_ff"})
+    base.update(changes)
+    return base
+
+
+@pytest.mark.parametrize("key", sorted(comparator.AGREEMENT))
+def test_agreement_just_past_each_tolerance(key):
+    absolute, relative = comparator.AGREEMENT[key]
+    tolerance = absolute + relative * 2.0
+    old = full_row(**{key: 2.0})
+    for sign in (1, -1):
+        _, faults = comparator.agreement([old], [full_row(**{key: 2.0 + sign * tolerance * 0.99})])
+        assert faults == []
+        _, faults = comparator.agreement([old], [full_row(**{key: 2.0 + sign * tolerance * 1.01})])
+        assert len(faults) == 1 and key in faults[0]
+
+
+def test_agreement_fails_on_a_missing_figure_or_corner():
+    table, faults = comparator.agreement([full_row()], [full_row()])
+    assert faults == [] and "| tt | t_dh_ns | 1 | 1 | 0 | 2 |" in table
+    print("a figure that only one run has, or that is not a number, fails")
+    assert len(comparator.agreement([full_row()], [full_row(upper_input_ff=1.0)])[1]) == 1
+    assert len(comparator.agreement([full_row(t_dh_ns=None)], [full_row()])[1]) == 1
+    assert len(comparator.agreement([full_row()], [full_row(t_dh_ns=math.nan)])[1]) == 1
+    assert len(comparator.agreement([full_row()], [full_row(saturation_device="upper.tail.X0")])[1]) == 1
+    print("a corner that only one run has fails")
+    assert len(comparator.agreement([full_row(), full_row(corner="ss")], [full_row()])[1]) == 1
+    assert len(comparator.agreement([full_row()], [full_row(), full_row(corner="ss")])[1]) == 1
 
 
 def test_shifts_against_a_garbled_table(tmp_path):
@@ -309,14 +496,84 @@ def test_size_comparator_on_the_kit(spec_path, device_cache):
 
 # Simulation
 
+def shared(tmp_path_factory, name):
+    """A folder of this session that every xdist worker sees, so that a deck that several tests read runs once."""
+    base = tmp_path_factory.getbasetemp()
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        base = base.parent
+    folder = base / name
+    folder.mkdir(exist_ok=True)
+    return folder
+
+
+def once(folder, make):
+    """The JSON result of make(folder), made by the first worker to take the folder's lock and read by the rest."""
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = folder / "result.json"
+        if not done.is_file():
+            done.write_text(json.dumps(make(folder)))
+        return json.loads(done.read_text())
+
+
+def one_core():
+    """Pins a command line to one core of its own, so that two test workers run two ngspice processes at most."""
+    usable = sorted(os.sched_getaffinity(0))
+    worker = int(os.environ.get("PYTEST_XDIST_WORKER", "gw0")[2:])
+    core = usable[worker % len(usable)]
+    return lambda: os.sched_setaffinity(0, {core})
+
+
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("comparator")
-    print(f"netlisting the comparator and beta_bias schematics into {folder}")
-    result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "comparator", "beta_bias",
-                             "--output-dir", str(folder), "--netlist"], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
+    def make(folder):
+        print(f"netlisting the comparator and beta_bias schematics into {folder}")
+        result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "comparator", "beta_bias",
+                                 "--output-dir", str(folder), "--netlist"], cwd=ROOT, capture_output=True, text=True)
+        return {"returncode": result.returncode, "stderr": result.stderr}
+
+    folder = shared(tmp_path_factory, "netlists")
+    result = once(folder, make)
+    assert result["returncode"] == 0, result["stderr"]
     return folder
+
+
+def command_line(netlist, bias, folder):
+    """Runs the command line at tt and the five crossings, and returns its status, output and tables."""
+    stem = folder / "delay"
+    result = subprocess.run([sys.executable, "-m", "abiwake.comparator", str(netlist), "--bias", str(bias),
+                             "--corners", "tt", "--folder", str(folder / "runs"), "--table", str(stem)],
+                            cwd=ROOT, capture_output=True, text=True, preexec_fn=one_core())
+    tables = {suffix: stem.with_suffix(suffix).read_text() if stem.with_suffix(suffix).is_file() else None
+              for suffix in (".json", ".md")}
+    return {"returncode": result.returncode, "stdout": result.stdout, "stderr": result.stderr,
+            "table": json.loads(tables[".json"]) if tables[".json"] else None, "markdown": tables[".md"]}
+
+
+@pytest.fixture(scope="module")
+def bare(netlists, tmp_path_factory):
+    def make(folder):
+        print("running the command line at tt on the bare schematic")
+        return command_line(netlists / "comparator.spice", netlists / "beta_bias.spice", folder)
+
+    result = once(shared(tmp_path_factory, "bare"), make)
+    print(result["stdout"][-1500:])
+    return result
+
+
+@pytest.fixture(scope="module")
+def loaded(netlists, tmp_path_factory):
+    def make(folder):
+        # Load the first node as the layout's wiring does, about 10 fF, so that the first stage takes most of
+        # the delay as it does in the extracted cell
+        print("running the command line at tt on the schematic with 10 fF of wiring on the first node")
+        netlist = folder / "loaded.spice"
+        netlist.write_text((netlists / "comparator.spice").read_text().replace(".ends", "cwiring first VSS 10f\n.ends", 1))
+        return command_line(netlist, netlists / "beta_bias.spice", folder)
+
+    result = once(shared(tmp_path_factory, "loaded"), make)
+    print(result["stdout"][-1500:])
+    return result
 
 
 def planted_offset(text, volts):
@@ -332,13 +589,14 @@ def planted_offset(text, volts):
     return "\n".join(lines) + "\n"
 
 
-def test_schematic_at_the_design_centre(netlists, spec_path):
+def test_schematic_at_the_design_centre(netlists, bare, loaded, spec_path, tmp_path):
     specification = spec.load(spec_path)
     corner = specification.corner("tt")
     netlist, bias = netlists / "comparator.spice", netlists / "beta_bias.spice"
     picked = comparator.roles(netlist.read_text())
-    print("characterising the schematic at tt")
-    base = comparator.characterise(netlist, bias, corner, specification.kit, netlists / "tt", picked)
+    print("reading the schematic's figures at tt from the shared run")
+    assert bare["table"] is not None, bare["stderr"]
+    base = bare["table"]["corners"][0]
     # The schematic lacks the wiring of the first node, so only the extraction is held to the delay budget
     assert all("outside 230 to 300 ns" in fault for fault in comparator.judge([base], []))
     assert abs(base["offset_upper_mv"]) < 1 and abs(base["offset_lower_mv"]) < 1
@@ -355,7 +613,11 @@ def test_schematic_at_the_design_centre(netlists, spec_path):
 
     # Hold the delay against the first stage's response, with C from the devices on the first node
     print("reading the capacitance of the first node at the operating point")
-    circuit = comparator.deck(netlist, bias, corner, specification.kit, comparator.slope_at(27))
+    text = netlist.read_text()
+    inputs = {side: comparator.input_load(text, net) for side, net in comparator.RAMP_INPUTS.items()}
+    bench = comparator.deck(netlist, bias, corner, specification.kit, comparator.slope_at(27), picked, inputs,
+                            comparator.first_node(text))
+    circuit = bench.split("\n.control\n")[0]
     probes = {"xmns": ("cgg",), "xmpb1": ("cdd", "capbd"), "xmpb2": ("cdd", "capbd"),
               "xmnb1": ("cdd", "capbd"), "xmnb2": ("cdd", "capbd")}
     print("the schematic writes every device forward, so each drain on the node is its netlist drain")
@@ -365,19 +627,16 @@ def test_schematic_at_the_design_centre(netlists, spec_path):
         for parameter in parameters:
             commands += [f"let value = abs(@m.xupper.{instance}.m{model}[{parameter}])",
                          f"echo {instance}_{parameter} = $&value"]
-    ngspice.saturation_voltages(circuit, netlists / "caps", "caps", {"xupper.xmns": comparator.NFET},
+    ngspice.saturation_voltages(circuit, tmp_path / "caps", "caps", {"xupper.xmns": comparator.NFET},
                                 commands=commands)
-    printed = ngspice.figures((netlists / "caps" / "caps.log").read_text())
+    printed = ngspice.figures((tmp_path / "caps" / "caps.log").read_text())
     capacitance = sum(printed[f"{instance}_{parameter}"] for instance, parameters in probes.items()
                       for parameter in parameters)
     assert base["first_ff"] == pytest.approx(capacitance * 1e15, rel=0.01)
 
-    # Load the first node as the layout's wiring does, about 10 fF, so that the first stage takes most of
-    # the delay as it does in the extracted cell
-    loaded = netlists / "loaded.spice"
-    loaded.write_text(netlist.read_text().replace(".ends", "cwiring first VSS 10f\n.ends", 1))
-    print("characterising a copy with 10 fF of wiring on the first node")
-    wired = comparator.characterise(loaded, bias, corner, specification.kit, netlists / "loaded", picked)
+    print("reading the copy with 10 fF of wiring on the first node from the shared run")
+    assert loaded["table"] is not None, loaded["stderr"]
+    wired = loaded["table"]["corners"][0]
     assert wired["first_ff"] == pytest.approx(base["first_ff"] + 10, rel=0.01)
     ratio = wired["t_d_hand_ns"] / wired["t_dh_ns"]
     print(f"C = {wired['first_ff']:.2f} fF, gm = {wired['side_gm_us']:.2f} uS, swing = {wired['first_swing']:.3f} V: "
@@ -388,10 +647,12 @@ def test_schematic_at_the_design_centre(netlists, spec_path):
 
     # Lift the inp gates by 5 mV, which moves both offsets and both pairs of delays by known amounts
     lift = 5e-3
-    lifted = netlists / "lifted.spice"
-    lifted.write_text(planted_offset(netlist.read_text(), lift))
+    lifted = tmp_path / "lifted.spice"
+    lifted.write_text(planted_offset(text, lift))
     print("characterising a copy with the inp gates lifted by 5 mV")
-    moved = comparator.characterise(lifted, bias, corner, specification.kit, netlists / "lifted", picked)
+    moved = comparator.characterise(lifted, bias, corner, specification.kit, tmp_path / "lifted", picked)
+    print("the inp gates now sit behind the planted source, so the upper ramp input is left unmeasured")
+    assert moved["upper_input_ff"] is None and moved["lower_input_ff"] > 0
     assert moved["offset_upper_mv"] - base["offset_upper_mv"] == pytest.approx(-5.0, abs=0.3)
     assert moved["offset_lower_mv"] - base["offset_lower_mv"] == pytest.approx(-5.0, abs=0.3)
     early = lift / comparator.slope_at(27) * 1e9
@@ -415,26 +676,14 @@ def test_eighth_patch_cuts_both_pairs(tmp_path):
         {key: value for key, value in design.items() if key != "pair"}
 
 
-def run_command_line(netlist, bias, folder):
-    stem = folder / "delay"
-    result = subprocess.run([sys.executable, "-m", "abiwake.comparator", str(netlist), "--bias", str(bias),
-                             "--corners", "tt", "--folder", str(folder / "runs"), "--table", str(stem)],
-                            cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout[-1500:])
-    return result, stem
-
-
-def test_command_line_writes_the_table(netlists, tmp_path):
-    print("running the command line at tt on the schematic with 10 fF of wiring on the first node")
-    loaded = tmp_path / "loaded.spice"
-    loaded.write_text((netlists / "comparator.spice").read_text().replace(".ends", "cwiring first VSS 10f\n.ends", 1))
-    result, stem = run_command_line(loaded, netlists / "beta_bias.spice", tmp_path / "loaded")
-    assert result.returncode == 0, result.stderr
-    assert "comparator PASS" in result.stdout
-    table = json.loads(stem.with_suffix(".json").read_text())
+def test_command_line_writes_the_table(netlists, bare, loaded, tmp_path):
+    print("the schematic with 10 fF of wiring on the first node must pass at tt")
+    assert loaded["returncode"] == 0, loaded["stderr"]
+    assert "comparator PASS" in loaded["stdout"]
+    table = loaded["table"]
     assert [row["corner"] for row in table["corners"]] == ["tt"]
     assert [row["corner"] for row in table["crossings"]] == [f"{process}_hot_2v5" for process in spec.PROCESSES]
-    assert "| tt |" in stem.with_suffix(".md").read_text()
+    assert "| tt |" in loaded["markdown"]
 
     # Hold V_SG at the hot, low-supply corners against the diode tables that the sizing reads
     print("comparing the bench's pair V_SG with diode tables of one unit at its current")
@@ -445,10 +694,9 @@ def test_command_line_writes_the_table(netlists, tmp_path):
         assert row["vsg_pair"] == pytest.approx(devices.voltage_at(diode["vsg"], diode["id"], unit), abs=0.01), row
 
     print("the bare schematic decides too fast for the budget, which must fail and still write the table")
-    result, stem = run_command_line(netlists / "comparator.spice", netlists / "beta_bias.spice", tmp_path / "bare")
-    assert result.returncode == 1, result.stderr
-    assert "comparator FAIL tt: t_dh_ns" in result.stdout and "comparator PASS" not in result.stdout
-    assert stem.with_suffix(".json").is_file()
+    assert bare["returncode"] == 1, bare["stderr"]
+    assert "comparator FAIL tt: t_dh_ns" in bare["stdout"] and "comparator PASS" not in bare["stdout"]
+    assert bare["table"] is not None
 
     print("a missing netlist must fail")
     missing = subprocess.run([sys.executable, "-m", "abiwake.comparator", str(tmp_path / "absent.spice"),
