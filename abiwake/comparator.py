@@ -336,7 +336,7 @@ def characterise(comparator, bias, corner, kit, folder, picked, threshold=None, 
     inputs = {side: input_load(text, net) for side, net in RAMP_INPUTS.items()}
     bench = deck(comparator, bias, corner, kit, slope, picked, inputs, loading, threshold)
     log = testbench.run(bench, folder, "bench")
-    points = reading(log, f"{Path(folder) / 'bench.sp'}", names(picked, loading), corner.vdd)
+    points = reading(log, str(Path(folder) / "bench.sp"), names(picked, loading), corner.vdd)
 
     figures = {"corner": corner.name, "process": corner.process, "temp": corner.temp, "vdd": corner.vdd,
                "slope_v_per_us": slope / 1e6 if transient else None}
