@@ -7,8 +7,16 @@ import numpy as np
 from . import clock, rails, waves
 from .errors import MeasureError
 
+CLEAN = "clean.txt"
 RUNS = 4
 PERIODS = 6
+
+# T_0 is the mean of the clean run's first two settled periods, and each phase run makes the same two before
+# its ripple starts
+SETTLED_PERIODS = 2
+
+# The clean run's supply is a plain source, so any movement means that its ripple was not held off
+CLEAN_SPREAD = 1e-6
 
 # A run with too few clean or rippled periods has no deviation, so it reads as the whole period
 DEAD_DEVIATION = 100.0
@@ -23,31 +31,49 @@ def onset(times, supply):
     return float(times[np.argmax(excursion >= np.max(excursion) / 2)])
 
 
-def deviation(times, clock_wave, level, start):
-    """T_0 from the settled clean periods before start, and the largest deviation of the six rippled periods
-    after the one that start falls in, in % of T_0. None where the run makes too few periods."""
-    found = clock.rises(times, clock_wave, level)
-    clean = [time for time in found[clock.SETTLED_RISE:] if time <= start]
-    rippled = [time for time in found if time > start][:PERIODS + 1]
-    if len(clean) < 2 or len(rippled) < PERIODS + 1:
+def reference(times, clock_wave, level):
+    """T_0 from the clean run's first two settled periods, or None where it makes fewer."""
+    window = clock.settled(times, clock_wave, level, periods=SETTLED_PERIODS)
+    if window is None:
         return None
-    t_0 = (clean[-1] - clean[0]) / (len(clean) - 1)
+    first, last = window
+    return (last - first) / SETTLED_PERIODS
+
+
+def deviation(times, clock_wave, level, start, t_0):
+    """The largest deviation from t_0 of the six rippled periods after the one that start falls in, in % of t_0.
+
+    None where the run has not made two settled periods by start, or makes fewer than six after it.
+    """
+    found = clock.rises(times, clock_wave, level)
+    settled = [time for time in found[clock.SETTLED_RISE:] if time <= start]
+    rippled = [time for time in found if time > start][:PERIODS + 1]
+    if len(settled) < SETTLED_PERIODS + 1 or len(rippled) < PERIODS + 1:
+        return None
     periods = np.diff(rippled)
-    return t_0, float(100 * np.max(np.abs(periods - t_0)) / t_0)
+    return float(100 * np.max(np.abs(periods - t_0)) / t_0)
+
+
+def clean_reference(path, level):
+    """T_0 of the clean run's file, which must hold a still supply."""
+    vectors = clock.read(path, (clock.CLOCK, clock.SUPPLY))
+    spread = float(np.ptp(vectors[clock.SUPPLY]))
+    if spread > CLEAN_SPREAD:
+        raise MeasureError(f"{path.name}: the clean run's supply moves by {spread * 1e3:.3g} mV")
+    return reference(vectors["time"], vectors[clock.CLOCK], level)
 
 
 def measure(folder, vdd):
     rails.check(folder / rails.START, vdd)
-    figures, worst = {}, 0.0
+    t_0 = clean_reference(folder / CLEAN, vdd / 2)
+    figures = {"t0_us": 0.0 if t_0 is None else t_0 * 1e6}
     for step in range(RUNS):
         vectors = clock.read(folder / f"ripple_{step}.txt", (clock.CLOCK, clock.SUPPLY))
         times = vectors["time"]
-        found = deviation(times, vectors[clock.CLOCK], vdd / 2, onset(times, vectors[clock.SUPPLY]))
-        t_0, run_worst = (0.0, DEAD_DEVIATION) if found is None else found
-        figures[f"t0_{step}_us"] = t_0 * 1e6
-        figures[f"dev_{step}_pct"] = run_worst
-        worst = max(worst, run_worst)
-    figures["period_dev_pct"] = worst
+        start = onset(times, vectors[clock.SUPPLY])
+        found = None if t_0 is None else deviation(times, vectors[clock.CLOCK], vdd / 2, start, t_0)
+        figures[f"dev_{step}_pct"] = DEAD_DEVIATION if found is None else found
+    figures["period_dev_pct"] = max(figures[f"dev_{step}_pct"] for step in range(RUNS))
     return figures
 
 

@@ -1,8 +1,11 @@
 * ripple bench of relax_osc
-.param ripple_mhz=1.3 ripple_mv=100 phase=0
+.param ripple_mhz=1.3 ripple_mv=100 phase=0 settled=1
 .param megahertz={ripple_mhz} millivolts={ripple_mv}
 .param ripple_period={1u / megahertz} ripple_peak={millivolts / 2000}
-.param onset={42u + phase * ripple_period / 4}
+
+* Start the ripple 50 ns after the first sample past the settled edge, so that the edge is clear of its step
+* The clean run leaves settled at 1 s, which holds its ripple off.
+.param onset={settled + 50n + phase * ripple_period / 4}
 
 xdut vdd 0 clk relax_osc
 cclk clk 0 100f
@@ -28,11 +31,43 @@ set filetype=ascii
 write start.raw
 destroy all
 
-* Run the clean stretch and six rippled periods at four phases of the ripple, a quarter period apart
+* Run the clean stretch for T_0
+* 50 us holds the fourth rising edge of a block down to 80 kHz.
+tran 5n 50u 0 10n
+wrdata clean.txt v(clk) v(vdd)
+
+* Find the first four rising CLK edges, each at the first sample after it, or at 1 s where there is none
+let half = v(vdd)[0] / 2
+let points = length(time)
+let high = v(clk) ge half
+let rising = high[1, points - 1] * (1 - high[0, points - 2])
+let stamps = time[1, points - 1] * rising + (1 - rising)
+let edge0 = vecmin(stamps)
+let edge1 = vecmin(stamps + (stamps le edge0))
+let edge2 = vecmin(stamps + (stamps le edge1))
+let edge3 = vecmin(stamps + (stamps le edge2))
+
+* Ripple from the edge that ends the second settled period, and stop a quarter period after the seventh edge
+* that follows, so that the six rippled periods may together run a quarter period long.
+* A clean stretch without four edges gives short phase runs, which the post reads as a dead block.
+let settled_edge = 2u
+let clean_period = 2u
+if edge3 < 1
+  let settled_edge = edge3
+  let clean_period = (edge3 - edge1) / 2
+end
+let stop_time = settled_edge + 7.25 * clean_period
+set settled = $&settled_edge
+set finish = $&stop_time
+echo ripple after $settled s, phase runs stop at $finish s
+destroy all
+
+* Run the four phases of the ripple, a quarter period apart
 foreach step 0 1 2 3
+  alterparam settled=$settled
   alterparam phase=$step
   reset
-  tran 5n 125u 0 10n
+  tran 5n $finish 0 10n
   wrdata ripple_{$step}.txt v(clk) v(vdd)
   destroy all
 end
