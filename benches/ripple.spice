@@ -25,6 +25,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* Take an 8 ns maximum step, whose figures stay within a tenth of their margin of a 2 ns run where 10 ns did not
+* At ss_cold_2v5, the corner with the largest figure, period_dev_pct read 0.350, 0.282, 0.240 and 0.166 % at
+* 10, 8, 5 and 2 ns (the deck that signoff sim wrote for that corner, run at each step). At 10 ns it moved
+* 0.184, more than a tenth of its 1.650 to the 2 % limit.
+set max_step = 8n
+
 * Write the starting point for the rails check, before any ripple
 tran 1n 2n
 set filetype=ascii
@@ -33,7 +39,7 @@ destroy all
 
 * Run the clean stretch for T_0
 * 50 us holds the fourth rising edge of a block down to 80 kHz.
-tran 5n 50u 0 10n
+tran 5n 50u 0 $max_step
 wrdata clean.txt v(clk) v(vdd)
 
 * Find the first four rising CLK edges, each at the first sample after it, or at 1 s where there is none
@@ -67,7 +73,7 @@ foreach step 0 1 2 3
   alterparam settled=$settled
   alterparam phase=$step
   reset
-  tran 5n $finish 0 10n
+  tran 5n $finish 0 $max_step
   wrdata ripple_{$step}.txt v(clk) v(vdd)
   destroy all
 end

@@ -100,6 +100,12 @@ def test_the_deck_ripples_as_specified(shifted):
         assert times[-1] == pytest.approx(SETTLED_EDGE + 7.25 * T_0, abs=40e-9)
 
 
+def test_every_run_keeps_to_the_8_ns_step(shifted):
+    for name in [ripple.CLEAN] + [f"ripple_{step}.txt" for step in range(ripple.RUNS)]:
+        times = ngspice.read_vectors(shifted / name)["time"]
+        assert np.max(np.diff(times)) == pytest.approx(8e-9, rel=1e-6)
+
+
 def test_the_ripple_takes_its_parameters(tmp_path):
     run_bench(tmp_path, "ripple", clock_block(rises_at(SHIFTED)), params=[".param ripple_mhz=0.5 ripple_mv=200"])
     vectors = ngspice.read_vectors(tmp_path / "ripple_1.txt", ["v(vdd)"])
