@@ -66,9 +66,11 @@ build/layout/%.gds: layout/%.py $(LAYOUT_SOURCES) | $(VENV)/done
 
 layout: $(CELLS:%=build/layout/%.gds)
 
-# Extract the laid-out cells with signoff
-extract: schematic layout
-	signoff extract signoff/relax_osc.toml $(CELLS)
+# Extract each laid-out cell with signoff, keeping its logs apart from the sign-off report
+build/extracted/%.spice: build/layout/%.gds build/schematic/%.spice
+	signoff extract signoff/relax_osc.toml $* --out build/extract/$*
+
+extract: $(CELLS:%=build/extracted/%.spice)
 
 # Run the own cell tests on the extracted netlists
 celltest: extract
@@ -137,7 +139,14 @@ test: venv
 signoff: resize schematic layout
 	signoff run signoff/relax_osc.toml
 
-check: test celltest loops characterise ramptest latchtest signoff period
+# Run the stages one after another, each timed
+STAGES := test celltest loops characterise ramptest latchtest signoff period
+check:
+	@for stage in $(STAGES); do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$stage || exit 1; \
+	  echo "check: $$stage took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build
