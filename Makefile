@@ -8,7 +8,7 @@ CELLS := beta_bias comparator
 # Schematics in dependency order, since the top reads the pins of the cells it places
 SCHEMATICS := beta_bias comparator timing_ramp sr_latch relax_osc
 
-.PHONY: all venv size sizes resize render schematic layout extract celltest loops characterise ramptest latchtest period eighth mc tempco test signoff check clean
+.PHONY: all venv size sizes resize render schematic layout extract celltest loops characterise ramptest latchtest period eighth mc tempco shares test signoff check clean
 
 all: size
 
@@ -119,6 +119,11 @@ mc: schematic
 # by the body's temperature coefficient, which ngspice drops (design review DR-11), outside CI
 tempco: schematic
 	$(PY) -m abiwake.resistor_tc --folder build/resistor_tc/runs --table build/resistor_tc/tc
+
+# Run the block beside a copy built of its cells at the idd row's corners, for each cell's share of the
+# supply current and each comparator's charge per period, outside CI
+shares: schematic
+	$(PY) -m abiwake.shares --netlist build/schematic/relax_osc.spice --folder build/shares/runs --table build/shares/shares
 
 test: venv
 	$(PY) -m pytest -q tests

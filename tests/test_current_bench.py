@@ -1,164 +1,102 @@
-"""current bench tests on stand-in cells of known current"""
+"""current bench tests on a stand-in block of known current"""
 
-import subprocess
-import sys
+import re
 
 import numpy as np
 import pytest
 
-from abiwake import current, waves
-from abiwake.errors import InputError, MeasureError, ToolError
-from standin import BENCHES, run_bench
+from abiwake import current
+from abiwake.errors import ToolError
+from standin import BENCHES, clock_block, run_bench
+from test_rails import raw_text
 
-ROOT = BENCHES.parent
 PERIOD = 10e-6
 
-# Each cell draws a known current from VDD, and each comparator a 1 uA pulse for 1 us of every period
-CELLS = f"""
-.subckt beta_bias VDD VSS pbias nbias vhigh vlow
-ibias VDD VSS 200n
-rpbias pbias VSS 1meg
-rnbias nbias VSS 1meg
-rvhigh vhigh VSS 1meg
-rvlow vlow VSS 1meg
-.ends
-.subckt timing_ramp VDD VSS pbias nbias qb ramp
-iramp VDD VSS 300n
-rramp ramp VSS 1meg
-.ends
-.subckt comparator VDD VSS pbias inp inn out
-itail VDD VSS 300n
-ioutput VDD VSS pulse(0 1u 3u 1n 1n 1u {PERIOD:g})
-rout out VSS 1meg
-.ends
-.subckt sr_latch VDD VSS set reset q qb CLK
-ilatch VDD VSS 50n
-vclock CLK VSS pulse(3.3 0 5u 10n 10n 5u {PERIOD:g})
-rq q VSS 1meg
-rqb qb VSS 1meg
-.ends
-"""
+# A stand-in block that draws 1 uA steadily and 1 uA more for the first 2 us of every period
+BLOCK = clock_block(f"pulse(3.3 0 5u 10n 10n 5u {PERIOD:g})",
+                    ["isteady VDD VSS 1u", f"ipulse VDD VSS pulse(0 1u 1u 1n 1n 2u {PERIOD:g})"])
 
 
 @pytest.fixture(scope="module")
-def placed(tmp_path_factory):
-    """The instance lines of the design's relax_osc, rendered and netlisted from its schematic."""
-    folder = tmp_path_factory.mktemp("current_netlists")
-    print("netlisting relax_osc and its cells")
-    result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "beta_bias", "comparator", "timing_ramp",
-                             "sr_latch", "relax_osc", "--output-dir", str(folder), "--netlist"],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    body = (folder / "relax_osc.spice").read_text().split(".subckt relax_osc ", 1)[1].split(".ends", 1)[0]
-    return [line.split() for line in body.splitlines() if line[:1] in "xX"]
-
-
-@pytest.fixture(scope="module")
-def known(tmp_path_factory, placed):
-    """A run of the bench on stand-in cells, wired as the design's top schematic is."""
+def known(tmp_path_factory):
     folder = tmp_path_factory.mktemp("current")
-    top = "\n".join([".subckt relax_osc VDD VSS CLK"] + [" ".join(words) for words in placed] + [".ends"])
-    print("running the current bench on stand-in cells of known current")
-    run_bench(folder, "current", CELLS + top)
+    print("running the current bench on a stand-in block of known current")
+    run_bench(folder, "current", BLOCK)
     return folder
 
 
-def test_known_currents_read_right(known):
+def test_a_known_current_reads_right(known):
     figures = current.measure(known, 3.3)
-    expected = {"bias_ua": 0.2, "ramp_ua": 0.3, "upper_ua": 0.4, "lower_ua": 0.4, "latch_ua": 0.05}
-    for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, rel=2e-3), name
-    assert figures["idd_ua"] == pytest.approx(1.35, rel=2e-3)
-    assert figures["parts_ua"] == pytest.approx(figures["idd_ua"], rel=1e-6)
-    assert figures["upper_tail_ua"] == pytest.approx(0.3, rel=2e-3)
-    assert figures["lower_output_pc"] == pytest.approx(1.0, rel=5e-3)
-    assert figures["latch_pc"] == pytest.approx(0.5, rel=5e-3)
+    assert list(figures) == ["idd_ua"]
+    assert figures["idd_ua"] == pytest.approx(1.2, rel=2e-3)
 
 
-def test_the_copy_is_wired_as_the_top(placed):
-    copy = {}
-    for line in (BENCHES / "current.spice").read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() in ("xbias", "xramp", "xupper", "xlower", "xlatch"):
-            nets = ["VDD" if word.startswith("copy_vdd") else "VSS" if word == "0" else word.removeprefix("copy_")
-                    for word in words[1:-1]]
-            copy[words[0].lower()] = (nets, words[-1])
-    design = {words[0].lower(): (words[1:-1], words[-1]) for words in placed}
-    for name, (nets, cell) in design.items():
-        nets = ["clk" if net == "CLK" else net for net in nets]
-        assert copy.pop(name) == (nets, cell), name
-    assert not copy
-
-
-def test_each_part_has_its_own_ammeter():
+def test_the_bench_names_no_cell_but_relax_osc():
     text = (BENCHES / "current.spice").read_text()
-    for part in current.PARTS:
-        assert f"v{part} copy_vdd copy_vdd_{part} 0" in text
-        assert f"x{part} copy_vdd_{part} 0 " in text
+    body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
+    instances = [line.split() for line in body.splitlines() if line[:1].lower() == "x"]
+    assert [words[-1] for words in instances] == ["relax_osc"]
+    assert ".subckt" not in text.lower()
+    for cell in ("beta_bias", "timing_ramp", "comparator", "sr_latch", "copy_"):
+        assert cell not in text
 
 
-def steady(copy_scale=1.0):
+def steady():
     times = np.linspace(0, 75e-6, 75001)
     clock = np.where((times % PERIOD) < PERIOD / 2, 0.0, 3.3)
-    columns = {"time": times, "v(clk)": clock, "v(copy_clk)": clock, "i(vdd)": np.full_like(times, -1.0e-6)}
-    for part in current.PARTS:
-        columns[f"i(v{part})"] = np.full_like(times, 0.2e-6 * copy_scale)
-    return columns
+    return {"time": times, "v(clk)": clock, "i(vdd)": np.where((times % PERIOD) < 2e-6, -2e-6, -1e-6)}
 
 
-def test_parts_that_do_not_add_up_fail():
-    assert current.shares(steady(), 3.3)["parts_ua"] == pytest.approx(1.0)
-    assert current.shares(steady(1.009), 3.3)["idd_ua"] == pytest.approx(1.0)
-    with pytest.raises(MeasureError, match="not wired as the block"):
-        current.shares(steady(1.011), 3.3)
-    with pytest.raises(MeasureError, match="not wired as the block"):
-        current.shares(steady(0.989), 3.3)
+def test_the_window_is_three_whole_periods():
+    idd, periods = current.supply_current(steady(), 3.3)
+    assert periods == 3
+    assert idd == pytest.approx(1.2e-6, rel=1e-3)
 
 
 def test_a_dead_block_reads_its_last_stretch():
     columns = steady()
-    columns["v(clk)"] = columns["v(copy_clk)"] = np.zeros_like(columns["time"])
-    columns["i(vdd)"] = np.where(columns["time"] < 45e-6, -5e-6, -1e-6)
-    figures = current.shares(columns, 3.3)
-    assert figures["idd_ua"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["upper_output_pc"] == 0 and figures["latch_pc"] == 0
-
-
-def test_a_copy_that_oscillates_alone_fails():
-    columns = steady()
     columns["v(clk)"] = np.zeros_like(columns["time"])
-    with pytest.raises(MeasureError, match="copy"):
-        current.shares(columns, 3.3)
+    columns["i(vdd)"] = np.where(columns["time"] < 45e-6, -5e-6, -1e-6)
+    idd, periods = current.supply_current(columns, 3.3)
+    assert periods == 0
+    assert idd == pytest.approx(1e-6, rel=1e-3)
 
 
-@pytest.mark.parametrize("dip_first", [True, False])
-def test_the_least_stretch_in_both_orders(dip_first):
-    # 0.3 uA with a 2 us stretch at 0.25 uA, early or late in the window
-    times = np.linspace(0, 40e-6, 40001)
-    low = (times > 5e-6) & (times < 7e-6) if dip_first else (times > 30e-6) & (times < 32e-6)
-    values = np.where(low, 0.25e-6, 0.3e-6)
-    values[(times > 15e-6) & (times < 15.2e-6)] = 0.2e-6
-    assert waves.least_mean(times, values, 1e-6, 39e-6, 1e-6) == pytest.approx(0.25e-6, rel=1e-3)
+def test_a_block_one_period_short_reads_its_last_stretch():
+    # Four rises are one fewer than the second to fifth that three settled periods need
+    columns = steady()
+    columns["v(clk)"] = np.where(columns["time"] < 42e-6, columns["v(clk)"], 0.0)
+    columns["i(vdd)"] = np.where(columns["time"] < 45e-6, -5e-6, -1e-6)
+    idd, periods = current.supply_current(columns, 3.3)
+    assert periods == 0
+    assert idd == pytest.approx(1e-6, rel=1e-3)
 
 
-def test_a_stretch_that_does_not_fit_fails():
-    times = np.linspace(0, 10e-6, 101)
-    with pytest.raises(InputError, match="does not fit"):
-        waves.least_mean(times, np.ones_like(times), 1e-6, 2e-6, 2e-6)
-    with pytest.raises(InputError, match="outside"):
-        waves.least_mean(times, np.ones_like(times), 1e-6, 12e-6, 1e-6)
+def test_a_start_past_the_rails_fails(known, tmp_path):
+    for path in known.iterdir():
+        (tmp_path / path.name).write_bytes(path.read_bytes())
+    names = ["time", "v(clk)", "v(xdut.pbias)"]
+    (tmp_path / "start.raw").write_text(raw_text(names, [[0, 3.3, 2.2], [1e-9, 3.3, 3.3 + 0.0101]]))
+    with pytest.raises(ToolError, match="xdut.pbias"):
+        current.measure(tmp_path, 3.3)
+    (tmp_path / "start.raw").write_text(raw_text(names, [[0, 3.3, 2.2], [1e-9, 3.3, 3.3 + 0.0099]]))
+    assert current.measure(tmp_path, 3.3)["idd_ua"] == pytest.approx(1.2, rel=2e-3)
 
 
 def test_a_missing_or_garbled_run_fails(known, tmp_path):
     for path in known.iterdir():
         (tmp_path / path.name).write_bytes(path.read_bytes())
     text = (tmp_path / "current.txt").read_text()
-    (tmp_path / "current.txt").write_text(text.replace("i(vlatch)", "i(vother)", 1))
-    with pytest.raises(ToolError, match="i\\(vlatch\\)"):
+    (tmp_path / "current.txt").write_text(text.replace("i(vdd)", "i(vother)", 1))
+    with pytest.raises(ToolError, match="i\\(vdd\\)"):
         current.measure(tmp_path, 3.3)
     (tmp_path / "current.txt").write_text(text.replace("e-0", "e-0x", 1))
     with pytest.raises(ToolError, match="not a row of numbers"):
         current.measure(tmp_path, 3.3)
+    (tmp_path / "current.txt").unlink()
+    with pytest.raises(ToolError, match="wrote no data"):
+        current.measure(tmp_path, 3.3)
+    (tmp_path / "current.txt").write_text(text)
     (tmp_path / "start.raw").unlink()
     with pytest.raises(ToolError, match="no raw file"):
         current.measure(tmp_path, 3.3)
