@@ -62,12 +62,14 @@ def test_a_dead_block_reads_its_last_stretch():
     assert idd == pytest.approx(1e-6, rel=1e-3)
 
 
-def test_a_block_one_period_short_reads_its_last_stretch():
-    # Four rises are one fewer than the second to fifth that three settled periods need
+def test_a_block_one_rise_short_reads_its_last_stretch():
+    # Three settled periods need five rises, the second to the fifth, and the clock rises every 10 us from 5 us
     columns = steady()
-    columns["v(clk)"] = np.where(columns["time"] < 42e-6, columns["v(clk)"], 0.0)
     columns["i(vdd)"] = np.where(columns["time"] < 45e-6, -5e-6, -1e-6)
-    idd, periods = current.supply_current(columns, 3.3)
+    five = dict(columns, **{"v(clk)": np.where(columns["time"] < 52e-6, columns["v(clk)"], 0.0)})
+    assert current.supply_current(five, 3.3)[1] == 3
+    four = dict(columns, **{"v(clk)": np.where(columns["time"] < 42e-6, columns["v(clk)"], 0.0)})
+    idd, periods = current.supply_current(four, 3.3)
     assert periods == 0
     assert idd == pytest.approx(1e-6, rel=1e-3)
 
