@@ -90,30 +90,96 @@ measurement on a straight line of 2 %/V, on a largest step placed first and last
 The current bench
 -----------------
 
-``benches/current.spice`` places ``relax_osc`` as ``xdut`` and, beside it on a supply of its own, a copy
-built of the five cells and wired as the top schematic wires them. Each cell of the copy draws its supply
-through a 0 V source, so the bench reads each part's current directly. The ``post``
-(``abiwake.current``) takes ``idd_ua`` as the mean ``VDD`` current of ``xdut`` over three whole periods,
-from the second to the fifth rising edge of ``CLK``, and each part's mean over the copy's own three
-periods. A dead block is read over the last 30 µs. The run fails when the parts add up to more than 1 %
-away from ``idd_ua``, because the copy is then not the same circuit as the block.
+``benches/current.spice`` places ``relax_osc`` as ``xdut`` and names no other cell, so ``signoff run``
+hands it the schematic of the block with one definition of each cell. The ``post`` (``abiwake.current``)
+checks the starting point against the rails and takes ``idd_ua`` as the mean ``VDD`` current over three
+whole periods, from the second to the fifth rising edge of ``CLK``. A block that makes fewer than five
+rising edges is read over the last 30 µs of the run. ``tests/test_current_bench.py`` runs the measurement
+on a stand-in block of known current, on a dead block and on missing or garbled output.
 
-For each comparator the bench prints its least 1 µs mean (``upper_tail_ua``, ``lower_tail_ua``) and the
-charge per period that it draws above that (``upper_output_pc``, ``lower_output_pc``). The second
-stage and the output inverter draw that charge while the comparator switches at the block's own ramp
-slope, so it holds the output stage's crossover (design review DR-15). ``latch_pc`` is the latch's charge
-per period. The parts are read from a copy because the transient device currents of the kit's BSIM4
-models (``@m...[id]``) do not add up to the supply current. In a trial deck at ``tt`` that is not
-committed, the latch's devices summed to 0.83 µA against the 0.04 µA of its ammeter.
+The bench runs at a 50 ns maximum step, chosen against a 2 ns reference at ``ff_hot``, the corner with the
+largest ``idd_ua``. The deck that ``signoff sim signoff/relax_osc.toml current --schematic --samples 0
+--corner ff_hot`` wrote was rerun with each step. A step passes when ``idd_ua`` moves by less than a tenth
+of its distance to the 3 µA limit, which is 0.144 µA.
 
-Note that ``signoff run`` gives this bench the extracted ``beta_bias`` and ``comparator`` ahead of the
-schematic of ``relax_osc``, which defines both cells again, and ngspice keeps the first definition. The
-bench is the only one that names the cells, so its row ``idd`` is judged on the extracted bias and
-comparators with the schematic ramp and latch (the block runs at 95.96 kHz there at ``tt``). The run
-``signoff sim signoff/relax_osc.toml current --schematic --samples 0`` gives the schematic alone, and
-both are in the table below. ``signoff/pending`` keeps this as a ``tool:`` row.
-``tests/test_current_bench.py`` runs the measurement on stand-in cells of known currents, with a known
-charge per period in the comparators and the latch, and on a copy that is wired wrongly.
+=============== ====== ====== ====== ====== ====== ====== ======
+step (ns)       2      5      10     20     50     100    200
+idd_ua (µA)     1.5563 1.5539 1.5543 1.5545 1.5626 1.5270 1.9052
+=============== ====== ====== ====== ====== ====== ====== ======
+
+At 200 ns the block made spurious ``CLK`` edges, so the step is held a factor of two inside 100 ns, the
+coarsest step that passed. At ``ff_cold`` and ``tt`` the 50 ns step gave 1.1425 and 1.3385 µA against
+1.1563 and 1.3387 µA at 2 ns.
+
+Shares of the supply current
+----------------------------
+
+``make shares`` runs ``relax_osc`` beside a copy built of its five cells, wired as the top schematic wires
+them, at the 15 corners of ``idd``. It is not part of CI. Each cell of the copy draws its supply through a
+0 V source, so the run reads each part's current directly. The corners run two at a time, each in its own
+folder under ``build/shares/runs``, and the table is written to ``build/shares/shares.md``. A corner fails
+when the parts add up to more than 1 % away from the block's own current, or when the copy oscillates
+where the block does not, because the copy is then not the same circuit. The run keeps a 10 ns step.
+
+For each comparator the run gives its least 1 µs mean (the tail) and the charge per period that it draws
+above that. The second stage and the output inverter draw that charge while the comparator switches at
+the block's own ramp slope, so it holds the output stage's crossover (design review DR-15). The latch's
+figure is its whole charge per period. The parts are read from a copy because the transient device
+currents of the kit's BSIM4 models (``@m...[id]``) do not add up to the supply current. In a trial deck at
+``tt`` that is not committed, the latch's devices summed to 0.83 µA against the 0.04 µA of its ammeter.
+``tests/test_shares.py`` runs the deck on stand-in cells of known currents and checks the copy's wiring
+against the top schematic.
+
+The table is from ``make shares`` on the schematic. Currents are in µA. The charges per period are in pC,
+above the tail for each comparator and whole for the latch.
+
+=========== ===== ========= =========== ===== ===== ======== ========== ========== ==========
+corner      I_DD  beta_bias timing_ramp upper lower sr_latch upper (pC) lower (pC) latch (pC)
+=========== ===== ========= =========== ===== ===== ======== ========== ========== ==========
+tt          1.337 0.328     0.309       0.327 0.331 0.041    0.257      0.259      0.411
+tt_cold     1.123 0.305     0.244       0.265 0.268 0.040    0.277      0.277      0.413
+tt_hot      1.532 0.356     0.365       0.382 0.387 0.043    0.254      0.261      0.427
+ss          1.313 0.316     0.307       0.322 0.326 0.041    0.223      0.223      0.413
+ss_cold     1.094 0.290     0.242       0.260 0.263 0.040    0.234      0.237      0.408
+ss_hot      1.509 0.345     0.362       0.377 0.381 0.043    0.229      0.222      0.420
+ff          1.367 0.340     0.311       0.333 0.337 0.045    0.299      0.300      0.450
+ff_cold     1.155 0.321     0.246       0.272 0.275 0.041    0.329      0.330      0.412
+ff_hot      1.555 0.367     0.367       0.387 0.392 0.043    0.291      0.294      0.418
+sf          1.325 0.321     0.307       0.326 0.329 0.041    0.264      0.259      0.411
+sf_cold     1.107 0.296     0.242       0.263 0.266 0.040    0.276      0.275      0.408
+sf_hot      1.520 0.350     0.363       0.380 0.384 0.043    0.257      0.254      0.420
+fs          1.352 0.335     0.311       0.330 0.334 0.042    0.263      0.261      0.421
+fs_cold     1.138 0.314     0.246       0.267 0.270 0.040    0.278      0.271      0.412
+fs_hot      1.545 0.362     0.367       0.383 0.388 0.045    0.253      0.255      0.447
+=========== ===== ========= =========== ===== ===== ======== ========== ========== ==========
+
+The comparators' tails are 0.236 to 0.362 µA. The former current bench simulated this copy beside the
+block, and ``signoff run`` then gave it the extracted ``beta_bias`` and ``comparator`` ahead of the
+schematic of ``relax_osc``. ngspice keeps a subcircuit's first definition, so ``idd`` was judged on a
+mixed netlist. The table gives ``idd_ua`` in µA from the former bench at 10 ns, from ``signoff sim
+signoff/relax_osc.toml current --samples 0`` without and with ``--schematic``, and from the new bench at
+50 ns, from ``signoff run signoff/relax_osc.toml --only spec`` and ``signoff sim ... current --schematic
+--samples 0``, which agree at every corner. The last column is ``make shares``.
+
+=========== ============= ================= =========== ===========
+corner      former, mixed former, schematic new         make shares
+=========== ============= ================= =========== ===========
+tt          1.3622        1.3373            1.3385      1.3372
+tt_cold     1.1478        1.1231            1.1143      1.1231
+tt_hot      1.5671        1.5321            1.5314      1.5321
+ss          1.3361        1.3139            1.3142      1.3130
+ss_cold     1.1171        1.0942            1.0975      1.0944
+ss_hot      1.5283        1.5084            1.5129      1.5087
+ff          1.3909        1.3649            1.3661      1.3672
+ff_cold     1.1850        1.1529            1.1425      1.1546
+ff_hot      1.5805        1.5543            1.5626      1.5550
+sf          1.3487        1.3251            1.3276      1.3251
+sf_cold     1.1339        1.1071            1.1120      1.1071
+sf_hot      1.5440        1.5202            1.5270      1.5202
+fs          1.3745        1.3522            1.3476      1.3522
+fs_cold     1.1631        1.1383            1.1407      1.1383
+fs_hot      1.5665        1.5447            1.5460      1.5447
+=========== ============= ================= =========== ===========
 
 The startup bench
 -----------------
@@ -138,24 +204,49 @@ The ripple bench
 
 ``benches/ripple.spice`` feeds the block from a clean source in series with a square ripple of
 ``ripple_mv`` peak to peak (100 mV) at ``ripple_mhz`` (1.3 MHz), centred on the supply and with 10 ns
-edges. The ripple starts at 42 µs plus the phase, and four runs of 125 µs step the phase by a quarter of
-the ripple period (192 ns at 1.3 MHz). In each run, the ``post`` (``abiwake.ripple``) takes ``T_0`` as
-the mean period from the second rising edge of ``CLK`` to the last one before the ripple starts, so
-``T_0`` comes from a clean stretch of the same run (design review DR-14). It then compares each of the
-six periods that follow the first rising edge after the ripple's onset with ``T_0``. It prints ``T_0``
-and the largest deviation of each run (``t0_0_us``, ``dev_0_pct`` and so on) and ``period_dev_pct``,
-the largest of the four. A block too slow to fit six periods in the window (below about 80 kHz) reads
-100 %. You rerun it at another ripple with ``--at ripple_mhz=0.5`` or ``--at ripple_mv=200``.
-``tests/test_ripple_bench.py`` runs the measurement on a clock with one period shifted by a known 1 %
-and checks the ripple that the deck writes.
+edges. It first runs 50 µs without ripple, and the ``post`` (``abiwake.ripple``) takes ``T_0`` from this
+clean run as the mean of its first two settled periods, from the second to the fourth rising edge of
+``CLK``. The deck finds the fourth rising edge in the clean run and then makes four phase runs from the
+same start. Each switches the ripple on 50 ns after that edge, and the phase is stepped by a quarter of
+the ripple period (192 ns at 1.3 MHz) from run to run. A phase run stops a quarter of the clean period
+after the seventh rising edge that clean periods would give, so the six rippled periods may together run
+25 % long.
 
-At 1.3 MHz the clock locks to the ripple. At ``tt``, 13 ripple periods last 10.000 µs against a ``T_0``
-of 9.973 µs, so the rippled periods are about 0.27 % long in every run, and the phase decides the rest.
-The same bench at 0.5 MHz, with ``signoff sim signoff/relax_osc.toml ripple --corner tt --schematic
---samples 0 --at ripple_mhz=0.5``, gave 0.32 % (0.22, 0.29, 0.11 and 0.32 % at the four phases, 500 ns
-apart) against the 2 % of ``ripple_dev`` (design review DR-17). With the start-up stack's gates on
-``nbias``, the same run gave 2.28 %, because the stack's 0.4 pF of gate capacitance coupled the ripple
-from ``VDD`` onto ``nbias``. The stack's gates are now on ``VSS`` (the beta_bias guide).
+The post compares each of the six periods that follow the one holding the onset with ``T_0``. It prints
+``T_0`` (``t0_us``), the largest deviation of each phase (``dev_0_pct`` to ``dev_3_pct``) and
+``period_dev_pct``, the largest of the four. A block reads 100 % when its clean run has no fourth rising
+edge within 50 µs (below about 80 kHz), when a phase run's ripple comes before its two settled periods,
+or when a phase run makes fewer than six whole periods after the onset. The post fails the run when the
+clean run's supply moves by more than 1 µV. You rerun the bench at another ripple with ``--at
+ripple_mhz=0.5`` or ``--at ripple_mv=200``. ``tests/test_ripple_bench.py`` runs the deck on a stand-in
+clock whose period grows by a known 1 % after its fourth rising edge, and checks the ripple, the windows
+and the step that the deck writes.
+
+The bench runs at an 8 ns maximum step. A convergence run at ``ss_cold_2v5``, the corner with the largest
+figure, gave ``period_dev_pct`` of 0.350, 0.282, 0.240 and 0.166 % at 10, 8, 5 and 2 ns. At 10 ns the
+figure moved 0.184 against the 0.165 that a tenth of its distance to the 2 % limit allows, and at 8 ns it
+moved 0.116 against 0.172. The table compares the bench with the former one, which took ``T_0`` from the
+first 42 µs of each of four 125 µs runs and switched the ripple on at 42 µs plus the phase. Each pair is
+``signoff sim signoff/relax_osc.toml ripple --schematic --samples 0 --corner X``, run with the former
+bench and with the new one at the former 10 ns step, and then at 8 ns. The tolerance between the two
+benches at one step is 0.1 percentage points, one 10 ns step on a 10 µs period, because each edge is
+placed to within about one step.
+
+=============== ================== ========== ============== =============
+corner          figure             former (%) new, 10 ns (%) new, 8 ns (%)
+=============== ================== ========== ============== =============
+tt              ``period_dev_pct`` 0.224      0.224          0.210
+ss_cold_2v5     ``period_dev_pct`` 0.360      0.350          0.282
+tt at 0.5 MHz   ``period_dev_pct`` 0.319      0.419          0.363
+=============== ================== ========== ============== =============
+
+At 0.5 MHz the new bench at 10 ns lies 0.100 points from the former one, at the edge of the tolerance,
+because the 2 µs ripple period samples the phase at other places in the two benches. At the 18 lock
+corners the bench gave 0.16 to 0.28 % (``signoff sim signoff/relax_osc.toml ripple --schematic --samples
+0``), against 0.13 to 0.36 % with the former bench. At 0.5 MHz it gives 0.36 % at ``tt`` against the 2 %
+of ``ripple_dev`` (design review DR-17). With the start-up stack's gates on ``nbias``, the former bench
+gave 2.28 % there, because the stack's 0.4 pF of gate capacitance coupled the ripple from ``VDD`` onto
+``nbias``. The stack's gates are now on ``VSS`` (the beta_bias guide).
 
 Mismatch Monte Carlo
 --------------------

@@ -41,7 +41,8 @@ A test case of the project's own that fails stays in the tests and does not fail
 | `make mc` | runs `SAMPLES` mismatch samples of the freq bench (40 unless you give another number) at `tt` on the schematic with `signoff sim`, or another draw of them with `SEED=N`, and prints each sample's seed, frequency and duty, the mean, sigma over mean and worst sample, and the samples whose duty lies outside the `duty` row, into `build/mc/` (outside CI) |
 | `make eighth` | runs the one-eighth cut of the comparator's input pairs on the schematics, into `build/eighth/` (outside CI) |
 | `make tempco` | reruns the `freq` and `current` benches at the cold and hot lock corners with every `res_xhigh_po` length scaled by the body's temperature coefficient, which ngspice drops, beside the plain figures, into `build/resistor_tc/` (outside CI) |
-| `make test` | runs pytest |
+| `make shares` | runs the block beside a copy built of its cells at the 15 corners of the `idd` row, and writes each cell's share of the supply current and each comparator's charge per period into `build/shares/` (outside CI) |
+| `make test` | runs pytest two wide |
 | `make signoff` | runs `signoff run signoff/relax_osc.toml` |
 
 ## Layout of the repository
