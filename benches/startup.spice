@@ -3,6 +3,10 @@ xdut vdd 0 clk relax_osc
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 cclk clk 0 100f
 
+* Maximum step of the long transients, which --at max_step=2e-9 overrides
+.param max_step=10n
+.csparam max_step={max_step}
+
 * Hold pbias at VDD and nbias at VSS for the escape point, through resistors that open for the power-up
 vpbias pbias_held 0 {vdd}
 rpbias pbias_held xdut.pbias 1m
@@ -31,7 +35,7 @@ destroy all
 alter rpbias = 1e15
 alter rnbias = 1e15
 alter vpbias dc = 0
-tran 5n 110u 0 10n uic
+tran 5n 110u 0 $&max_step uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vdd) v(clk)
