@@ -8,7 +8,7 @@ CELLS := beta_bias comparator
 # Schematics in dependency order, since the top reads the pins of the cells it places
 SCHEMATICS := beta_bias comparator timing_ramp sr_latch relax_osc
 
-.PHONY: all venv size sizes resize render schematic layout extract celltest loops characterise ramptest latchtest period eighth mc tempco test signoff check clean
+.PHONY: all venv size sizes resize render schematic layout extract celltest loops characterise ramptest latchtest period eighth mc steps tempco test signoff check clean
 
 all: size
 
@@ -114,6 +114,10 @@ eighth: characterise
 SAMPLES ?= 40
 mc: schematic
 	$(PY) -m abiwake.montecarlo --samples $(SAMPLES) $(if $(SEED),--seed $(SEED)) --out build/mc/signoff --table build/mc/mc
+
+# Rerun the maximum step study of the freq, supply and startup benches against a 2 ns reference, outside CI
+steps: schematic
+	$(PY) -m abiwake.steps --out build/steps/signoff --table build/steps/steps
 
 # Rerun the freq and current benches at the cold and hot lock corners with every res_xhigh_po length scaled
 # by the body's temperature coefficient, which ngspice drops (design review DR-11), outside CI

@@ -1,0 +1,171 @@
+"""Maximum step study tests"""
+
+import re
+
+import numpy as np
+import pytest
+
+from abiwake import clock, spec, steps
+from abiwake.errors import InputError, ToolError
+from standin import BENCHES, clock_block, run_bench
+
+WINDOW_HZ = (70e3, 130e3)
+FREQ_LOG = "r5                  =  4.979714e-05\nfreq_khz = {}\nduty_pct = 51.2404\n"
+
+
+@pytest.fixture(scope="module")
+def specification(spec_path):
+    return spec.load(spec_path)
+
+
+def power_up(periods_us, highs=(), start_us=20.0, vdd=3.3, stop_us=125.0):
+    """A clock that falls at start_us and runs periods of the given lengths, each high phase at its share of VDD."""
+    times = np.arange(0.0, stop_us, 0.002) * 1e-6
+    share = np.ones_like(times)
+    time = start_us
+    for index, period in enumerate(periods_us):
+        middle, end = (time + period / 2) * 1e-6, (time + period) * 1e-6
+        share[(times >= time * 1e-6) & (times < middle)] = 0.0
+        share[(times >= middle) & (times < end)] = highs[index] if index < len(highs) else 1.0
+        time += period
+    share[times >= time * 1e-6] = 0.0
+    supply = np.clip(times / 10e-6, 0, 1) * vdd
+    return {"time": times, clock.CLOCK: share * supply, clock.SUPPLY: supply}
+
+
+@pytest.mark.parametrize("value, good", [(100.0 + 0.099 * 30, True), (100.0 + 0.101 * 30, False),
+                                         (100.0 - 0.099 * 30, True), (100.0 - 0.101 * 30, False)])
+def test_a_move_just_inside_and_past_a_tenth_of_the_distance(specification, value, good):
+    lines = steps.judge({"freq_khz": 100.0}, {5e-8: {"freq_khz": value}}, specification)
+    assert lines[0]["distance"] == pytest.approx(30.0)
+    assert lines[0]["good"] is good
+
+
+def test_a_reference_past_its_limit_is_held_to_its_distance_too(specification):
+    # 133 kHz lies 3 kHz past 130, so a move of 0.29 kHz is good and 0.31 kHz is not
+    lines = steps.judge({"period_1_khz": 133.0}, {1e-8: {"period_1_khz": 132.71}, 2e-8: {"period_1_khz": 132.69}},
+                        specification)
+    assert [line["good"] for line in lines] == [True, False]
+
+
+def test_a_figure_missing_at_a_candidate_is_not_good(specification):
+    lines = steps.judge({"period_3_khz": 100.0}, {1e-8: {}}, specification)
+    assert lines[0]["good"] is False and lines[0]["value"] is None
+
+
+@pytest.mark.parametrize("verdicts, chosen", [
+    ({1e-8: True, 2e-8: True, 5e-8: False, 1e-7: True}, 2e-8),
+    ({1e-7: True, 5e-8: False, 2e-8: True, 1e-8: True}, 2e-8),
+    ({1e-8: True, 1e-7: True}, 1e-7),
+    ({1e-7: True, 1e-8: True}, 1e-7),
+    ({1e-8: False, 2e-8: True}, None),
+])
+def test_the_coarsest_good_step_with_every_finer_step_good(verdicts, chosen):
+    assert steps.coarsest(verdicts) == chosen
+
+
+@pytest.mark.parametrize("distances, corner", [({"ss": 3.0, "ff_cold": 1.5}, "ff_cold"),
+                                               ({"ff_cold": 1.5, "ss": 3.0}, "ff_cold"),
+                                               ({"tt": 2.0, "sf": -0.5}, "sf"),
+                                               ({"sf": -0.5, "tt": 2.0}, "sf"),
+                                               ({"tt": 2.0, "sf": -5.0}, "tt"),
+                                               ({"sf": -5.0, "tt": 2.0}, "tt")])
+def test_the_corner_nearest_its_limit_on_either_side(distances, corner):
+    assert steps.nearest(distances) == corner
+
+
+def test_the_study_corners_take_the_nearest_period_of_each_corner(specification):
+    survey = {"tt": {"duty_pct": 51.0, "period_1_khz": 280.0, "period_2_khz": 128.0},
+              "ff_cold": {"duty_pct": 52.0, "period_1_khz": 300.0, "period_2_khz": 69.0}}
+    assert steps.study_corners(survey, specification) == {"duty_pct": "ff_cold", "period_khz": "ff_cold"}
+
+
+@pytest.mark.parametrize("highs, margin", [((0.95, 1.0), 0.1), ((1.0, 0.95), 0.05)])
+def test_the_swing_counts_only_in_chains_inside_the_window(highs, margin):
+    # Both chains before the one taken hold a 131 kHz period, and only the second touches the chain taken
+    vectors = power_up([1e3 / 131, 1e3 / 131, 10.0, 10.0, 10.0, 10.0], highs=highs)
+    assert steps.window_tests(vectors, *WINDOW_HZ)["swing_margin"] == pytest.approx(margin, abs=1e-6)
+
+
+def test_every_figure_has_a_limit(specification):
+    assert steps.limit("sigma_over_mean", specification) == steps.Limit(None, 0.05)
+    assert steps.limit("freq_2v5_khz", specification) == steps.Limit(70.0, 130.0)
+    assert steps.limit("period_12_khz", specification) == steps.Limit(70.0, 130.0)
+    with pytest.raises(InputError, match="no limit"):
+        steps.limit("r5", specification)
+
+
+def test_the_window_tests_run_to_the_chain_taken():
+    # 131 kHz fails the window, so the chain from the second fall is taken and three periods are tested
+    tests = steps.window_tests(power_up([1e3 / 131, 1e3 / 125, 1e3 / 100, 10.0, 10.0, 10.0]), *WINDOW_HZ)
+    periods = sorted(name for name in tests if name.startswith("period_"))
+    assert periods == ["period_1_khz", "period_2_khz", "period_3_khz"]
+    assert tests["period_1_khz"] == pytest.approx(131.0, rel=1e-3)
+    assert tests["period_3_khz"] == pytest.approx(100.0, rel=1e-3)
+    assert tests["swing_margin"] == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.93, 0.96), (0.96, 0.93)])
+def test_the_swing_margin_is_the_least_of_the_phases(first, second):
+    vectors = power_up([10.0] * 8, highs=(first, second))
+    assert steps.window_tests(vectors, *WINDOW_HZ)["swing_margin"] == pytest.approx(0.03, abs=1e-6)
+
+
+def test_the_figures_of_a_freq_run(tmp_path):
+    (tmp_path / "run.log").write_text(FREQ_LOG.format(100.162))
+    figures = steps.run_figures("freq", tmp_path, None)
+    assert figures == pytest.approx({"freq_khz": 100.162, "duty_pct": 51.2404, "fifth_rise_us": 49.79714})
+
+
+@pytest.mark.parametrize("text, message", [(None, "No such file"), (FREQ_LOG.format("1o0.2"), "not a number"),
+                                           (FREQ_LOG.format(100.1).replace("duty_pct = 51.2404\n", ""), "no duty_pct"),
+                                           (FREQ_LOG.format(100.1) + "freq_khz = 100.1\n", "twice")])
+def test_a_missing_or_garbled_figure_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "run.log").write_text(text)
+    with pytest.raises(ToolError, match=message):
+        steps.run_figures("freq", tmp_path, None)
+
+
+def test_a_sample_spread_needs_a_live_mean():
+    assert steps.sigma_over_mean([90.0, 100.0, 110.0]) == pytest.approx(0.1)
+    with pytest.raises(ToolError, match="mean"):
+        steps.sigma_over_mean([0.0, 0.0])
+    with pytest.raises(InputError, match="two samples"):
+        steps.sigma_over_mean([100.0])
+
+
+@pytest.mark.parametrize("bench", steps.BENCHES)
+def test_every_long_transient_takes_the_step_parameter(bench):
+    text = (BENCHES / f"{bench}.spice").read_text()
+    assert len(re.findall(r"^\.param max_step=\S+$", text, re.M)) == 1
+    assert re.search(r"^\.csparam max_step=\{max_step\}$", text, re.M)
+    runs = re.findall(r"^\s*tran\s+(\S+)\s+(\S+)(.*)$", text, re.M)
+    long_runs = [run for run in runs if run[1] != "2n"]
+    assert long_runs and all(run[2].split()[1] == "$&max_step" for run in long_runs)
+
+
+@pytest.mark.parametrize("bench, files", [("supply", [f"clk_{volts}.txt" for volts in ("2.5", "3.3", "5.0")]),
+                                          ("startup", ["startup.txt"])])
+def test_a_step_given_after_the_deck_sets_every_long_transient(tmp_path, bench, files):
+    # signoff sim repeats the --at parameters after the deck, where they override its own
+    print(f"running the {bench} bench on a stand-in at the deck's step and at 100 ns")
+    block = clock_block("pulse(0 {vdd} 2u 10n 10n 5u 10u)")
+    runs = ((tmp_path / "own", (), 10e-9), (tmp_path / "given", (".param max_step=1e-07",), 1e-7))
+    for folder, params, widest in runs:
+        folder.mkdir()
+        run_bench(folder, bench, block, params=params)
+        for name in files:
+            gaps = np.diff(clock.read(folder / name)["time"])
+            assert widest * 0.99 < np.max(gaps) < widest * 1.01, name
+
+
+def test_the_table_marks_a_bad_move_and_gives_ten_times_the_step_error(specification):
+    lines = steps.judge({"duty_pct": 51.0}, {2e-8: {"duty_pct": 51.2}, 5e-8: {"duty_pct": 51.5}}, specification)
+    results = {"command": "python -m abiwake.steps freq", "benches": ["freq"],
+               "freq": {"lines": [line | {"bench": "freq", "corner": "ff_hot_5v0"} for line in lines],
+                        "step": steps.choose(lines, (2e-8, 5e-8))}}
+    text = steps.table(results, (2e-8, 5e-8))
+    assert "| freq | duty_pct | ff_hot_5v0 | 51 | 4 | 0.4 | 0.2 | 0.5 * |" in text
+    assert "freq: the coarsest good step is 20 ns" in text
+    assert "| freq | 20 ns | duty_pct | ff_hot_5v0 | 51 | 51.2 | 4 | 0.4 | 2 |" in text
