@@ -34,7 +34,17 @@ SAMPLES = 40
 ROWS = {"freq_khz": "freq_range", "duty_pct": "duty", "slope_pct_per_v": "supply_slope",
         "first_edge_us": "startup_edge", "dead_drive_na": "startup_escape", "sigma_over_mean": MC_ROW}
 WINDOW_ROW = "freq_range"
-WINDOWED = re.compile(r"^(freq_\d+v\d+|first_period|second_period|period_\d+)_khz$")
+WINDOWED = re.compile(r"^(freq_\d+v\d+|counted_\d|rejected)_khz$")
+
+# The startup bench prints the two periods after the first full falling edge for the record only. Glitches in
+# the first cycles at the cold corners come and go with the step, so these figures are shown and not judged.
+SHOWN = ("first_period_khz", "second_period_khz")
+
+# The early cycles of a power-up change with the step at corners that are nearest no limit, and first_edge_us can
+# then jump by microseconds (design review DR-29). The startup bench therefore runs at every corner of its rows,
+# and first_edge_us is judged at each of them.
+EVERY_CORNER = ("startup",)
+EVERYWHERE = ("first_edge_us",)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -61,17 +71,18 @@ def limit(figure, specification):
     return Limit(row.minimum, row.maximum)
 
 
-def family(figure):
-    """The name under which a figure's corners are compared, one for all of the startup periods."""
-    return "period_khz" if re.match(r"^period_\d+_khz$", figure) else figure
-
-
 # Figures of one run
 
 def swing_margin(times, clock_wave, vdd, found, chosen):
-    """The least margin by which the phases around the chosen edges pass 90 % or 10 % of VDD, as a share of VDD."""
+    """The least margin by which the phases around the chosen edges pass 90 % or 10 % of VDD, as a share of VDD.
+
+    A phase that reaches the rail has the whole margin of 0.1.
+    """
     awake = vdd >= startup.AWAKE * np.max(vdd)
     times, share = times[awake], clock_wave[awake] / vdd[awake]
+
+    # Clip the share at the rails, because the overshoot past them comes and goes with the step
+    share = np.clip(share, 0.0, 1.0)
     bounds = [times[0]] + [edge.time for edge in found] + [times[-1]]
     high = [not found[0].rising] + [edge.rising for edge in found]
     margins = []
@@ -86,10 +97,11 @@ def swing_margin(times, clock_wave, vdd, found, chosen):
 
 
 def window_tests(vectors, low_hz, high_hz):
-    """The threshold tests of the startup bench up to the chain it takes.
+    """The threshold tests of the startup bench: its window and its swing, up to the chain it takes.
 
-    Every period from VDD passing 2.5 V is held to the window. The swing counts only in the chains whose two
-    periods lie inside the window, because elsewhere the window has already rejected the chain.
+    The two periods of the chain taken are counted_1 and counted_2. Of the periods before it, which the window
+    or the swing rejected, the one nearest the window is given as rejected. The swing counts only in the chains
+    whose two periods lie inside the window, because elsewhere the window has already rejected the chain.
     """
     times, clock_wave, vdd = vectors["time"], vectors[clock.CLOCK], vectors[clock.SUPPLY]
     start = startup.start_time(times, vdd)
@@ -97,14 +109,20 @@ def window_tests(vectors, low_hz, high_hz):
     found = startup.edges(times, clock_wave, vdd)
     edge = startup.first_edge(found, start, stop, low_hz, high_hz)
     chosen = [index for index, item in enumerate(found) if start <= item.time <= stop]
+    tests = {}
     if edge is not None:
         taken = next(position for position, index in enumerate(chosen) if found[index].time == edge)
+        chain = [found[index].time for index in chosen[taken:taken + 5]]
+        tests = {"counted_1_khz": 1e-3 / (chain[2] - chain[0]), "counted_2_khz": 1e-3 / (chain[4] - chain[2])}
         chosen = chosen[:taken + 5]
-    falls = [found[index].time for index in chosen if not found[index].rising]
-    if len(falls) < 2:
-        raise ToolError("the power-up makes fewer than two falling edges in the window")
-    tests = {f"period_{number}_khz": 1e-3 / (later - earlier)
-             for number, (earlier, later) in enumerate(zip(falls, falls[1:]), 1)}
+
+    # Find the periods before the chain taken, or in the whole window when none is taken
+    end = stop if edge is None else edge
+    falls = [found[index].time for index in chosen if not found[index].rising and found[index].time <= end]
+    rejected = [1e-3 / (later - earlier) for earlier, later in zip(falls, falls[1:])]
+    if rejected:
+        bounds = Limit(low_hz * 1e-3, high_hz * 1e-3)
+        tests["rejected_khz"] = min(rejected, key=lambda frequency: abs(bounds.distance(frequency)))
 
     # Find the chains inside the window
     swung = set()
@@ -177,20 +195,21 @@ def nearest(distances):
 
 
 def study_corners(survey, specification):
-    """The corner nearest its limit for each figure family of a bench, from its run at the committed step."""
+    """The corner nearest its limit for each figure of a bench, from its run at the committed step."""
     distances = {}
     for corner, figures in survey.items():
         for figure, value in figures.items():
-            group = distances.setdefault(family(figure), {})
-            distance = limit(figure, specification).distance(value)
-            group[corner] = min(group.get(corner, math.inf), distance, key=abs)
-    return {name: nearest(group) for name, group in distances.items()}
+            if figure not in SHOWN:
+                distances.setdefault(figure, {})[corner] = limit(figure, specification).distance(value)
+    return {figure: nearest(group) for figure, group in distances.items()}
 
 
 def judge(reference, runs, specification):
     """Lines of (figure, step, reference, value, distance, good) for each candidate step of one corner."""
     lines = []
     for figure, value in reference.items():
+        if figure in SHOWN:
+            continue
         distance = limit(figure, specification).distance(value)
         for step, figures in runs.items():
             moved = figures.get(figure)
@@ -286,17 +305,20 @@ def study_bench(bench, specification, out, jobs, config, window_hz, steps, surve
         raise ToolError(f"{survey_out}: no run of the {bench} bench")
     survey = {corner: run_figures(bench, run_folder(survey_out, bench, corner), window_hz) for corner in corners}
     picked = study_corners(survey, specification)
-    ordered = [corner.name for corner in specification.corners if corner.name in picked.values()]
+    wanted = corners if bench in EVERY_CORNER else picked.values()
+    ordered = [corner.name for corner in specification.corners if corner.name in wanted]
     for name, corner in picked.items():
         print(f"steps: {bench} {name} is nearest its limit at {corner}", flush=True)
 
     # Run the reference and the candidates at those corners
     simulate(bench, ordered, (REFERENCE, *steps), Path(out) / bench, jobs, config)
+
     # Judge each figure at the corner picked for it
     lines = []
     for corner in ordered:
         reference = run_figures(bench, run_folder(Path(out) / bench, bench, corner, REFERENCE), window_hz)
-        reference = {figure: value for figure, value in reference.items() if picked.get(family(figure)) == corner}
+        reference = {figure: value for figure, value in reference.items()
+                     if picked.get(figure) == corner or figure in EVERYWHERE}
         runs = {step: run_figures(bench, run_folder(Path(out) / bench, bench, corner, step), window_hz)
                 for step in steps}
         lines += [line | {"bench": bench, "corner": corner} for line in judge(reference, runs, specification)]

@@ -43,13 +43,17 @@ def test_a_move_just_inside_and_past_a_tenth_of_the_distance(specification, valu
 
 def test_a_reference_past_its_limit_is_held_to_its_distance_too(specification):
     # 133 kHz lies 3 kHz past 130, so a move of 0.29 kHz is good and 0.31 kHz is not
-    lines = steps.judge({"period_1_khz": 133.0}, {1e-8: {"period_1_khz": 132.71}, 2e-8: {"period_1_khz": 132.69}},
+    lines = steps.judge({"rejected_khz": 133.0}, {1e-8: {"rejected_khz": 132.71}, 2e-8: {"rejected_khz": 132.69}},
                         specification)
     assert [line["good"] for line in lines] == [True, False]
 
 
+def test_the_early_periods_are_shown_and_not_judged(specification):
+    assert steps.judge({"first_period_khz": 250.0}, {1e-8: {"first_period_khz": 35.0}}, specification) == []
+
+
 def test_a_figure_missing_at_a_candidate_is_not_good(specification):
-    lines = steps.judge({"period_3_khz": 100.0}, {1e-8: {}}, specification)
+    lines = steps.judge({"counted_2_khz": 100.0}, {1e-8: {}}, specification)
     assert lines[0]["good"] is False and lines[0]["value"] is None
 
 
@@ -74,10 +78,10 @@ def test_the_corner_nearest_its_limit_on_either_side(distances, corner):
     assert steps.nearest(distances) == corner
 
 
-def test_the_study_corners_take_the_nearest_period_of_each_corner(specification):
-    survey = {"tt": {"duty_pct": 51.0, "period_1_khz": 280.0, "period_2_khz": 128.0},
-              "ff_cold": {"duty_pct": 52.0, "period_1_khz": 300.0, "period_2_khz": 69.0}}
-    assert steps.study_corners(survey, specification) == {"duty_pct": "ff_cold", "period_khz": "ff_cold"}
+def test_the_study_corners_leave_out_the_figures_shown_only(specification):
+    survey = {"tt": {"duty_pct": 51.0, "rejected_khz": 128.0, "first_period_khz": 129.0},
+              "ff_cold": {"duty_pct": 52.0, "rejected_khz": 69.0, "first_period_khz": 300.0}}
+    assert steps.study_corners(survey, specification) == {"duty_pct": "ff_cold", "rejected_khz": "ff_cold"}
 
 
 @pytest.mark.parametrize("highs, margin", [((0.95, 1.0), 0.1), ((1.0, 0.95), 0.05)])
@@ -90,19 +94,32 @@ def test_the_swing_counts_only_in_chains_inside_the_window(highs, margin):
 def test_every_figure_has_a_limit(specification):
     assert steps.limit("sigma_over_mean", specification) == steps.Limit(None, 0.05)
     assert steps.limit("freq_2v5_khz", specification) == steps.Limit(70.0, 130.0)
-    assert steps.limit("period_12_khz", specification) == steps.Limit(70.0, 130.0)
+    assert steps.limit("counted_2_khz", specification) == steps.Limit(70.0, 130.0)
     with pytest.raises(InputError, match="no limit"):
         steps.limit("r5", specification)
 
 
-def test_the_window_tests_run_to_the_chain_taken():
-    # 131 kHz fails the window, so the chain from the second fall is taken and three periods are tested
+def test_the_window_tests_of_the_chain_taken_and_before_it():
+    # 131 kHz fails the window, so the chain from the second fall is taken
     tests = steps.window_tests(power_up([1e3 / 131, 1e3 / 125, 1e3 / 100, 10.0, 10.0, 10.0]), *WINDOW_HZ)
-    periods = sorted(name for name in tests if name.startswith("period_"))
-    assert periods == ["period_1_khz", "period_2_khz", "period_3_khz"]
-    assert tests["period_1_khz"] == pytest.approx(131.0, rel=1e-3)
-    assert tests["period_3_khz"] == pytest.approx(100.0, rel=1e-3)
-    assert tests["swing_margin"] == pytest.approx(0.1, abs=1e-3)
+    assert tests == pytest.approx({"counted_1_khz": 125.0, "counted_2_khz": 100.0, "rejected_khz": 131.0,
+                                   "swing_margin": 0.1}, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(131.0, 300.0), (300.0, 131.0), (131.0, 60.0), (60.0, 131.0)])
+def test_the_rejected_period_nearest_the_window(first, second):
+    tests = steps.window_tests(power_up([1e3 / first, 1e3 / second, 10.0, 10.0, 10.0, 10.0]), *WINDOW_HZ)
+    assert tests["rejected_khz"] == pytest.approx(131.0, rel=1e-3)
+
+
+def test_a_power_up_that_never_passes_the_window_has_no_counted_period():
+    tests = steps.window_tests(power_up([1e3 / 140] * 30), *WINDOW_HZ)
+    assert "counted_1_khz" not in tests and "swing_margin" not in tests
+    assert tests["rejected_khz"] == pytest.approx(140.0, rel=1e-3)
+
+
+def test_an_overshoot_past_the_rail_adds_no_margin():
+    assert steps.window_tests(power_up([10.0] * 8, highs=(1.04,)), *WINDOW_HZ)["swing_margin"] == pytest.approx(0.1)
 
 
 @pytest.mark.parametrize("first, second", [(0.93, 0.96), (0.96, 0.93)])
