@@ -38,6 +38,9 @@ alter vpbias dc = 0
 tran 5n 110u 0 $&max_step uic
 set wr_singlescale
 set wr_vecnames
+
+* Write the time to full double precision, because ngspice steps by femtoseconds after the ramp's corner
+set numdgt=16
 wrdata startup.txt v(vdd) v(clk)
 .endc
 .end

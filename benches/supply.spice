@@ -15,6 +15,7 @@ cclk clk 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 
 * Run the freq bench's window at each supply of the sweep
 foreach supply 2.5 3.0 3.3 3.5 4.0 4.5 5.0
