@@ -40,11 +40,9 @@ WINDOWED = re.compile(r"^(freq_\d+v\d+|counted_\d|rejected)_khz$")
 # the first cycles at the cold corners come and go with the step, so these figures are shown and not judged.
 SHOWN = ("first_period_khz", "second_period_khz")
 
-# The early cycles of a power-up change with the step at corners that are nearest no limit, and first_edge_us can
-# then jump by microseconds (design review DR-29). The startup bench therefore runs at every corner of its rows,
-# and first_edge_us is judged at each of them.
+# The early cycles of a power-up change with the step at corners where no figure is nearest its limit, and
+# first_edge_us can then jump by microseconds (design review DR-29), so the startup bench runs at every corner
 EVERY_CORNER = ("startup",)
-EVERYWHERE = ("first_edge_us",)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -179,9 +177,16 @@ def run_figures(bench, folder, window_hz):
 
 # Judgement
 
-def move_is_good(reference, value, distance):
-    """A move is good when it is less than a tenth of the reference's distance to its limit."""
-    return value is not None and abs(value - reference) < SHARE * abs(distance)
+def move_is_good(reference, value, bound):
+    """A move is good when it is less than a tenth of the reference's distance to its limit.
+
+    It must also be at most a tenth of the distance at the step itself, or the figure that the step reads would
+    at once call for the study again.
+    """
+    if value is None:
+        return False
+    move = abs(value - reference)
+    return move < SHARE * abs(bound.distance(reference)) and move <= SHARE * abs(bound.distance(value))
 
 
 def nearest(distances):
@@ -210,11 +215,11 @@ def judge(reference, runs, specification):
     for figure, value in reference.items():
         if figure in SHOWN:
             continue
-        distance = limit(figure, specification).distance(value)
+        bound = limit(figure, specification)
         for step, figures in runs.items():
             moved = figures.get(figure)
-            lines.append({"figure": figure, "step": step, "reference": value, "value": moved, "distance": distance,
-                          "good": move_is_good(value, moved, distance)})
+            lines.append({"figure": figure, "step": step, "reference": value, "value": moved,
+                          "distance": bound.distance(value), "good": move_is_good(value, moved, bound)})
     return lines
 
 
@@ -260,8 +265,12 @@ def simulate(bench, corners, steps, out, jobs, config, samples=0):
     result = subprocess.run(arguments, capture_output=True, text=True)
     log = Path(str(out) + ".log")
     log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+
+    # Status 1 also means a row missed at a coarse step, so go on; a voided run then lacks its figures and fails
+    if result.returncode not in (0, 1):
         raise ToolError(f"signoff sim {bench} exited with status {result.returncode}; its output is in {log}")
+    if result.returncode == 1:
+        print(f"steps: signoff sim {bench} exited with status 1; see {log}", flush=True)
     return command
 
 
@@ -296,7 +305,7 @@ def corner_names(out, bench):
 
 
 def study_bench(bench, specification, out, jobs, config, window_hz, steps, survey_out=None):
-    """Survey a bench's corners, then run the reference and the candidates where each figure is nearest its limit."""
+    """Survey a bench's corners, then run the reference and the candidates where any figure is nearest its limit."""
     if survey_out is None:
         survey_out = Path(out) / f"{bench}_survey"
         simulate(bench, None, None, survey_out, jobs, config)
@@ -313,12 +322,10 @@ def study_bench(bench, specification, out, jobs, config, window_hz, steps, surve
     # Run the reference and the candidates at those corners
     simulate(bench, ordered, (REFERENCE, *steps), Path(out) / bench, jobs, config)
 
-    # Judge each figure at the corner picked for it
+    # Judge every figure at every corner run, since a coarse step can break a corner far from any limit
     lines = []
     for corner in ordered:
         reference = run_figures(bench, run_folder(Path(out) / bench, bench, corner, REFERENCE), window_hz)
-        reference = {figure: value for figure, value in reference.items()
-                     if picked.get(figure) == corner or figure in EVERYWHERE}
         runs = {step: run_figures(bench, run_folder(Path(out) / bench, bench, corner, step), window_hz)
                 for step in steps}
         lines += [line | {"bench": bench, "corner": corner} for line in judge(reference, runs, specification)]

@@ -33,17 +33,17 @@ def power_up(periods_us, highs=(), start_us=20.0, vdd=3.3, stop_us=125.0):
     return {"time": times, clock.CLOCK: share * supply, clock.SUPPLY: supply}
 
 
-@pytest.mark.parametrize("value, good", [(100.0 + 0.099 * 30, True), (100.0 + 0.101 * 30, False),
-                                         (100.0 - 0.099 * 30, True), (100.0 - 0.101 * 30, False)])
+@pytest.mark.parametrize("value, good", [(119.01, True), (118.99, False), (120.9, True), (120.92, False)])
 def test_a_move_just_inside_and_past_a_tenth_of_the_distance(specification, value, good):
-    lines = steps.judge({"freq_khz": 100.0}, {5e-8: {"freq_khz": value}}, specification)
-    assert lines[0]["distance"] == pytest.approx(30.0)
+    # 120 kHz lies 10 kHz from 130, and a step that reads 120.92 kHz is 9.08 kHz from it
+    lines = steps.judge({"freq_khz": 120.0}, {5e-8: {"freq_khz": value}}, specification)
+    assert lines[0]["distance"] == pytest.approx(10.0)
     assert lines[0]["good"] is good
 
 
 def test_a_reference_past_its_limit_is_held_to_its_distance_too(specification):
-    # 133 kHz lies 3 kHz past 130, so a move of 0.29 kHz is good and 0.31 kHz is not
-    lines = steps.judge({"rejected_khz": 133.0}, {1e-8: {"rejected_khz": 132.71}, 2e-8: {"rejected_khz": 132.69}},
+    # 133 kHz lies 3 kHz past 130, so a move of 0.29 kHz away from it is good and 0.31 kHz is not
+    lines = steps.judge({"rejected_khz": 133.0}, {1e-8: {"rejected_khz": 133.29}, 2e-8: {"rejected_khz": 133.31}},
                         specification)
     assert [line["good"] for line in lines] == [True, False]
 
@@ -178,11 +178,11 @@ def test_a_step_given_after_the_deck_sets_every_long_transient(tmp_path, bench, 
 
 
 def test_the_table_marks_a_bad_move_and_gives_ten_times_the_step_error(specification):
-    lines = steps.judge({"duty_pct": 51.0}, {2e-8: {"duty_pct": 51.2}, 5e-8: {"duty_pct": 51.5}}, specification)
+    lines = steps.judge({"duty_pct": 51.0}, {2e-8: {"duty_pct": 51.2}, 5e-8: {"duty_pct": 51.38}}, specification)
     results = {"command": "python -m abiwake.steps freq", "benches": ["freq"],
                "freq": {"lines": [line | {"bench": "freq", "corner": "ff_hot_5v0"} for line in lines],
                         "step": steps.choose(lines, (2e-8, 5e-8))}}
     text = steps.table(results, (2e-8, 5e-8))
-    assert "| freq | duty_pct | ff_hot_5v0 | 51 | 4 | 0.4 | 0.2 | 0.5 * |" in text
+    assert "| freq | duty_pct | ff_hot_5v0 | 51 | 4 | 0.4 | 0.2 | 0.38 * |" in text
     assert "freq: the coarsest good step is 20 ns" in text
     assert "| freq | 20 ns | duty_pct | ff_hot_5v0 | 51 | 51.2 | 4 | 0.4 | 2 |" in text
