@@ -4,7 +4,13 @@ vdd vdd 0 {vdd}
 cclk clk 0 100f
 
 * Maximum step of the long transients, which --at max_step=2e-9 overrides
-.param max_step=10n
+* The step study (make steps) against a 2 ns reference gives 50 ns. It ran at ss_cold, ss_cold_2v5 and ff_hot_5v0,
+* where freq_khz, duty_pct and the fifth rise lie nearest their limits, and over the 40 samples at tt. Nearest a
+* tenth of its distance at 50 ns is sigma over mean, 0.04487 at 2 ns and 0.04523 at 50 ns, a move of 0.00036
+* where 0.00048 is allowed, then duty_pct at ff_hot_5v0, 51.80 and 51.92 %, 0.117 where 0.308 is allowed.
+* At 100 ns the block runs at 301 kHz at ff_hot_5v0. Repeat the study when the margin of sigma over mean falls
+* below 0.0036 or that of duty_pct below 1.2 %.
+.param max_step=50n
 .csparam max_step={max_step}
 
 * Start near the live bias, with ramp at vlow and q high

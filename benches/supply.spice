@@ -4,6 +4,10 @@ vdd vdd 0 {vdd}
 cclk clk 0 100f
 
 * Maximum step of the long transients, which --at max_step=2e-9 overrides
+* The step study (make steps) against a 2 ns reference at tt keeps 10 ns. There slope_pct_per_v reads 0.2056 %/V
+* against 0.2203 %/V at 2 ns, 0.015 of the 0.278 that a tenth of its distance to 3 %/V allows. At 20 ns it reads
+* 0.478 %/V, which moves it by 0.257, more than a tenth of its own distance to the limit, and at 100 ns the block
+* runs at 150 to 290 kHz at 3.5 and 4.5 V. Repeat the study when the slope's margin falls below 0.15 %/V.
 .param max_step=10n
 .csparam max_step={max_step}
 
