@@ -4,6 +4,12 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 cclk clk 0 100f
 
 * Maximum step of the long transients, which --at max_step=2e-9 overrides
+* The step study (make steps) against a 2 ns reference at every corner keeps 10 ns, though no step passes it.
+* At ss_cold_2v5 and sf_cold_2v5 the first cycles change with the step, and first_edge_us reads 27.6 to 31.6 us
+* at steps from 1 to 100 ns. At ss_cold_2v5 it reads 29.07 us at 2 ns and 31.53 us at 10 ns, a move of 2.46 us
+* where 2.09 us is allowed. At the other 16 corners every figure and window test moves by less than a tenth of
+* its distance up to 50 ns, except the rejected period nearest the window at ff at 20 ns. At 100 ns
+* first_edge_us reads 63.96 us at ff_hot_5v0, past its limit.
 .param max_step=10n
 .csparam max_step={max_step}
 
