@@ -30,7 +30,7 @@ MC_CORNER = "tt"
 MC_ROW = "mc_sigma"
 SAMPLES = 40
 
-# Rows of the printed figures; the startup bench's periods and the supply bench's frequencies are held to freq_range
+# Rows of the printed figures, with the startup periods and the supply bench's frequencies held to freq_range
 ROWS = {"freq_khz": "freq_range", "duty_pct": "duty", "slope_pct_per_v": "supply_slope",
         "first_edge_us": "startup_edge", "dead_drive_na": "startup_escape", "sigma_over_mean": MC_ROW}
 WINDOW_ROW = "freq_range"
