@@ -8,7 +8,8 @@ more against the plan and the book (TR-1 to TR-4). The Review of the step to the
 DR-11 to DR-15, the Review after the top schematic raised DR-16 to DR-25, and the Review of the CI
 budget and the layout check raised DR-26 to DR-31. Building the comparator raised CR-1, building the
 timing ramp and the top schematic raised RR-1 and RR-2, and writing the block's faults raised FT-1 and
-FT-2. The table tells you what was changed for each and which test or run covers it. Where that test belongs to a later part,
+FT-2, and choosing each bench's step raised CB-1. The table tells you what was changed for each and which
+test or run covers it. Where that test belongs to a later part,
 the row names its open item of ``signoff/pending``.
 
 .. list-table::
@@ -403,6 +404,17 @@ the row names its open item of ``signoff/pending``.
      - The entries ``comparator_eighth_supply`` and ``comparator_eighth_freq`` run in ``signoff run``
        and fail to catch it. Open: ``relax_osc:faults:comparator_eighth_supply`` and
        ``relax_osc:faults:comparator_eighth_freq``.
+   * - CB-1
+     - No maximum step passes the step study for the start-up bench. At ``ss_cold_2v5`` and
+       ``sf_cold_2v5`` the first cycles at power-up change with the step, and ``first_edge_us`` reads
+       27.6 to 31.6 µs at steps from 1 to 100 ns. At ``ss_cold_2v5`` it reads 29.07 µs at 2 ns and
+       31.53 µs at 10 ns, a move of 2.46 µs where a tenth of the margin allows 2.09 µs. The other 16
+       corners hold every figure to a tenth of its margin up to 50 ns.
+     - medium
+     - The bench keeps 10 ns, and the miss is listed. The scatter comes from the first cycles at
+       power-up, where DR-31 also finds fast ``CLK`` pulses, so the study is repeated when the block is
+       mended.
+     - ``make steps`` (``abiwake.steps``, ``tests/test_steps.py``). Open: ``abiwake:misses:startup_step``.
 
 Input pair at 2.5 V and 85 °C
 -----------------------------
