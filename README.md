@@ -11,7 +11,7 @@ On a fresh machine you need two commands:
     make
     make check
 
-`make` creates the Python environment in `.venv` and runs `abiwake size` on the project's own specification, which prints the sizing of every cell. `make check` runs the tests, builds every schematic, netlist and layout from source, extracts the laid-out cells, runs the own cell tests of `beta_bias`, `timing_ramp` and `sr_latch`, the bias loop question on the schematic of `beta_bias` and the characterisation of `comparator`, runs `signoff run signoff/relax_osc.toml`, and then compares the block's period with the relaxation period computed from the cell figures.
+`make` creates the Python environment in `.venv` and runs `abiwake size` on the project's own specification, which prints the sizing of every cell. `make check` runs the tests, builds every schematic, netlist and layout from source, extracts the laid-out cells, runs the own cell tests of `beta_bias`, `timing_ramp` and `sr_latch`, the bias loop question on the schematic of `beta_bias` and the characterisation of `comparator`, runs `signoff run signoff/relax_osc.toml`, and then compares the block's period with the relaxation period computed from the cell figures. It prints the wall time of each of these stages as it ends.
 
 Both need these tools on the PATH: ngspice 45, xschem 3.4, Magic 8.3, Netgen, KLayout, and `signoff`, the project's sign-off tool. The SKY130A kit must be installed under `$PDK_ROOT`. Every Python package that the project names (numpy, scipy, sympy, spicelib, jinja2, matplotlib, pytest) is installed from PyPI, so none is replaced.
 
@@ -40,6 +40,7 @@ A test case of the project's own that fails stays in the tests and does not fail
 | `make period` | compares the block's period from `signoff run` with the relaxation period from the cell figures, into `build/period/` |
 | `make mc` | runs `SAMPLES` mismatch samples of the freq bench (40 unless you give another number) at `tt` on the schematic with `signoff sim`, or another draw of them with `SEED=N`, and prints each sample's seed, frequency and duty, the mean, sigma over mean and worst sample, and the samples whose duty lies outside the `duty` row, into `build/mc/` (outside CI) |
 | `make eighth` | runs the one-eighth cut of the comparator's input pairs on the schematics, into `build/eighth/` (outside CI) |
+| `make steps` | reruns the `freq`, `supply` and `startup` benches at 2, 10, 20, 50 and 100 ns maximum steps and prints, for each figure and threshold test, its move from the 2 ns reference against a tenth of its distance to its limit, into `build/steps/` (outside CI, about 75 minutes on three cores) |
 | `make tempco` | reruns the `freq` and `current` benches at the cold and hot lock corners with every `res_xhigh_po` length scaled by the body's temperature coefficient, which ngspice drops, beside the plain figures, into `build/resistor_tc/` (outside CI) |
 | `make shares` | runs the block beside a copy built of its cells at the 15 corners of the `idd` row, and writes each cell's share of the supply current and each comparator's charge per period into `build/shares/` (outside CI) |
 | `make test` | runs pytest two wide |
@@ -49,9 +50,10 @@ A test case of the project's own that fails stays in the tests and does not fail
 
 | path | contents |
 | --- | --- |
-| `abiwake/` | the sizing tool, its device tables, the oscillation checks, the cell testbenches, the comparator characterisation, the period comparison, the rails check and `post` scripts of the benches, the Monte Carlo runner, the resistor temperature study and the Magic layout helpers |
+| `abiwake/` | the sizing tool, its device tables, the oscillation checks, the judges of the cell testbenches and the comparator characterisation, the period comparison, the rails check and `post` scripts of the benches, the Monte Carlo runner, the resistor temperature study and the Magic layout helpers |
 | `design/` | `sizes.toml`, the schematic templates and the rendered xschem schematics and symbols |
 | `benches/` | the ngspice decks that `signoff run` simulates |
+| `testbenches/` | the cell testbenches, the comparator characterisation and the bias loop question as ngspice deck templates, each rendered and run once a corner by its judge in `abiwake/` |
 | `layout/` | layout generators that write Magic Tcl |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` written by the project, `fixtures/` taken from elsewhere and `faults/` patches |
