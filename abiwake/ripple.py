@@ -11,8 +11,8 @@ CLEAN = "clean.txt"
 RUNS = 4
 PERIODS = 6
 
-# T_0 is the mean of the clean run's first two settled periods, and each phase run makes the same two before
-# its ripple starts
+# T_0 is the mean of the clean run's first two settled periods, and each phase run ripples from its first
+# settled edge
 SETTLED_PERIODS = 2
 
 # The clean run's supply is a plain source, so any movement means that its ripple was not held off
@@ -43,12 +43,13 @@ def reference(times, clock_wave, level):
 def deviation(times, clock_wave, level, start, t_0):
     """The largest deviation from t_0 of the six rippled periods after the one that start falls in, in % of t_0.
 
-    None where the run has not made two settled periods by start, or makes fewer than six after it.
+    None where the ripple starts before the block has settled (its second rising edge), or where the run makes
+    fewer than six periods after the onset.
     """
     found = clock.rises(times, clock_wave, level)
     settled = [time for time in found[clock.SETTLED_RISE:] if time <= start]
     rippled = [time for time in found if time > start][:PERIODS + 1]
-    if len(settled) < SETTLED_PERIODS + 1 or len(rippled) < PERIODS + 1:
+    if not settled or len(rippled) < PERIODS + 1:
         return None
     periods = np.diff(rippled)
     return float(100 * np.max(np.abs(periods - t_0)) / t_0)

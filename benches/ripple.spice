@@ -53,13 +53,13 @@ let edge1 = vecmin(stamps + (stamps le edge0))
 let edge2 = vecmin(stamps + (stamps le edge1))
 let edge3 = vecmin(stamps + (stamps le edge2))
 
-* Ripple from the edge that ends the second settled period, and stop a quarter period after the seventh edge
-* that follows, so that the six rippled periods may together run a quarter period long.
+* Ripple from the second rising edge, where the block has settled, and stop a quarter period after the seventh
+* edge that follows, so that the six rippled periods may together run a quarter period long.
 * A clean stretch without four edges gives short phase runs, which the post reads as a dead block.
 let settled_edge = 2u
 let clean_period = 2u
 if edge3 < 1
-  let settled_edge = edge3
+  let settled_edge = edge1
   let clean_period = (edge3 - edge1) / 2
 end
 let stop_time = settled_edge + 7.25 * clean_period

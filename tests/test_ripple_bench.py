@@ -9,9 +9,9 @@ from standin import clock_block, edges_pwl, run_bench
 
 RIPPLE_PERIOD = 1 / 1.3e6
 
-# The stand-in's fourth rise crosses half the supply at 35.005 us, and the deck ripples 50 ns after the
+# The stand-in's second rise crosses half the supply at 15.005 us, and the deck ripples 50 ns after the
 # first sample past it
-SETTLED_EDGE = 35.005e-6
+SETTLED_EDGE = 15.005e-6
 GUARD = 50e-9
 
 ONSET = 42e-6
@@ -83,7 +83,7 @@ def test_the_clean_run_holds_a_still_supply(shifted):
 
 
 def test_the_deck_ripples_as_specified(shifted):
-    # 100 mV peak to peak centred on the supply at 1.3 MHz, started after the fourth rise and a quarter period
+    # 100 mV peak to peak centred on the supply at 1.3 MHz, started after the second rise and a quarter period
     # later in each run, up to a quarter period after the seventh clean period that follows
     for step in range(ripple.RUNS):
         vectors = ngspice.read_vectors(shifted / f"ripple_{step}.txt", ["v(vdd)"])
@@ -153,9 +153,9 @@ def test_the_period_holding_the_onset_is_left_out():
     assert ripple.deviation(times, wave, 1.65, ONSET, T_0) == pytest.approx(0.5, abs=0.01)
 
 
-@pytest.mark.parametrize("start_us, dead", [(34.9, True), (35.1, False)])
-def test_a_run_rippled_before_two_settled_periods_has_no_deviation(start_us, dead):
-    # The third settled rise is at 35 us
+@pytest.mark.parametrize("start_us, dead", [(14.9, True), (15.1, False)])
+def test_a_run_rippled_before_the_block_settles_has_no_deviation(start_us, dead):
+    # The first settled rise is at 15 us
     times, wave = rippled_train([10.0, 10.1, 10.0, 10.0, 10.0, 10.0])
     found = ripple.deviation(times, wave, 1.65, start_us * 1e-6, T_0)
     assert found is None if dead else found == pytest.approx(1.0, abs=0.01)
