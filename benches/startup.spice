@@ -4,13 +4,15 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 cclk clk 0 100f
 
 * Maximum step of the long transients, which --at max_step=2e-9 overrides
-* The step study (make steps) against a 2 ns reference at every corner keeps 10 ns, though no step passes it.
-* At ss_cold_2v5 and sf_cold_2v5 the first cycles change with the step, and first_edge_us reads 27.6 to 31.6 us
-* at steps from 1 to 100 ns. At ss_cold_2v5 it reads 29.07 us at 2 ns and 31.53 us at 10 ns, a move of 2.46 us
-* where 2.09 us is allowed. At the other 16 corners every figure and window test moves by less than a tenth of
-* its distance up to 50 ns, except the rejected period nearest the window at ff at 20 ns. At 100 ns
-* first_edge_us reads 63.96 us at ff_hot_5v0, past its limit.
-.param max_step=10n
+* Take 50 ns, at which every figure and window test moves by less than a tenth of its distance to its limit
+* from a 2 ns run at the corner where it is nearest that limit (make steps, where first_edge_us moved 0.008 us
+* at ss_cold against 1.55 us allowed). At ss_cold_2v5 no step holds it. The first cycles change with the step
+* there, and first_edge_us reads 29.07 us at 2 ns and 31.53 to 31.54 us at 10, 20 and 50 ns, a move of 2.46 us
+* where 2.09 us is allowed.
+* At sf_cold_2v5 it reads 27.6 to 31.6 us from 1 to 100 ns. At ff the rejected period nearest the window moved
+* by 3.43 kHz at 20 ns against 2.58 allowed, and by 0.16 kHz at 50 ns. At 100 ns first_edge_us reads 63.96 us
+* at ff_hot_5v0, past its limit.
+.param max_step=50n
 .csparam max_step={max_step}
 
 * Hold pbias at VDD and nbias at VSS for the escape point, through resistors that open for the power-up

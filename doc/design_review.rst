@@ -405,16 +405,18 @@ the row names its open item of ``signoff/pending``.
        and fail to catch it. Open: ``relax_osc:faults:comparator_eighth_supply`` and
        ``relax_osc:faults:comparator_eighth_freq``.
    * - CB-1
-     - No maximum step passes the step study for the start-up bench. At ``ss_cold_2v5`` and
-       ``sf_cold_2v5`` the first cycles at power-up change with the step, and ``first_edge_us`` reads
-       27.6 to 31.6 µs at steps from 1 to 100 ns. At ``ss_cold_2v5`` it reads 29.07 µs at 2 ns and
-       31.53 µs at 10 ns, a move of 2.46 µs where a tenth of the margin allows 2.09 µs. The other 16
-       corners hold every figure to a tenth of its margin up to 50 ns.
+     - No maximum step holds the start-up bench's first edge at ``ss_cold_2v5`` to a tenth of its
+       margin from a 2 ns run. The first cycles at power-up change with the step, and ``first_edge_us``
+       reads 29.07 µs at 2 ns and 31.53 to 31.54 µs at 10, 20 and 50 ns, a move of 2.46 µs where a tenth
+       of the margin allows 2.09 µs. At ``sf_cold_2v5`` it reads 27.6 to 31.6 µs at steps from 1 to
+       100 ns. Every other corner holds every figure and window test to a tenth of its margin at 50 ns.
      - medium
-     - The bench keeps 10 ns, and the miss is listed. The scatter comes from the first cycles at
-       power-up, where DR-31 also finds fast ``CLK`` pulses, so the study is repeated when the block is
-       mended.
-     - ``make steps`` (``abiwake.steps``, ``tests/test_steps.py``). Open: ``abiwake:misses:startup_step``.
+     - The bench takes 50 ns, which holds each figure at the corner where it is nearest its limit and
+       moves the first edge at ``ss_cold_2v5`` no more than 10 ns does. The miss is listed. The scatter
+       comes from the first cycles at power-up, where DR-31 also finds fast ``CLK`` pulses, so the study is
+       repeated when the block is mended.
+     - ``make steps`` (``abiwake.steps``, ``tests/test_steps.py``) and the comment of the start-up bench.
+       Open: ``abiwake:misses:startup_step``.
 
 Input pair at 2.5 V and 85 °C
 -----------------------------

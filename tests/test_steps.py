@@ -162,13 +162,13 @@ def test_every_long_transient_takes_the_step_parameter(bench):
     assert long_runs and all(run[2].split()[1] == "$&max_step" for run in long_runs)
 
 
-@pytest.mark.parametrize("bench, files", [("supply", [f"clk_{volts}.txt" for volts in ("2.5", "3.3", "5.0")]),
-                                          ("startup", ["startup.txt"])])
-def test_a_step_given_after_the_deck_sets_every_long_transient(tmp_path, bench, files):
+@pytest.mark.parametrize("bench, files, own", [("supply", [f"clk_{volts}.txt" for volts in ("2.5", "3.3", "5.0")], 10e-9),
+                                               ("startup", ["startup.txt"], 50e-9)])
+def test_a_step_given_after_the_deck_sets_every_long_transient(tmp_path, bench, files, own):
     # signoff sim repeats the --at parameters after the deck, where they override its own
     print(f"running the {bench} bench on a stand-in at the deck's step and at 100 ns")
     block = clock_block("pulse(0 {vdd} 2u 10n 10n 5u 10u)")
-    runs = ((tmp_path / "own", (), 10e-9), (tmp_path / "given", (".param max_step=1e-07",), 1e-7))
+    runs = ((tmp_path / "own", (), own), (tmp_path / "given", (".param max_step=1e-07",), 1e-7))
     for folder, params, widest in runs:
         folder.mkdir()
         run_bench(folder, bench, block, params=params)
