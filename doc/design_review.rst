@@ -133,11 +133,12 @@ the row names its open item of ``signoff/pending``.
    * - DR-14
      - The CI budget undercounted the ripple bench, the start-up window and the co-simulation.
      - medium
-     - The ripple bench takes ``T_0`` from a clean stretch of its own run and the start-up window is
-       100 µs. Each bench's time is measured when it is added.
-     - The ripple bench's ``post`` (``abiwake.ripple``) takes ``T_0`` before the ripple's onset in each
-       run, and ``tests/test_ripple_bench.py`` leaves the onset period out. Each bench's time on two
-       cores is on the CI budget page.
+     - The ripple bench takes ``T_0`` from one clean run of its own deck, and each phase run ripples
+       from its first settled edge. The start-up window is 100 µs. Each bench's time is measured when it
+       is added.
+     - The ripple bench's ``post`` (``abiwake.ripple``) takes ``T_0`` from the clean run, and
+       ``tests/test_ripple_bench.py`` leaves the onset period out and reads a phase run rippled before
+       its second rising edge as a dead block. Each stage's time on two cores is on the CI budget page.
    * - DR-15
      - The current budget left out each comparator's output-inverter crossover charge.
      - medium
@@ -165,8 +166,9 @@ the row names its open item of ``signoff/pending``.
        reaches the 0.5 MHz case. Moving the gates of the start-up stack from ``nbias`` to ``VSS`` (DR-19)
        took away the largest path from ``VDD`` to ``nbias``.
      - The ripple bench at 0.5 MHz at ``tt`` (``signoff sim ... --at ripple_mhz=0.5``) gave 2.28 % with the
-       old branch and gives 0.32 % with the new one, so ``abiwake:misses:ripple_0m5`` is closed. At
-       1.3 MHz the bench gives 0.13 to 0.36 % at the 18 lock corners (the relax_osc guide).
+       old branch and 0.32 % with the new one, so ``abiwake:misses:ripple_0m5`` is closed. The bench of
+       the CI budget's step study gives 0.28 % there at 8 ns, and its figures at 1.3 MHz at the 18 lock
+       corners are in the relax_osc guide.
    * - DR-18
      - Mismatch spreads the frequency and the duty. The review's 200 samples put 23 outside the duty
        row, because the up current is the difference of a four-unit source and a two-unit sink.

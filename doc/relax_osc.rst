@@ -62,8 +62,8 @@ The freq bench
 starts high. A 2 ns transient first writes the starting point to ``start.raw``, and the bench's
 ``post`` (``abiwake.rails``) fails the run when any node of it lies more than 10 mV outside the rails,
 because the kit's ``res_xhigh_po`` can settle on kilovolt nodes at 85 °C and 5.0 V otherwise. The bench
-then runs 75 µs, skips the first two periods and takes ``freq_khz`` and ``duty_pct`` as the means of the
-next three, from the second to the fifth rising edge of ``CLK`` at half the supply. A block that makes
+then runs 75 µs at a 50 ns maximum step, skips the first two periods and takes ``freq_khz`` and
+``duty_pct`` as the means of the next three, from the second to the fifth rising edge of ``CLK`` at half the supply. A block that makes
 fewer than five rising edges in the window (below about 67 kHz) prints ``freq_khz = 0`` and
 ``duty_pct = 0``, so the row fails rather than the run. You run it at one corner with::
 
@@ -79,7 +79,7 @@ The supply bench
 ----------------
 
 ``benches/supply.spice`` runs the freq bench's window at 2.5, 3.0, 3.3, 3.5, 4.0, 4.5 and 5.0 V in one
-ngspice run, with ``alterparam vdd`` and ``reset`` before each point. Every point writes its own
+ngspice run at a 10 ns maximum step, with ``alterparam vdd`` and ``reset`` before each point. Every point writes its own
 starting point (``start_2v5.raw`` and so on), and the ``post`` (``abiwake.supply``) checks each against
 the rails of its own supply. It prints the frequency at each point (``freq_2v5_khz`` to
 ``freq_5v0_khz``) and ``slope_pct_per_v``, the largest change between neighbouring points over their
@@ -188,8 +188,8 @@ The startup bench
 ``nbias`` at ``VSS`` through 1 mΩ. It prints both held currents (``pbias_held_na`` and
 ``nbias_held_na``) and ``dead_drive_na``, the larger of the two. The two are never added, because the
 injector runs from ``pbias`` to ``VSS`` and so shows in the ``pbias`` source alone (design review SR-3).
-The bench then opens the holds to 1e15 Ω and runs 110 µs with ``uic`` and every node at zero while
-``VDD`` ramps from 0 to ``{vdd}`` in 10 µs. The ``post`` (``abiwake.startup``) checks the held point
+The bench then opens the holds to 1e15 Ω and runs 110 µs at a 50 ns maximum step with ``uic`` and every
+node at zero while ``VDD`` ramps from 0 to ``{vdd}`` in 10 µs. The ``post`` (``abiwake.startup``) checks the held point
 against the rails and times ``first_edge_us`` from ``VDD`` passing 2.5 V (2.499 V, so that the 2.5 V
 corners start at the end of the ramp). It counts the first falling ``CLK`` edge that swings past 90 % and
 10 % of ``VDD`` and is followed by two full periods, each with a frequency inside the 70 to 130 kHz of
@@ -206,47 +206,45 @@ The ripple bench
 ``ripple_mv`` peak to peak (100 mV) at ``ripple_mhz`` (1.3 MHz), centred on the supply and with 10 ns
 edges. It first runs 50 µs without ripple, and the ``post`` (``abiwake.ripple``) takes ``T_0`` from this
 clean run as the mean of its first two settled periods, from the second to the fourth rising edge of
-``CLK``. The deck finds the fourth rising edge in the clean run and then makes four phase runs from the
-same start. Each switches the ripple on 50 ns after that edge, and the phase is stepped by a quarter of
-the ripple period (192 ns at 1.3 MHz) from run to run. A phase run stops a quarter of the clean period
-after the seventh rising edge that clean periods would give, so the six rippled periods may together run
-25 % long.
+``CLK``. The deck finds the second rising edge in the clean run, where the block has settled, and then makes
+four phase runs from the same start. Each switches the ripple on 50 ns after that edge, and the phase is
+stepped by a quarter of the ripple period (192 ns at 1.3 MHz) from run to run. A phase run stops a quarter of
+the clean period after the seventh rising edge that clean periods would give, so the six rippled periods may
+together run 25 % long.
 
 The post compares each of the six periods that follow the one holding the onset with ``T_0``. It prints
 ``T_0`` (``t0_us``), the largest deviation of each phase (``dev_0_pct`` to ``dev_3_pct``) and
 ``period_dev_pct``, the largest of the four. A block reads 100 % when its clean run has no fourth rising
-edge within 50 µs (below about 80 kHz), when a phase run's ripple comes before its two settled periods,
-or when a phase run makes fewer than six whole periods after the onset. The post fails the run when the
-clean run's supply moves by more than 1 µV. You rerun the bench at another ripple with ``--at
-ripple_mhz=0.5`` or ``--at ripple_mv=200``. ``tests/test_ripple_bench.py`` runs the deck on a stand-in
-clock whose period grows by a known 1 % after its fourth rising edge, and checks the ripple, the windows
-and the step that the deck writes.
+edge within 50 µs (below about 80 kHz), when a phase run's ripple comes before its second rising edge, or
+when a phase run makes fewer than six whole periods after the onset. The post fails the run when the clean
+run's supply moves by more than 1 µV. You rerun the bench at another ripple with ``--at ripple_mhz=0.5`` or
+``--at ripple_mv=200``. ``tests/test_ripple_bench.py`` runs the deck on a stand-in clock whose period grows
+by a known 1 % after its fourth rising edge, and checks the ripple, the windows and the step that the deck
+writes.
 
-The bench runs at an 8 ns maximum step. A convergence run at ``ss_cold_2v5``, the corner with the largest
-figure, gave ``period_dev_pct`` of 0.350, 0.282, 0.240 and 0.166 % at 10, 8, 5 and 2 ns. At 10 ns the
-figure moved 0.184 against the 0.165 that a tenth of its distance to the 2 % limit allows, and at 8 ns it
-moved 0.116 against 0.172. The table compares the bench with the former one, which took ``T_0`` from the
-first 42 µs of each of four 125 µs runs and switched the ripple on at 42 µs plus the phase. Each pair is
-``signoff sim signoff/relax_osc.toml ripple --schematic --samples 0 --corner X``, run with the former
-bench and with the new one at the former 10 ns step, and then at 8 ns. The tolerance between the two
-benches at one step is 0.1 percentage points, one 10 ns step on a 10 µs period, because each edge is
-placed to within about one step.
+The bench runs at an 8 ns maximum step. At ``ss_cold_2v5``, the corner with the largest figure at 10 ns,
+``period_dev_pct`` read 0.353, 0.200 and 0.172 % at 10, 8 and 2 ns (``signoff sim signoff/relax_osc.toml
+ripple --schematic --samples 0`` at 10 and 8 ns, and the deck that it wrote for that corner run with plain
+ngspice at 2 ns). At 10 ns it moved 0.180, more than a tenth of the 1.647 that it leaves to the 2 % limit, and
+at 8 ns it moved 0.028. The former bench took ``T_0`` from the first 42 µs of each of four 125 µs runs and
+switched the ripple on at 42 µs plus the phase, at 10 ns. The table compares it with this bench at 10 and
+8 ns. The two benches place the ripple against the clock at other times, and at one step each edge is
+placed to within about one step (0.1 % of a 10 µs period), so the two agree only to about 0.1 percentage
+points.
 
-=============== ================== ========== ============== =============
-corner          figure             former (%) new, 10 ns (%) new, 8 ns (%)
-=============== ================== ========== ============== =============
-tt              ``period_dev_pct`` 0.224      0.224          0.210
-ss_cold_2v5     ``period_dev_pct`` 0.360      0.350          0.282
-tt at 0.5 MHz   ``period_dev_pct`` 0.319      0.419          0.363
-=============== ================== ========== ============== =============
+=============== ============ ============== =============
+corner          former (%)   new, 10 ns (%) new, 8 ns (%)
+=============== ============ ============== =============
+tt              0.224        0.248          0.203
+ss_cold_2v5     0.360        0.353          0.200
+tt at 0.5 MHz   0.319        -              0.283
+=============== ============ ============== =============
 
-At 0.5 MHz the new bench at 10 ns lies 0.100 points from the former one, at the edge of the tolerance,
-because the 2 µs ripple period samples the phase at other places in the two benches. At the 18 lock
-corners the bench gave 0.16 to 0.28 % (``signoff sim signoff/relax_osc.toml ripple --schematic --samples
-0``), against 0.13 to 0.36 % with the former bench. At 0.5 MHz it gives 0.36 % at ``tt`` against the 2 %
-of ``ripple_dev`` (design review DR-17). With the start-up stack's gates on ``nbias``, the former bench
-gave 2.28 % there, because the stack's 0.4 pF of gate capacitance coupled the ripple from ``VDD`` onto
-``nbias``. The stack's gates are now on ``VSS`` (the beta_bias guide).
+The 8 ns figures at the 18 lock corners are in the Results below. At 0.5 MHz the bench gives 0.283 % at
+``tt`` against the 2 % of ``ripple_dev`` (design review DR-17), from ``signoff sim signoff/relax_osc.toml
+ripple --corner tt --schematic --samples 0 --at ripple_mhz=0.5``. With the start-up stack's gates on
+``nbias``, the former bench gave 2.28 % there, because the stack's 0.4 pF of gate capacitance coupled the
+ripple from ``VDD`` onto ``nbias``. The stack's gates are now on ``VSS`` (the beta_bias guide).
 
 Mismatch Monte Carlo
 --------------------
