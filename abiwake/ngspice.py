@@ -72,8 +72,8 @@ def figures(text):
     return found
 
 
-def required_figures(text, names):
-    """Reads each 'name = number' line of names from a log, exactly once each."""
+def required_figures(text, names, who="ngspice"):
+    """Reads each 'name = number' line of names from a log, exactly once each; who names the printer in errors."""
     found = {}
     for line in text.splitlines():
         name, equals, word = line.partition("=")
@@ -81,7 +81,7 @@ def required_figures(text, names):
         if not equals or name not in names:
             continue
         if name in found:
-            raise ToolError(f"ngspice printed {name} twice")
+            raise ToolError(f"{who} printed {name} twice")
         try:
             value = float(word)
         except ValueError:
@@ -91,7 +91,7 @@ def required_figures(text, names):
         found[name] = value
     missing = [name for name in names if name not in found]
     if missing:
-        raise ToolError(f"ngspice printed no {' or '.join(missing)}")
+        raise ToolError(f"{who} printed no {' or '.join(missing)}")
     return found
 
 

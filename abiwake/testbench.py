@@ -1,6 +1,5 @@
 """Cell testbench decks"""
 
-import math
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -77,38 +76,31 @@ def points(text, figures, where, fresh=None):
     """
     figures = tuple(figures)
     fresh = tuple(figures if fresh is None else fresh)
-    found = []
+
+    # Split the log at its point lines
+    blocks = [[]]
     for line in text.splitlines():
         match = POINT.match(line)
         if match:
-            if match[1] != str(len(found) + 1):
-                raise ToolError(f"{where}: point {match[1]} comes where point {len(found) + 1} is due")
-            found.append({})
-            continue
-        name, equals, word = line.partition("=")
-        name = name.strip()
-        if not equals or name not in figures:
-            continue
-        if not found:
-            raise ToolError(f"{where}: {name} is printed before the first point")
-        point = found[-1]
-        if name in point:
-            raise ToolError(f"{where}: point {len(found)} printed {name} twice")
-        try:
-            value = float(word)
-        except ValueError:
-            raise ToolError(f"{where}: point {len(found)} printed {name} = {word.strip()!r}, not a number") from None
-        if not math.isfinite(value):
-            raise ToolError(f"{where}: point {len(found)} printed {name} = {word.strip()}")
-        point[name] = value
-    if not found:
+            if match[1] != str(len(blocks)):
+                raise ToolError(f"{where}: point {match[1]} comes where point {len(blocks)} is due")
+            blocks.append([])
+        else:
+            blocks[-1].append(line)
+    before, blocks = blocks[0], blocks[1:]
+    early = [line.partition("=")[0].strip() for line in before if line.partition("=")[0].strip() in figures]
+    if early:
+        raise ToolError(f"{where}: {early[0]} is printed before the first point")
+    if not blocks:
         raise ToolError(f"{where}: ngspice printed no point")
-    for number, point in enumerate(found, 1):
-        missing = [name for name in figures if name not in point]
-        if missing:
-            raise ToolError(f"{where}: point {number} printed no {' or '.join(missing)}")
-        if number > 1 and fresh and all(point[name] == found[number - 2][name] for name in fresh):
+
+    # Read each point's figures, and refuse one that repeats the point before it
+    found = []
+    for number, block in enumerate(blocks, 1):
+        point = ngspice.required_figures("\n".join(block), figures, who=f"{where}: point {number}")
+        if found and fresh and all(point[name] == found[-1][name] for name in fresh):
             raise ToolError(f"{where}: point {number} gave no new result (its figures repeat point {number - 1})")
+        found.append(point)
     return found
 
 
