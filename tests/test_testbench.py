@@ -82,7 +82,7 @@ def test_no_template_alters_geometry():
 
 def test_a_missing_template_fails():
     with pytest.raises(InputError, match="no such testbench template"):
-        testbench.render("nokit_bench")
+        testbench.render("absent_bench")
 
 
 def test_workers_keep_to_two_unless_told():
@@ -93,3 +93,12 @@ def test_workers_keep_to_two_unless_told():
 
 def test_corners_keep_their_order():
     assert testbench.side_by_side([lambda value=value: value for value in range(5)]) == list(range(5))
+
+
+def test_a_rendered_template_that_alters_geometry_is_refused(tmp_path, monkeypatch):
+    # The geometry comes in through the context, so only the rendered deck shows the alter
+    (tmp_path / f"scratch_bench{testbench.SUFFIX}").write_text("* deck\n.control\nalter xm1 {{ key }} = 2u\n.endc\n")
+    monkeypatch.setattr(testbench, "TEMPLATES", tmp_path)
+    with pytest.raises(InputError, match="alterparam"):
+        testbench.render("scratch_bench", key="w")
+    assert "alter xm1 dc = 2u" in testbench.render("scratch_bench", key="dc")
