@@ -1,9 +1,130 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a two-core machine. This page records what the runs on the development machine took, so that each bench can be fitted into the plan's budget when it is added. The machine has 8 cores. ``signoff`` uses as many cores as the process may run on (``-j`` defaults to the CPU affinity), so ``taskset -c 0,1`` gives the two-core case.
+CI must end within 60 minutes on a two-core machine. The budget is kept in wall minutes on two cores, stage by
+stage, with 10 minutes spare, because the stages of ``make check`` run one after another (design review DR-27).
+``make check`` prints the wall time of each stage as it ends (``check: STAGE took N s``), and ``.ci/run``
+prints the whole. This page records what the runs on the development machine took. The machine has 8 cores.
+``signoff`` uses as many cores as the process may run on (``-j`` defaults to the CPU affinity), so ``taskset -c
+0,1`` gives the two-core case.
 
-Clone the repository beside the project's shared folder, as CI has it, when you time ``.ci/run``: ``signoff`` compares the lock there, and a clone elsewhere reports the lock check as N/A and can hide a pending row that is not on the locked list.
+Clone the repository beside the project's shared folder, as CI has it, when you time ``.ci/run``: ``signoff``
+compares the lock there, and a clone elsewhere reports the lock check as N/A and can hide a pending row that is
+not on the locked list.
+
+Stages on two cores
+-------------------
+
+The table gives each stage of ``bash .ci/run`` in a clean clone beside the shared folder, with ``HOME`` empty,
+under ``taskset -c 0,1`` while the machine's other cores ran other work. The first column of times is the last
+two-core run of the former code, in which each cell testbench point was an ngspice run of its own, the
+``current`` bench simulated a copy of the block beside it and every bench ran at 10 ns. The second is this
+revision (commit 6bf4352).
+
+=================================== ================================================= ============ ===========
+stage                               what runs                                         former       now
+=================================== ================================================= ============ ===========
+``test``                            the environment and pytest                        6 min 26 s   4 min 46 s
+``celltest``                        schematics, layouts, extraction and the cell test not measured 13 s
+``loops``                           the bias loop question, 19 decks                  1 min 1 s    58 s
+``characterise``                    the comparator, 23 decks                          2 min 41 s   1 min 54 s
+``ramptest``                        the timing ramp, 21 decks                         5 min 31 s   1 min 1 s
+``latchtest``                       the latch, 3 decks                                1 min 10 s   1 min 3 s
+``signoff``, spec check             the five benches, 110 runs                        24 min 53 s  15 min 22 s
+``signoff``, faults                 six fault copies, 91 runs                         12 min 40 s  3 min 37 s
+the rest of ``signoff``, ``period`` DRC, LVS, extraction, rebuilt, lock, period       about 1 min  14 s
+whole ``.ci/run``                                                                     55 min 21 s  29 min 8 s
+=================================== ================================================= ============ ===========
+
+The spec check's time went mostly to the ``ripple`` bench (75 % of its run time). Each of its 18 runs
+simulates a 50 µs clean run and four phase runs of about 88 µs at an 8 ns step, which the bench's
+convergence run asks for (below). The cell testbenches now read the kit's library once a corner rather than once a point, which took the
+timing ramp's testbench from about 144 ngspice runs to 21.
+
+Maximum step of the benches
+---------------------------
+
+Each bench's maximum step comes from a convergence run against a 2 ns reference (design review DR-29). Every
+figure that the bench prints and every threshold test inside it must move by less than a tenth of its distance
+to its limit, at the corner where it is nearest that limit. The study is repeated when a margin falls below
+ten times its recorded step error (the last column). The ``freq``, ``supply`` and ``startup`` benches take the
+step as the deck parameter ``max_step``, so ``signoff sim signoff/relax_osc.toml BENCH --schematic --at
+max_step=2e-9`` reruns one at the reference, and ``make steps`` repeats their study (about 75 minutes on
+three cores). The study also judges every figure at every corner that it runs, and holds the move to a tenth of
+the distance that the step itself reads.
+
+======= ====== ============================== =========== ======= ======= ======== ======= ============
+bench   step   deciding figure                corner      2 ns    at step distance tenth   repeat below
+======= ====== ============================== =========== ======= ======= ======== ======= ============
+freq    50 ns  sigma over mean, 40 samples    tt          0.04487 0.04523 0.00513  0.00051 0.0036
+freq    50 ns  ``duty_pct``                   ff_hot_5v0  51.80   51.92   3.20     0.32    1.17
+supply  10 ns  ``slope_pct_per_v``            tt          0.2203  0.2056  2.780    0.278   0.147
+current 50 ns  ``idd_ua``                     ff_hot      1.5563  1.5626  1.444    0.144   0.063
+startup 50 ns  ``first_edge_us``              ss_cold     34.474  34.466  15.53    1.55    0.08
+ripple  8 ns   ``period_dev_pct``             ss_cold_2v5 0.172   0.200   1.828    0.183   0.28
+======= ====== ============================== =========== ======= ======= ======== ======= ============
+
+``freq`` at 100 ns ran at 301 kHz at ``ff_hot_5v0``, and ``supply`` at 20 ns read 0.478 %/V, so those steps
+were not taken. ``startup`` at 100 ns read 63.96 µs at ``ff_hot_5v0``. At ``ss_cold_2v5`` no step holds the
+start-up bench's first edge to a tenth of its margin, because the first cycles at power-up change with the
+step (design review CB-1, ``abiwake:misses:startup_step``). ``ripple`` at 10 ns moved 0.180 against 0.165 of
+its own distance. One run at ``tt`` on one core took 13 s of wall time for ``freq`` at 10 ns and 4.5 s at
+50 ns, 112 s for ``supply`` and 33 s for ``startup`` at 10 ns, on a shared machine.
+
+Cell testbenches
+----------------
+
+Each cell testbench is a deck template under ``testbenches/`` that holds every point of one corner, and its
+judge runs one ngspice process a corner, two corners at a time. The judges' own comparisons with the former
+code are in the guides of the cells.
+
+================================= =============== ============== ===================================
+testbench                         former runs     now            wall time on two cores, former / now
+================================= =============== ============== ===================================
+``beta_bias`` cell test           6               3 decks        66 s / 30 to 45 s (shared cores)
+bias loop question                19              19 decks       same decks, 58 to 61 s in ``.ci/run``
+comparator characterisation       23              23 decks       2 min 41 s / 1 min 54 s
+timing ramp                       about 144       21 decks       5 min 31 s / 1 min 1 s
+latch                             6               3 decks        1 min 10 s / 1 min 3 s
+================================= =============== ============== ===================================
+
+pytest runs two wide (``pytest-xdist``), and the tests that run the same deck share one run through a
+session- or module-scoped fixture. The device tables of ``build/devices`` are written under each process's
+own names and then moved into place, so that two workers can fill one table at once. Of the test stage, about
+6 CPU minutes go to filling the device tables, which the sizing in the ``signoff`` stage reads again.
+
+``make`` builds each cell's schematic, layout and extraction on a target of its own with its sources as
+prerequisites, so a fault copy redraws only the cells that its patch touches. In the two-core run the builds of
+the six fault copies took about a second each.
+
+Projection of the finished CI
+-----------------------------
+
+The plan projects the finished CI stage by stage. This table redoes it from the measured stages above. The
+benches on the extracted top are scaled by 1.5 from the schematic, a guess that the top layout must replace
+with a measurement, and the co-simulation and the model keep the plan's figures, since neither is built yet.
+
+============================================================= =========== =========
+stage of the finished CI                                      now         projected
+============================================================= =========== =========
+environment, build, pytest                                    4 min 46 s  6 min
+own testbenches and the four loop questions on the extraction 5 min 9 s   9 min
+DRC, LVS and extraction of five cells, and the layout check   under 1 min 2 min
+the five benches on the extracted top                         15 min 22 s 23 min
+co-simulation at 18 corners                                   not built   8 min
+Verilog-A model and the extracted block at 18 corners         not built   4 min
+faults: six circuit entries and three layout entries          3 min 37 s  7 min
+total                                                         29 min 8 s  59 min
+============================================================= =========== =========
+
+The own testbenches grow by the three loop questions still to come and the operating-region check, which
+the projection counts at about a minute each, as the bias loop question takes at one deck a corner. The
+projection does not fit the 50 minutes that leave the spare. It is over by about 9 minutes, and the stage
+that does not fit is the five benches on the extracted top, of which the ``ripple`` bench is three quarters.
+If the extracted block simulates as fast as the schematic, the benches take 15 minutes, the faults 5, and
+the total is about 50 minutes. The top layout must therefore measure the extracted block's cost per run
+before its benches go in, and the ``ripple`` bench's 8 ns step and its four phase runs are the first place
+to look.
 
 Measured runs
 -------------
@@ -180,6 +301,61 @@ Measured runs
      - 2
      - 206 s
      - 403 s
+   * - ``bash .ci/run`` on a clean clone beside the shared folder with ``HOME`` empty, under ``taskset -c 0,1``,
+       with the cell testbenches as deck templates, ``freq`` and ``current`` at 50 ns, ``startup`` at 10 ns and
+       ``ripple`` rippled from its fourth rising edge at 8 ns (751 tests)
+     - 2
+     - 36 min 54 s
+     - not measured
+   * - the same with ``startup`` at 50 ns and ``ripple`` rippled from its second rising edge (751 tests), the
+       run of the section Stages on two cores
+     - 2
+     - 29 min 8 s
+     - not measured
+   * - ``pytest -n 2 tests`` in a fresh clone, device tables filled by the tests, under ``taskset -c 6,7``
+       while other runs loaded the machine (751 tests)
+     - 2
+     - 5 min 0 s
+     - 9 min 50 s
+   * - the same with the device tables in place, one worker (``-p no:xdist``)
+     - 1
+     - 3 min 25 s
+     - 3 min 25 s
+   * - ``make ramptest`` before and after the deck template, ``taskset -c 0,1`` on a loaded machine
+     - 2
+     - 27 min 57 s and 3 min 51 s
+     - 13 min 23 s and 2 min 28 s
+   * - ``make latchtest``'s step after the deck template, ``taskset -c 6,7`` with the other cores loaded
+     - 2
+     - 61 s
+     - 91 s
+   * - ``signoff sim signoff/relax_osc.toml current --schematic --samples 0`` under ``taskset -c 2,3``, 15 runs,
+       the former bench (block and copy at 10 ns) and the block alone at 50 ns
+     - 2
+     - 5 min 4 s and 38 s
+     - 6 min 46 s and 59 s
+   * - ``make shares``, 15 runs of the block and its copy at 10 ns, outside CI, under ``taskset -c 2,3``
+     - 2
+     - 9 min 15 s
+     - 9 min 8 s
+   * - ``signoff sim signoff/relax_osc.toml ripple --schematic --samples 0`` under ``taskset -c 0,1``, 18 runs,
+       rippled from the fourth rising edge at 8 ns, on a loaded machine
+     - 2
+     - 23 min 55 s
+     - 29 min 47 s
+   * - the same at 10 ns, rippled from the second rising edge, under ``taskset -c 2-7``
+     - 6
+     - 3 min 27 s
+     - 20 min 23 s
+   * - the step study of ``freq`` and ``supply`` (``python -m abiwake.steps supply freq``), at most three
+       ngspice runs at a time
+     - 3
+     - 27 min 16 s
+     - 64 min 33 s
+   * - the step study's ``startup`` part, 18 corners at five steps
+     - 3
+     - 33 min 34 s
+     - 35 min 49 s
 
 The oscillation checks add 148 tests. The 121 of ``test_theory`` are pure Python and take 6.0 s on two cores. The other 27 make six ngspice runs (the Wien sweep, the ideal relaxation deck and its dead copy, two operating points of kit devices and one circuit without them) and take 11.6 s. The configuration that CI runs has no bench yet, so the whole of its ``signoff run`` is the DRC of one cell, and two cores cost little. To measure how signoff spreads simulations, a scratch copy of the project (not committed) was given a ``freq`` bench that instantiates the extracted ``beta_bias`` and runs a 60 us power-up transient. The freq rows then ran it 58 times (18 corners and 40 Monte Carlo samples at ``tt``). Each run took about 7 s of CPU on two cores, most of which is ngspice reading the kit's combined model library.
 
@@ -223,10 +399,8 @@ holds four transients of 125 µs at a 10 ns step, about 92 s of CPU a run. The s
 of seven windows, so it keeps one core busy for 94 s while the other runs go on beside it. The current
 bench simulates the block and its copy, about 28 s a run, and the startup bench about 18 s a run.
 
-The ripple bench's time was not cut. Its first 42 µs, the clean stretch that gives ``T_0``, is repeated
-in each of the four runs, and the 10 ns step is kept, because a trial of the freq bench at ``tt``
-with a 50 ns step gave 100.80 kHz against 100.27. The extracted block will have more nodes, and each
-bench must be measured again on it. ``make mc`` is outside CI. Its 40 samples took 6 min 5 s on two
+At that revision the ripple bench's time was not cut. Its first 42 µs, the clean stretch that gave ``T_0``,
+was repeated in each of its four runs at a 10 ns step. ``make mc`` is outside CI. Its 40 samples took 6 min 5 s on two
 cores with the project's own decks. Through ``signoff sim``, ``make mc SAMPLES=10`` took 66 s on two cores
 (6.6 s a sample, the relax_osc guide), and ``make mc SAMPLES=200 SEED=14437`` took about 8 minutes on five.
 
@@ -252,16 +426,8 @@ took 6 min 26 s, the spec check 24 min 53 s and the faults 12 min 40 s. The stag
 minutes, of which the ``timing_ramp`` testbench took 5 min 31 s, the comparator's characterisation
 2 min 41 s, the ``sr_latch`` testbench 1 min 10 s and ``make loops`` 61 s.
 
-That leaves 5 to 8 minutes of the 60, so the next checks (the loop checks of the block, the
-co-simulation and the model) can't be added without buying time first. The pending list says so in
-the rows of those checks (``abiwake:loops``, ``abiwake:sequencer:cosim`` and ``abiwake:views:veriloga``).
-These are the two largest savings that this page's figures show:
-
-* The ``timing_ramp`` testbench runs each of its 141 held and saturation points as an ngspice run of its
-  own. Each run spends about 3.5 s of CPU reading the kit's library, so running the points of one corner
-  in one deck would save about 3 minutes on two cores.
-* The ``current`` bench simulates a copy of the block beside it to give each cell's share. That doubles
-  each of its 15 runs (about 28 s of CPU each). With the shares moved to a run outside CI, it would save
-  about 1.7 minutes.
+That left 5 to 8 minutes of the 60, so time had to be bought before the loop checks of the block, the
+co-simulation and the model could go in. The sections Stages on two cores, Maximum step of the benches and
+Cell testbenches above give what was bought and how.
 
 ``make tempco`` is outside CI. Its unit tests, with five small ngspice runs, take about 20 s.

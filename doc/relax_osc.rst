@@ -282,8 +282,9 @@ command                                        samples wall     CPU        wall 
 ``taskset -c 3,4 make mc SAMPLES=3 SEED=2``    3       23 s     44 s       7.6 s
 ============================================== ======= ======== ========== ================
 
-The 40 samples of ``mc_sigma`` gave a sigma over mean of 0.044994 in ``signoff run`` at ``tt``, against
-the stretch row's 0.05. ``make mc SAMPLES=40`` gave these figures for the same samples.
+With the freq bench at its former 10 ns step, the 40 samples of ``mc_sigma`` gave a sigma over mean of
+0.044994 in ``signoff run`` at ``tt``, against the stretch row's 0.05, and ``make mc SAMPLES=40`` gave these
+figures for the same samples. At the bench's 50 ns step ``signoff run`` gives 0.04523 (the CI budget page).
 
 =========== ======= ======= ========== ============== =============== ==============
 figure      mean    sigma   sigma/mean least (seed)   greatest (seed) limits
@@ -312,48 +313,51 @@ are samples 13 and 56. 23 of the 200 samples have a duty outside 45 to 55 %, whi
 Results
 -------
 
-The table is from ``make signoff`` (``signoff run signoff/relax_osc.toml``) on the schematic, read from
-``build/signoff/relax_osc/spec/values.csv``, except the column ``I_DD schematic``, which is from
-``signoff sim signoff/relax_osc.toml current --schematic --samples 0``. ``idd`` is judged at the 15
-corners at 3.3 V. The dead drive is ``dead_drive_na`` in µA.
+The table is from the two-core ``.ci/run`` of the CI budget page (``signoff run signoff/relax_osc.toml`` on the
+schematic, commit 6bf4352), read from ``build/signoff/relax_osc/spec/values.csv``. ``idd`` is judged at the 15
+corners at 3.3 V. The dead drive is ``dead_drive_na`` in µA. The ``freq``, ``current`` and ``startup`` benches
+run at 50 ns and the ``ripple`` bench at 8 ns (the CI budget page), so the frequencies read 0.2 to 1.0 kHz
+higher than at the former 10 ns, because the step error biases every frequency upwards.
 
-=========== ======= ======== ============== ========= =================== =============== ===============
-corner      f (kHz) duty (%) ripple dev (%) I_DD (µA) I_DD schematic (µA) first edge (µs) dead drive (µA)
-=========== ======= ======== ============== ========= =================== =============== ===============
-tt          100.29  51.26    0.22           1.362     1.337               28.4            203
-tt_cold     98.01   51.18    0.33           1.148     1.123               33.4            241
-tt_hot      101.64  51.37    0.20           1.567     1.532               25.3            177
-ss          99.84   51.30    0.27           1.336     1.314               29.3            188
-ss_cold     97.68   51.20    0.27           1.117     1.094               34.5            223
-ss_hot      101.23  51.38    0.24           1.528     1.508               26.2            163
-ff          100.73  51.22    0.33           1.391     1.365               27.6            219
-ff_cold     98.42   51.08    0.27           1.185     1.153               32.2            259
-ff_hot      101.84  51.38    0.13           1.580     1.554               24.5            191
-sf          100.06  51.63    0.18           1.349     1.325               29.1            216
-sf_cold     97.77   51.63    0.27           1.134     1.107               34.3            255
-sf_hot      101.47  51.72    0.25           1.544     1.520               26.0            188
-fs          100.39  50.88    0.21           1.375     1.352               27.7            191
-fs_cold     98.34   50.72    0.25           1.163     1.138               32.5            226
-fs_hot      101.67  51.10    0.19           1.567     1.545               24.6            166
-ss_cold_2v5 97.64   50.95    0.36           -         -                   31.5            120
-sf_cold_2v5 97.67   51.35    0.20           -         -                   31.6            144
-ff_hot_5v0  101.82  51.81    0.13           -         -                   23.9            404
-=========== ======= ======== ============== ========= =================== =============== ===============
+=========== ======= ======== ============== ========= =============== ===============
+corner      f (kHz) duty (%) ripple dev (%) I_DD (µA) first edge (µs) dead drive (µA)
+=========== ======= ======== ============== ========= =============== ===============
+tt          100.84  51.32    0.20           1.339     28.4            203
+tt_cold     99.01   51.27    0.20           1.114     33.4            241
+tt_hot      102.18  51.39    0.17           1.531     25.3            177
+ss          99.78   51.31    0.25           1.314     28.9            188
+ss_cold     97.92   51.31    0.17           1.097     34.5            223
+ss_hot      101.91  51.40    0.21           1.513     26.0            163
+ff          101.25  51.27    0.21           1.366     27.5            219
+ff_cold     99.28   51.23    0.27           1.142     32.1            259
+ff_hot      102.21  51.45    0.21           1.563     24.3            191
+sf          100.33  51.71    0.11           1.328     29.1            216
+sf_cold     98.07   51.72    0.28           1.112     34.2            255
+sf_hot      101.61  51.85    0.26           1.527     25.9            188
+fs          100.76  50.97    0.17           1.348     27.7            191
+fs_cold     98.43   50.81    0.19           1.141     32.4            226
+fs_hot      102.16  51.11    0.20           1.546     24.5            166
+ss_cold_2v5 98.21   51.04    0.20           -         31.5            120
+sf_cold_2v5 98.13   51.47    0.18           -         28.7            144
+ff_hot_5v0  102.34  51.92    0.21           -         24.0            404
+=========== ======= ======== ============== ========= =============== ===============
 
-Every corner meets ``freq_range`` (97.6 to 101.8 kHz against 70 to 130), ``duty`` (50.7 to 51.8 %
-against 45 to 55), ``ripple_dev`` (0.13 to 0.36 % against 2), ``idd`` (at most 1.58 µA against 3),
-``startup_edge`` (23.9 to 34.5 µs against 50) and ``startup_escape`` (at least 120 µA against 10 nA).
+Every corner meets ``freq_range`` (97.9 to 102.3 kHz against 70 to 130), ``duty`` (50.8 to 51.9 %
+against 45 to 55), ``ripple_dev`` (0.11 to 0.28 % against 2), ``idd`` (at most 1.56 µA against 3),
+``startup_edge`` (24.0 to 34.5 µs against 50) and ``startup_escape`` (at least 120 µA against 10 nA).
 With the start-up branch of the first top schematic, ``sf_cold_2v5`` made no falling edge by the end of
 the run, because the gates of the branch's pull-up stack lifted ``nbias`` during the ramp and the
 injector stayed off while the loop carried picoamperes (design review DR-19). The redesigned branch
-(the beta_bias guide) starts that corner in 31.6 µs. The first periods after the first full-swing
+(the beta_bias guide) starts that corner in 28.7 µs (31.6 µs at the former 10 ns step, design review
+CB-1). The first periods after the first full-swing
 falling edge still run fast while the thresholds settle (design review DR-16), and at ``tt``,
 ``ff_hot``, ``ss_cold_2v5`` and ``ff_hot_5v0`` the first of them is a pulse of 14 to 31 MHz (DR-20), so
 the counted edge comes later.
 
-The ripple deviation of 0.13 to 0.36 % is inside the plan's budget of 0.5 %. With the start-up stack's
-gates on ``nbias`` it was 0.48 to 0.82 %. At ``tt`` the block's current divides as follows (``I_DD
-schematic``).
+The ripple deviation of 0.11 to 0.28 % is inside the plan's budget of 0.5 %. With the start-up stack's
+gates on ``nbias`` it was 0.48 to 0.82 %. At ``tt`` the block's current divides as follows, from the former current bench's copy on the
+schematic (``signoff sim ... current --schematic``), which ``make shares`` repeats within 0.32 % on each
+current and 3.3 % on each charge.
 
 ================ ====== =================================
 part             I (µA) charge per period
@@ -366,8 +370,9 @@ lower comparator 0.332  0.261 pC above a tail of 0.305 µA
 all              1.337
 ================ ====== =================================
 
-The start-up stack adds about 96 nA to ``beta_bias`` while the bias runs. With the extracted comparators
-in ``signoff run``, the charge above the tail is 0.413 and 0.420 pC, and the block draws 1.362 µA.
+The start-up stack adds about 96 nA to ``beta_bias`` while the bias runs. With the extracted comparators,
+which ``signoff run`` handed the former current bench, the charge above the tail was 0.413 and 0.420 pC,
+and the block drew 1.362 µA.
 
 The supply bench gave the following frequencies at ``tt`` in ``signoff run``.
 
