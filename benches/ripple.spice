@@ -28,7 +28,8 @@ set wr_vecnames
 * Take an 8 ns maximum step, whose figures stay within a tenth of their margin of a 2 ns run where 10 ns did not
 * At ss_cold_2v5, the corner with the largest figure at 10 ns, period_dev_pct read 0.353, 0.200 and 0.172 % at
 * 10, 8 and 2 ns (signoff sim at 10 and 8 ns, and the deck that it wrote for that corner run at 2 ns). At 10 ns
-* it moved 0.180, more than a tenth of the 1.647 that it leaves to the 2 % limit, and at 8 ns 0.028.
+* it moved 0.180, more than a tenth of the 1.647 that it leaves to the 2 % limit. At 8 ns the largest figures
+* are at sf_cold and ff_cold, 0.277 and 0.273 % against 0.238 and 0.189 % at 2 ns, moves of 0.039 and 0.084.
 set max_step = 8n
 
 * Write the starting point for the rails check, before any ripple

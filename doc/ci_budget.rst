@@ -61,14 +61,14 @@ freq    50 ns  ``duty_pct``                   ff_hot_5v0  51.80   51.92   3.20  
 supply  10 ns  ``slope_pct_per_v``            tt          0.2203  0.2056  2.780    0.278   0.147
 current 50 ns  ``idd_ua``                     ff_hot      1.5563  1.5626  1.444    0.144   0.063
 startup 50 ns  ``first_edge_us``              ss_cold     34.474  34.466  15.53    1.55    0.08
-ripple  8 ns   ``period_dev_pct``             ss_cold_2v5 0.172   0.200   1.828    0.183   0.28
+ripple  8 ns   ``period_dev_pct``             sf_cold     0.238   0.277   1.762    0.176   0.39
 ======= ====== ============================== =========== ======= ======= ======== ======= ============
 
 ``freq`` at 100 ns ran at 301 kHz at ``ff_hot_5v0``, and ``supply`` at 20 ns read 0.478 %/V, so those steps
 were not taken. ``startup`` at 100 ns read 63.96 µs at ``ff_hot_5v0``. At ``ss_cold_2v5`` no step holds the
 start-up bench's first edge to a tenth of its margin, because the first cycles at power-up change with the
-step (design review CB-1, ``abiwake:misses:startup_step``). ``ripple`` at 10 ns moved 0.180 against 0.165 of
-its own distance. One run at ``tt`` on one core took 13 s of wall time for ``freq`` at 10 ns and 4.5 s at
+step (design review CB-1, ``abiwake:misses:startup_step``). ``ripple`` at 10 ns moved 0.180 at ``ss_cold_2v5``
+against 0.165 of its own distance. One run at ``tt`` on one core took 13 s of wall time for ``freq`` at 10 ns and 4.5 s at
 50 ns, 112 s for ``supply`` and 33 s for ``startup`` at 10 ns, on a shared machine.
 
 Cell testbenches

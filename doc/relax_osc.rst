@@ -226,7 +226,9 @@ The bench runs at an 8 ns maximum step. At ``ss_cold_2v5``, the corner with the 
 ``period_dev_pct`` read 0.353, 0.200 and 0.172 % at 10, 8 and 2 ns (``signoff sim signoff/relax_osc.toml
 ripple --schematic --samples 0`` at 10 and 8 ns, and the deck that it wrote for that corner run with plain
 ngspice at 2 ns). At 10 ns it moved 0.180, more than a tenth of the 1.647 that it leaves to the 2 % limit, and
-at 8 ns it moved 0.028. The former bench took ``T_0`` from the first 42 µs of each of four 125 µs runs and
+at 8 ns it moved 0.028. At 8 ns the largest figures are at ``sf_cold`` and ``ff_cold``, 0.277 and 0.273 %,
+which moved by 0.039 and 0.084 from 0.238 and 0.189 % at 2 ns, against the 0.176 and 0.181 that a tenth of
+their margins allows. The former bench took ``T_0`` from the first 42 µs of each of four 125 µs runs and
 switched the ripple on at 42 µs plus the phase, at 10 ns. The table compares it with this bench at 10 and
 8 ns. The two benches place the ripple against the clock at other times, and at one step each edge is
 placed to within about one step (0.1 % of a 10 µs period), so the two agree only to about 0.1 percentage
