@@ -315,34 +315,36 @@ are samples 13 and 56. 23 of the 200 samples have a duty outside 45 to 55 %, whi
 Results
 -------
 
-The table is from the two-core ``.ci/run`` of the CI budget page (``signoff run signoff/relax_osc.toml`` on the
-schematic, commit 6bf4352), read from ``build/signoff/relax_osc/spec/values.csv``. ``idd`` is judged at the 15
-corners at 3.3 V. The dead drive is ``dead_drive_na`` in µA. The ``freq``, ``current`` and ``startup`` benches
-run at 50 ns and the ``ripple`` bench at 8 ns (the CI budget page), so the frequencies read 0.2 to 1.0 kHz
-higher than at the former 10 ns, because the step error biases every frequency upwards.
+The table gives each row's figure from two runs of ``signoff run signoff/relax_osc.toml`` on the schematic,
+read from ``build/signoff/relax_osc/spec/values.csv``. The former column is the run of commit f657de1, with
+every bench at 10 ns and the former ripple and current benches. The second is the two-core ``.ci/run`` of
+commit 27c754f, with the ``freq``, ``current`` and ``startup`` benches at 50 ns and the ``ripple`` bench at
+8 ns (the CI budget page). The frequencies move by -0.06 to +1.00 kHz, mostly upwards, because the step
+error biases a frequency upwards. ``idd`` is judged at the 15 corners at 3.3 V, and the former ``I_DD`` was
+judged on the mixed netlist of the section The current bench. The dead drive is ``dead_drive_na`` in µA.
 
-=========== ======= ======== ============== ========= =============== ===============
-corner      f (kHz) duty (%) ripple dev (%) I_DD (µA) first edge (µs) dead drive (µA)
-=========== ======= ======== ============== ========= =============== ===============
-tt          100.84  51.32    0.20           1.339     28.4            203
-tt_cold     99.01   51.27    0.20           1.114     33.4            241
-tt_hot      102.18  51.39    0.17           1.531     25.3            177
-ss          99.78   51.31    0.25           1.314     28.9            188
-ss_cold     97.92   51.31    0.17           1.097     34.5            223
-ss_hot      101.91  51.40    0.21           1.513     26.0            163
-ff          101.25  51.27    0.21           1.366     27.5            219
-ff_cold     99.28   51.23    0.27           1.142     32.1            259
-ff_hot      102.21  51.45    0.21           1.563     24.3            191
-sf          100.33  51.71    0.11           1.328     29.1            216
-sf_cold     98.07   51.72    0.28           1.112     34.2            255
-sf_hot      101.61  51.85    0.26           1.527     25.9            188
-fs          100.76  50.97    0.17           1.348     27.7            191
-fs_cold     98.43   50.81    0.19           1.141     32.4            226
-fs_hot      102.16  51.11    0.20           1.546     24.5            166
-ss_cold_2v5 98.21   51.04    0.20           -         31.5            120
-sf_cold_2v5 98.13   51.47    0.18           -         28.7            144
-ff_hot_5v0  102.34  51.92    0.21           -         24.0            404
-=========== ======= ======== ============== ========= =============== ===============
+=========== ============== ====== =============== ===== ================= ==== ================ ===== ================ ==== ================= ===
+corner      f (kHz) former now    duty (%) former now   ripple (%) former now  I_DD (µA) former now   edge (µs) former now  drive (µA) former now
+=========== ============== ====== =============== ===== ================= ==== ================ ===== ================ ==== ================= ===
+tt          100.29         100.84 51.26           51.32 0.22              0.20 1.362            1.339 28.4             28.4 203               203
+tt_cold     98.01          99.01  51.18           51.27 0.33              0.20 1.148            1.114 33.4             33.4 241               241
+tt_hot      101.64         102.18 51.37           51.39 0.20              0.17 1.567            1.531 25.3             25.3 177               177
+ss          99.84          99.78  51.30           51.31 0.27              0.25 1.336            1.314 29.3             28.9 188               188
+ss_cold     97.68          97.92  51.20           51.31 0.27              0.17 1.117            1.097 34.5             34.5 223               223
+ss_hot      101.23         101.91 51.38           51.40 0.24              0.21 1.528            1.513 26.2             26.0 163               163
+ff          100.73         101.25 51.22           51.27 0.33              0.21 1.391            1.366 27.6             27.5 219               219
+ff_cold     98.42          99.28  51.08           51.23 0.27              0.27 1.185            1.142 32.2             32.1 259               259
+ff_hot      101.84         102.21 51.38           51.45 0.13              0.21 1.580            1.563 24.5             24.3 191               191
+sf          100.06         100.33 51.63           51.71 0.18              0.11 1.349            1.328 29.1             29.1 216               216
+sf_cold     97.77          98.07  51.63           51.72 0.27              0.28 1.134            1.112 34.3             34.2 255               255
+sf_hot      101.47         101.61 51.72           51.85 0.25              0.26 1.544            1.527 26.0             25.9 188               188
+fs          100.39         100.76 50.88           50.97 0.21              0.17 1.375            1.348 27.7             27.7 191               191
+fs_cold     98.34          98.43  50.72           50.81 0.25              0.19 1.163            1.141 32.5             32.4 226               226
+fs_hot      101.67         102.16 51.10           51.11 0.19              0.20 1.567            1.546 24.6             24.5 166               166
+ss_cold_2v5 97.64          98.21  50.95           51.04 0.36              0.20 -                -     31.5             31.5 120               120
+sf_cold_2v5 97.67          98.13  51.35           51.47 0.20              0.18 -                -     31.6             28.7 144               144
+ff_hot_5v0  101.82         102.34 51.81           51.92 0.13              0.21 -                -     23.9             24.0 404               404
+=========== ============== ====== =============== ===== ================= ==== ================ ===== ================ ==== ================= ===
 
 Every corner meets ``freq_range`` (97.9 to 102.3 kHz against 70 to 130), ``duty`` (50.8 to 51.9 %
 against 45 to 55), ``ripple_dev`` (0.11 to 0.28 % against 2), ``idd`` (at most 1.56 µA against 3),
@@ -420,7 +422,8 @@ applies the coefficients by scaling the strips instead:
 The scaling was checked once against a hand calculation of one 50.17 µm strip at ``tt``
 (``tests/test_resistor_tc.py``). The body is 2000 × 50.1108 / 0.271152 = 369.6 kohm, so the scaled strip
 must read 63.56 kohm more than the plain one at -40 °C and 51.2 kohm less at 85 °C. ngspice agrees
-within 0.5 %. The table is from ``make tempco`` on the schematics of this design.
+within 0.5 %. The table is from ``make tempco`` on the schematics of this design, with the ``freq`` and
+``current`` benches at their former 10 ns step. It was not rerun at their 50 ns step.
 
 =========== ====== ========= ========= ====== ========= ========= ======
 corner      body   f plain   f scaled  change I_DD      I_DD      change
@@ -477,14 +480,14 @@ timing_cap_shorted       ``timing_cap_shorted.patch``  ``freq_range/schematic`` 
 timing_cap_shorted_edge  the same                      ``startup_edge/schematic``   no falling edge at all 18
 comparator_eighth_supply ``comparator_eighth.patch``   ``supply_slope/schematic``   0.755 %/V against 3, not
                                                                                     caught (0.206 %/V)
-comparator_eighth_freq   the same                      ``freq_range/schematic``     101.0 to 105.3 kHz, not
-                                                                                    caught (97.6 to 101.8)
+comparator_eighth_freq   the same                      ``freq_range/schematic``     100.9 to 105.4 kHz, not
+                                                                                    caught (97.9 to 102.3)
 ======================== ============================= ============================ ==========================
 
-The figures of the last column are from the fault copies of ``signoff run`` in ``.ci/run``
-(``build/signoff/relax_osc/faults/NAME/run/report.json``) and, for the one-eighth cut, from ``signoff sim
-signoff/relax_osc.toml freq supply --schematic --samples 0`` on a patched copy. The design's figures are
-in brackets.
+The figures of the last column are from the fault copies of ``signoff run`` in the two-core ``.ci/run``
+of commit 27c754f (``build/signoff/relax_osc/faults/NAME/run/report.json``), with the benches at the steps of
+the CI budget page. The design's figures are in brackets. At the former 10 ns step the one-eighth cut gave
+101.0 to 105.3 kHz against the design's 97.6 to 101.8 kHz.
 
 * ``startup_opened`` opens the drain of the start-up injector ``MS3`` from ``pbias`` in the schematic
   template and leaves out the via to the ``pbias`` bar in the layout generator of ``beta_bias``. The own
