@@ -36,6 +36,10 @@ the rest of ``signoff``, ``period`` DRC, LVS, extraction, rebuilt, lock, period 
 whole ``.ci/run``                                                                     55 min 21 s  29 min 8 s
 =================================== ================================================= ============ ===========
 
+The same ``.ci/run`` at commit 27c754f, which changed only the judges' reading of the points, a test and
+the documents, took 30 min 8 s, with the tests at 5 min 32 s, the spec check at 15 min 1 s and the faults at
+3 min 47 s.
+
 The spec check's time went mostly to the ``ripple`` bench (75 % of its run time). Each of its 18 runs
 simulates a 50 µs clean run and four phase runs of about 88 µs at an 8 ns step, which the bench's
 convergence run asks for (below). The cell testbenches now read the kit's library once a corner rather than once a point, which took the
@@ -311,6 +315,10 @@ Measured runs
        run of the section Stages on two cores
      - 2
      - 29 min 8 s
+     - not measured
+   * - the same at commit 27c754f
+     - 2
+     - 30 min 8 s
      - not measured
    * - ``pytest -n 2 tests`` in a fresh clone, device tables filled by the tests, under ``taskset -c 6,7``
        while other runs loaded the machine (751 tests)
