@@ -498,12 +498,9 @@ def agreement(base, rows):
                 faults.append(f"{row['corner']}: {key} is {row.get(key)!r} against {old.get(key)!r}")
                 continue
             tolerance = absolute + relative * abs(old[key])
-            difference = row[key] - old[key]
-            lines.append(f"| {row['corner']} | {key} | {old[key]:.6g} | {row[key]:.6g} | {difference:.3g} "
+            lines.append(f"| {row['corner']} | {key} | {old[key]:.6g} | {row[key]:.6g} | {row[key] - old[key]:.3g} "
                          f"| {tolerance:.3g} |")
-            if not abs(difference) <= tolerance:
-                faults.append(f"{row['corner']}: {key} moved by {difference:.3g} from {old[key]:.6g}, past "
-                              f"{tolerance:.3g}")
+            faults += report.moves([(f"{row['corner']}: {key}", old[key], row[key], tolerance)])
     return "\n".join(lines) + "\n", faults
 
 

@@ -369,8 +369,8 @@ def agreement(old, new):
 
 
 def disagreements(rows):
-    return [f"{corner}: {phase + ': ' if phase else ''}{figure} moved from {old:.6g} to {new:.6g}, by more than "
-            f"{limit:.3g}" for corner, phase, figure, old, new, limit in rows if not abs(new - old) <= limit]
+    return report.moves([(f"{corner}: {phase + ': ' if phase else ''}{figure}", old, new, limit)
+                         for corner, phase, figure, old, new, limit in rows])
 
 
 def agreement_table(rows):

@@ -48,3 +48,11 @@ def clear_tables(stem):
     """Drops the last run's tables, so that a failed run leaves none."""
     for suffix in (".md", ".json"):
         Path(stem).with_suffix(suffix).unlink(missing_ok=True)
+
+
+# Agreement with an earlier run
+
+def moves(rows):
+    """One line for each (figure, old, new, tolerance) row whose figure moves past its tolerance."""
+    return [f"{figure} moved from {old:.6g} to {new:.6g}, by {new - old:+.3g}, past {tolerance:.3g}"
+            for figure, old, new, tolerance in rows if not abs(new - old) <= tolerance]

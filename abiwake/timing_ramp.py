@@ -756,10 +756,8 @@ def compare(old, new):
         if not (math.isfinite(value) and math.isfinite(other)):
             faults.append(f"{path} reads {value} in the old run and {other} in the new one")
             continue
-        allowed = tolerance(path, value)
-        rows.append((path, value, other, other - value, allowed))
-        if not abs(other - value) <= allowed:
-            faults.append(f"{path} moves from {value:.6g} to {other:.6g}, by {other - value:+.3g}, past {allowed:.3g}")
+        rows.append((path, value, other, other - value, tolerance(path, value)))
+    faults += report.moves([(path, value, other, allowed) for path, value, other, _, allowed in rows])
     return rows, faults
 
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from abiwake import cli, ngspice, sizes, spec
+from abiwake import cli, ngspice, report, sizes, spec
 from abiwake.errors import InputError, ToolError
 
 
@@ -136,3 +136,11 @@ def test_missing_values_or_header_fail(tmp_path):
     path.write_text("freq_range,tt,99\n")
     with pytest.raises(InputError, match="header"):
         spec.run_values(path, "freq_range", ["tt"])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_move_just_past_its_tolerance_is_named(sign):
+    rows = [("inside", 1.0, 1.0 + sign * 0.0099, 0.01), ("past", 1.0, 1.0 + sign * 0.0101, 0.01),
+            ("garbled", 1.0, float("nan"), 0.01)]
+    moved = report.moves(rows)
+    assert len(moved) == 2 and moved[0].startswith("past moved from 1 to") and moved[1].startswith("garbled")
