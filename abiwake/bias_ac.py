@@ -176,7 +176,7 @@ def bandwidth(frequencies, values):
     gains = np.abs(np.asarray(values))
     level = gains[0] / math.sqrt(2)
     below = np.flatnonzero(gains <= level)
-    if not len(below):
+    if not len(below) or not level > 0:
         return None
     index = int(below[0])
     logs = np.log(np.asarray(frequencies, dtype=float))
@@ -208,13 +208,13 @@ def fitted(frequencies, values, tolerance=FIT_TOLERANCE):
 def roots_hz(coefficients):
     """Roots of a polynomial in s (highest power first) in Hz, with s scaled so that the roots are near one."""
     coefficients = np.trim_zeros(np.asarray(coefficients, dtype=float), "f")
+    origin = len(coefficients) - len(np.trim_zeros(coefficients, "b"))
+    coefficients = np.trim_zeros(coefficients, "b")
     degree = len(coefficients) - 1
-    if degree < 1:
-        return []
-    if coefficients[-1] == 0:
-        raise UndecidedError("the polynomial has a root at s = 0")
-    scale = abs(coefficients[-1] / coefficients[0]) ** (1 / degree)
-    roots = np.roots(coefficients / scale ** np.arange(degree + 1)) * scale / (2 * math.pi)
+    roots = [0j] * origin
+    if degree >= 1:
+        scale = abs(coefficients[-1] / coefficients[0]) ** (1 / degree)
+        roots += list(np.roots(coefficients / scale ** np.arange(degree + 1)) * scale / (2 * math.pi))
     return sorted((complex(root) for root in roots), key=lambda root: (abs(root), root.imag))
 
 

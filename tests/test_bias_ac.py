@@ -133,6 +133,11 @@ def test_largest_gain_in_both_orders(first, second):
     assert gain == max(first, second) and at == (10.0 if first > second else 100.0)
 
 
+def test_roots_at_the_origin_are_kept():
+    assert bias_ac.roots_hz([1.0, 2 * math.pi * 1e3, 0.0]) == [0j, pytest.approx(-1e3)]
+    assert bias_ac.roots_hz([0.0, 3.0]) == []
+
+
 def test_bandwidth_of_one_pole():
     assert bias_ac.bandwidth(FREQUENCIES, 0.3 / (1 + SHAPE)) == pytest.approx(1e5, rel=2e-3)
     assert bias_ac.bandwidth(FREQUENCIES, np.full(len(FREQUENCIES), 0.3 + 0j)) is None
