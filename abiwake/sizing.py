@@ -11,6 +11,17 @@ from .errors import InputError, ToolError
 from .spec import PROCESSES
 
 
+# Devices that must stay saturated
+
+def numbered(prefix, count):
+    """The instance names prefix1 to prefixN that the schematic templates give a row of units."""
+    return [f"{prefix}{index}" for index in range(1, count + 1)]
+
+
+# The start-up stack, sense and injector sit in triode or off at the live point, so they are left out
+BIAS_SATURATED = ("MP1", "MP2", "MPT", "MN1", "MN2")
+
+
 @dataclasses.dataclass(frozen=True)
 class BiasTargets:
     i_b: float = 75e-9
@@ -153,7 +164,7 @@ def size_bias(spec, targets=BiasTargets(), corner="tt", folder=devices.CACHE, st
 
     sizes = {
         "vdd": vdd, "temp": temp, "i_b_na": round(targets.i_b * 1e9, 3),
-        "vhigh": targets.vhigh, "vlow": targets.vlow,
+        "vhigh": targets.vhigh, "vlow": targets.vlow, "saturated": list(BIAS_SATURATED),
         "mirror": {"w": targets.mirror_w, "l": targets.mirror_l},
         "pair": {"w": targets.pair_w, "l": targets.pair_l, "k": targets.k},
         "rb": {"model": targets.strip, "w": targets.strip_w, "l": round(rb_length, 2), "count": rb_count},
@@ -373,8 +384,11 @@ def size_comparator(spec, bias, targets=ComparatorTargets(), folder=devices.CACH
                         f"range at {worst['process']}, {temp:g} C, {vdd:g} V ({worst['margin']:.3f} V)")
     pair_w, rows = crossing[-1]
 
+    saturated = (numbered("MT", tail_count) + numbered("MPA", targets.pair_count) + numbered("MPB", targets.pair_count)
+                 + numbered("MNA", targets.load_count) + numbered("MNB", targets.load_count)
+                 + numbered("MPS", second_count) + ["MNS"])
     sizes = {
-        "i_b_na": bias["i_b_na"], "tail_na": round(tail_count * bias["i_b_na"], 3),
+        "i_b_na": bias["i_b_na"], "tail_na": round(tail_count * bias["i_b_na"], 3), "saturated": saturated,
         "tail": {"w": unit["w"], "l": unit["l"], "count": tail_count},
         "pair": {"w": pair_w, "l": targets.pair_l, "count": targets.pair_count},
         "load": {"w": targets.load_w, "l": targets.load_l, "count": targets.load_count},
@@ -470,7 +484,7 @@ def size_timing_ramp(spec, bias, bias_report, targets=RampTargets(), folder=devi
     side = round(side * 20) / 20
 
     sizes = {
-        "i_b_na": bias["i_b_na"], "count": count,
+        "i_b_na": bias["i_b_na"], "count": count, "saturated": numbered("MPS", 2 * count) + numbered("MNK", count),
         "source": {"w": bias["mirror"]["w"], "l": bias["mirror"]["l"], "count": 2 * count},
         "sink": {"w": bias["pair"]["w"], "l": bias["pair"]["l"], "count": count},
         "steer": {"w": targets.steer_w, "l": targets.steer_l},
@@ -496,4 +510,4 @@ LATCH = {
 
 def size_latch():
     """The latch and buffer sizes: long NOR gates against the comparators' slow edges, a short buffer for CLK."""
-    return {name: dict(values) for name, values in LATCH.items()}
+    return {"saturated": [], **{name: dict(values) for name, values in LATCH.items()}}
