@@ -336,3 +336,14 @@ def test_ramp_margins_agree_with_the_timing_ramp_bench(tt_run, block_netlist):
         print("the same device read with the other sense must fail the agreement")
         ours = row["points"][row["margins"][name]["point"]][name]
         assert abs((-ours[0] - ours[1]) - (vds - vdsat)) > 0.5, name
+
+
+@pytest.mark.parametrize("text", [None, "{not json", json.dumps({"corners": [{"corner": "ss", "t_dh_ns": 280.0,
+                                                                              "t_dl_ns": 270.0}]})])
+def test_a_missing_garbled_or_short_delay_table_fails(tmp_path, block_netlist, text):
+    delays = tmp_path / "delay.json"
+    if text is not None:
+        delays.write_text(text)
+    specification = spec.load(ROOT / "signoff" / "relax_osc.limits.toml")
+    with pytest.raises(InputError, match="comparator table"):
+        region.run(block_netlist, specification, tmp_path, ["tt"], delays=delays)
