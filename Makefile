@@ -76,11 +76,11 @@ extract: $(CELLS:%=build/extracted/%.spice)
 celltest: extract
 	$(PY) -m abiwake.celltest beta_bias build/extracted/beta_bias.spice
 
-# Sweep the bias loop of beta_bias broken at nbias, at every lock corner and sf_hot_2v5
-# Give LOOPS_NETLIST=build/extracted/beta_bias.spice to run it on the extraction after `make extract`.
-LOOPS_NETLIST ?= build/schematic/beta_bias.spice
+# Answer the loop questions of the block at every lock corner and sf_hot_2v5, and plot the bias loop at tt
+# The operating-region check takes the overshoot from the comparator delays of `make characterise`.
+LOOPS_NETLIST ?= build/schematic/relax_osc.spice
 loops: schematic
-	$(PY) -m abiwake.loops $(LOOPS_NETLIST) --folder build/loops/runs --table build/loops/bias
+	$(PY) -m abiwake.loops $(LOOPS_NETLIST) --folder build/loops/runs --tables build/loops --figures doc/figures
 
 # Characterise the comparator's delay, offset and input range on its extraction
 characterise: extract
@@ -149,7 +149,7 @@ signoff: resize schematic layout
 	signoff run signoff/relax_osc.toml
 
 # Run the stages one after another, each timed
-STAGES := test celltest loops characterise ramptest latchtest signoff period
+STAGES := test celltest characterise loops ramptest latchtest signoff period
 check:
 	@for stage in $(STAGES); do \
 	  start=$$(date +%s); \

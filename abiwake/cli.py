@@ -127,7 +127,7 @@ def main(argv=None):
     size.add_argument("--spec", default=SPEC, help="the limits file (default: %(default)s)")
     size.add_argument("--cache", default=str(devices.CACHE), help="folder of the device tables (default: %(default)s)")
     size.add_argument("--write", metavar="FILE", help="write the sizes file, such as design/sizes.toml")
-    commands.add_parser("loops", help="answer the loop questions on a beta_bias netlist (abiwake loops --help)")
+    commands.add_parser("loops", help="answer the loop questions on a relax_osc netlist (abiwake loops --help)")
 
     # Hand the loop questions their own options
     argv = sys.argv[1:] if argv is None else list(argv)

@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import importlib
 import math
 import sys
 from pathlib import Path
@@ -326,26 +327,109 @@ def table(results):
     return "\n".join(lines) + "\n"
 
 
+# The questions of make loops
+
+QUESTIONS = ("bias", "bias_ac", "latch", "relaxation", "region")
+TITLES = {"bias": "Bias loop broken at nbias, DC", "bias_ac": "Bias loop broken at nbias, AC at the live point",
+          "latch": "Latch broken at the feedback into qb", "relaxation": "Relaxation with ramp held",
+          "region": "Operating region"}
+FIGURE_CORNER = "tt"
+
+
+MODULES = {"bias": __name__, "bias_ac": "abiwake.bias_ac", "latch": "abiwake.latch_loop",
+           "relaxation": "abiwake.relaxation", "region": "abiwake.region"}
+
+
+def module(question):
+    """The question's module, imported when asked for because it imports this one."""
+    return importlib.import_module(MODULES[question])
+
+
+def live_currents(results):
+    """The live current in amperes of each corner where the DC question found one."""
+    return {row["corner"]: row["live_na"] * 1e-9 for row in results["rows"] if row["live_na"] is not None}
+
+
+def draw(results, folder, figures):
+    """The DC sweep and the loop gain of the bias loop at tt, as PNGs."""
+    from . import loop_figures
+
+    drawn = []
+    if "bias" in results:
+        row = {row["corner"]: row for row in results["bias"]["rows"]}.get(FIGURE_CORNER)
+        if row is None:
+            raise InputError(f"the bias question did not run at {FIGURE_CORNER}, so there is nothing to plot")
+        measured = read_sweep(Path(folder) / "bias" / FIGURE_CORNER / f"{SWEEP}.txt")
+        live = None if row["live_na"] is None else row["live_na"] * 1e-9
+        drawn.append(loop_figures.bias_sweep(measured, live, FIGURE_CORNER, Path(figures) / "bias_loop_dc.png"))
+    if "bias_ac" in results:
+        bias_ac = module("bias_ac")
+        frequencies, values = bias_ac.read_response(Path(folder) / "bias_ac" / FIGURE_CORNER / f"{bias_ac.RUN}.txt")
+        drawn.append(loop_figures.loop_response(frequencies, values, FIGURE_CORNER,
+                                                Path(figures) / "bias_loop_ac.png"))
+    for path in drawn:
+        print(f"loops: drew {path}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abiwake.loops",
-                                     description="Bias loop of beta_bias broken at nbias, swept at DC")
-    parser.add_argument("netlist", help="the beta_bias netlist, such as build/schematic/beta_bias.spice")
+                                     description="Loop questions of relax_osc: the bias loop at DC and AC, the latch, "
+                                                 "the relaxation and the operating region")
+    parser.add_argument("netlist", help="the block netlist, such as build/schematic/relax_osc.spice")
     parser.add_argument("--spec", default="signoff/relax_osc.limits.toml")
-    parser.add_argument("--folder", default="build/loops/runs", help="run folders, one for each corner")
-    parser.add_argument("--table", default="build/loops/bias", help="table stem; .md and .json are written")
+    parser.add_argument("--folder", default="build/loops/runs", help="run folders, one for each question and corner")
+    parser.add_argument("--tables", default="build/loops", help="folder of the tables; QUESTION.md and .json are written")
     parser.add_argument("--corners", help="comma-separated corners (default: every lock corner and sf_hot_2v5)")
+    parser.add_argument("--questions", default=",".join(QUESTIONS),
+                        help="comma-separated questions (default: %(default)s)")
+    parser.add_argument("--figures", help="folder for the plots of the bias loop at tt, such as doc/figures")
     arguments = parser.parse_args(argv)
+    chosen = arguments.questions.split(",")
+    unknown = [question for question in chosen if question not in QUESTIONS]
+    if unknown or not chosen:
+        parser.error(f"unknown questions {', '.join(unknown)} (known: {', '.join(QUESTIONS)})")
+
     try:
         specification = spec.load(arguments.spec)
         names = arguments.corners.split(",") if arguments.corners else None
-        results = run(arguments.netlist, specification, arguments.folder, names)
+        corners_of(specification, names)
+        known = {question: module(question) for question in chosen}
     except AbiwakeError as error:
         print(f"loops: {error}", file=sys.stderr)
         return 2
-    text = table(results)
-    print(text)
-    report.write_tables(arguments.table, text, results, "loops")
-    return report.verdict("loops", [f"{row['corner']}: {fault}" for row in results["rows"] for fault in row["faults"]])
+
+    # Answer each question, carrying on past one that can't run
+    results, broken, faults = {}, [], []
+    for question in chosen:
+        print(f"loops: {TITLES[question]}", flush=True)
+        options = {}
+        if question == "bias_ac" and "bias" in results:
+            options["live"] = live_currents(results["bias"])
+        try:
+            results[question] = known[question].run(arguments.netlist, specification,
+                                                     Path(arguments.folder) / question, names, **options)
+        except AbiwakeError as error:
+            print(f"loops: {question}: {error}", file=sys.stderr)
+            broken.append(question)
+            continue
+        text = known[question].table(results[question])
+        print(f"\n{TITLES[question]}\n\n{text}")
+        report.write_tables(Path(arguments.tables) / question, text, results[question], "loops")
+        faults += [f"{question} {row['corner']}: {fault}" for row in results[question]["rows"] for fault in row["faults"]]
+
+    # Draw the bias loop at tt
+    if arguments.figures:
+        try:
+            draw(results, arguments.folder, arguments.figures)
+        except AbiwakeError as error:
+            print(f"loops: figures: {error}", file=sys.stderr)
+            broken.append("figures")
+
+    # Fail a question that could not run, never pass it
+    if broken:
+        report.verdict("loops", faults + [f"{', '.join(broken)} could not run"])
+        return 2
+    return report.verdict("loops", faults)
 
 
 if __name__ == "__main__":

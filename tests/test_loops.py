@@ -286,10 +286,12 @@ def test_the_template_holds_both_sides(spec_path, tmp_path):
 
 
 def test_a_run_that_cannot_be_made_exits_two(tmp_path, capsys):
-    assert loops.main([str(tmp_path / "beta_bias.spice"), "--folder", str(tmp_path / "runs"), "--table",
-                       str(tmp_path / "bias")]) == 2
-    assert "the netlist is missing" in capsys.readouterr().err
-    assert not (tmp_path / "bias.json").exists()
+    assert loops.main([str(tmp_path / "relax_osc.spice"), "--folder", str(tmp_path / "runs"), "--tables",
+                       str(tmp_path)]) == 2
+    printed = capsys.readouterr()
+    assert "loops PASS" not in printed.out
+    for question in loops.QUESTIONS:
+        assert f"loops: {question}: " in printed.err and not (tmp_path / f"{question}.json").exists()
 
 
 def test_unknown_corner_fails(spec_path):
@@ -317,7 +319,7 @@ def schematic(tmp_path_factory):
             assert result.returncode == 0, result.stderr
             print("sweeping the broken bias loop at tt")
             asked = subprocess.run([sys.executable, "-m", "abiwake.loops", str(folder / "beta_bias.spice"), "--folder",
-                                    str(folder / "runs"), "--table", str(folder / "bias"), "--corners", "tt"],
+                                    str(folder / "runs"), "--tables", str(folder), "--corners", "tt", "--questions", "bias"],
                                    cwd=ROOT, capture_output=True, text=True)
             record.write_text(json.dumps({"returncode": asked.returncode, "stdout": asked.stdout,
                                           "stderr": asked.stderr}))
@@ -392,8 +394,9 @@ def test_opened_injector_fails_on_the_escape_margin(tmp_path):
     assert built.returncode == 0, built.stdout[-3000:] + built.stderr[-3000:]
 
     print("sweeping the patched bias loop at tt")
-    asked = subprocess.run([sys.executable, "-m", "abiwake.loops", "build/schematic/beta_bias.spice", "--corners", "tt"],
+    asked = subprocess.run([sys.executable, "-m", "abiwake.loops", "build/schematic/beta_bias.spice", "--corners", "tt",
+                            "--questions", "bias"],
                            cwd=copy, capture_output=True, text=True)
     print(asked.stdout)
     assert asked.returncode == 1, asked.stdout + asked.stderr
-    assert "loops FAIL tt: the escape margin is" in asked.stdout
+    assert "loops FAIL bias tt: the escape margin is" in asked.stdout
