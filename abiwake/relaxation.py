@@ -143,7 +143,8 @@ def bench(text):
     # Map the bias ports to the deck's nets for the nodeset
     bias_ports, _ = celltest.instances(text, BIAS_CELL)
     if len(bias_ports) != len(bias_nodes):
-        raise InputError(f"{bias_instance} names {len(bias_nodes)} nodes for the {len(bias_ports)} ports of {BIAS_CELL}")
+        raise InputError(f"{bias_instance} names {len(bias_nodes)} nodes for the {len(bias_ports)} ports of "
+                         f"{BIAS_CELL}")
     bias_nets = {port: deck_net(net, top_ports) for port, net in zip(bias_ports, bias_nodes)}
     missing = [port for port in ("pbias", "nbias", "vhigh", "vlow") if port not in bias_nets]
     if missing:
@@ -243,8 +244,8 @@ def joined(below, above, sense_vectors):
         return np.concatenate([below[name][::-1], above[name][1:]])
 
     current = column("i(vramp)")
-    # Each sense current flows from ramp into a diffusion, so with the holding source they sum to what the rest of
-    # ramp draws
+    # Each sense current flows from ramp into a diffusion and i(vramp) into the holding source, so their sum is what
+    # everything else on ramp supplies
     residual = current + sum((column(name) for name in sense_vectors), np.zeros_like(current))
     return Sweep(ramp=column("v(ramp)"), current=current, residual=residual, q=column("v(q)"), qb=column("v(qb)"),
                  set=column("v(set)"), reset=column("v(reset)"), vhigh=column("v(vhigh)"), vlow=column("v(vlow)"),
@@ -401,6 +402,10 @@ def run(netlist, specification, folder, names=None, step=STEP, jobs=None):
     text = netlist.read_text()
     held = bench(text)
     corners = corners_of(specification, names)
+    off_grid = sorted({f"{corner.vdd:g} V" for corner in corners
+                       if abs(corner.vdd / step - round(corner.vdd / step)) > 1e-6})
+    if off_grid:
+        raise InputError(f"a step of {step:g} V does not divide the supplies {', '.join(off_grid)}")
     kit = specification.kit
     print(f"relaxation: holding ramp and sensing {', '.join(sense.instance for sense in held.senses)} on it",
           flush=True)

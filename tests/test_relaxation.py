@@ -280,6 +280,13 @@ def test_a_missing_netlist_fails(tmp_path, spec_path, capsys):
     assert not (tmp_path / "relaxation.json").exists()
 
 
+def test_a_step_off_the_supply_grid_fails(block_netlist, spec_path, tmp_path):
+    with pytest.raises(InputError, match="0.003 V does not divide the supplies 2.5 V"):
+        relaxation.run(block_netlist, spec.load(spec_path), tmp_path, ["tt", "ss_cold_2v5"], step=0.003)
+    with pytest.raises(InputError, match="positive"):
+        relaxation.run(block_netlist, spec.load(spec_path), tmp_path, ["tt"], step=0)
+
+
 # Sweep files
 
 class Fake:
