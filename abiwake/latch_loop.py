@@ -24,7 +24,8 @@ GAIN_MIN = 1.0
 # crossing this near a rail is a state and one further in is a balance point.
 STATE_BAND = 0.01
 
-# The coarse sweep finds the balance point and checks the rails, and the fine sweeps read the slopes there.
+# The coarse sweep finds the balance point and checks the rails, and the fine sweeps read the slopes there. The
+# deck places the fine sweeps itself, and the window of the coarse sweep read here must match theirs.
 # The transfer rises by about 1.5 V in the 1 mV step across its balance point at tt, so the fine sweeps run
 # at 10 and 5 uV over that step and one more on either side, and their slopes must agree to SLOPE_AGREEMENT.
 # A slope is read from the cubic through four samples. The secant of the two around the crossing moved with
@@ -147,8 +148,9 @@ def latch_net(text):
 
 # Deck
 
-def deck(text, netlist, corner, kit, pair, sweeps):
-    """The three copies on one swept source: the broken loop, the closed pair and its load."""
+def deck(text, netlist, corner, kit, pair):
+    """The three copies on one swept source: the broken loop, the closed pair and its load, swept coarsely and then
+    finely around the open loop's balance point."""
     low = {"VDD": "vdd", "VSS": "0", "set": "0", "reset": "0"}
     nets = {"open": {**low, "q": "q_open", "qb": "qb_open", "CLK": "clk_open", "broken": "sweep"},
             "closed": {**low, "q": "q_closed", "qb": "qb_closed", "CLK": "clk_closed"},
@@ -159,7 +161,9 @@ def deck(text, netlist, corner, kit, pair, sweeps):
     return testbench.render(TEMPLATE, cell=CELL, corner=corner, library=ngspice.library(kit, corner.process),
                             netlist=Path(netlist).resolve(), copies=[broken_copy(text, pair), load_copy(text, pair)],
                             operating_point_iterations=OPERATING_POINT_ITERATIONS,
-                            sweep_iterations=SWEEP_ITERATIONS, instances=instances, sweeps=sweeps, vectors=VECTORS)
+                            sweep_iterations=SWEEP_ITERATIONS, instances=instances, vectors=VECTORS, coarse=COARSE,
+                            coarse_step=COARSE_STEP, band=STATE_BAND, margin=WINDOW_STEPS * COARSE_STEP,
+                            fine=[{"name": name, "step": step} for name, *_, step in sweeps_of((0.0, 1.0), 1.0)])
 
 
 # Reading the sweeps
@@ -366,19 +370,15 @@ def sweeps_of(span, vdd):
     return [(FINE[0], *span, FINE_STEP), (FINE[1], *span, FINE_STEP / 2)]
 
 
-def simulate(text, netlist, corner, kit, pair, folder, span=None):
-    """Runs one deck in its own folder and reads each of its sweeps once its log and rails check pass."""
-    folder = Path(folder) / corner.name / ("coarse" if span is None else "fine")
-    chosen = sweeps_of(span, corner.vdd)
+def simulate(text, netlist, corner, kit, pair, folder):
+    """Runs the corner's deck in its own folder and returns its log and the folder."""
+    folder = Path(folder) / corner.name
 
     # Remove the files of an earlier run, so that a run that writes none can't pass on them
-    for name, *_ in chosen:
+    for name in (COARSE, *FINE):
         for suffix in (".raw", ".txt"):
             (folder / f"{name}{suffix}").unlink(missing_ok=True)
-    sweeps = [{"name": name, "start": f"{start:.6f}", "stop": f"{stop:.6f}", "step": f"{step:g}"}
-              for name, start, stop, step in chosen]
-    log = testbench.run(deck(text, netlist, corner, kit, pair, sweeps), folder, TEMPLATE)
-    return read(log, folder, corner, chosen)
+    return testbench.run(deck(text, netlist, corner, kit, pair), folder, TEMPLATE), folder
 
 
 def read(log, folder, corner, chosen):
@@ -394,10 +394,12 @@ def read(log, folder, corner, chosen):
 
 
 def corner_answer(text, netlist, corner, kit, pair, folder):
-    """The figures and faults of one corner: the coarse sweep, then the fine sweeps around its balance point."""
-    coarse = simulate(text, netlist, corner, kit, pair, folder)[COARSE]
+    """The figures and faults of one corner: the coarse sweep, then the fine sweeps that the deck placed around its
+    balance point, which must span the window read here."""
+    log, folder = simulate(text, netlist, corner, kit, pair, folder)
+    coarse = read(log, folder, corner, sweeps_of(None, corner.vdd))[COARSE]
     span, _ = window(coarse, corner.vdd)
-    fine = {} if span is None else simulate(text, netlist, corner, kit, pair, folder, span)
+    fine = {} if span is None else read(log, folder, corner, sweeps_of(span, corner.vdd))
     return answer(coarse, fine.get(FINE[0]), fine.get(FINE[1]), corner.vdd)
 
 

@@ -25,10 +25,11 @@ EXTREMES = {"top": ("vhigh", True), "bottom": ("vlow", False)}
 TRIPS = {"upper": ("vhigh", True, "xupper", "reset_out"), "lower": ("vlow", False, "xlower", "set_out")}
 KINDS = {"extremes": tuple(EXTREMES), "trips": tuple(TRIPS)}
 
-# The first pass sweeps each trip within the comparator table's offset sweep, then again by REFINE over the
-# bracket that ngspice measures there, and reads the ramp's current and capacitance at each threshold. The
-# second holds ramp past each threshold by the overshoot in EXTREME_STEPS steps, and sweeps each trip by
-# FINEST over the bracket of the first pass. Each later sweep runs one step beyond each end of its bracket.
+# One deck sweeps each trip within the comparator table's offset sweep, then again by REFINE over the bracket
+# that ngspice measures there, and reads the ramp's current and capacitance at each threshold. It then holds
+# ramp past each threshold by the overshoot in EXTREME_STEPS steps, and sweeps each trip by FINEST over the
+# refined bracket. Each later sweep runs one step beyond each end of its bracket. The deck works out the
+# overshoots and brackets itself, and each is read back here and must match the one worked out from the sweeps.
 COARSE = (-0.02, 0.02, 1e-3)
 REFINE = 2e-5
 EXTREME_STEPS = 10
@@ -53,7 +54,11 @@ SWEEP_ITERATIONS = loops.SWEEP_ITERATIONS
 # must pass the rails check with the nodes
 OFFSET = 0.1
 SCALE = "v-sweep"
-COLUMNS = ("v(ramp)", "v(vhigh)", "v(vlow)", "v(reset_out)", "v(set_out)", "i(vhold)")
+COLUMNS = ("v(ramp)", "v(vhigh)", "v(vlow)", "v(reset_out)", "v(set_out)", "i(vhold)", "v(base)", "v(span)")
+
+# Files of the held sweeps
+HELD = "held"
+FINEST_FILE = "finest"
 
 
 # Marks of design/sizes.toml
@@ -149,19 +154,16 @@ def grid(start, stop, step):
     return start + step * np.arange(count)
 
 
-def deck(text, netlist, corner, kit, devices, points, stage):
-    """One corner's deck: a DC sweep of the shift at each point, each written out with every device vector.
-
-    points is a list of dicts with name, level, q_high, start, stop, step and capacitance.
-    """
+def deck(text, netlist, corner, kit, devices, delay):
+    """One corner's deck: a DC sweep of the shift at each point, each written out with every device vector."""
     copy = block.copy(text, COPY, expose=NETS, rewire=REWIRE)
     vectors = [vector(device, parameter) for device in devices for parameter in ("vds", "vdsat")]
     return testbench.render(
-        TEMPLATE, corner=corner, stage=stage, library=ngspice.library(kit, corner.process),
+        TEMPLATE, corner=corner, library=ngspice.library(kit, corner.process),
         netlist=Path(netlist).resolve(), copy=copy, cell=COPY, nets=NETS, nodeset=nodeset(corner),
         operating_point_iterations=OPERATING_POINT_ITERATIONS, sweep_iterations=SWEEP_ITERATIONS,
-        offset=OFFSET, held_resistance=HELD_RESISTANCE, frequency=CAPACITANCE_FREQUENCY, points=points, columns=COLUMNS,
-        vectors=vectors)
+        offset=OFFSET, held_resistance=HELD_RESISTANCE, frequency=CAPACITANCE_FREQUENCY, first=points_first(),
+        extremes=points_extremes(delay), trips=points_trips(), finest=FINEST, columns=COLUMNS, vectors=vectors)
 
 
 # Reading a sweep
@@ -270,11 +272,12 @@ def least(rows):
 
 def points_first():
     start, stop, step = COARSE
+    zero = int(np.flatnonzero(np.abs(grid(*COARSE)) <= GRID_AGREE)[0])
     found = []
     for name, (level, q_high) in EXTREMES.items():
         side = next(side for side, (_, high, _, _) in TRIPS.items() if high == q_high)
         found.append({"name": name, "level": level, "q_high": q_high, "start": start, "stop": stop, "step": step,
-                      "capacitance": True, "refine": {"name": side, "output": TRIPS[side][3], "step": REFINE}})
+                      "zero": zero, "refine": {"name": side, "output": TRIPS[side][3], "step": REFINE}})
     return found
 
 
@@ -284,25 +287,20 @@ def refined(sweep, side, vdd, devices):
     return grid(low - REFINE, high + REFINE, REFINE)
 
 
-def points_extremes(swing):
-    """The held extremes, swept from each threshold to the overshoot past it."""
+def points_extremes(delay):
+    """The held extremes, each swept from its threshold to the overshoot past it as a share of the overshoot."""
     found = []
-    for name, (level, q_high) in EXTREMES.items():
-        stop = swing["top"] if name == "top" else -swing["bottom"]
-        found.append({"name": name, "level": level, "q_high": q_high, "start": 0.0, "stop": stop,
-                      "step": stop / EXTREME_STEPS, "capacitance": False, "refine": None})
+    for (name, (level, q_high)), sign, time in zip(EXTREMES.items(), (1, -1), delay):
+        found.append({"name": name, "level": level, "q_high": q_high, "sign": sign, "delay": time,
+                      "steps": EXTREME_STEPS, "file": f"{name}_{HELD}"})
     return found
 
 
-def points_trips(brackets, step):
-    """A sweep of each trip over its bracket (low, high) and one step beyond each end, on a grid of step."""
-    found = []
-    for name, (level, q_high, _, _) in TRIPS.items():
-        low, high = brackets[name]
-        start, stop = step * np.floor(low / step - 1), step * np.ceil(high / step + 1)
-        found.append({"name": name, "level": level, "q_high": q_high, "start": float(start), "stop": float(stop),
-                      "step": step, "capacitance": False, "refine": None})
-    return found
+def points_trips():
+    """A sweep of each trip from a step below its refined bracket to a step above, above the bracket's lower
+    sample."""
+    return [{"name": name, "level": level, "q_high": q_high, "start": -FINEST, "stop": REFINE + FINEST,
+             "step": FINEST, "file": f"{name}_{FINEST_FILE}"} for name, (level, q_high, _, _) in TRIPS.items()]
 
 
 def bracket(sweep, side, vdd, devices):
@@ -311,42 +309,47 @@ def bracket(sweep, side, vdd, devices):
     return float(sweep[SCALE][found["index"]]), float(sweep[SCALE][found["index"] + 1])
 
 
-def run_stage(text, netlist, corner, kit, devices, points, folder, stage):
-    """Runs one deck of a corner and reads each sweep, after the log and the rails check of every node.
+def placed(sweep, name, expected, what, path):
+    """Checks that the deck held a column at the value worked out here, within GRID_AGREE."""
+    column = sweep[name]
+    if not np.all(np.abs(column - expected) <= GRID_AGREE):
+        raise ToolError(f"{path}: the deck held {name} at {column[0]:.9g} V where {what} gives {expected:.9g} V")
 
-    A trip refined in the deck is read once its coarse sweep has given the grid it must lie on.
-    """
-    folder = Path(folder) / corner.name / stage
-    names = [point["name"] for point in points] + [point["refine"]["name"] for point in points if point["refine"]]
-    for name in names:
-        for suffix in (".raw", ".txt"):
-            (folder / f"{name}{suffix}").unlink(missing_ok=True)
-    log = testbench.run(deck(text, netlist, corner, kit, devices, points, stage), folder, TEMPLATE)
-    sweeps = {}
-    for point in points:
-        rails.check(folder / f"{point['name']}.raw", corner.vdd)
-        sweeps[point["name"]] = read_sweep(folder / f"{point['name']}.txt", devices,
-                                           grid(point["start"], point["stop"], point["step"]))
-        if point["refine"]:
-            side = point["refine"]["name"]
-            rails.check(folder / f"{side}.raw", corner.vdd)
-            sweeps[side] = read_sweep(folder / f"{side}.txt", devices,
-                                      refined(sweeps[point["name"]], side, corner.vdd, devices))
-    capacitances = {}
-    if any(point["capacitance"] for point in points):
-        names = [f"{point['name']}_capacitance" for point in points if point["capacitance"]]
-        printed = ngspice.required_figures(log, names, who=f"the {stage} deck at {corner.name}")
-        capacitances = {name.removesuffix("_capacitance"): value for name, value in printed.items()}
-        for name, value in capacitances.items():
-            if not value > 0:
-                raise ToolError(f"the {stage} deck at {corner.name} reads C on ramp = {value:g} F at {name}")
-    print(f"region: {corner.name} {stage}, {len(sweeps)} sweeps within the rails", flush=True)
-    return sweeps, capacitances
+
+def checked(folder, name, corner, devices, expected, base=0.0, span=1.0):
+    """One sweep of the deck after the rails check of every node, with its base and span as worked out here."""
+    rails.check(folder / f"{name}.raw", corner.vdd)
+    path = folder / f"{name}.txt"
+    sweep = read_sweep(path, devices, expected)
+    placed(sweep, "v(base)", OFFSET + base, "the bracket", path)
+    placed(sweep, "v(span)", span, "the overshoot", path)
+    return sweep
 
 
 def run_corner(text, netlist, corner, kit, devices, delay, folder):
-    """Both passes of one corner: {point: {device: (vds, vdsat)}} and the figures of the row."""
-    sweeps, capacitances = run_stage(text, netlist, corner, kit, devices, points_first(), folder, "first")
+    """The deck of one corner: {point: {device: (vds, vdsat)}} and the figures of the row.
+
+    Each sweep is read once the sweeps it was placed from have given where it must lie.
+    """
+    folder = Path(folder) / corner.name
+    names = [*EXTREMES, *TRIPS] + [point["file"] for point in points_extremes(delay) + points_trips()]
+    for name in names:
+        for suffix in (".raw", ".txt"):
+            (folder / f"{name}{suffix}").unlink(missing_ok=True)
+    log = testbench.run(deck(text, netlist, corner, kit, devices, delay), folder, TEMPLATE)
+
+    # Read the coarse and refined sweeps and C on ramp at each threshold
+    sweeps = {}
+    for point in points_first():
+        name, side = point["name"], point["refine"]["name"]
+        sweeps[name] = checked(folder, name, corner, devices, grid(point["start"], point["stop"], point["step"]))
+        sweeps[side] = checked(folder, side, corner, devices, refined(sweeps[name], side, corner.vdd, devices))
+    names = [f"{name}_capacitance" for name in EXTREMES]
+    printed = ngspice.required_figures(log, names, who=f"the deck at {corner.name}")
+    capacitances = {name.removesuffix("_capacitance"): value for name, value in printed.items()}
+    for name, value in capacitances.items():
+        if not value > 0:
+            raise ToolError(f"the deck at {corner.name} reads C on ramp = {value:g} F at {name}")
 
     # Work out the overshoots as the timing_ramp bench does, from the current and C at each threshold
     states = {}
@@ -355,23 +358,27 @@ def run_corner(text, netlist, corner, kit, devices, delay, folder):
         states[timing_ramp.state_name(level, "low" if q_high else "high")] = {
             "net_current": current, "capacitance": capacitances[name]}
     swing = timing_ramp.overshoots(states, delay)
-    brackets = {side: bracket(sweeps[side], side, corner.vdd, devices) for side in TRIPS}
 
-    # Hold the extremes and close in on each trip
-    held = points_extremes(swing) + points_trips(brackets, FINEST)
-    sweeps, _ = run_stage(text, netlist, corner, kit, devices, held, folder, "second")
-
-    # Read every point
+    # Read the held extremes and the finest sweep of each trip
     points, figures = {}, {}
-    for name, (level, _) in EXTREMES.items():
-        sweep = sweeps[name]
+    for point in points_extremes(delay):
+        name, level = point["name"], point["level"]
+        sweep = checked(folder, point["file"], corner, devices, grid(0.0, 1.0, 1 / point["steps"]), span=swing[name])
+        sweep[SCALE] = sweep[SCALE] * point["sign"] * swing[name]
         points[name] = device_points(sweep, devices, -1)
         figures[name] = float(sweep["v(ramp)"][-1])
         figures[level] = float(sweep[f"v({level})"][-1])
-    for side, (level, _, _, _) in TRIPS.items():
-        found = trip(sweeps[side], side, corner.vdd, devices)
+    for point in points_trips():
+        side, level = point["name"], point["level"]
+        low, _ = bracket(sweeps[side], side, corner.vdd, devices)
+        base = FINEST * round(low / FINEST)
+        sweep = checked(folder, point["file"], corner, devices, grid(point["start"], point["stop"], point["step"]),
+                        base=base)
+        sweep[SCALE] = sweep[SCALE] + base
+        found = trip(sweep, side, corner.vdd, devices)
         points[side] = found["devices"]
         figures.update({f"{side}_trip": found["ramp"], f"{side}_offset_mv": (found["ramp"] - found["threshold"]) * 1e3})
+    print(f"region: {corner.name}, {2 * len(EXTREMES) + 2 * len(TRIPS)} sweeps within the rails", flush=True)
     figures.update({"up_slope_v_per_us": swing["up_slope"] / 1e6, "down_slope_v_per_us": swing["down_slope"] / 1e6,
                     "overshoot_top_mv": swing["top"] * 1e3, "overshoot_bottom_mv": swing["bottom"] * 1e3,
                     "capacitance_top_ff": capacitances["top"] * 1e15,

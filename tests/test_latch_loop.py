@@ -143,17 +143,30 @@ def test_q_must_reach_no_other_cell():
 def test_the_template_places_three_copies_on_one_source(spec_path, tmp_path):
     netlist = tmp_path / "relax_osc.spice"
     netlist.write_text(NETLIST)
-    sweeps = [{"name": "fine", "start": "1.400000", "stop": "1.403000", "step": "1e-05"}]
     deck = latch_loop.deck(NETLIST, netlist, spec.CROSSING, spec.load(spec_path).kit,
-                           latch_loop.pair_devices(NETLIST), sweeps)
+                           latch_loop.pair_devices(NETLIST))
     print(deck)
     lines = deck.splitlines()
     assert lines[0] == "* latch loop of sr_latch broken at q, sf_hot_2v5"
     assert "xopen vdd 0 0 0 q_open qb_open clk_open sweep sr_latch_broken" in lines
     assert "xclosed vdd 0 0 0 q_closed qb_closed clk_closed sr_latch" in lines
     assert "vload sweep q_load 0" in lines and "xload vdd 0 0 0 q_load qb_load clk_load sr_latch_load" in lines
-    assert "dc vsweep 1.400000 1.403000 1e-05" in lines and ".temp 85.0" in lines and "vdd vdd 0 2.5" in lines
-    assert "wrdata fine.txt v(q_open) i(vclosed) i(vload) v(clk_load)" in lines
+    assert ".temp 85.0" in lines and "vdd vdd 0 2.5" in lines
+    assert "dc vsweep 0 2.5 0.001" in lines and "wrdata sweep.txt v(q_open) i(vclosed) i(vload) v(clk_load)" in lines
+
+
+def test_the_deck_places_the_fine_sweeps_after_the_coarse_one(spec_path, tmp_path):
+    netlist = tmp_path / "relax_osc.spice"
+    netlist.write_text(NETLIST)
+    lines = latch_loop.deck(NETLIST, netlist, spec.CROSSING, spec.load(spec_path).kit,
+                            latch_loop.pair_devices(NETLIST)).splitlines()
+    coarse = lines.index("dc vsweep 0 2.5 0.001")
+    fine = lines.index("dc vsweep $fine_start $fine_stop 1e-05")
+    half = lines.index("dc vsweep $fine_start $fine_stop 5e-06")
+    guard = lines.index("if abs(balances - 1) lt 0.5")
+    assert coarse < guard < fine < half and "wrdata half.txt v(q_open) i(vclosed) i(vload) v(clk_load)" in lines
+    assert "let fine_start = place[index] - 0.001" in lines and "let fine_stop = 2.5" in lines
+    assert sum(line.startswith("dc ") for line in lines) == 3
 
 
 # The open loop
@@ -336,6 +349,18 @@ def test_a_run_folder_is_read_once_its_rails_pass(tmp_path, spec_path):
     (folder / "half.raw").unlink()
     with pytest.raises(ToolError, match="no raw file"):
         latch_loop.read(CLEAN_LOG, folder, corner, chosen)
+
+
+def test_fine_sweeps_placed_off_the_window_fail(tmp_path, spec_path):
+    corner = spec.load(spec_path).corner("tt")
+    folder, _ = corner_run(tmp_path / "placed")
+    print("the deck swept 1.400 to 1.403 V, where the coarse sweep read here puts the window a step higher")
+    with pytest.raises(ToolError, match="short of 1.401 to 1.404 V"):
+        latch_loop.read(CLEAN_LOG, folder, corner, latch_loop.sweeps_of((1.401, 1.404), VDD))
+    (folder / "fine.raw").unlink()
+    (folder / "fine.txt").unlink()
+    with pytest.raises(ToolError, match="no raw file"):
+        latch_loop.read(CLEAN_LOG, folder, corner, latch_loop.sweeps_of((1.4, 1.403), VDD))
 
 
 def test_a_missing_netlist_exits_two(tmp_path, capsys):

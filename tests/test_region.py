@@ -190,6 +190,45 @@ def test_a_sweep_grid_must_end_on_its_stop():
         region.grid(0.0, 0.0105, 0.001)
 
 
+def test_a_held_column_off_the_value_worked_out_fails(tmp_path):
+    path = tmp_path / "top_held.txt"
+    sweep = {"v(span)": np.full(11, 0.0397), "v(base)": np.full(11, region.OFFSET)}
+    region.placed(sweep, "v(span)", 0.0397 + 0.9 * region.GRID_AGREE, "the overshoot", path)
+    region.placed(sweep, "v(span)", 0.0397 - 0.9 * region.GRID_AGREE, "the overshoot", path)
+    with pytest.raises(ToolError, match="held v\\(span\\) at 0.0397 V where the overshoot gives 0.0397000011 V"):
+        region.placed(sweep, "v(span)", 0.0397 + 1.1 * region.GRID_AGREE, "the overshoot", path)
+    with pytest.raises(ToolError, match="where the bracket gives"):
+        region.placed(sweep, "v(base)", region.OFFSET - 1.1 * region.GRID_AGREE, "the bracket", path)
+
+
+def test_extremes_pair_each_threshold_with_its_own_delay_and_sense():
+    top, bottom = region.points_extremes((271.2e-9, 257.4e-9))
+    assert (top["name"], top["level"], top["q_high"], top["sign"], top["delay"]) == ("top", "vhigh", True, 1, 271.2e-9)
+    assert (bottom["name"], bottom["level"], bottom["q_high"], bottom["sign"], bottom["delay"]) == (
+        "bottom", "vlow", False, -1, 257.4e-9)
+    upper, lower = region.points_trips()
+    assert (upper["level"], upper["q_high"], lower["level"], lower["q_high"]) == ("vhigh", True, "vlow", False)
+    assert len(region.grid(upper["start"], upper["stop"], upper["step"])) == round(region.REFINE / region.FINEST) + 3
+
+
+def test_one_deck_works_out_each_later_sweep(tmp_path, spec_path):
+    netlist = tmp_path / "relax_osc.spice"
+    netlist.write_text(BLOCK)
+    devices = region.resolve(BLOCK, MARKS)
+    deck = region.deck(BLOCK, netlist, spec.load(spec_path).corner("tt"), spec.load(spec_path).kit, devices,
+                       (271.2e-9, 257.4e-9))
+    print(deck)
+    lines = deck.splitlines()
+    assert sum(line.startswith("dc ") for line in lines) == 8
+    assert "dc vshift 0.08 0.12 0.001" in lines and "dc vshift $&upper_start $&upper_stop 2e-05" in lines
+    assert "let top_current = i(vhold)[20]" in lines
+    assert "let top_span = 1 * {$top_plot}.top_current / {$top_ac}.top_capacitance * 2.712e-07" in lines
+    assert "let bottom_span = -1 * {$bottom_plot}.bottom_current / {$bottom_ac}.bottom_capacitance * 2.574e-07" in lines
+    assert lines.count("dc vshift 0.1 1.1 0.1") == 2 and lines.count("dc vshift 0.0999999 0.1000201 1e-07") == 2
+    assert "alter vbase dc = {$lower_plot}.lower_base" in lines and "alter vspan dc = bottom_span" in lines
+    assert lines.index("alter vspan dc = top_span") > lines.index("print bottom_capacitance")
+
+
 # Judging
 
 def test_margin_just_over_and_just_under_the_minimum():
