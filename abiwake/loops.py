@@ -5,6 +5,7 @@ import dataclasses
 import importlib
 import math
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -402,6 +403,7 @@ def main(argv=None):
     results, broken, faults = {}, [], []
     for question in chosen:
         print(f"loops: {TITLES[question]}", flush=True)
+        start = time.monotonic()
         options = {}
         if question == "bias_ac" and "bias" in results:
             options["live"] = live_currents(results["bias"])
@@ -416,6 +418,7 @@ def main(argv=None):
         print(f"\n{TITLES[question]}\n\n{text}")
         report.write_tables(Path(arguments.tables) / question, text, results[question], "loops")
         faults += [f"{question} {row['corner']}: {fault}" for row in results[question]["rows"] for fault in row["faults"]]
+        print(f"loops: {question} took {time.monotonic() - start:.0f} s", flush=True)
 
     # Draw the bias loop at tt
     if arguments.figures:

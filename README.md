@@ -11,7 +11,7 @@ On a fresh machine you need two commands:
     make
     make check
 
-`make` creates the Python environment in `.venv` and runs `abiwake size` on the project's own specification, which prints the sizing of every cell. `make check` runs the tests, builds every schematic, netlist and layout from source, extracts the laid-out cells, runs the own cell tests of `beta_bias`, `timing_ramp` and `sr_latch`, the bias loop question on the schematic of `beta_bias` and the characterisation of `comparator`, runs `signoff run signoff/relax_osc.toml`, and then compares the block's period with the relaxation period computed from the cell figures. It prints the wall time of each of these stages as it ends.
+`make` creates the Python environment in `.venv` and runs `abiwake size` on the project's own specification, which prints the sizing of every cell. `make check` runs the tests, builds every schematic, netlist and layout from source, extracts the laid-out cells, runs the own cell test of `beta_bias`, the characterisation of `comparator`, the loop questions on the schematic of the block and the own testbenches of `timing_ramp` and `sr_latch`, runs `signoff run signoff/relax_osc.toml`, and then compares the block's period with the relaxation period computed from the cell figures. It prints the wall time of each of these stages as it ends.
 
 Both need these tools on the PATH: ngspice 45, xschem 3.4, Magic 8.3, Netgen, KLayout, and `signoff`, the project's sign-off tool. The SKY130A kit must be installed under `$PDK_ROOT`. Every Python package that the project names (numpy, scipy, sympy, spicelib, jinja2, matplotlib, pytest) is installed from PyPI, so none is replaced.
 
@@ -33,7 +33,7 @@ A test case of the project's own that fails stays in the tests and does not fail
 | `make layout` | writes the Magic scripts and draws each cell in its own folder under `build/layout/`, with its GDS copied to `build/layout/CELL.gds` |
 | `make extract` | extracts the laid-out cells with `signoff extract` into `build/extracted/` |
 | `make celltest` | runs the own cell test of `beta_bias` on its extracted netlist |
-| `make loops` | breaks the bias loop of `beta_bias` at `nbias` and sweeps it at DC at every lock corner and `sf_hot_2v5`, judging the live point and the escape margin, into `build/loops/` (`LOOPS_NETLIST=build/extracted/beta_bias.spice` runs it on the extraction) |
+| `make loops` | answers the loop questions of the block at every lock corner and `sf_hot_2v5` (the bias loop at DC and AC, the latch, the relaxation with `ramp` held, and the operating region), into `build/loops/`, and plots the bias loop at `tt` into `doc/figures/`. Run `make characterise` first, because the operating-region check takes the comparator delays from it |
 | `make characterise` | characterises the comparator's delay, offset and input range on its extracted netlist at every corner, into `build/comparator/` |
 | `make ramptest` | runs the own testbench of `timing_ramp` (mirror ratios, switching steps, saturation over the swing) into `build/timing_ramp/` |
 | `make latchtest` | runs the own testbench of `sr_latch` (delays, charge per period, both inputs asserted) into `build/sr_latch/` |
@@ -53,9 +53,9 @@ A test case of the project's own that fails stays in the tests and does not fail
 | `abiwake/` | the sizing tool, its device tables, the oscillation checks, the judges of the cell testbenches and the comparator characterisation, the period comparison, the rails check and `post` scripts of the benches, the Monte Carlo runner, the resistor temperature study and the Magic layout helpers |
 | `design/` | `sizes.toml`, the schematic templates and the rendered xschem schematics and symbols |
 | `benches/` | the ngspice decks that `signoff run` simulates |
-| `testbenches/` | the cell testbenches, the comparator characterisation and the bias loop question as ngspice deck templates, each rendered and run once a corner by its judge in `abiwake/` |
+| `testbenches/` | the cell testbenches, the comparator characterisation and the loop questions as ngspice deck templates, each rendered and run once a corner by its judge in `abiwake/` |
 | `layout/` | layout generators that write Magic Tcl |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` written by the project, `fixtures/` taken from elsewhere and `faults/` patches |
-| `doc/` | the guides of the cells, the block and the oscillation checks, the design review table and the CI budget |
+| `doc/` | the guides of the cells, the block and the oscillation checks, the design review table and the CI budget, with the plots of `make loops` in `doc/figures/` |
 | `.ci/run` | the CI script |
