@@ -18,7 +18,6 @@ SENSED = "timing_ramp_sensed"
 EXPOSED = ("ramp", "q", "qb", "set", "reset", "vhigh", "vlow")
 FETS = (celltest.NFET, celltest.PFET)
 TEMPLATE = "relaxation"
-INSTANCE = "xheld"
 
 # A point that drives 1 nA or less into C_T in the due sense counts as a place where the block can rest. This is
 # the same figure as the balance allowed at ramp.
@@ -45,10 +44,15 @@ DIRECTIONS = {"up": True, "down": False}
 
 # The latch takes its nodeset only if the bias barely moves once the nodesets are let go. From celltest's guesses
 # (nbias 0.65 V, where tt_cold settles at 0.77 V) Newton's first free step left the latch in the wrong state in 6
-# of the 38 sweeps, all at -40 C, so an operating point of the bias comes first and the sweeps start from its
-# nodes to 1 uV.
+# of the 38 sweeps, all at -40 C. The deck finds the operating point of the bias first, passes its nodes to the
+# nodesets through parameters and resets the circuit, so the sweeps start from the bias as found in the same run.
+# Both latch states are placed side by side and share only vdd and the swept source. Against one copy in each of
+# three runs a corner, at all 19 corners, no least current moved by more than 2 fA and no flip or threshold by
+# more than 10 nV.
 BIAS = "bias"
+RUN = "held"
 SEGMENTS = ("below", "above")
+BIAS_PORTS = ("pbias", "nbias", "vhigh", "vlow")
 
 
 # Netlist of the held block
@@ -66,11 +70,34 @@ class Sense:
 
 @dataclasses.dataclass(frozen=True)
 class Bench:
+    """The copies of the held block, one placed for each latch state."""
     copies: tuple[str, ...]
-    ports: tuple[str, ...]
+    top_ports: tuple[str, ...]
     senses: tuple[Sense, ...]
-    sense_vectors: tuple[str, ...]
+    ramp_instance: str
+    bias_instance: str
     bias_nets: dict
+
+    def instance(self, direction):
+        return f"x{direction}"
+
+    def net(self, net, direction):
+        """The deck's name of a net of the top cell in the copy of one direction."""
+        if net in ("VDD", "VSS"):
+            return {"VDD": "vdd", "VSS": "0"}[net]
+        if net in EXPOSED or net in self.top_ports:
+            return f"{net}_{direction}".lower()
+        return f"{self.instance(direction)}.{net}".lower()
+
+    def ports(self, direction):
+        return tuple(self.net(port, direction) for port in (*self.top_ports, *EXPOSED))
+
+    def hold(self, direction):
+        return f"vhold_{direction}"
+
+    def sense_vectors(self, direction):
+        return tuple(f"i(v.{self.instance(direction)}.{self.ramp_instance}.{sense.source})".lower()
+                     for sense in self.senses)
 
 
 def ramp_senses(text, cell=RAMP_CELL):
@@ -119,15 +146,8 @@ def sensed_copy(text, senses, cell=RAMP_CELL, name=SENSED):
     raise InputError(f"the subcircuit {cell} has no .ends")
 
 
-def deck_net(net, top_ports):
-    """The deck's name of a net of the top cell."""
-    if net in EXPOSED or net in top_ports:
-        return {"VDD": "vdd", "VSS": "0"}.get(net, net.lower())
-    return f"{INSTANCE}.{net}".lower()
-
-
 def bench(text):
-    """The copies, instance ports and sense vectors of the held block."""
+    """The copies, ports and senses of the held block."""
     top_ports, found = block.top_cell(text)
     for port in ("VDD", "VSS"):
         if port not in top_ports:
@@ -140,22 +160,20 @@ def bench(text):
     (ramp_instance, _), = placed[RAMP_CELL]
     (bias_instance, bias_nodes), = placed[BIAS_CELL]
 
-    # Map the bias ports to the deck's nets for the nodeset
+    # Map the bias ports to the top cell's nets for the nodesets
     bias_ports, _ = celltest.instances(text, BIAS_CELL)
     if len(bias_ports) != len(bias_nodes):
         raise InputError(f"{bias_instance} names {len(bias_nodes)} nodes for the {len(bias_ports)} ports of "
                          f"{BIAS_CELL}")
-    bias_nets = {port: deck_net(net, top_ports) for port, net in zip(bias_ports, bias_nodes)}
-    missing = [port for port in ("pbias", "nbias", "vhigh", "vlow") if port not in bias_nets]
+    bias_nets = dict(zip(bias_ports, bias_nodes))
+    missing = [port for port in BIAS_PORTS if port not in bias_nets]
     if missing:
         raise InputError(f"the subcircuit {BIAS_CELL} lacks the ports {', '.join(missing)}")
-    bias_nets["instance"] = bias_instance.lower()
 
     senses = ramp_senses(text)
     held = block.copy(text, COPY, expose=EXPOSED, cells={ramp_instance: (SENSED, [])})
-    ports = tuple(deck_net(port, top_ports) for port in top_ports) + EXPOSED
-    vectors = tuple(f"i(v.{INSTANCE}.{ramp_instance}.{sense.source})".lower() for sense in senses)
-    return Bench((sensed_copy(text, senses), held), ports, senses, vectors, bias_nets)
+    return Bench((sensed_copy(text, senses), held), tuple(top_ports), senses, ramp_instance.lower(),
+                 bias_instance.lower(), bias_nets)
 
 
 def start_voltage(corner, step):
@@ -165,8 +183,11 @@ def start_voltage(corner, step):
     return round(middle / step) * step
 
 
-def vector_names(held):
-    return ("v(ramp)", "i(vramp)", "v(q)", "v(qb)", "v(set)", "v(reset)", "v(vhigh)", "v(vlow)", *held.sense_vectors)
+def vector_names(held, direction):
+    """The deck's vectors of one direction in the order of ROLES, then the sense currents."""
+    names = [f"v({held.net(net, direction)})" for net in ("ramp", "q", "qb", "set", "reset", "vhigh", "vlow")]
+    names.insert(1, f"i({held.hold(direction)})")
+    return (*names, *held.sense_vectors(direction))
 
 
 def segment_ends(corner, step):
@@ -174,42 +195,51 @@ def segment_ends(corner, step):
     return [("below", 0.0, -step), ("above", corner.vdd, step)]
 
 
-def bias_guesses(held, corner):
-    """celltest's guesses of the bias nodes, by the deck's names of the nodes."""
-    nets = held.bias_nets
-    return celltest.bias_guesses(corner, prefix=f"{INSTANCE}.",
-                                 lines={port: nets[port] for port in ("pbias", "nbias", "vhigh", "vlow")},
-                                 instance=nets["instance"])
+def bias_guesses(held, corner, direction):
+    """celltest's guesses of the bias nodes of one copy, by the deck's names of the nodes."""
+    return celltest.bias_guesses(corner, prefix=f"{held.instance(direction)}.",
+                                 lines={port: held.net(held.bias_nets[port], direction) for port in BIAS_PORTS},
+                                 instance=held.bias_instance)
 
 
-def render(held, netlist, corner, kit, step, nodeset, **context):
+def bias_nodes(held, corner):
+    """(node, parameter, guess) of every bias node of both copies."""
+    found = []
+    for direction in DIRECTIONS:
+        ports = {held.net(held.bias_nets[port], direction): port for port in BIAS_PORTS}
+        for node, guess in bias_guesses(held, corner, direction).items():
+            found.append((node, f"{direction}_{ports.get(node, 'rb')}", guess))
+    return found
+
+
+def deck(held, netlist, corner, kit, step):
+    """The deck of one corner: the bias found with ramp at the start voltage, then ramp swept from there down to
+    0 V and up to VDD in both copies, each from the bias as found and its latch in its direction's state."""
+    found = bias_nodes(held, corner)
+    guesses, nodesets = [], []
+    for direction, high in DIRECTIONS.items():
+        mine = [(node, parameter, guess) for node, parameter, guess in found if parameter.startswith(f"{direction}_")]
+        guesses.append(" ".join(f"{parameter}={guess:.3f}" for _, parameter, guess in mine))
+        latch = {held.net("q", direction): corner.vdd if high else 0.0,
+                 held.net("qb", direction): 0.0 if high else corner.vdd}
+        nodesets.append(" ".join([*(f"v({node})={{{parameter}}}" for node, parameter, _ in mine),
+                                  *(f"v({node})={value:.6f}" for node, value in latch.items())]))
+    blocks = [{"instance": held.instance(direction), "ports": held.ports(direction), "hold": held.hold(direction),
+               "ramp": held.net("ramp", direction)} for direction in DIRECTIONS]
     return testbench.render(
         TEMPLATE, corner=corner, library=ngspice.library(kit, corner.process), netlist=Path(netlist).resolve(),
-        copies=held.copies, ports=held.ports, cell=COPY, operating_point_iterations=OPERATING_POINT_ITERATIONS,
-        sweep_iterations=SWEEP_ITERATIONS, start=f"{start_voltage(corner, step):.6g}", nodeset=nodeset, **context)
-
-
-def bias_deck(held, netlist, corner, kit, step):
-    """The deck of the bias's operating point with ramp held at the start voltage, from celltest's guesses."""
-    guesses = bias_guesses(held, corner)
-    return render(held, netlist, corner, kit, step, celltest.nodeset(guesses), title="bias", segments=[],
-                  nodes=list(guesses), raw=BIAS)
-
-
-def deck(held, netlist, corner, kit, direction, step, bias):
-    """The deck of one direction: ramp swept from the start voltage down to 0 V and up to VDD, each from the
-    nodeset of the bias as found and the latch in the direction's state."""
-    high = DIRECTIONS[direction]
-    values = {**bias, "q": corner.vdd if high else 0.0, "qb": 0.0 if high else corner.vdd}
-    nodeset = ".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in values.items())
-    return render(held, netlist, corner, kit, step, nodeset,
-                  title=f"swept {direction} with q {'high' if high else 'low'}",
-                  segments=[{"name": name, "stop": f"{stop:.6g}", "step": f"{signed:.6g}"}
-                            for name, stop, signed in segment_ends(corner, step)],
-                  vectors=vector_names(held))
+        copies=held.copies, blocks=blocks, cell=COPY, operating_point_iterations=OPERATING_POINT_ITERATIONS,
+        sweep_iterations=SWEEP_ITERATIONS, start=f"{start_voltage(corner, step):.6g}", guesses=guesses,
+        nodesets=nodesets, bias=BIAS, bias_nodes=[(node, parameter) for node, parameter, _ in found],
+        segments=[{"name": name, "stop": f"{stop:.6g}", "step": f"{signed:.6g}"}
+                  for name, stop, signed in segment_ends(corner, step)],
+        vectors=[name for direction in DIRECTIONS for name in vector_names(held, direction)])
 
 
 # Reading the sweeps
+
+ROLES = ("ramp", "current", "q", "qb", "set", "reset", "vhigh", "vlow")
+
 
 @dataclasses.dataclass(frozen=True)
 class Sweep:
@@ -226,55 +256,76 @@ class Sweep:
     start_q: tuple[float, float]
 
 
-def read_segment(path, names, start, stop, step):
-    """The named vectors of one segment, which must step ramp from start to stop on the grid."""
+def read_segment(path, names, ramps, start, stop, step):
+    """The named vectors of one segment, in which each of ramps must step from start to stop on the grid."""
     vectors = ngspice.read_vectors(path, names)
-    ramp = vectors["v(ramp)"]
     due = int(round(abs(stop - start) / step)) + 1
-    if len(ramp) != due:
-        raise ToolError(f"{path}: {len(ramp)} points where {due} are due from {start:g} to {stop:g} V")
-    if not np.allclose(ramp, np.linspace(start, stop, due), rtol=0, atol=step * 1e-3):
-        raise ToolError(f"{path}: ramp does not step from {start:g} to {stop:g} V by {step:g} V")
+    for name in ramps:
+        if len(vectors[name]) != due:
+            raise ToolError(f"{path}: {len(vectors[name])} points where {due} are due from {start:g} to {stop:g} V")
+        if not np.allclose(vectors[name], np.linspace(start, stop, due), rtol=0, atol=step * 1e-3):
+            raise ToolError(f"{path}: {name} does not step from {start:g} to {stop:g} V by {step:g} V")
     return {name: vectors[name] for name in names}
 
 
-def joined(below, above, sense_vectors):
-    """One Sweep in rising ramp from the segment below the start (falling) and the one above it (rising)."""
+def joined(below, above, names):
+    """One Sweep in rising ramp from the segment below the start (falling) and the one above it (rising).
+
+    names are the vectors of the direction in the order of ROLES, then the sense currents.
+    """
     def column(name):
         return np.concatenate([below[name][::-1], above[name][1:]])
 
-    current = column("i(vramp)")
-    # Each sense current flows from ramp into a diffusion and i(vramp) into the holding source, so their sum is what
-    # everything else on ramp supplies
-    residual = current + sum((column(name) for name in sense_vectors), np.zeros_like(current))
-    return Sweep(ramp=column("v(ramp)"), current=current, residual=residual, q=column("v(q)"), qb=column("v(qb)"),
-                 set=column("v(set)"), reset=column("v(reset)"), vhigh=column("v(vhigh)"), vlow=column("v(vlow)"),
-                 start_q=(float(below["v(q)"][0]), float(above["v(q)"][0])))
+    roles = dict(zip(ROLES, names))
+    current = column(roles["current"])
+    # Each sense current flows from ramp into a diffusion and the hold's current into the swept source, so their
+    # sum is what everything else on ramp supplies
+    residual = current + sum((column(name) for name in names[len(ROLES):]), np.zeros_like(current))
+    return Sweep(ramp=column(roles["ramp"]), current=current, residual=residual,
+                 **{role: column(roles[role]) for role in ROLES[2:]},
+                 start_q=(float(below[roles["q"]][0]), float(above[roles["q"]][0])))
 
 
-def read(log, folder, corner, held, direction, step):
-    """The joined sweep of one direction and whether ngspice fell back on its transient op, once its log and the
-    rails check of every node of both segments have passed."""
+def rails_checked(path, corner):
+    """Runs the rails check of every node of a raw file, and deletes the file once it has passed."""
+    nodes, points = rails.check(path, corner.vdd)
+    Path(path).unlink()
+    return nodes, points
+
+
+def tables(folder, corner, held, step):
+    """The joined sweep of each direction from the segment tables of a run."""
     folder = Path(folder)
-    testbench.check_log(log, str(folder / f"{direction}.sp"))
+    start = start_voltage(corner, step)
+    names = {direction: vector_names(held, direction) for direction in DIRECTIONS}
+    every = [name for direction in DIRECTIONS for name in names[direction]]
+    ramps = [names[direction][0] for direction in DIRECTIONS]
+    segments = {name: read_segment(folder / f"{name}.txt", every, ramps, start, stop, step)
+                for name, stop, _ in segment_ends(corner, step)}
+    return {direction: joined(segments["below"], segments["above"], names[direction]) for direction in DIRECTIONS}
+
+
+def read(log, folder, corner, held, step):
+    """The joined sweep of each direction and whether ngspice fell back on its transient op, once the log and
+    the rails check of every node of both segments have passed."""
+    folder = Path(folder)
+    testbench.check_log(log, str(folder / f"{RUN}.sp"))
     fallback = FALLBACK in log.lower()
     start = start_voltage(corner, step)
-    segments = {}
-    for name, stop, _ in segment_ends(corner, step):
-        nodes, points = rails.check(folder / f"{name}.raw", corner.vdd)
-        segments[name] = read_segment(folder / f"{name}.txt", vector_names(held), start, stop, step)
-        print(f"relaxation: {corner.name} {direction} {name} {start:g} V, {nodes} nodes within the rails over "
-              f"{points} points", flush=True)
-    return joined(segments["below"], segments["above"], held.sense_vectors), fallback
+    for name, _, _ in segment_ends(corner, step):
+        nodes, points = rails_checked(folder / f"{name}.raw", corner)
+        print(f"relaxation: {corner.name} {name} {start:g} V, {nodes} nodes within the rails over {points} points",
+              flush=True)
+    return tables(folder, corner, held, step), fallback
 
 
 def read_bias(log, folder, corner, nodes):
-    """The bias nodes of the operating point by name and whether ngspice fell back on its transient op, once its
+    """The bias nodes of the operating point by name and whether ngspice fell back on its transient op, once the
     log and the rails check of every node have passed."""
     folder = Path(folder)
-    where = str(folder / f"{BIAS}.sp")
+    where = str(folder / f"{RUN}.sp")
     testbench.check_log(log, where)
-    nodes_checked, _ = rails.check(folder / f"{BIAS}.raw", corner.vdd)
+    nodes_checked, _ = rails_checked(folder / f"{BIAS}.raw", corner)
     printed = ngspice.required_figures(log, [f"v({node})" for node in nodes], who=where)
     print(f"relaxation: {corner.name} bias found, {nodes_checked} nodes within the rails", flush=True)
     return {node: printed[f"v({node})"] for node in nodes}, FALLBACK in log.lower()
@@ -372,24 +423,16 @@ def answer(up, down, vdd, fallback):
 
 # Runs
 
-def find_bias(held, netlist, corner, kit, step, folder):
-    """Runs the bias's operating point of one corner in its own folder and reads it."""
-    folder = Path(folder) / corner.name / BIAS
-    (folder / f"{BIAS}.raw").unlink(missing_ok=True)
-    log = testbench.run(bias_deck(held, netlist, corner, kit, step), folder, BIAS)
-    return read_bias(log, folder, corner, list(bias_guesses(held, corner)))
-
-
-def sweep(held, netlist, corner, kit, direction, step, bias, folder):
-    """Runs one direction of one corner in its own folder and reads it."""
-    folder = Path(folder) / corner.name / direction
+def run_corner(held, netlist, corner, kit, step, folder):
+    """Runs one corner in its own folder and reads its bias and both directions."""
+    folder = Path(folder) / corner.name
 
     # Remove the files of an earlier run, so that a run that writes none can't pass on them
-    for name in SEGMENTS:
-        for suffix in (".raw", ".txt"):
-            (folder / f"{name}{suffix}").unlink(missing_ok=True)
-    log = testbench.run(deck(held, netlist, corner, kit, direction, step, bias), folder, direction)
-    return read(log, folder, corner, held, direction, step)
+    for name in [f"{BIAS}.raw", *(f"{segment}{suffix}" for segment in SEGMENTS for suffix in (".raw", ".txt"))]:
+        (folder / name).unlink(missing_ok=True)
+    log = testbench.run(deck(held, netlist, corner, kit, step), folder, RUN)
+    read_bias(log, folder, corner, [node for node, _, _ in bias_nodes(held, corner)])
+    return read(log, folder, corner, held, step)
 
 
 def run(netlist, specification, folder, names=None, step=STEP, jobs=None):
@@ -412,22 +455,14 @@ def run(netlist, specification, folder, names=None, step=STEP, jobs=None):
     print(f"relaxation: sweeping ramp out from between the thresholds by {step * 1e3:g} mV at {len(corners)} corners",
           flush=True)
 
-    # Find the bias of each corner, then sweep both directions from it, two runs at a time with one thread each
-    biases = testbench.side_by_side([lambda corner=corner: find_bias(held, netlist, corner, kit, step, folder)
-                                     for corner in corners], jobs)
-    found = dict(zip((corner.name for corner in corners), biases))
-    pairs = [(corner, direction) for corner in corners for direction in DIRECTIONS]
-    sweeps = testbench.side_by_side([lambda corner=corner, direction=direction:
-                                     sweep(held, netlist, corner, kit, direction, step, found[corner.name][0], folder)
-                                     for corner, direction in pairs], jobs)
-    measured = dict(zip(((corner.name, direction) for corner, direction in pairs), sweeps))
+    # Run each corner once, two runs at a time with one thread each
+    measured = testbench.side_by_side([lambda corner=corner: run_corner(held, netlist, corner, kit, step, folder)
+                                       for corner in corners], jobs)
 
     # Answer the question at each corner
     rows = []
-    for corner in corners:
-        (up, up_fallback), (down, down_fallback) = (measured[corner.name, direction] for direction in DIRECTIONS)
-        fallback = found[corner.name][1] or up_fallback or down_fallback
-        figures, faults = answer(up, down, corner.vdd, fallback)
+    for corner, (sweeps, fallback) in zip(corners, measured):
+        figures, faults = answer(sweeps["up"], sweeps["down"], corner.vdd, fallback)
         rows.append({"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
                      **figures, "faults": faults})
     return {"netlist": str(netlist), "step_v": step, "rest_min_na": REST_MIN * 1e9,

@@ -195,7 +195,8 @@ def test_the_transient_fallback_fails():
 def test_bench_senses_every_diffusion_on_ramp(block_netlist):
     held = relaxation.bench(block_netlist.read_text())
     assert [sense.instance for sense in held.senses] == ["XMPP", "XMNK1", "XMNK2"]
-    assert held.sense_vectors == ("i(v.xheld.xramp.vsense1)", "i(v.xheld.xramp.vsense2)", "i(v.xheld.xramp.vsense3)")
+    for direction in ("up", "down"):
+        assert held.sense_vectors(direction) == tuple(f"i(v.x{direction}.xramp.vsense{number})" for number in (1, 2, 3))
     sensed, copied = held.copies
     print(sensed)
     lines = sensed.splitlines()
@@ -227,31 +228,42 @@ def test_the_deck_holds_ramp_and_sets_the_latch(block_netlist, spec_path):
     specification = spec.load(spec_path)
     corner = specification.corner("tt")
     held = relaxation.bench(block_netlist.read_text())
-    bias = {"xheld.pbias": 2.117347, "xheld.nbias": 0.774179, "xheld.xbias.rb": 0.06556, "vhigh": 1.049, "vlow": 0.35}
-    lines = relaxation.deck(held, block_netlist, corner, specification.kit, "up", 0.002, bias).splitlines()
-    print("\n".join(line for line in lines if not line.startswith(("X", "x", "*", "+"))))
-    assert lines[0] == "* relax_osc with ramp held, tt, swept up with q high"
-    assert "xheld vdd 0 clk ramp q qb set reset vhigh vlow relax_osc_held" in lines
-    assert "vramp ramp 0 0.7" in lines
+    lines = relaxation.deck(held, block_netlist, corner, specification.kit, 0.002).splitlines()
+    print("\n".join(line for line in lines if not line.startswith(("X", "*", "+"))))
+    assert lines[0] == "* relax_osc with ramp held, tt, latch set and reset"
+    assert "xup vdd 0 clk_up ramp_up q_up qb_up set_up reset_up vhigh_up vlow_up relax_osc_held" in lines
+    assert "xdown vdd 0 clk_down ramp_down q_down qb_down set_down reset_down vhigh_down vlow_down relax_osc_held" in lines
+    assert "vramp sweep 0 0.7" in lines and "vhold_up ramp_up sweep 0" in lines and "vhold_down ramp_down sweep 0" in lines
     assert "dc vramp 0.7 0 -0.002" in lines and "dc vramp 0.7 3.3 0.002" in lines
-    assert "write below.raw" in lines and "op" not in lines
-    assert (".nodeset v(xheld.pbias)=2.117347 v(xheld.nbias)=0.774179 v(xheld.xbias.rb)=0.065560 v(vhigh)=1.049000 "
-            "v(vlow)=0.350000 v(q)=3.300000 v(qb)=0.000000") in lines
-    down = relaxation.deck(held, block_netlist, corner, specification.kit, "down", 0.002, bias)
-    assert "v(q)=0.000000 v(qb)=3.300000" in down
+    assert "write below.raw" in lines and "write above.raw" in lines
+    assert (".nodeset v(xup.pbias)={up_pbias} v(xup.nbias)={up_nbias} v(xup.xbias.rb)={up_rb} v(vhigh_up)={up_vhigh} "
+            "v(vlow_up)={up_vlow} v(q_up)=3.300000 v(qb_up)=0.000000") in lines
+    assert (".nodeset v(xdown.pbias)={down_pbias} v(xdown.nbias)={down_nbias} v(xdown.xbias.rb)={down_rb} "
+            "v(vhigh_down)={down_vhigh} v(vlow_down)={down_vlow} v(q_down)=0.000000 v(qb_down)=3.300000") in lines
+    wrdata, = {line for line in lines if line.startswith("wrdata below.txt")}
+    assert wrdata.split()[2:5] == ["v(ramp_up)", "i(vhold_up)", "v(q_up)"] and "i(v.xdown.xramp.vsense3)" in wrdata
+
+    # The sweeps start from the bias found in the same run
+    order = [lines.index(line) for line in ("op", "alterparam up_pbias=$&v(xup.pbias)",
+                                            "alterparam down_vlow=$&v(vlow_down)", "reset", "dc vramp 0.7 0 -0.002")]
+    assert order == sorted(order) and lines.count("op") == 1 and lines.count("reset") == 1
 
 
-def test_the_bias_deck_starts_from_the_guesses(block_netlist, spec_path):
+def test_the_bias_starts_from_the_guesses(block_netlist, spec_path):
     specification = spec.load(spec_path)
     corner = specification.corner("ff_hot_5v0")
     held = relaxation.bench(block_netlist.read_text())
-    lines = relaxation.bias_deck(held, block_netlist, corner, specification.kit, 0.002).splitlines()
-    assert lines[0] == "* relax_osc with ramp held, ff_hot_5v0, bias"
-    nodeset, = [line for line in lines if line.startswith(".nodeset")]
-    assert nodeset.startswith(".nodeset v(xheld.pbias)=3.900 v(xheld.nbias)=0.650 v(xheld.xbias.rb)=0.099")
-    assert "v(q)" not in nodeset
-    assert "vramp ramp 0 0.836" in lines and "op" in lines and "write bias.raw" in lines
-    assert "echo v(xheld.xbias.rb) = $&v(xheld.xbias.rb)" in lines and not any(line.startswith("dc") for line in lines)
+    lines = relaxation.deck(held, block_netlist, corner, specification.kit, 0.002).splitlines()
+    assert lines[0] == "* relax_osc with ramp held, ff_hot_5v0, latch set and reset"
+    guesses = [line for line in lines if line.startswith(".param")]
+    assert guesses == [".param up_pbias=3.900 up_nbias=0.650 up_rb=0.099 up_vhigh=1.253 up_vlow=0.418",
+                       ".param down_pbias=3.900 down_nbias=0.650 down_rb=0.099 down_vhigh=1.253 down_vlow=0.418"]
+    assert "vramp sweep 0 0.836" in lines and "write bias.raw" in lines
+    assert lines.index("op") < lines.index("write bias.raw") < lines.index("reset")
+    for direction in ("up", "down"):
+        assert f"echo v(x{direction}.xbias.rb) = $&v(x{direction}.xbias.rb)" in lines
+        assert f"alterparam {direction}_rb=$&v(x{direction}.xbias.rb)" in lines
+    assert not any(line.startswith("dc") for line in lines[:lines.index("reset")])
 
 
 @pytest.mark.parametrize("name, corner", [("tt", spec.Corner("tt", "tt", 3.3, 27.0)),
@@ -289,24 +301,27 @@ def test_a_step_off_the_supply_grid_fails(block_netlist, spec_path, tmp_path):
 
 # Sweep files
 
-class Fake:
-    sense_vectors = ("i(v.xheld.xramp.vsense1)",)
+FAKE = relaxation.Bench(copies=(), top_ports=("VDD", "VSS", "CLK"), senses=(relaxation.Sense("XMNK1", 0, "vsense1"),),
+                        ramp_instance="xramp", bias_instance="xbias", bias_nets={})
 
 
 def segment_rows(start, stop, step=0.002, current=DRIVE):
-    names = relaxation.vector_names(Fake)
+    """A segment table of both copies: up with q high below VHIGH, down with q low above VLOW."""
+    names = [name for direction in ("up", "down") for name in relaxation.vector_names(FAKE, direction)]
     rows = [" ".join(["v-sweep", *names])]
     for value in np.linspace(start, stop, int(round(abs(stop - start) / step)) + 1):
-        high = value < VHIGH
-        rows.append(" ".join(f"{number:.9e}" for number in (value, value, current, VDD if high else 0.0,
-                                                             0.0 if high else VDD, 0.0, 0.0, VHIGH, VLOW, -current)))
+        columns = [value]
+        for high in (value < VHIGH, value < VLOW):
+            drive = current if high else -current
+            columns += [value, drive, VDD if high else 0.0, 0.0 if high else VDD, 0.0, 0.0, VHIGH, VLOW, -drive]
+        rows.append(" ".join(f"{number:.9e}" for number in columns))
     return rows
 
 
 def run_folder(folder, rows=None, top=VDD):
-    """A direction's folder as the template leaves it: the raw file of every node and the table of each segment."""
+    """A corner's folder as the template leaves it: the raw file of every node and the table of each segment."""
     folder.mkdir(parents=True, exist_ok=True)
-    names = ["v(v-sweep)", "v(ramp)", "v(xheld.pbias)", "i(vramp)"]
+    names = ["v(sweep)", "v(ramp_up)", "v(xup.pbias)", "i(vhold_up)"]
     kinds = ["voltage", "voltage", "voltage", "current"]
     for segment, stop in (("below", 0.0), ("above", VDD)):
         points = [[START, START, 2.2, 1e-7], [stop, stop, top, 1e-7]]
@@ -317,23 +332,31 @@ def run_folder(folder, rows=None, top=VDD):
 
 
 CORNER = spec.Corner("tt", "tt", VDD, 27.0)
-CLEAN_LOG = "Circuit: * relax_osc with ramp held, tt, swept up with q high\nNo. of Data Rows : 1301\n"
+CLEAN_LOG = "Circuit: * relax_osc with ramp held, tt, latch set and reset\nNo. of Data Rows : 1301\n"
 
 
-def test_a_direction_reads_its_segments(tmp_path):
-    sweep, fallback = relaxation.read(CLEAN_LOG, run_folder(tmp_path / "up"), CORNER, Fake, "up", 0.002)
+def test_both_directions_read_their_segments(tmp_path):
+    folder = run_folder(tmp_path / "tt")
+    sweeps, fallback = relaxation.read(CLEAN_LOG, folder, CORNER, FAKE, 0.002)
     assert not fallback
-    assert sweep.ramp[0] == pytest.approx(0) and sweep.ramp[-1] == pytest.approx(VDD) and len(sweep.ramp) == 1651
-    assert np.all(np.diff(sweep.ramp) > 0)
-    assert sweep.start_q == (VDD, VDD)
-    assert np.allclose(sweep.residual, 0)
+    for direction, sweep in sweeps.items():
+        assert sweep.ramp[0] == pytest.approx(0) and sweep.ramp[-1] == pytest.approx(VDD) and len(sweep.ramp) == 1651
+        assert np.all(np.diff(sweep.ramp) > 0)
+        assert np.allclose(sweep.residual, 0)
+    assert sweeps["up"].start_q == (VDD, VDD) and sweeps["down"].start_q == (0.0, 0.0)
+    assert sweeps["up"].current[0] > 0 > sweeps["down"].current[-1]
+    figures, faults = relaxation.answer(sweeps["up"], sweeps["down"], VDD, fallback)
+    assert faults == [] and figures["up_flip_v"] == pytest.approx(1.051) and figures["down_flip_v"] == pytest.approx(0.351)
+
+    # The raw files go once checked, and the tables stay
+    assert sorted(path.name for path in folder.iterdir()) == ["above.txt", "below.txt"]
 
 
 def test_a_log_with_the_transient_op_is_read_as_the_fallback(tmp_path):
     log = CLEAN_LOG + "Note: Transient op started\nNote: Transient op finished successfully\n"
-    sweep, fallback = relaxation.read(log, run_folder(tmp_path / "up"), CORNER, Fake, "up", 0.002)
+    sweeps, fallback = relaxation.read(log, run_folder(tmp_path / "tt"), CORNER, FAKE, 0.002)
     assert fallback
-    assert relaxation.answer(sweep, down_sweep(), VDD, fallback)[1] == [
+    assert relaxation.answer(sweeps["up"], sweeps["down"], VDD, fallback)[1] == [
         "an operating point converged only through ngspice's transient op"]
 
 
@@ -341,69 +364,82 @@ def test_missing_or_garbled_sweep_files_fail(tmp_path):
     folder = run_folder(tmp_path / "missing")
     (folder / "above.txt").unlink()
     with pytest.raises(ToolError, match="no data"):
-        relaxation.read(CLEAN_LOG, folder, CORNER, Fake, "up", 0.002)
+        relaxation.read(CLEAN_LOG, folder, CORNER, FAKE, 0.002)
 
     above = segment_rows(START, VDD)
     garbled = above[:200] + [above[200].replace("e-", "x-", 1)] + above[201:]
     with pytest.raises(ToolError, match="not a row of numbers"):
         relaxation.read(CLEAN_LOG, run_folder(tmp_path / "garbled", {"below": segment_rows(START, 0), "above": garbled}),
-                        CORNER, Fake, "up", 0.002)
+                        CORNER, FAKE, 0.002)
     with pytest.raises(ToolError, match="1300 points where 1301 are due"):
         relaxation.read(CLEAN_LOG, run_folder(tmp_path / "short", {"below": segment_rows(START, 0), "above": above[:-1]}),
-                        CORNER, Fake, "up", 0.002)
-    unnamed = [above[0].replace("i(v.xheld.xramp.vsense1)", "i(v.other)")] + above[1:]
+                        CORNER, FAKE, 0.002)
+    unnamed = [above[0].replace("i(v.xup.xramp.vsense1)", "i(v.other)")] + above[1:]
     with pytest.raises(ToolError, match="vsense1"):
         relaxation.read(CLEAN_LOG, run_folder(tmp_path / "unnamed", {"below": segment_rows(START, 0), "above": unnamed}),
-                        CORNER, Fake, "up", 0.002)
+                        CORNER, FAKE, 0.002)
     with pytest.raises(ToolError, match="does not step"):
         relaxation.read(CLEAN_LOG, run_folder(tmp_path / "coarse", {"below": segment_rows(START, 0),
                                                                     "above": segment_rows(START, 2 * VDD - START, 0.004)}),
-                        CORNER, Fake, "up", 0.002)
+                        CORNER, FAKE, 0.002)
+
+    # The second copy's ramp is checked on its own
+    header, *rows = above
+    column = header.split().index("v(ramp_down)")
+    shifted = [header] + [" ".join(f"{float(word) + 0.001:.9e}" if index == column else word
+                                   for index, word in enumerate(row.split())) for row in rows]
+    with pytest.raises(ToolError, match="v\\(ramp_down\\) does not step"):
+        relaxation.read(CLEAN_LOG, run_folder(tmp_path / "shifted", {"below": segment_rows(START, 0), "above": shifted}),
+                        CORNER, FAKE, 0.002)
 
 
 def test_a_node_past_the_rails_or_a_missing_raw_file_fails(tmp_path):
-    relaxation.read(CLEAN_LOG, run_folder(tmp_path / "inside", top=VDD + 0.009), CORNER, Fake, "up", 0.002)
-    with pytest.raises(ToolError, match="xheld.pbias"):
-        relaxation.read(CLEAN_LOG, run_folder(tmp_path / "outside", top=VDD + 0.011), CORNER, Fake, "up", 0.002)
+    relaxation.read(CLEAN_LOG, run_folder(tmp_path / "inside", top=VDD + 0.009), CORNER, FAKE, 0.002)
+    with pytest.raises(ToolError, match="xup.pbias"):
+        relaxation.read(CLEAN_LOG, run_folder(tmp_path / "outside", top=VDD + 0.011), CORNER, FAKE, 0.002)
+    assert (tmp_path / "outside" / "below.raw").is_file()
     folder = run_folder(tmp_path / "raw")
     (folder / "below.raw").unlink()
     with pytest.raises(ToolError, match="no raw file"):
-        relaxation.read(CLEAN_LOG, folder, CORNER, Fake, "up", 0.002)
+        relaxation.read(CLEAN_LOG, folder, CORNER, FAKE, 0.002)
 
 
-def test_an_error_line_fails_the_direction(tmp_path):
+def test_an_error_line_fails_the_run(tmp_path):
     with pytest.raises(ToolError, match="model is missing"):
         relaxation.read(CLEAN_LOG + "Warning: can't find model 'sky130_fd_pr__nfet_g5v0d10v5'\n",
-                        run_folder(tmp_path / "up"), CORNER, Fake, "up", 0.002)
+                        run_folder(tmp_path / "tt"), CORNER, FAKE, 0.002)
 
 
-NODES = ["xheld.pbias", "vhigh"]
+NODES = ["xup.pbias", "vhigh_up"]
 
 
 def bias_folder(folder, top=VDD):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bias.raw").write_text(raw_text(["v(xheld.pbias)", "v(vhigh)", "i(vramp)"], [[2.2, top, 1e-7]],
+    (folder / "bias.raw").write_text(raw_text(["v(xup.pbias)", "v(vhigh_up)", "i(vhold_up)"], [[2.2, top, 1e-7]],
                                               ["voltage", "voltage", "current"]))
     return folder
 
 
-BIAS_LOG = "Circuit: * relax_osc with ramp held, tt, bias\nv(xheld.pbias) = 2.117347e+00\nv(vhigh) = 1.049e+00\n"
+BIAS_LOG = ("Circuit: * relax_osc with ramp held, tt, latch set and reset\nv(xup.pbias) = 2.117347e+00\n"
+            "v(vhigh_up) = 1.049e+00\n")
 
 
 def test_the_bias_is_read_from_its_log(tmp_path):
     bias, fallback = relaxation.read_bias(BIAS_LOG, bias_folder(tmp_path), CORNER, NODES)
-    assert bias == {"xheld.pbias": pytest.approx(2.117347), "vhigh": pytest.approx(1.049)} and not fallback
+    assert bias == {"xup.pbias": pytest.approx(2.117347), "vhigh_up": pytest.approx(1.049)} and not fallback
+    assert not (tmp_path / "bias.raw").exists()
     _, fallback = relaxation.read_bias(BIAS_LOG + "Note: Transient op started\n", bias_folder(tmp_path), CORNER, NODES)
     assert fallback
 
 
 def test_a_missing_or_garbled_bias_fails(tmp_path):
-    with pytest.raises(ToolError, match="printed no v\\(vhigh\\)"):
-        relaxation.read_bias(BIAS_LOG.replace("v(vhigh) = 1.049e+00\n", ""), bias_folder(tmp_path), CORNER, NODES)
+    with pytest.raises(ToolError, match="printed no v\\(vhigh_up\\)"):
+        relaxation.read_bias(BIAS_LOG.replace("v(vhigh_up) = 1.049e+00\n", ""), bias_folder(tmp_path), CORNER, NODES)
     with pytest.raises(ToolError, match="not a number"):
         relaxation.read_bias(BIAS_LOG.replace("1.049e+00", "1.049x+00"), bias_folder(tmp_path), CORNER, NODES)
-    with pytest.raises(ToolError, match="vhigh"):
+    with pytest.raises(ToolError, match="vhigh_up"):
         relaxation.read_bias(BIAS_LOG, bias_folder(tmp_path / "outside", top=VDD + 0.011), CORNER, NODES)
+    assert (tmp_path / "outside" / "bias.raw").is_file()
     with pytest.raises(ToolError, match="no raw file"):
         relaxation.read_bias(BIAS_LOG, tmp_path / "empty", CORNER, NODES)
 
@@ -446,6 +482,10 @@ def test_schematic_answers_at_tt(schematic):
     assert abs(row["residual_na"]) < 0.01
     assert (folder / "relaxation.md").read_text().startswith("| corner |")
 
+    # One ngspice run answers the corner, and its raw files go once checked
+    ran = folder / "runs" / "tt"
+    assert sorted(path.name for path in ran.iterdir()) == ["above.txt", "below.txt", "held.log", "held.sp"]
+
 
 def test_flips_against_the_thresholds_at_tt(schematic):
     folder, asked = schematic
@@ -482,10 +522,10 @@ def test_currents_against_the_timing_ramp_bench(schematic, block_netlist, spec_p
 
     # Read the block's current into C_T at the same ramp in both directions
     held = relaxation.bench(block_netlist.read_text())
+    sweeps = relaxation.tables(folder / "runs" / "tt", corner, held, relaxation.STEP)
     measured = {}
     for direction, qb in (("up", "low"), ("down", "high")):
-        ran = folder / "runs" / "tt" / direction
-        sweep, _ = relaxation.read((ran / f"{direction}.log").read_text(), ran, corner, held, direction, relaxation.STEP)
+        sweep = sweeps[direction]
         measured[qb] = float(np.interp(middle, sweep.ramp, sweep.current))
         print(f"{direction}: block {measured[qb] * 1e9:.3f} nA, bench with qb {qb} {bench[qb] * 1e9:.3f} nA at "
               f"ramp = {middle:.4f} V")
