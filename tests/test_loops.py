@@ -400,3 +400,30 @@ def test_opened_injector_fails_on_the_escape_margin(tmp_path):
     print(asked.stdout)
     assert asked.returncode == 1, asked.stdout + asked.stderr
     assert "loops FAIL bias tt: the escape margin is" in asked.stdout
+
+
+# The questions together
+
+def test_an_unknown_question_is_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        loops.main([str(tmp_path / "relax_osc.spice"), "--questions", "bias,nowhere"])
+    assert stopped.value.code == 2
+    assert "unknown questions nowhere" in capsys.readouterr().err
+
+
+def test_plots_need_the_bias_question_at_tt(tmp_path):
+    results = {"bias": {"rows": [{"corner": "ss", "live_na": 80.0}]}}
+    with pytest.raises(InputError, match="did not run at tt"):
+        loops.draw(results, tmp_path / "runs", tmp_path / "figures")
+
+
+def test_plots_fail_without_the_sweep(tmp_path):
+    results = {"bias": {"rows": [{"corner": "tt", "live_na": 80.0}]}}
+    with pytest.raises(ToolError):
+        loops.draw(results, tmp_path / "runs", tmp_path / "figures")
+    assert not (tmp_path / "figures").exists()
+
+
+def test_live_currents_skip_a_corner_without_a_crossing():
+    results = {"rows": [{"corner": "tt", "live_na": 79.0}, {"corner": "ss", "live_na": None}]}
+    assert loops.live_currents(results) == {"tt": pytest.approx(79e-9)}
