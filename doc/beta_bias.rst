@@ -253,7 +253,7 @@ Note that ``vlow`` at ``ss_cold_2v5`` is 0.264 V, above the 0.2 V that the down 
 Deck templates against the earlier runs
 ---------------------------------------
 
-Before the deck templates, the cell test ran two ngspice processes a corner, one for the live point and one held dead, and the bias loop question built its deck in Python. Both checks were run on the same build of ``make schematic layout extract``, pinned to two cores with ``taskset -c 0,1``. The earlier figures are from ``make celltest`` and ``make loops`` on the code before the templates. The template figures are from the two commands that those targets run, ``python -m abiwake.celltest beta_bias build/extracted/beta_bias.spice`` and ``python -m abiwake.loops build/schematic/beta_bias.spice --folder build/loops/runs --table build/loops/bias``. The cell test figures are read from the ngspice logs, where they are printed to six significant digits. The loop figures are read from ``build/loops/bias.json`` at full precision.
+Before the deck templates, the cell test ran two ngspice processes a corner, one for the live point and one held dead, and the bias loop question built its deck in Python. Both checks were run on the same build of ``make schematic layout extract``, pinned to two cores with ``taskset -c 0,1``. The earlier figures are from ``make celltest`` and ``make loops`` on the code before the templates. The template figures are from the two commands that those targets run, ``python -m abiwake.celltest beta_bias build/extracted/beta_bias.spice`` and ``python -m abiwake.loops build/schematic/beta_bias.spice --folder build/loops/runs --table build/loops/bias``. The cell test figures are read from the ngspice logs, where they are printed to six significant digits. The loop figures are read from ``build/loops/bias.json`` at full precision. ``make loops`` has since taken the block's netlist, which holds the same ``beta_bias``, and writes its tables with ``--tables build/loops``.
 
 A figure must agree with its earlier value to within ``reltol`` (1e-3) of that value plus an absolute term, which is ``abstol`` (1 pA) for a current, ``vntol`` (1 uV) for a voltage, 0.001 for the slope, and 0.1 percentage points for the difference with and without the branch, because that figure is the relative difference of two currents that are each held to ``reltol``. These are ngspice's default tolerances, to which every operating point and sweep point is solved.
 

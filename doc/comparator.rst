@@ -831,4 +831,10 @@ Neither the operating-region margins nor the input range fail on the cut at any 
 can't catch it (see the design review, CR-1). In the block the cut is two fault entries of ``signoff
 run``, which it does not fail either (the relax_osc guide, section Faults).
 
+``make loops`` on a patched copy fails none of its five questions. Its operating-region check reads
+each comparator at its own trip point in the block, where the least margin falls from 0.232 to 0.199 V
+(``MPA1`` of the lower comparator at ``fs_cold``) and by 55 mV at most (``MT1`` of the upper comparator
+at ``sf_hot_2v5``), against the 0.1 V minimum (the theory guide, section The loops of relax_osc). The
+cut therefore stays a listed miss.
+
 Note that the tables of ``build/eighth/`` name the base and the changed netlist in their shift columns.

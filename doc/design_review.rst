@@ -8,9 +8,9 @@ more against the plan and the book (TR-1 to TR-4). The Review of the step to the
 DR-11 to DR-15, the Review after the top schematic raised DR-16 to DR-25, and the Review of the CI
 budget and the layout check raised DR-26 to DR-31. Building the comparator raised CR-1, building the
 timing ramp and the top schematic raised RR-1 and RR-2, and writing the block's faults raised FT-1 and
-FT-2, and choosing each bench's step raised CB-1. The table tells you what was changed for each and which
-test or run covers it. Where that test belongs to a later part,
-the row names its open item of ``signoff/pending``.
+FT-2, choosing each bench's step raised CB-1, and building the loop questions raised LQ-1 to LQ-5.
+The table tells you what was changed for each and which test or run covers it. Where that test belongs
+to a later part, the row names its open item of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,12 @@ the row names its open item of ``signoff/pending``.
      - high
      - A source holds ``ramp`` and DC sweeps take it up with the latch set and down with it reset. An
        ``.op`` that converges only through the fallback, or leaves more than 1 nA at ``ramp``, fails.
-     - Not built yet. Open: ``abiwake:loops``.
+     - ``make loops`` (``abiwake.relaxation``) at every lock corner and ``sf_hot_2v5``: the least current
+       before the flip is 110.6 nA up and 115.1 nA down, the largest residual below 2 fA, and no operating
+       point used the fallback. ``tests/test_relaxation.py`` (``test_one_sign_change_before_the_flip_fails``,
+       ``test_least_drive_around_one_nanoampere``, ``test_residual_around_one_nanoampere``,
+       ``test_the_transient_fallback_fails``, ``test_a_sweep_without_a_flip_fails``, and
+       ``test_shorted_timing_capacitor``, where ``timing_cap_shorted`` fails on both).
    * - DR-22
      - The bias DC crossing count cannot see the dead state. The loop gain at 1 pA is 23 to 308, so the
        copy without the branch gets the same single crossing as the good block.
@@ -225,18 +230,21 @@ the row names its open item of ``signoff/pending``.
      - The loop checks by ``.op`` from many nodesets took about 15 CPU minutes on the schematic.
      - medium
      - Every question is a DC sweep or an AC run, with its own line in the CI budget.
-     - The bias loop question is one DC sweep a corner (``make loops``, 1 min 6 s on two cores, the CI
-       budget). The other questions are open under ``abiwake:loops``.
+     - ``make loops`` runs one ngspice process a corner for each of its five questions, each a DC sweep
+       or an AC run, LOOPS_TIME on two cores (the CI budget). No question runs an ``.op`` search from
+       nodesets.
    * - DR-25
      - Holding ``ramp`` 30 mV above ``vhigh`` put the upper comparator's input pair in triode, so the
        operating-region check read margins that the one-eighth cut cannot use up.
      - medium
      - Each comparator is checked at its own trip point, found by a short DC search, and the ramp
        sources at the ramp's extremes, at every lock corner and at ``sf_hot_2v5``.
-     - ``make characterise`` holds both inputs of each comparator at its threshold, which is within
-       1.2 mV of its trip point (the offset), at every lock corner. On the one-eighth cut its least
-       margin is 0.199 V (FT-2). The block-level check with ``ramp`` held and the latch forced is not
-       built yet. Open: ``abiwake:loops``.
+     - ``make loops`` (``abiwake.region``) at every lock corner and ``sf_hot_2v5``: least margin 0.198 V
+       (``MNK1`` at ``ss_cold_2v5``), and at the trip points 0.230 V (``MPA1`` of the lower comparator at
+       ``fs_hot``). ``tests/test_region.py`` (``test_margin_just_over_and_just_under_the_minimum``,
+       ``test_trip_point_is_placed_between_samples``, ``test_a_trip_point_not_found_once_in_the_sweep_fails``,
+       ``test_comparator_margins_agree_with_the_comparator_bench``). On the one-eighth cut the least margin
+       is 0.199 V (FT-2).
    * - DR-26
      - Signoff's DRC does not see the guard ring's p+ tap 0 to 0.1 µm from the moat's n-well. Magic
        paints p-well around every p+ tap when it reads a GDS, and the kit's KLayout deck has no
@@ -312,8 +320,8 @@ the row names its open item of ``signoff/pending``.
      - Run the check with ``ramp`` at ``vhigh`` and at ``vlow`` less the overshoot, the latch forced
        to match, and keep each device's smaller margin.
      - ``abiwake.theory.operating_region`` keeps each device's smaller margin over the held states
-       (``test_smaller_margin_over_states_in_both_orders``). Holding the states on the block comes
-       later. Open: ``abiwake:loops``.
+       (``test_smaller_margin_over_states_in_both_orders``), and ``abiwake.region`` holds the states on
+       the block in ``make loops`` (DR-25).
    * - SR-3
      - A start-up current from ``pbias`` to ``nbias`` is counted twice when both currents are summed.
      - medium
@@ -404,8 +412,9 @@ the row names its open item of ``signoff/pending``.
      - No change to the design. The cut touches only the comparators, whose margins the check already
        holds at their thresholds, so no own check catches it, and both entries stay listed misses.
      - The entries ``comparator_eighth_supply`` and ``comparator_eighth_freq`` run in ``signoff run``
-       and fail to catch it. Open: ``relax_osc:faults:comparator_eighth_supply`` and
-       ``relax_osc:faults:comparator_eighth_freq``.
+       and fail to catch it. ``make loops`` on a patched copy fails none of its questions, and its
+       operating-region check at the trip points keeps 0.199 V. Open:
+       ``relax_osc:faults:comparator_eighth_supply`` and ``relax_osc:faults:comparator_eighth_freq``.
    * - CB-1
      - No maximum step holds the start-up bench's first edge at ``ss_cold_2v5`` to a tenth of its
        margin from a 2 ns run. The first cycles at power-up change with the step, and ``first_edge_us``
@@ -419,6 +428,47 @@ the row names its open item of ``signoff/pending``.
        repeated when the block is mended.
      - ``make steps`` (``abiwake.steps``, ``tests/test_steps.py``) and the comment of the start-up bench.
        Open: ``abiwake:misses:startup_step``.
+   * - LQ-1
+     - A DC sweep of the held ``ramp`` from 0 V lost the latch's state at ``ff_hot_5v0``. ngspice starts
+       each point from the two before it extrapolated, so when a comparator output snaps within one step,
+       Newton settles on the latch's balance point (``q = qb = 2.057`` V from ``vlow`` to ``vhigh``).
+     - medium
+     - Each direction starts between the thresholds with the latch given its state and sweeps outwards,
+       so every comparator edge asserts ``set`` or ``reset``. A segment that does not start in its state,
+       or a point with the latch between its states, fails the corner.
+     - ``test_a_latch_that_does_not_take_its_start_state_fails`` and
+       ``test_a_latch_between_its_states_fails`` in ``tests/test_relaxation.py``, and ``make loops``.
+   * - LQ-2
+     - BSIM4's ``id`` leaves out the substrate current, so a residual at ``ramp`` summed from ``id`` left
+       0.48 nA at ``tt`` and 21 nA at ``ff_hot_5v0`` with ``ramp`` at the supply, and would fail a good block.
+     - medium
+     - The currents into the diffusions on ``ramp`` are read through 0 V sources in series with them.
+     - ``test_bench_senses_every_diffusion_on_ramp`` and ``test_a_swapped_device_is_sensed_on_its_source``
+       in ``tests/test_relaxation.py``.
+   * - LQ-3
+     - The load on ``q`` is gates alone, so the latch question's ``G_L`` reads 0 at every corner and its
+       shunt-form start condition is decided by the sign of ``G_in`` alone.
+     - low
+     - No change. The load copy's ``CLK`` must switch as ``q`` is swept, so that a miswired copy can't
+       pass on a zero.
+     - ``test_a_load_copy_off_the_buffer_fails`` in ``tests/test_latch_loop.py``.
+   * - LQ-4
+     - The operating-region marks of ``design/sizes.toml`` name the schematic's instances, which an
+       extraction does not keep, so the check can't run on the extracted block yet.
+     - medium
+     - When the top is laid out, each mark is to be found through the LVS pairing of extracted and
+       schematic devices. Until then a mark that names no device fails the check.
+     - ``test_a_mark_naming_no_device_fails`` in ``tests/test_region.py``. Open:
+       ``abiwake:loops:extracted``.
+   * - LQ-5
+     - Fits of the bias loop gain with four poles and four zeros at ``tt`` placed a spurious right-half
+       pole and zero near 549 Hz in a trial, so a corner that needs more than three poles could fail on a
+       false root.
+     - low
+     - The fit takes the least order within its 5 % tolerance, which is three poles at every corner
+       (2.3 to 3.0 %). A false root fails the corner, never passes it.
+     - ``test_the_least_order_that_fits_is_picked`` and ``test_one_right_half_root_fails`` in
+       ``tests/test_bias_ac.py``.
 
 Input pair at 2.5 V and 85 °C
 -----------------------------
