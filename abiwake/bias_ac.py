@@ -1,6 +1,5 @@
 """Bias loop of the block at AC"""
 
-import argparse
 import cmath
 import math
 import sys
@@ -8,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import block, celltest, loops, ngspice, rails, report, spec, testbench, theory
-from .errors import AbiwakeError, InputError, ToolError, UndecidedError
+from . import block, celltest, loops, ngspice, rails, testbench, theory
+from .errors import InputError, ToolError, UndecidedError
 
 CELL = loops.CELL
 COPY = f"{CELL}_with_branch"
@@ -293,9 +292,7 @@ def run(netlist, specification, folder, names=None, live=None, probes=()):
     (name, vector) pairs that each corner prints after its operating point, kept in the row's probes.
     """
     netlist = Path(netlist)
-    if not netlist.is_file():
-        raise InputError(f"{netlist}: the netlist is missing (run `make schematic` or `make extract`)")
-    text = netlist.read_text()
+    text = loops.netlist_text(netlist)
     loop = loops.loop_devices(text)
 
     # Fail on a netlist without the block's top before any run
@@ -369,26 +366,11 @@ def table(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m abiwake.bias_ac",
-                                     description="Bias loop of the block broken at nbias, L(jw) at the live point")
-    parser.add_argument("netlist", help="the block netlist, such as build/schematic/relax_osc.spice")
-    parser.add_argument("--spec", default="signoff/relax_osc.limits.toml")
-    parser.add_argument("--folder", default="build/loops/runs/bias_ac", help="run folders, one for each corner")
-    parser.add_argument("--table", default="build/loops/bias_ac", help="table stem; .md and .json are written")
-    parser.add_argument("--corners", help="comma-separated corners (default: every lock corner and sf_hot_2v5)")
-    arguments = parser.parse_args(argv)
-    try:
-        specification = spec.load(arguments.spec)
-        names = arguments.corners.split(",") if arguments.corners else None
-        results = run(arguments.netlist, specification, arguments.folder, names)
-    except AbiwakeError as error:
-        print(f"bias_ac: {error}", file=sys.stderr)
-        return 2
-    text = table(results)
-    print(text)
-    report.write_tables(arguments.table, text, results, "bias_ac")
-    return report.verdict("bias_ac", [f"{row['corner']}: {fault}" for row in results["rows"]
-                                      for fault in row["faults"]])
+    arguments = loops.question_parser("bias_ac", "Bias loop of the block broken at nbias, L(jw) at the live point",
+                                      "bias_ac").parse_args(argv)
+    return loops.answer_alone("bias_ac", arguments,
+                              lambda specification, names: run(arguments.netlist, specification, arguments.folder, names),
+                              table)
 
 
 if __name__ == "__main__":

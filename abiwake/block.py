@@ -95,3 +95,23 @@ def copy(text, name, expose=(), rewire=None, cells=None, top=TOP):
     if len(set(expose)) != len(expose):
         raise InputError("a net is brought out twice")
     return "\n".join([" ".join([".subckt", name, *ports, *expose]), *lines, ".ends"]) + "\n"
+
+
+def cell_copy(text, cell, name, edit, ports=(), tail=()):
+    """The subcircuit cell as the subcircuit name, with ports added after its own.
+
+    edit(words) takes the words of each element line and returns the lines that stand for it, and the tail
+    lines go before .ends. Comment lines are kept as they are.
+    """
+    lines, inside = [], False
+    for line in joined(text):
+        words = line.split()
+        if not inside:
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+                inside = True
+                lines.append(" ".join([".subckt", name, *words[2:], *ports]))
+            continue
+        if words and words[0].lower() == ".ends":
+            return "\n".join([*lines, *tail, ".ends"]) + "\n"
+        lines += edit(words) if words and not words[0].startswith("*") else [line]
+    raise InputError(f"the netlist has no subcircuit {cell} with an .ends")

@@ -1,14 +1,13 @@
 """Latch loop question"""
 
-import argparse
 import dataclasses
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import block, celltest, latch, loops, ngspice, rails, report, spec, testbench
-from .errors import AbiwakeError, InputError, ToolError, UndecidedError
+from . import block, celltest, latch, loops, ngspice, rails, testbench
+from .errors import InputError, ToolError, UndecidedError
 
 CELL = "sr_latch"
 PORTS = latch.LATCH_PORTS
@@ -93,28 +92,21 @@ def rewired_copy(text, name, moves, added=(), cell=CELL):
     moves maps a device to (positions, old net, new net): each listed node position on the old net takes the new
     net.
     """
-    lines, inside, left = [], False, set(moves)
-    for line in celltest.joined(text):
-        words = line.split()
-        if not inside:
-            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-                inside = True
-                lines.append(" ".join([".subckt", name, *words[2:], *added]))
-            continue
-        if words and words[0].lower() == ".ends":
-            if left:
-                raise InputError(f"the subcircuit {cell} has no device {', '.join(sorted(left))}")
-            lines.append(".ends")
-            return "\n".join(lines)
-        if words and words[0] in moves:
+    left = set(moves)
+
+    def edit(words):
+        if words[0] in moves:
             positions, old, new = moves[words[0]]
             for position in positions:
                 if words[1 + position] == old:
                     words[1 + position] = new
             left.discard(words[0])
-            line = " ".join(words)
-        lines.append(line)
-    raise InputError(f"the netlist has no subcircuit {cell} with an .ends")
+        return [" ".join(words)]
+
+    copied = block.cell_copy(text, cell, name, edit, ports=added)
+    if left:
+        raise InputError(f"the subcircuit {cell} has no device {', '.join(sorted(left))}")
+    return copied
 
 
 def broken_copy(text, pair):
@@ -415,9 +407,7 @@ def worst(rows, key, pick):
 def run(netlist, specification, folder, names=None):
     """The latch loop question at each corner, as a list of rows with their faults."""
     netlist = Path(netlist)
-    if not netlist.is_file():
-        raise InputError(f"{netlist}: the netlist is missing (run `make schematic` or `make extract`)")
-    text = netlist.read_text()
+    text = loops.netlist_text(netlist)
     pair = pair_devices(text)
     net = latch_net(text)
     corners = loops.corners_of(specification, names)
@@ -451,26 +441,11 @@ def table(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m abiwake.latch_loop",
-                                     description="Latch loop of sr_latch broken at q, swept at DC")
-    parser.add_argument("netlist", help="the block netlist, such as build/schematic/relax_osc.spice")
-    parser.add_argument("--spec", default="signoff/relax_osc.limits.toml")
-    parser.add_argument("--folder", default="build/loops/latch_runs", help="run folders, one for each corner")
-    parser.add_argument("--table", default="build/loops/latch", help="table stem; .md and .json are written")
-    parser.add_argument("--corners", help="comma-separated corners (default: every lock corner and sf_hot_2v5)")
-    arguments = parser.parse_args(argv)
-    try:
-        specification = spec.load(arguments.spec)
-        names = arguments.corners.split(",") if arguments.corners else None
-        results = run(arguments.netlist, specification, arguments.folder, names)
-    except AbiwakeError as error:
-        print(f"latch_loop: {error}", file=sys.stderr)
-        return 2
-    text = table(results)
-    print(text)
-    report.write_tables(arguments.table, text, results, "latch_loop")
-    return report.verdict("latch_loop", [f"{row['corner']}: {fault}" for row in results["rows"]
-                                         for fault in row["faults"]])
+    arguments = loops.question_parser("latch_loop", "Latch loop of sr_latch broken at q, swept at DC",
+                                      "latch").parse_args(argv)
+    return loops.answer_alone("latch_loop", arguments,
+                              lambda specification, names: run(arguments.netlist, specification, arguments.folder, names),
+                              table)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import celltest, ngspice, rails, report, spec, testbench
+from . import block, celltest, ngspice, rails, report, spec, testbench
 from .errors import AbiwakeError, InputError, ToolError, UndecidedError
 
 CELL = "beta_bias"
@@ -82,26 +82,18 @@ def broken_copy(text, loop, name, open_injector, cell=CELL):
     moves = {mirror: ("nbias", "mirror") for mirror in loop.mirrors}
     if open_injector:
         moves.update({injector: ("pbias", "injector_open") for injector in loop.injectors})
-    lines, inside = [], False
-    for line in celltest.joined(text):
-        words = line.split()
-        if not inside:
-            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-                inside = True
-                lines.append(" ".join([".subckt", name, *words[2:], "mirror", "replica"]))
-            continue
-        if words and words[0].lower() == ".ends":
-            lines.append(".ends")
-            return "\n".join(lines)
-        if words and words[0] in moves:
+
+    def edit(words):
+        if words[0] in moves:
             old, new = moves[words[0]]
             words[1 if words[1] == old else 3] = new
-            line = " ".join(words)
-        lines.append(line)
-        if words and words[0] in loop.diodes:
+        lines = [" ".join(words)]
+        if words[0] in loop.diodes:
             lines.append(" ".join([f"{words[0]}_replica", *("replica" if word == "nbias" else word for word in words[1:5]),
                                    *words[5:]]))
-    raise InputError(f"the subcircuit {cell} has no .ends")
+        return lines
+
+    return block.cell_copy(text, cell, name, edit, ports=("mirror", "replica"))
 
 
 def deck(text, netlist, corner, kit, loop):
@@ -257,6 +249,15 @@ def escape_limit(specification):
 
 # Runs
 
+def netlist_text(netlist):
+    """The text of a netlist that must exist."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise InputError(f"{netlist}: the netlist is missing (run `make schematic`)")
+    return netlist.read_text()
+
+
+
 def corners_of(specification, names=None):
     """The lock corners of the specification and sf_hot_2v5, or the named ones of these."""
     every = list(specification.corners) + [spec.CROSSING]
@@ -291,9 +292,7 @@ def read(log, folder, corner):
 def run(netlist, specification, folder, names=None):
     """The bias loop question at each corner, as a list of rows with their faults."""
     netlist = Path(netlist)
-    if not netlist.is_file():
-        raise InputError(f"{netlist}: the netlist is missing (run `make schematic` or `make extract`)")
-    text = netlist.read_text()
+    text = netlist_text(netlist)
     loop = loop_devices(text)
     escape_min = escape_limit(specification)
     corners = corners_of(specification, names)
@@ -326,6 +325,37 @@ def table(results):
                      f"| {number(row['agreement_pct'], '.3f')} | {number(row['escape_na'], '.4g')} "
                      f"| {number(row['escape_at_na'], '.3g')} | {'FAIL' if row['faults'] else 'PASS'} |")
     return "\n".join(lines) + "\n"
+
+
+# One question on its own
+
+def question_parser(module, description, question):
+    """The options of python -m abiwake.MODULE, which answers one question."""
+    parser = argparse.ArgumentParser(prog=f"python -m abiwake.{module}", description=description)
+    parser.add_argument("netlist", help="the block netlist, such as build/schematic/relax_osc.spice")
+    parser.add_argument("--spec", default="signoff/relax_osc.limits.toml")
+    parser.add_argument("--folder", default=f"build/loops/runs/{question}", help="run folders, one for each corner")
+    parser.add_argument("--table", default=f"build/loops/{question}", help="table stem; .md and .json are written")
+    parser.add_argument("--corners", help="comma-separated corners (default: every lock corner and sf_hot_2v5)")
+    return parser
+
+
+def answer_alone(name, arguments, ask, table):
+    """Answers one question with ask(specification, corner names or None), then prints and writes its table.
+
+    Returns 0 on a pass, 1 on a fault and 2 when the question can't run.
+    """
+    try:
+        specification = spec.load(arguments.spec)
+        names = arguments.corners.split(",") if arguments.corners else None
+        results = ask(specification, names)
+    except AbiwakeError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+    text = table(results)
+    print(text)
+    report.write_tables(arguments.table, text, results, name)
+    return report.verdict(name, [f"{row['corner']}: {fault}" for row in results["rows"] for fault in row["faults"]])
 
 
 # The questions of make loops

@@ -1,14 +1,13 @@
 """Operating region of the block's saturated devices"""
 
-import argparse
 import dataclasses
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import block, celltest, comparator, loops, ngspice, rails, report, sizes, spec, testbench, theory, timing_ramp
-from .errors import AbiwakeError, InputError, MeasureError, ToolError, UndecidedError
+from . import block, celltest, comparator, loops, ngspice, rails, report, sizes, testbench, theory, timing_ramp
+from .errors import InputError, MeasureError, ToolError, UndecidedError
 
 NFET = celltest.NFET
 PFET = celltest.PFET
@@ -406,9 +405,7 @@ def run(netlist, specification, folder, names=None, sizes_path="design/sizes.tom
         delays="build/comparator/delay.json"):
     """The operating-region check at each corner, as a list of rows with their faults."""
     netlist = Path(netlist)
-    if not netlist.is_file():
-        raise InputError(f"{netlist}: the netlist is missing (run `make schematic`)")
-    text = netlist.read_text()
+    text = loops.netlist_text(netlist)
     devices = resolve(text, sizes.marks(sizes_path))
     table = timing_ramp.load_delays(delays)
     corners = loops.corners_of(specification, names)
@@ -455,30 +452,18 @@ def table(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m abiwake.region",
-                                     description="Saturation margins of the devices design/sizes.toml marks, at the "
-                                                 "ramp's extremes and at each comparator's trip")
-    parser.add_argument("netlist", help="the block netlist, such as build/schematic/relax_osc.spice")
-    parser.add_argument("--spec", default="signoff/relax_osc.limits.toml")
+    parser = loops.question_parser("region", "Saturation margins of the devices design/sizes.toml marks, at the "
+                                             "ramp's extremes and at each comparator's trip", "region")
     parser.add_argument("--sizes", default="design/sizes.toml", help="the sizes file with the saturated marks")
     parser.add_argument("--delays", default="build/comparator/delay.json", help="the comparator table")
-    parser.add_argument("--folder", default="build/loops/region_runs", help="run folders, one for each corner")
-    parser.add_argument("--table", default="build/loops/region", help="table stem; .md and .json are written")
-    parser.add_argument("--corners", help="comma-separated corners (default: every lock corner and sf_hot_2v5)")
     arguments = parser.parse_args(argv)
     command = report.command_line("abiwake.region", argv)
-    try:
-        specification = spec.load(arguments.spec)
-        names = arguments.corners.split(",") if arguments.corners else None
+
+    def ask(specification, names):
         results = run(arguments.netlist, specification, arguments.folder, names, arguments.sizes, arguments.delays)
-    except AbiwakeError as error:
-        print(f"region: {error}", file=sys.stderr)
-        return 2
-    results["command"] = command
-    text = f"Made by `{command}`\n\n" + table(results)
-    print(text)
-    report.write_tables(arguments.table, text, results, "region")
-    return report.verdict("region", [f"{row['corner']}: {fault}" for row in results["rows"] for fault in row["faults"]])
+        return {**results, "command": command}
+
+    return loops.answer_alone("region", arguments, ask, lambda results: f"Made by `{command}`\n\n" + table(results))
 
 
 if __name__ == "__main__":

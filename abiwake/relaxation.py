@@ -1,14 +1,14 @@
 """Relaxation question of the block"""
 
-import argparse
 import dataclasses
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import block, celltest, ngspice, rails, report, spec, testbench
-from .errors import AbiwakeError, InputError, ToolError
+from . import block, celltest, ngspice, rails, testbench
+from .errors import InputError, ToolError
+from . import loops
 from .loops import corners_of
 
 COPY = "relax_osc_held"
@@ -126,24 +126,13 @@ def sensed_copy(text, senses, cell=RAMP_CELL, name=SENSED):
     moves = {}
     for sense in senses:
         moves.setdefault(sense.instance, {})[sense.index + 1] = sense.net
-    lines, inside = [], False
-    for line in celltest.joined(text):
-        words = line.split()
-        if not inside:
-            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-                inside = True
-                lines.append(" ".join([".subckt", name, *words[2:]]))
-            continue
-        if words and words[0].lower() == ".ends":
-            lines += [f"{sense.source} ramp {sense.net} 0" for sense in senses]
-            lines.append(".ends")
-            return "\n".join(lines) + "\n"
-        if words and words[0] in moves:
-            for index, net in moves[words[0]].items():
-                words[index] = net
-            line = " ".join(words)
-        lines.append(line)
-    raise InputError(f"the subcircuit {cell} has no .ends")
+
+    def edit(words):
+        for index, net in moves.get(words[0], {}).items():
+            words[index] = net
+        return [" ".join(words)]
+
+    return block.cell_copy(text, cell, name, edit, tail=[f"{sense.source} ramp {sense.net} 0" for sense in senses])
 
 
 def bench(text):
@@ -438,11 +427,9 @@ def run_corner(held, netlist, corner, kit, step, folder):
 def run(netlist, specification, folder, names=None, step=STEP, jobs=None):
     """The relaxation question at each corner, as a list of rows with their faults."""
     netlist = Path(netlist)
-    if not netlist.is_file():
-        raise InputError(f"{netlist}: the netlist is missing (run `make schematic` or `make extract`)")
+    text = loops.netlist_text(netlist)
     if not step > 0:
         raise InputError(f"the step must be a positive voltage, not {step:g}")
-    text = netlist.read_text()
     held = bench(text)
     corners = corners_of(specification, names)
     off_grid = sorted({f"{corner.vdd:g} V" for corner in corners
@@ -487,28 +474,15 @@ def table(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m abiwake.relaxation",
-                                     description="Current into C_T of relax_osc with ramp held, swept at DC")
-    parser.add_argument("netlist", help="the block netlist, such as build/schematic/relax_osc.spice")
-    parser.add_argument("--spec", default="signoff/relax_osc.limits.toml")
-    parser.add_argument("--folder", default="build/loops/relaxation_runs", help="run folders, one for each corner")
-    parser.add_argument("--table", default="build/loops/relaxation", help="table stem; .md and .json are written")
-    parser.add_argument("--corners", help="comma-separated corners (default: every lock corner and sf_hot_2v5)")
+    parser = loops.question_parser("relaxation", "Current into C_T of relax_osc with ramp held, swept at DC",
+                                   "relaxation")
     parser.add_argument("--step", type=float, default=STEP, help=f"ramp step in V (default {STEP:g})")
     parser.add_argument("-j", "--jobs", type=int, help="ngspice runs at a time (default two)")
     arguments = parser.parse_args(argv)
-    try:
-        specification = spec.load(arguments.spec)
-        names = arguments.corners.split(",") if arguments.corners else None
-        results = run(arguments.netlist, specification, arguments.folder, names, arguments.step, arguments.jobs)
-    except AbiwakeError as error:
-        print(f"relaxation: {error}", file=sys.stderr)
-        return 2
-    text = table(results)
-    print(text)
-    report.write_tables(arguments.table, text, results, "relaxation")
-    return report.verdict("relaxation", [f"{row['corner']}: {fault}" for row in results["rows"]
-                                         for fault in row["faults"]])
+    return loops.answer_alone("relaxation", arguments,
+                              lambda specification, names: run(arguments.netlist, specification, arguments.folder,
+                                                               names, arguments.step, arguments.jobs),
+                              table)
 
 
 if __name__ == "__main__":

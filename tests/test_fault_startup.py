@@ -20,6 +20,32 @@ def source_copy(target):
             shutil.copy2(source, target / name)
 
 
+def schematic_copy(patch, template, folder):
+    """A copy of the project in folder/project with one template's hunk of the patch planted and its schematics
+    netlisted, for the checks that read only the schematic."""
+    copy = folder / "project"
+    copy.mkdir(parents=True, exist_ok=True)
+    source_copy(copy)
+
+    # Plant the template hunk alone
+    text = Path(patch).read_text()
+    start = text.index(f"--- a/design/templates/{template}.sch.j2")
+    end = text.find("\n--- a/", start + 1)
+    hunk = folder / "template.patch"
+    hunk.write_text(text[start:] if end < 0 else text[start:end + 1])
+    print(f"planting the {template} hunk of {Path(patch).name} in a copy")
+    patched = subprocess.run(["patch", "-p1", "-i", str(hunk)], cwd=copy, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+    # Netlist with the project's environment
+    venv = Path(sys.executable).parent.parent
+    print("netlisting the patched schematics")
+    built = subprocess.run(["make", f"VENV={venv}", "-o", f"{venv}/done", "schematic"], cwd=copy,
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout[-3000:] + built.stderr[-3000:]
+    return copy
+
+
 def test_opened_injector_fails_the_cell_test(tmp_path):
     copy = tmp_path / "project"
     source_copy(copy)

@@ -1,9 +1,6 @@
 """Latch loop question of abiwake.latch_loop"""
 
-import fcntl
 import json
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +10,7 @@ import pytest
 from abiwake import latch_loop, ngspice, spec, testbench
 from abiwake.celltest import NFET, PFET
 from abiwake.errors import InputError, ToolError, UndecidedError
+from shared_run import once
 from test_rails import raw_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -381,23 +379,10 @@ def test_a_block_without_the_latch_exits_two(tmp_path, capsys):
 
 @pytest.fixture(scope="session")
 def asked(block_netlist, tmp_path_factory):
-    """The question at tt on the session's block netlist, asked once for every xdist worker under a lock."""
-    base = tmp_path_factory.getbasetemp()
-    folder = (base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base) / "latch_loop_tt"
-    with open(f"{folder}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        record = folder / "asked.json"
-        if not record.is_file():
-            folder.mkdir(exist_ok=True)
-            print("sweeping the broken latch loop at tt")
-            result = subprocess.run([sys.executable, "-m", "abiwake.latch_loop", str(block_netlist), "--folder",
-                                     str(folder / "runs"), "--table", str(folder / "latch"), "--corners", "tt"],
-                                    cwd=ROOT, capture_output=True, text=True)
-            record.write_text(json.dumps({"returncode": result.returncode, "stdout": result.stdout,
-                                          "stderr": result.stderr}))
-    result = subprocess.CompletedProcess("latch_loop", **json.loads(record.read_text()))
-    print(result.stdout)
-    return folder, result
+    """The question at tt on the session's block netlist, asked once for every xdist worker."""
+    return once(tmp_path_factory, "latch_loop_tt",
+                lambda folder: ([sys.executable, "-m", "abiwake.latch_loop", block_netlist, "--folder", folder / "runs",
+                                 "--table", folder / "latch", "--corners", "tt"], ROOT))
 
 
 def test_schematic_answers_at_tt(asked):

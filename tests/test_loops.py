@@ -1,8 +1,6 @@
 """Bias loop question of abiwake.loops"""
 
-import fcntl
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +10,8 @@ import pytest
 
 from abiwake import celltest, loops, ngspice, spec
 from abiwake.errors import InputError, ToolError, UndecidedError
-from test_fault_startup import PATCH, source_copy
+from shared_run import once
+from test_fault_startup import PATCH, schematic_copy
 from test_rails import raw_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -305,27 +304,15 @@ def test_unknown_corner_fails(spec_path):
 @pytest.fixture(scope="session")
 def schematic(tmp_path_factory):
     """The question at tt on a fresh schematic netlist of beta_bias, since a clean checkout has no build."""
-    # Sweep once for every xdist worker, in the session's folder above the workers' own, under a lock
-    base = tmp_path_factory.getbasetemp()
-    folder = (base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base) / "loops_tt"
-    with open(f"{folder}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        record = folder / "asked.json"
-        if not record.is_file():
-            folder.mkdir(exist_ok=True)
-            print(f"netlisting beta_bias into {folder}")
-            result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "beta_bias", "--output-dir",
-                                     str(folder), "--netlist"], cwd=ROOT, capture_output=True, text=True)
-            assert result.returncode == 0, result.stderr
-            print("sweeping the broken bias loop at tt")
-            asked = subprocess.run([sys.executable, "-m", "abiwake.loops", str(folder / "beta_bias.spice"), "--folder",
-                                    str(folder / "runs"), "--tables", str(folder), "--corners", "tt", "--questions", "bias"],
-                                   cwd=ROOT, capture_output=True, text=True)
-            record.write_text(json.dumps({"returncode": asked.returncode, "stdout": asked.stdout,
-                                          "stderr": asked.stderr}))
-    asked = subprocess.CompletedProcess("loops", **json.loads(record.read_text()))
-    print(asked.stdout)
-    return folder, asked
+    def command(folder):
+        print(f"netlisting beta_bias into {folder}")
+        result = subprocess.run([sys.executable, "-m", "abiwake.schematic", "beta_bias", "--output-dir", str(folder),
+                                 "--netlist"], cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        return [sys.executable, "-m", "abiwake.loops", folder / "beta_bias.spice", "--folder", folder / "runs",
+                "--tables", folder, "--corners", "tt", "--questions", "bias"], ROOT
+
+    return once(tmp_path_factory, "loops_tt", command)
 
 
 def test_schematic_answers_at_tt(schematic):
@@ -374,24 +361,7 @@ def test_escape_margin_against_a_held_operating_point(schematic, spec_path, tmp_
 # The opened injector
 
 def test_opened_injector_fails_on_the_escape_margin(tmp_path):
-    copy = tmp_path / "project"
-    source_copy(copy)
-
-    # Plant the template hunk of the fault alone, since only the schematic is built
-    text = PATCH.read_text()
-    start = text.index("--- a/design/templates/beta_bias.sch.j2")
-    end = text.find("\n--- a/", start + 1)
-    hunk = tmp_path / "template.patch"
-    hunk.write_text(text[start:] if end < 0 else text[start:end + 1])
-    print("planting the template hunk of tests/faults/startup_opened.patch in a copy")
-    patched = subprocess.run(["patch", "-p1", "-i", str(hunk)], cwd=copy, capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
-
-    venv = Path(sys.executable).parent.parent
-    print("netlisting the patched schematics")
-    built = subprocess.run(["make", f"VENV={venv}", "-o", f"{venv}/done", "schematic"], cwd=copy,
-                           capture_output=True, text=True)
-    assert built.returncode == 0, built.stdout[-3000:] + built.stderr[-3000:]
+    copy = schematic_copy(PATCH, "beta_bias", tmp_path)
 
     print("sweeping the patched bias loop at tt")
     asked = subprocess.run([sys.executable, "-m", "abiwake.loops", "build/schematic/beta_bias.spice", "--corners", "tt",

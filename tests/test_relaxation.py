@@ -1,10 +1,7 @@
 """Relaxation question of abiwake.relaxation"""
 
-import fcntl
 import json
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +10,8 @@ import pytest
 
 from abiwake import celltest, relaxation, spec, timing_ramp
 from abiwake.errors import InputError, ToolError
-from test_fault_startup import source_copy
+from shared_run import once
+from test_fault_startup import schematic_copy
 from test_rails import raw_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -447,24 +445,13 @@ def test_a_missing_or_garbled_bias_fails(tmp_path):
 # The block at tt
 
 def asked_once(tmp_path_factory, name, netlist_of):
-    """Runs the question at tt once for every xdist worker, in the session's folder, under a lock."""
-    base = tmp_path_factory.getbasetemp()
-    folder = (base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base) / name
-    with open(f"{folder}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        record = folder / "asked.json"
-        if not record.is_file():
-            folder.mkdir(exist_ok=True)
-            netlist, cwd = netlist_of(folder)
-            print(f"sweeping ramp of {netlist} at tt")
-            asked = subprocess.run([sys.executable, "-m", "abiwake.relaxation", str(netlist), "--corners", "tt",
-                                    "--folder", str(folder / "runs"), "--table", str(folder / "relaxation"), "--jobs", "1"],
-                                   cwd=cwd, capture_output=True, text=True)
-            record.write_text(json.dumps({"returncode": asked.returncode, "stdout": asked.stdout,
-                                          "stderr": asked.stderr}))
-    asked = subprocess.CompletedProcess("relaxation", **json.loads(record.read_text()))
-    print(asked.stdout)
-    return folder, asked
+    """Runs the question at tt once for every xdist worker, in the session's folder."""
+    def command(folder):
+        netlist, cwd = netlist_of(folder)
+        return [sys.executable, "-m", "abiwake.relaxation", netlist, "--corners", "tt", "--folder", folder / "runs",
+                "--table", folder / "relaxation", "--jobs", "1"], cwd
+
+    return once(tmp_path_factory, name, command)
 
 
 @pytest.fixture(scope="session")
@@ -538,24 +525,7 @@ def test_currents_against_the_timing_ramp_bench(schematic, block_netlist, spec_p
 
 def test_shorted_timing_capacitor(tmp_path_factory, tmp_path):
     def patched(folder):
-        copy = folder / "project"
-        copy.mkdir(exist_ok=True)
-        source_copy(copy)
-
-        # Plant the template hunk alone, since only the schematic is built
-        text = FAULT.read_text()
-        start = text.index("--- a/design/templates/timing_ramp.sch.j2")
-        end = text.find("\n--- a/", start + 1)
-        hunk = folder / "template.patch"
-        hunk.write_text(text[start:] if end < 0 else text[start:end + 1])
-        print("planting the template hunk of tests/faults/timing_cap_shorted.patch in a copy")
-        result = subprocess.run(["patch", "-p1", "-i", str(hunk)], cwd=copy, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-        venv = Path(sys.executable).parent.parent
-        print("netlisting the patched schematics")
-        built = subprocess.run(["make", f"VENV={venv}", "-o", f"{venv}/done", "schematic"], cwd=copy,
-                               capture_output=True, text=True)
-        assert built.returncode == 0, built.stdout[-3000:] + built.stderr[-3000:]
+        copy = schematic_copy(FAULT, "timing_ramp", folder)
         return copy / "build" / "schematic" / "relax_osc.spice", copy
 
     folder, asked = asked_once(tmp_path_factory, "relaxation_shorted", patched)
