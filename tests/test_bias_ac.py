@@ -11,6 +11,7 @@ import pytest
 
 from abiwake import bias_ac, block, celltest, loops, ngspice, spec, theory
 from abiwake.errors import InputError, ToolError, UndecidedError
+from test_block import PLACED
 from test_loops import NETLIST as CELL_NETLIST
 from test_rails import raw_text
 
@@ -22,18 +23,11 @@ SHAPE = 1j * FREQUENCIES / 1e5
 MIM_AREA = 2e-15
 MIM_GROWTH = 0.15
 
-# The hand and fitted figures must agree within this factor, which a factor of 2 passes
+# The hand and fitted figures must agree within this factor, which a factor of 2 fails
 HAND_FACTOR = 1.4
 SLOPE_SHARE = 0.03
 
-TOP = CELL_NETLIST + """.subckt relax_osc VDD VSS CLK
-xbias VDD VSS pbias nbias vhigh vlow beta_bias
-xramp VDD VSS pbias nbias qb ramp timing_ramp
-xupper VDD VSS pbias ramp vhigh reset comparator
-xlower VDD VSS pbias vlow ramp set comparator
-xlatch VDD VSS set reset q qb CLK sr_latch
-.ends
-"""
+TOP = CELL_NETLIST + PLACED
 
 
 def three_poles(gain):

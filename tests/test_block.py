@@ -5,18 +5,18 @@ import pytest
 from abiwake import block
 from abiwake.errors import InputError
 
-TOP = """* a top cell in the form xschem writes
-.subckt relax_osc VDD VSS CLK
+# The top cell as xschem writes it, for the tests of the loop questions
+PLACED = """.subckt relax_osc VDD VSS CLK
 xbias VDD VSS pbias nbias vhigh vlow beta_bias
-xramp VDD VSS pbias nbias qb
-+ ramp timing_ramp
+xramp VDD VSS pbias nbias qb ramp timing_ramp
 xupper VDD VSS pbias ramp vhigh reset comparator
 xlower VDD VSS pbias vlow ramp set comparator
 xlatch VDD VSS set reset q qb CLK sr_latch
 .ends
-.subckt beta_bias VDD VSS pbias nbias vhigh vlow
-.ends
 """
+TOP = ("* a top cell in the form xschem writes, with a continued line\n"
+       + PLACED.replace("qb ramp timing_ramp", "qb\n+ ramp timing_ramp")
+       + ".subckt beta_bias VDD VSS pbias nbias vhigh vlow\n.ends\n")
 
 
 def lines_of(text):

@@ -8,6 +8,7 @@ import pytest
 
 from abiwake import comparator, region, sizes, spec, testbench, theory, timing_ramp
 from abiwake.errors import InputError, MeasureError, ToolError, UndecidedError
+from test_block import PLACED
 
 ROOT = Path(__file__).resolve().parent.parent
 PFET = region.PFET
@@ -16,15 +17,7 @@ NFET = region.NFET
 # Decision delays of the comparator table at tt, as the timing ramp was sized with
 TT_DELAYS = {"corners": [{"corner": "tt", "t_dh_ns": 271.2, "t_dl_ns": 257.4}]}
 
-BLOCK = """* a block in the form xschem writes
-.subckt relax_osc VDD VSS CLK
-xbias VDD VSS pbias nbias vhigh vlow beta_bias
-xramp VDD VSS pbias nbias qb ramp timing_ramp
-xupper VDD VSS pbias ramp vhigh reset comparator
-xlower VDD VSS pbias vlow ramp set comparator
-xlatch VDD VSS set reset q qb CLK sr_latch
-.ends
-.subckt beta_bias VDD VSS pbias nbias vhigh vlow
+BLOCK = "* a block in the form xschem writes\n" + PLACED + """.subckt beta_bias VDD VSS pbias nbias vhigh vlow
 XMP1 pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8.0 W=2.0 nf=1 m=1
 XMN1 nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2.0 W=10.0 nf=1 m=1
 XRB1 rb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=50.17 mult=1 m=1
