@@ -18,23 +18,31 @@ Stages on two cores
 The table gives each stage of ``bash .ci/run`` in a clean clone beside the shared folder, with ``HOME`` empty,
 under ``taskset -c 0,1`` while the machine's other cores ran other work. The first column of times is the last
 two-core run of the former code, in which each cell testbench point was an ngspice run of its own, the
-``current`` bench simulated a copy of the block beside it and every bench ran at 10 ns. The second is this
-revision (commit 6bf4352).
+``current`` bench simulated a copy of the block beside it and every bench ran at 10 ns. The second is commit
+6bf4352, with the deck templates and the benches' steps. The third is commit 7e942ba, which adds the four
+loop questions and runs ``loops`` after ``characterise``, because the operating-region check reads the
+comparator delays.
 
-=================================== ================================================= ============ ===========
-stage                               what runs                                         former       now
-=================================== ================================================= ============ ===========
-``test``                            the environment and pytest                        6 min 26 s   4 min 46 s
-``celltest``                        schematics, layouts, extraction and the cell test not measured 13 s
-``loops``                           the bias loop question, 19 decks                  1 min 1 s    58 s
-``characterise``                    the comparator, 23 decks                          2 min 41 s   1 min 54 s
-``ramptest``                        the timing ramp, 21 decks                         5 min 31 s   1 min 1 s
-``latchtest``                       the latch, 3 decks                                1 min 10 s   1 min 3 s
-``signoff``, spec check             the five benches, 110 runs                        24 min 53 s  15 min 22 s
-``signoff``, faults                 six fault copies, 91 runs                         12 min 40 s  3 min 37 s
-the rest of ``signoff``, ``period`` DRC, LVS, extraction, rebuilt, lock, period       about 1 min  14 s
-whole ``.ci/run``                                                                     55 min 21 s  29 min 8 s
-=================================== ================================================= ============ ===========
+=================================== ================================================= ============ =========== ===========
+stage                               what runs                                         former       6bf4352     7e942ba
+=================================== ================================================= ============ =========== ===========
+``test``                            the environment and pytest                        6 min 26 s   4 min 46 s  5 min 19 s
+``celltest``                        schematics, layouts, extraction and the cell test not measured 13 s        12 s
+``characterise``                    the comparator, 23 decks                          2 min 41 s   1 min 54 s  2 min 0 s
+``loops``                           the loop questions, 19 decks for the bias loop    1 min 1 s    58 s        5 min 59 s
+                                    before, 95 decks now (five questions)
+``ramptest``                        the timing ramp, 21 decks                         5 min 31 s   1 min 1 s   1 min 10 s
+``latchtest``                       the latch, 3 decks                                1 min 10 s   1 min 3 s   1 min 3 s
+``signoff``, spec check             the five benches, 110 runs                        24 min 53 s  15 min 22 s 16 min 4 s
+``signoff``, faults                 six fault copies, 91 runs                         12 min 40 s  3 min 37 s  3 min 50 s
+the rest of ``signoff``, ``period`` DRC, LVS, extraction, rebuilt, lock, period       about 1 min  14 s        19 s
+whole ``.ci/run``                                                                     55 min 21 s  29 min 8 s  35 min 49 s
+=================================== ================================================= ============ =========== ===========
+
+The loop questions took 58 s (``bias``), 46 s (``bias_ac``), 56 s (``latch``), 1 min 52 s (``relaxation``)
+and 1 min 23 s (``region``) in that run, as ``make loops`` prints them. Each is one ngspice process a
+corner, two corners at a time. About 3.8 s of each process goes to reading the kit's combined model library
+before it simulates, about 6 of the stage's 12 CPU minutes.
 
 The same ``.ci/run`` at commit 27c754f, which changed only the judges' reading of the points, a test and
 the documents, took 30 min 8 s, with the tests at 5 min 32 s, the spec check at 15 min 1 s and the faults at
@@ -87,6 +95,7 @@ testbench                         former runs     now            wall time on tw
 ================================= =============== ============== ===================================
 ``beta_bias`` cell test           6               3 decks        66 s / 30 to 45 s (shared cores)
 bias loop question                19              19 decks       same decks, 58 to 61 s in ``.ci/run``
+the four further loop questions   not built       76 decks       5 min 1 s in ``.ci/run`` (7e942ba)
 comparator characterisation       23              23 decks       2 min 41 s / 1 min 54 s
 timing ramp                       about 144       21 decks       5 min 31 s / 1 min 1 s
 latch                             6               3 decks        1 min 10 s / 1 min 3 s
@@ -111,24 +120,26 @@ with a measurement, and the co-simulation and the model keep the plan's figures,
 ============================================================= =========== =========
 stage of the finished CI                                      now         projected
 ============================================================= =========== =========
-environment, build, pytest                                    4 min 46 s  6 min
-own testbenches and the four loop questions on the extraction 5 min 9 s   9 min
+environment, build, pytest                                    5 min 19 s  6 min
+own testbenches and the five loop questions on the extraction 10 min 24 s 16 min
 DRC, LVS and extraction of five cells, and the layout check   under 1 min 2 min
-the five benches on the extracted top                         15 min 22 s 23 min
+the five benches on the extracted top                         16 min 4 s  24 min
 co-simulation at 18 corners                                   not built   8 min
 Verilog-A model and the extracted block at 18 corners         not built   4 min
-faults: six circuit entries and three layout entries          3 min 37 s  7 min
-total                                                         29 min 8 s  59 min
+faults: six circuit entries and three layout entries          3 min 50 s  7 min
+total                                                         35 min 49 s 67 min
 ============================================================= =========== =========
 
-The own testbenches grow by the three loop questions still to come and the operating-region check, which
-the projection counts at about a minute each, as the bias loop question takes at one deck a corner. The
-projection does not fit the 50 minutes that leave the spare. It is over by about 9 minutes, and the stage
-that does not fit is the five benches on the extracted top, of which the ``ripple`` bench is three quarters.
-If the extracted block simulates as fast as the schematic, the benches take 15 minutes, the faults 5, and
-the total is about 50 minutes. The top layout must therefore measure the extracted block's cost per run
-before its benches go in, and the ``ripple`` bench's 8 ns step and its four phase runs are the first place
-to look.
+The loop questions now measure 6 minutes on the schematic where the former projection counted about a
+minute each for the four still to come, and on the extraction they are scaled by 1.5 like the benches. The
+projection is over the 60 minutes by about 7 and over the 50 that leave the spare by about 17. Two stages
+do not fit. The five benches on the extracted top are the larger, with the ``ripple`` bench three quarters
+of them, and the own testbenches with the loop questions are the second. In both, much of each ngspice
+process is spent reading the kit's combined model library (about 3.8 s a process, and 95 processes in
+``make loops`` alone), and the extracted block's cost per run is still a guess. The top layout must
+therefore measure the extracted block's cost per run before its benches and loop questions go in, and the
+``ripple`` bench's 8 ns step, its four phase runs and the library read of each own testbench process are
+the first places to look.
 
 Measured runs
 -------------
@@ -247,6 +258,11 @@ Measured runs
      - 2
      - 1 min 6 s
      - 2 min 6 s
+   * - ``make loops`` at commit 09f3cb3 (netlisting, then the five questions at the 18 lock corners and
+       ``sf_hot_2v5``, 95 runs), under ``taskset -c 4,5`` while pytest held four other cores
+     - 2
+     - 6 min 39 s
+     - 12 min 50 s
    * - the ``faults`` check of ``signoff run`` in the 2-core ``.ci/run`` of this revision (six fault copies,
        91 bench runs)
      - 2
@@ -320,6 +336,11 @@ Measured runs
      - 2
      - 30 min 8 s
      - not measured
+   * - ``bash .ci/run`` on a clean clone beside the shared folder with ``HOME`` empty, under ``taskset -c
+       0,1``, at commit 7e942ba with the five loop questions (937 tests)
+     - 2
+     - 35 min 49 s
+     - 68 min 54 s
    * - ``pytest -n 2 tests`` in a fresh clone, device tables filled by the tests, under ``taskset -c 6,7``
        while other runs loaded the machine (751 tests)
      - 2

@@ -231,7 +231,7 @@ to a later part, the row names its open item of ``signoff/pending``.
      - medium
      - Every question is a DC sweep or an AC run, with its own line in the CI budget.
      - ``make loops`` runs one ngspice process a corner for each of its five questions, each a DC sweep
-       or an AC run, LOOPS_TIME on two cores (the CI budget). No question runs an ``.op`` search from
+       or an AC run, 5 min 59 s on two cores in ``.ci/run`` (the CI budget). No question runs an ``.op`` search from
        nodesets.
    * - DR-25
      - Holding ``ramp`` 30 mV above ``vhigh`` put the upper comparator's input pair in triode, so the
