@@ -6,10 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import block, celltest, ngspice, rails, testbench
+from . import block, celltest, loops, ngspice, rails, testbench
 from .errors import InputError, ToolError
-from . import loops
-from .loops import corners_of
 
 COPY = "relax_osc_held"
 RAMP_CELL = "timing_ramp"
@@ -431,7 +429,7 @@ def run(netlist, specification, folder, names=None, step=STEP, jobs=None):
     if not step > 0:
         raise InputError(f"the step must be a positive voltage, not {step:g}")
     held = bench(text)
-    corners = corners_of(specification, names)
+    corners = loops.corners_of(specification, names)
     off_grid = sorted({f"{corner.vdd:g} V" for corner in corners
                        if abs(corner.vdd / step - round(corner.vdd / step)) > 1e-6})
     if off_grid:
